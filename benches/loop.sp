@@ -11,7 +11,7 @@
 * comparators, the reader and the VINT wire) and C_f (y): run 1 drives vz (V(y) - V(x)), run 2
 * the shunt source iz into x; Tv = -V(x)/V(y), Ti = i_x/i_y, T = (Tv Ti - 1)/(Tv + Ti + 2).
 
-.include spice/addcfc_wires.spice
+.include $ROOT/spice/addcfc_wires.spice
 .param idc = {(vdd/2 - 1.0)/1e9}
 * starting guesses for the operating point (the integrator with 1 Gohm across C_f is stiff)
 .nodeset v(inl)=1.0 v(inh)=1.0 v(xl)={vdd/2} v(xh)={vdd/2} v(yl)={vdd/2} v(yh)={vdd/2} v(vthl)={1+(vdd-1)/3} v(vthh)={1+(vdd-1)/3}

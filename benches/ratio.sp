@@ -7,7 +7,7 @@
 * what the transfer's step leaves on IN at the end of phi2 (V(IN) when G2B falls, against V(IN)
 * before the cycle).
 
-.include spice/addcfc_wires.spice
+.include $ROOT/spice/addcfc_wires.spice
 
 * the leaf cells as the channel connects them (spice/addcfc.spice), with a probe in the
 * injector's IN lead

@@ -65,17 +65,15 @@ proc cfcbench::need_controller {} {
     }
 }
 
-# write the run's .spiceinit: the kit's compiled models, one thread, enough digits
+# spiceinit: ngspice must read signoff's .spiceinit for the run (the kit's compiled models, one
+# thread and the configuration's [spice] init lines), which signoff puts in SPICE_USERINIT_DIR.
+# ngspice prefers a .spiceinit in its working folder, so none may stand in the run's folder.
 proc cfcbench::spiceinit {dir} {
-    set pdk [need PDK_ROOT]
-    set osdi [file join $pdk ihp-sg13g2 libs.tech ngspice osdi]
-    if {![file isdirectory $osdi]} { cfc::fail "no ihp-sg13g2 models at $osdi" }
-    set f [open [file join $dir .spiceinit] w]
-    puts $f "set num_threads=1\nset ng_nomodcheck\nset numdgt=12"
-    foreach m {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $f "osdi [file join $osdi $m.osdi]"
+    set init [file join [need SPICE_USERINIT_DIR] .spiceinit]
+    if {![file readable $init]} { cfc::fail "signoff's .spiceinit is missing: $init" }
+    if {[file exists [file join $dir .spiceinit]]} {
+        cfc::fail "[file join $dir .spiceinit] would replace signoff's .spiceinit for this run"
     }
-    close $f
 }
 
 # deck NAME TITLE BODY ?WITH_CHANNEL?: write SIGNOFF_DIR/NAME.sp from the header, the cells,

@@ -4,8 +4,11 @@
 * bias cell's cascoded PMOS output, complies only up to VDDA - 0.8 V. INP and INN both sit at VREF = 1.0 V,
 * OUT carries 0.4 pF and goes where the offset sends it. The bias loop inside the OTA (MPB1, MNB2, MN3C, MPR)
 * has a dead state with no current; the start-up device MNST must take it out of it.
-* Printed at 20 us: the OTA's supply current (with its 10 uA reference) and the IB pin voltage. A dead OTA
-* draws 10 uA with IB at the compliance limit: the deck then prints an error.
+* A second copy (xlive) runs from a steady supply and a steady 10 uA from its operating point: the live OTA.
+* Printed at 20 us: startup_ratio, the ramped OTA's supply current (with its 10 uA reference) over the live
+* copy's (1 when it started; about 0.02 when dead: 10 uA with IB at the compliance limit), both currents and
+* the ramped copy's IB pin voltage. The row ota_startup judges the ratio; a live copy that is not live voids
+* the run.
 
 vdd vdda 0 pwl(0 0 5u {vdd})
 vref vref 0 1.0
@@ -13,17 +16,28 @@ bib vdda ib i = 10u * min(time/5u, 1) * (1 - exp(-max(v(vdda) - 0.8 - v(ib), 0) 
 xdut vref vref out ib vdda 0 ota
 cl out 0 0.4p
 
+* the live copy
+vlive vddl 0 {vdd}
+ilive vddl ibl 10u
+xlive vref vref outl ibl vddl 0 ota
+cll outl 0 0.4p
+
 .control
 set num_threads=1
-save v(ib) i(vdd)
+save v(ib) i(vdd) i(vlive)
 tran 10n 20u
 meas tran i_end find i(vdd) at=19.9u
+meas tran il_end find i(vlive) at=19.9u
 meas tran vib_end find v(ib) at=19.9u
 let tmp = -i_end * 1e6
+let tmpl = -il_end * 1e6
+let ratio = i_end / il_end
+echo "startup_ratio = $&ratio"
 echo "startup_i_ua = $&tmp"
+echo "live_i_ua = $&tmpl"
 echo "startup_vib_v = $&vib_end"
-if tmp < 300
-  echo "Error: the OTA did not start: $&tmp uA from VDDA after 20 us"
+if tmpl < 300
+  echo "Error: the live copy is not live: $&tmpl uA from its supply"
 end
 .endc
 .end

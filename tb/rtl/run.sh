@@ -1,9 +1,9 @@
 #!/usr/bin/env bash
-# rtl-test: the controller's RTL bench (Icarus) on the product RTL, on a copy with a 5-bit
-# COUNT (so that saturation and its OVF are exercised), and on each planted bug of
-# tb/rtl/mutants.txt, which the bench must catch; then the Yosys synthesis check and the
-# d_cosim deck benches/blocks/ctrl_cosim.sp (after 'make rtl').
-# Prints the product's test lines, one line per copy and mutant, and at the end
+# rtl-test: the controller's RTL bench (Icarus) on the product RTL and on a copy with a 5-bit
+# COUNT (so that saturation and its OVF are exercised); then the Yosys synthesis check and the
+# d_cosim deck benches/blocks/ctrl_cosim.sp (after 'make rtl'). The planted bugs that the bench
+# must catch are signoff's [[fault]] entries (tests/faults/*.patch), not run here.
+# Prints the product's test lines, one line per copy, and at the end
 # 'failures = N' and 'checks = M'. Exits non-zero if a bench, the synthesis or the deck
 # cannot run to its end; a check that runs and fails is counted in 'failures'.
 set -euo pipefail
@@ -56,38 +56,7 @@ echo "bench cw5      checks $c, failures $f; a 5-bit COUNT: $(figure windows_sat
 grep '^    miss' "$OUT/cw5/tb.log" | sed 's/^/  cw5/' | head -10 || true
 fails=$((fails + f)); checks=$((checks + c))
 
-# 3. Planted bugs: each must make the bench fail.
-nmut=0; caught=0
-while IFS=$'\t' read -r name file subst; do
-    [[ -z "$name" || "$name" == \#* ]] && continue
-    nmut=$((nmut + 1))
-    dir="$OUT/mutant/$name"; mkdir -p "$dir"
-    srcs=()
-    for f in "${RTL[@]}"; do
-        if [[ "$f" == "$file" ]]; then
-            perl -0pe "$subst" "$f" > "$dir/$(basename "$f")"
-            cmp -s "$f" "$dir/$(basename "$f")" && die "mutant $name: its patch did not apply to $file"
-            srcs+=("$dir/$(basename "$f")")
-        else
-            srcs+=("$f")
-        fi
-    done
-    if ! run_bench "$dir" "" "${srcs[@]}"; then
-        echo "mutant $name: the bench did not run to its end (see $dir)"; fails=$((fails + 1)); continue
-    fi
-    f=$(figure failures "$dir/tb.log")
-    if (( f > 0 )); then
-        caught=$((caught + 1))
-        echo "mutant $(printf %-18s "$name") caught: $f failures, first: $(grep -m1 '^    miss' "$dir/tb.log" | sed 's/^ *miss //')"
-    else
-        echo "mutant $(printf %-18s "$name") NOT caught (a miss of the bench)"; fails=$((fails + 1))
-    fi
-    checks=$((checks + 1))
-done < tb/rtl/mutants.txt
-echo "mutants_caught = $caught"
-echo "mutants = $nmut"
-
-# 4. Synthesis: Yosys must map the controller to single-edge flops, latches and gates.
+# 3. Synthesis: Yosys must map the controller to single-edge flops, latches and gates.
 yosys -p "read_slang ${RTL[*]}; synth -top addcfc_ctrl; stat" > "$OUT/yosys.log" 2>&1 \
     || { tail -20 "$OUT/yosys.log" >&2; die "yosys could not synthesise addcfc_ctrl"; }
 stat=$(awk '/^3\. Printing statistics/,0' "$OUT/yosys.log")
@@ -100,7 +69,7 @@ echo "synth_flops = $flops"
 echo "synth_latches = $latches"
 checks=$((checks + 1))
 
-# 5. The compiled controller in ngspice through d_cosim: the vector order.
+# 4. The compiled controller in ngspice through d_cosim: the vector order.
 for f in build/rtl/addcfc_cosim.vvp build/rtl/addcfc_cosim.inc; do
     [[ -r "$f" ]] || die "$f is missing: run 'make rtl'"
 done

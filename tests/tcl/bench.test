@@ -28,11 +28,11 @@ test bench-1 {a bench run outside signoff says so} -body {
     with_env {SIGNOFF_DIR -} { cfcbench::need SIGNOFF_DIR }
 } -returnCodes error -match glob -result {cfc: SIGNOFF_DIR is not set: a command bench runs under signoff*}
 
-test bench-2 {a kit that is not there (nokit) is refused before ngspice runs} -setup {
-    file mkdir [file join $data nokit]
+test bench-2 {a run without signoff's .spiceinit (the kit's models) is refused before ngspice runs} -setup {
+    file mkdir [file join $data noinit]
 } -body {
-    with_env [list PDK_ROOT [file join $data nokit]] { cfcbench::spiceinit $data }
-} -returnCodes error -match glob -result {cfc: no ihp-sg13g2 models at *nokit*}
+    with_env [list SPICE_USERINIT_DIR [file join $data noinit]] { cfcbench::spiceinit $data }
+} -returnCodes error -match glob -result {cfc: signoff's .spiceinit is missing: *noinit/.spiceinit}
 
 test bench-3 {a missing netlist is named} -setup {
     set f [open [file join $data header.spice] w]; puts $f "* header"; close $f
@@ -53,9 +53,6 @@ test bench-5 {a figure that is not a number is not printed} -body {
     cfcbench::emit err_pct nan
 } -returnCodes error -result {cfc: figure err_pct is not a number (nan)}
 
-test bench-6 {a deck that does not exist is refused by the deck runner} -body {
-    exec [info nameofexecutable] [file join $root tcl rundeck.tcl] [file join $data nodeck.sp]
-} -returnCodes error -match glob -result {*rundeck: no deck*}
 
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }

@@ -108,7 +108,7 @@ sign-off.
 | `spice/addcfc.spice` | the channel, by hand: leaves, C_f, the controller and its bridges; `spice/addcfc_wires.spice`, the wire-load estimates |
 | `rtl/` | the controller (`addcfc_ctrl` and its parts) and its d_cosim top (`addcfc_cosim`) |
 | `tb/rtl/` | the controller's RTL bench, its deliberate test bugs and its runner (`make rtl-test`) |
-| `tcl/` | the measurement library (`cfc.tcl`), the bench runner (`cfcbench.tcl`, `rundeck.tcl`) |
+| `tcl/` | the measurement library (`cfc.tcl`), the bench runner (`cfcbench.tcl`) |
 | `tests/tcl/` | tcltest tests of the library and the generator of their synthetic inputs |
 | `benches/` | one bench per figure group (conv, ratio, dynamic, offset, leakage, loop, power, step, negative, overload, demo); `benches/blocks/` the leaf benches |
 | `signoff/` | `addcfc.toml` (benches, cells, project rows), the locked `addcfc.limits.toml`, `pending` |
