@@ -3,12 +3,12 @@
 //
 // d_cosim maps its input node list onto the input ports and its output node list onto the
 // output ports, port after port in declaration order, each port MSB first. The vectors
-// of docs/interfaces.md are therefore, node for node:
+// of doc/interfaces.md are therefore, node for node:
 //   vin  = {clk, rst_n, range, cmp, ovr}
 //   vout = {phi1_l, phi2_l, phi1_h, phi2_h, win, ovf, range_q, count[23:0], ticks[25:0]}
 // vout is carried by two ports, vout_h = vout[56:26] and vout_l = vout[25:0]: ngspice 45's
 // Icarus shim (ivlng) keeps each port in one 32-bit word, and a 57-bit port lost its upper
-// bits and hung the simulation (docs/design-notes.md). The node list is unchanged.
+// bits and hung the simulation (doc/design-notes.md). The node list is unchanged.
 // TW sets the window in clocks (200 = 20 us at 10 MHz); a run may override it without a
 // recompile through d_cosim's sim_args, e.g. sim_args=["build/rtl/addcfc_cosim.vvp" "+tw=100"].
 module addcfc_cosim #(

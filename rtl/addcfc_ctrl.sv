@@ -1,46 +1,10 @@
 `timescale 1ns/1ps
-// addcfc_ctrl: conversion controller of the addcfc channel.
-//
-// Synchroniser, injection phases, window counter and overflow flag (architecture.md,
-// 'Timing'; design review R3, R4, R5, R9). One tick is half a clock: 50 ns at 10 MHz.
-// The controller acts on both clock edges through addcfc_detff (a rising-edge and a
-// falling-edge flop whose XOR is the output); it uses single-edge cells only.
-//
-// Transfer (7 ticks, decision tick d):
-//   d    phi1 falls              (slot taken: synchronised cmp was 1)
-//   d+1  phi2 rises              (one-tick gap after phi1)
-//   d+4  phi2 falls              (transfer 150 ns)
-//   d+5  phi1 rises              (one-tick gap after phi2)
-//   d+7  next decision tick      (phi1 high 2 ticks, phi2 low 3 ticks)
-// An idle slot leaves phi1 high and checks again at the next tick. The idle range's
-// array sits in phi1 (phi1 high, phi2 low).
-//
-// Window (R3): nominal edges every 2*tw ticks from reset release, on a fixed grid. Each
-// edge moves to the first tick at or after its nominal time at which phi2 has been low
-// for 3 ticks and no phi2 rises: exactly the decision ticks. WIN is high for that tick;
-// COUNT, TICKS, RANGE_Q and OVF then describe the window that has just ended and hold
-// until the next WIN. RANGE_Q is the range that window ran on (the range of its COUNT);
-// a new RANGE takes effect from that same tick, the only ticks at which the routing of
-// phases to arrays changes.
-//
-// OVF (R4) is set for a window in which no decision slot was idle, or COUNT saturated,
-// or the synchronised overload detector (VINT above VOVR) was high at any tick.
-//
-// Reset (R5): RST_N clears phi2 (and phi1) at once, asynchronously; release is
-// synchronised, and phi1 rises three ticks after RST_N goes high at the earliest, so
-// never within a tick of phi2 falling. In reset every switch of both arrays is open.
-// (Holding phi1 high through reset would need an asynchronous set, which would raise
-// phi1 at the very instant it drops phi2; and clearing both flops of every both-edge
-// register is what defines it at power-up.) The grid restarts at the release tick; the
-// range in force for the first window is the RANGE pin at release.
-//
-// Clock power: a flop clocked at 10 MHz draws about 0.55 uW (OpenSTA, typical 1.2 V
-// library), so the counters and the window registers are clock-gated (addcfc_cg) and
-// COUNT is held in latches: 103 flops, 43 uW estimated before layout (budget 50 uW).
-//
-// Requirements on the inputs: tw >= 4 (nominal edges more than 7 ticks apart) and tw
-// held constant while running (change it in reset): the grid compares against it for
-// equality, and TICKS is computed from it.
+// addcfc_ctrl: conversion controller of the addcfc channel. It synchronises the comparator,
+// runs one 7-tick transfer (phi1 down, phi2 up for 150 ns, phi1 back, with one-tick gaps) on
+// the selected range's array for each decision tick at which VINT stood above VTH, and counts
+// the transfers in back-to-back windows of tw clocks whose edges fall only at settled ticks,
+// latching COUNT, TICKS, RANGE_Q and OVF there. A tick is either clock edge (50 ns at 10 MHz);
+// the timing tables, the window, overflow and reset rules are in doc/interfaces.md.
 module addcfc_ctrl (
     input  logic        clk,      // 10 MHz, 1 ns edges; both edges are ticks
     input  logic        rst_n,    // asynchronous assertion, synchronised release

@@ -6,7 +6,7 @@
 # transfers on the gate drives, checks the phase order, measures the VINT step of one transfer,
 # and reads the input current as
 #
-#     I = Q_ref * (N + dV_INT/dV_step) / T_w                      (architecture, R1)
+#     I = Q_ref * (N + dV_INT/dV_step) / T_w                      (design review R1)
 #
 # Every failure is an error whose message starts with "cfc:"; nothing is ever reported as
 # measured when a check could not be made.

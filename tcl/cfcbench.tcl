@@ -171,7 +171,7 @@ proc cfcbench::channel_run {name opts} {
 ich in 0 pwl($pwl)
 cch in 0 100p
 $rpar
-* what reads VINT: at most 0.3 pF (docs/interfaces.md)
+* what reads VINT: at most 0.3 pF (doc/interfaces.md)
 crd vint 0 0.3p
 * the bench's ideal sources
 vdda vdda 0 {vdd}

@@ -1,6 +1,6 @@
 * ctrl_cosim: the controller run through d_cosim; COUNT at the second WIN against the phi2 pulses
 *
-* Proves the d_cosim vector order of docs/interfaces.md in ngspice: the compiled controller
+* Proves the d_cosim vector order of doc/interfaces.md in ngspice: the compiled controller
 * (build/rtl/addcfc_cosim.vvp, from 'make rtl') reads {clk, rst_n, range, cmp, ovr} and drives
 * {phi1_l, phi2_l, phi1_h, phi2_h, win, ovf, range_q, count[23:0], ticks[25:0]}, each list MSB
 * first (the output list spans the top's two output ports, 31 + 26 bits: ivlng takes at

@@ -8,7 +8,7 @@
 * and inverts it: T = H/(1 - H). This holds as long as IN reaches OUT only through the
 * differential pair (common-mode gain and feedthrough are errors of order 1/CMRR).
 * The DC operating point is the real closed-loop one. Cross-checked against a Tian-probe
-* break on a copy of the netlist with the gate split off (docs/design-notes.md): this
+* break on a copy of the netlist with the gate split off (doc/design-notes.md): this
 * reading is 1 to 2 deg optimistic in phase margin at 5 pF.
 *
 * Prints gbw0_mhz, gbw5_mhz (unity loop gain at 0 and 5 pF), gbw_mhz (the lower),

@@ -183,7 +183,7 @@ Failures met on the way:
   holds each Verilog port in one 32-bit word; a wider port loses its upper bits and its bit loop
   never ends (a 40-bit test module in build/ hung the same way). Fix: `addcfc_cosim` carries
   `vout` on two ports, 31 + 26 bits; d_cosim fills the ports in order, each MSB first, so the
-  node list of docs/interfaces.md is unchanged. `ctrl_cosim.sp` then ran in 4 s: COUNT at the
+  node list of doc/interfaces.md is unchanged. `ctrl_cosim.sp` then ran in 4 s: COUNT at the
   second WIN = 5 = phi2 pulses of that window, TICKS = 400, `cosim_ok = 1`.
 - **ivlng passes changes only.** An output that holds one value from time 0 never reaches
   ngspice (its bridge reads 0). Every controller output goes through X at power-up, so none is

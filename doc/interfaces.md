@@ -75,7 +75,7 @@ load the pin with at most 0.3 pF; every transistor bench that holds the channel 
 
 `addcfc_cosim` is the co-simulated top: one input vector, and one output vector carried on two
 ports because ngspice's Icarus bridge (ivlng) passes at most 32 bits a port: a wider port never
-updates (seen with ngspice 45 and Icarus 13; docs/design-notes.md). d_cosim maps a node list
+updates (seen with ngspice 45 and Icarus 13; doc/design-notes.md). d_cosim maps a node list
 onto the ports in their order, each MSB first: the first node of the list is the top bit.
 
     input  [4:0]  vin    = {clk, rst_n, range, cmp, ovr}
@@ -85,3 +85,42 @@ onto the ports in their order, each MSB first: the first node of the list is the
 The channel's node list is therefore {phi1_l ... count[0], ticks[25] ... ticks[0]}, 57 nodes.
 
 Times: one tick is half a clock (50 ns); the controller acts on both clock edges.
+
+### Controller timing and rules
+
+The controller acts on both clock edges through `addcfc_detff` (a rising-edge and a falling-edge
+flop whose XOR is the output); it uses single-edge cells only. One tick is 50 ns.
+
+Transfer (7 ticks, decision tick d):
+
+| tick | event | note |
+|---|---|---|
+| d | phi1 falls | slot taken: the synchronised cmp was 1 |
+| d+1 | phi2 rises | one-tick gap after phi1 |
+| d+4 | phi2 falls | transfer 150 ns |
+| d+5 | phi1 rises | one-tick gap after phi2 |
+| d+7 | next decision tick | phi1 high 2 ticks, phi2 low 3 ticks |
+
+An idle slot leaves phi1 high and checks again at the next tick. The idle range's array sits in
+phi1 (phi1 high, phi2 low).
+
+- Window (design review R3): nominal edges every 2 tw ticks from reset release, on a fixed grid.
+  Each edge moves to the first tick at or after its nominal time at which phi2 has been low for 3
+  ticks and no phi2 rises: exactly the decision ticks. WIN is high for that tick; COUNT, TICKS,
+  RANGE_Q and OVF then describe the window that has just ended and hold until the next WIN.
+  RANGE_Q is the range that window ran on (the range of its COUNT); a new RANGE takes effect from
+  that same tick, the only ticks at which the routing of phases to arrays changes (R5).
+- OVF (R4, second review case 1) is set for a window in which no decision slot was idle, or COUNT
+  saturated, or the synchronised overload detector (VINT above VOVR) was high at any tick.
+- Reset (R5): RST_N clears phi2 (and phi1) at once, asynchronously; release is synchronised, and
+  phi1 rises three ticks after RST_N goes high at the earliest, so never within a tick of phi2
+  falling. In reset every switch of both arrays is open. (Holding phi1 high through reset would
+  need an asynchronous set, which would raise phi1 at the very instant it drops phi2; and clearing
+  both flops of every both-edge register is what defines it at power-up.) The grid restarts at the
+  release tick; the range in force for the first window is the RANGE pin at release.
+- Clock power: a flop clocked at 10 MHz draws about 0.55 uW (OpenSTA, typical 1.2 V library), so
+  the counters and the window registers are clock-gated (`addcfc_cg`) and COUNT is held in
+  latches: 103 flops, 43 uW estimated before layout (budget 50 uW; a pre-layout estimate whose
+  scripts were not kept, doc/design-notes.md).
+- Inputs: tw >= 4 (nominal edges more than 7 ticks apart) and tw held constant while running
+  (change it in reset): the grid compares against it for equality, and TICKS is computed from it.
