@@ -2,6 +2,7 @@
 #   make netlist   xschem netlists of the leaf cells into build/xschem/
 #   make rtl       the controller compiled for d_cosim (Icarus) into build/rtl/
 #   make rtl-test  the controller's RTL bench, Yosys and the d_cosim deck
+#   make layout    the injector's layout (Magic, layout/injector.tcl) into build/layout/
 #   make demo      the channel converts 1 uA at typical and prints the reading
 #   make test      the Tcl tests, then every check of signoff/addcfc.toml
 SHELL := /bin/bash
@@ -11,15 +12,17 @@ SHELL := /bin/bash
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2)
 endif
-KIT      := $(PDK_ROOT)/ihp-sg13g2
+KITNAME  := ihp-sg13g2
+KIT      := $(PDK_ROOT)/$(KITNAME)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
 # Leaf cells, one xschem schematic each; injector_unit is a child of injector.
 LEAVES   := ota comparator vref_buf injector bias swdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl rtl-test tcl-test demo test clean
-all: netlist rtl
+.PHONY: all netlist rtl rtl-test layout tcl-test demo test clean
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -55,23 +58,37 @@ build/rtl/addcfc_cosim.inc: build/rtl/addcfc_cosim.vvp
 rtl-test: rtl
 	bash tb/rtl/run.sh
 
-build/xschem build/rtl:
+# The injector's layout: Magic draws it with the kit's device generators. Magic goes on reading
+# stdin after a Tcl error, so it gets none, and only the script's last line counts as success.
+layout: build/layout/injector.gds
+
+build/layout/injector.gds: layout/injector.tcl | build/layout
+	@test -r $(MAGICRC) || { echo "layout: no kit '$(KITNAME)' under PDK_ROOT ($(PDK_ROOT)): $(MAGICRC) is missing" >&2; exit 1; }
+	@rm -f $@
+	KITNAME=$(KITNAME) magic -dnull -noconsole -rcfile $(MAGICRC) layout/injector.tcl \
+	  < /dev/null > build/layout/injector.mlog 2>&1 \
+	  || { echo "layout: Magic failed on layout/injector.tcl:" >&2; tail -5 build/layout/injector.mlog >&2; exit 1; }
+	@grep -q '^layout/injector.tcl: wrote $@' build/layout/injector.mlog && test -s $@ \
+	  || { echo "layout: layout/injector.tcl did not finish:" >&2; grep -iE 'error|layout/injector' build/layout/injector.mlog | tail -5 >&2; rm -f $@; exit 1; }
+
+build/xschem build/rtl build/layout:
 	mkdir -p $@
 
 # The Tcl library's tests: measurements on synthetic tables made by their committed generator,
-# and the bench runner on bad input.
+# the bench runner on bad input, and the layout script without its kit.
 tcl-test:
 	tclsh tests/tcl/cfc.test
 	tclsh tests/tcl/bench.test
+	tclsh tests/tcl/layout.test
 
 # The channel converts 1 uA at typical and prints the reading (about 6 minutes).
-demo: netlist rtl
+demo: netlist rtl layout
 	signoff sim signoff/addcfc.toml demo --corner tt
 
 # What CI runs: the Tcl tests, then every check of the sign-off (it runs the RTL bench and every
 # bench of the specification's rows at their corners). Only SIGNOFF PASS is signed off; the
 # pending list says what is still open.
-test: netlist rtl tcl-test
+test: netlist rtl layout tcl-test
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 	signoff run signoff/addcfc.toml
