@@ -146,6 +146,49 @@ proc cfcbench::main {body} {
     }
 }
 
+# ---- the injector's plates ---------------------------------------------------------------------
+
+# subckt_nodes NETLIST CELL: the names that the lines of subcircuit CELL in NETLIST use (its name
+# and ports, its elements, their nodes and models), lower case; a missing file or subcircuit
+# stops the bench
+proc cfcbench::subckt_nodes {netlist cell} {
+    if {![file readable $netlist]} { cfc::fail "the cells' netlist is missing: $netlist" }
+    set names {}
+    set inside 0
+    foreach line [split [string map {"\n+" " "} [slurp $netlist]] "\n"] {
+        set words [split [string tolower [string trim $line]]]
+        set words [lsearch -all -inline -not $words {}]
+        if {![llength $words]} continue
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} { set inside 1 }
+        if {!$inside} continue
+        if {[lindex $words 0] eq ".ends"} { return $names }
+        foreach w $words { if {[string first = $w] < 0} { dict set names $w 1 } }
+    }
+    cfc::fail "the cells' netlist $netlist has no subcircuit $cell"
+}
+
+# plate_ics NETLIST: the .ic lines that start each unit's plates as the idle phase (phi1) leaves
+# them, A at 0 and B at VREFB, by the names of the injector in NETLIST: the schematic's units
+# (xcfc.xinj.xh[k].a) where it has them, else the drawn injector's flat nodes (xh[k]_a, labelled
+# by layout/injector.tcl). A plate that the netlist does not hold stops the bench.
+proc cfcbench::plate_ics {netlist} {
+    set nodes [subckt_nodes $netlist injector]
+    set sep [expr {[dict exists $nodes injector_unit] ? "." : "_"}]
+    set lines {}
+    set units xl
+    for {set k 1} {$k <= 32} {incr k} { lappend units "xh\[$k\]" }
+    foreach unit $units {
+        foreach plate {a b} v {0 1.0} {
+            set have [dict exists $nodes [expr {$sep eq "_" ? "${unit}_$plate" : $unit}]]
+            if {!$have} {
+                cfc::fail "the injector in $netlist has no node $unit$sep$plate, a plate that the bench sets: the netlist's names have changed"
+            }
+            lappend lines ".ic v(xcfc.xinj.$unit$sep$plate)=$v"
+        }
+    }
+    return [join $lines "\n"]
+}
+
 # ---- the whole channel under a chamber current -------------------------------------------------
 
 # channel_run NAME OPTS: one transient of the channel with the chamber model, returns the table.
@@ -164,8 +207,7 @@ proc cfcbench::channel_run {name opts} {
     set tstop [dict get $o tstop]
     set tmax [dict get $o tmax]
     set save [dict get $o save]
-    set plates ".ic v(xcfc.xinj.xl.a)=0 v(xcfc.xinj.xl.b)=1.0"
-    for {set u 1} {$u <= 32} {incr u} { append plates "\n.ic v(xcfc.xinj.xh\[$u\].a)=0 v(xcfc.xinj.xh\[$u\].b)=1.0" }
+    set plates [plate_ics [need SIGNOFF_NETLIST]]
     set body [subst -nocommands {
 * the chamber: current flowing out of IN, 100 pF and (unless left out) 1 Tohm in parallel
 ich in 0 pwl($pwl)

@@ -53,6 +53,17 @@ test bench-5 {a figure that is not a number is not printed} -body {
     cfcbench::emit err_pct nan
 } -returnCodes error -result {cfc: figure err_pct is not a number (nan)}
 
+test bench-6 {a plate of the injector that the netlist no longer names stops the channel bench before ngspice} -body {
+    with_env [list SIGNOFF_NETLIST [file join $root tests cases injector_unlabelled.spice]] {
+        cfcbench::channel_run x {pwl {0 0} tstop 1e-6}
+    }
+} -returnCodes error -match glob -result {cfc: the injector in *injector_unlabelled.spice has no node xh\[5\]_a, a plate that the bench sets: the netlist's names have changed}
+
+test bench-7 {a missing extracted netlist is named before the channel bench composes its deck} -body {
+    with_env [list SIGNOFF_NETLIST [file join $data extracted_missing.spice]] {
+        cfcbench::channel_run x {pwl {0 0} tstop 1e-6}
+    }
+} -returnCodes error -match glob -result {cfc: the cells' netlist is missing: *extracted_missing.spice}
 
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }
