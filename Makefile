@@ -3,6 +3,7 @@
 #   make rtl       the controller compiled for d_cosim (Icarus) into build/rtl/
 #   make rtl-test  the controller's RTL bench, Yosys and the d_cosim deck
 #   make layout    the injector's layout (Magic, layout/injector.tcl) into build/layout/
+#   make doc/injector_layout.png   the layout's picture for the documents (KLayout's module)
 #   make demo      the channel converts 1 uA at typical and prints the reading
 #   make test      the Tcl tests, then every check of signoff/addcfc.toml
 SHELL := /bin/bash
@@ -70,6 +71,11 @@ build/layout/injector.gds: layout/injector.tcl | build/layout
 	  || { echo "layout: Magic failed on layout/injector.tcl:" >&2; tail -5 build/layout/injector.mlog >&2; exit 1; }
 	@grep -q '^layout/injector.tcl: wrote $@' build/layout/injector.mlog && test -s $@ \
 	  || { echo "layout: layout/injector.tcl did not finish:" >&2; grep -iE 'error|layout/injector' build/layout/injector.mlog | tail -5 >&2; rm -f $@; exit 1; }
+
+# The layout's picture, committed with its generator; PYTHON_EXE is a Python with KLayout's module.
+doc/injector_layout.png: doc/injector_layout.py build/layout/injector.gds
+	@test -n "$${PYTHON_EXE:-}" || { echo "doc/injector_layout.png: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$${PYTHON_EXE} doc/injector_layout.py
 
 build/xschem build/rtl build/layout:
 	mkdir -p $@
