@@ -53,7 +53,7 @@ set out [expr {[info exists env(LAYOUT_OUT)] && $env(LAYOUT_OUT) ne "" ? $env(LA
 set SLOTS {G1A_L G1B_L VSSA G2A_L G2B_L VSSA G1A_H G1B_H VSSA G2A_H G2B_H VSSA}
 proc slot_y {k} { return [expr {0.5 + 0.6 * $k}] }
 set GATES [lsearch -all -inline -not $SLOTS VSSA]
-set YD [expr {[slot_y [llength $SLOTS]] + 0.2}]  ;# the switches' origin: 0.45 um above the last slot
+set YD [expr {[slot_y [llength $SLOTS]] + 0.2}]  ;# the switches' origin: their Metal2 pads start 0.45 um above the last slot
 set YR [expr {$YD + 1.25}]   ;# VSSA rail (0.6 wide) on its tap, 0.9 um above the switches' diffusion
 set YV [expr {$YD + 2.25}]   ;# VREFB track (Metal3, 0.4 wide)
 set YI [expr {$YD + 3.25}]   ;# IN track (Metal4, 0.4 wide)

@@ -14,7 +14,8 @@ with Q_ref from a one-point calibration and dV_step (the VINT step of one transf
 the same run.
 
 This is the first cut: every leaf at transistor level (xschem schematics), the channel in SPICE,
-the controller co-simulated in ngspice through d_cosim. Nothing is drawn yet.
+the controller co-simulated in ngspice through d_cosim. The charge injector is drawn (Magic Tcl,
+`layout/injector.tcl`; doc/design-notes.md, "injector layout"); no other leaf is drawn yet.
 
 ## Block diagram
 
@@ -90,10 +91,14 @@ its best figure; CI prints it.
     make demo     # the channel converts 1 uA at typical and prints the reading (about 6 minutes)
     make test     # what CI runs (.ci/run): the Tcl tests, then `signoff run signoff/addcfc.toml`
 
-Both build what they need first: the leaf netlists (`make netlist`, xschem into `build/xschem/`)
-and the controller for d_cosim (`make rtl`, Icarus into `build/rtl/`). They need `PDK_ROOT` to
-name the folder that holds the ihp-sg13g2 kit, and ngspice 45 with d_cosim, Icarus Verilog 13,
-xschem, Yosys and tclsh on the path.
+Both build what they need first: the leaf netlists (`make netlist`, xschem into `build/xschem/`),
+the controller for d_cosim (`make rtl`, Icarus into `build/rtl/`) and the injector's layout
+(`make layout`, Magic into `build/layout/`). The drawn injector alone, in about a minute and a half:
+
+    make netlist layout && signoff run signoff/injector.toml   # DRC, LVS, extraction, its row, its fault
+
+They need `PDK_ROOT` to name the folder that holds the ihp-sg13g2 kit, and ngspice 45 with d_cosim, Icarus Verilog 13,
+xschem, Magic 8.3, Yosys and tclsh on the path.
 
 The project needs `signoff`, the sign-off tool of this workplace: `make test` ends with
 `signoff run signoff/addcfc.toml`, whose last line is the verdict. Only **SIGNOFF PASS** is
