@@ -97,8 +97,8 @@ the controller for d_cosim (`make rtl`, Icarus into `build/rtl/`) and the inject
 
     make netlist layout && signoff run signoff/injector.toml   # DRC, LVS, extraction, its row, its fault
 
-They need `PDK_ROOT` to name the folder that holds the ihp-sg13g2 kit, and ngspice 45 with d_cosim, Icarus Verilog 13,
-xschem, Magic 8.3, Yosys and tclsh on the path.
+They need `PDK_ROOT` to name the folder that holds the ihp-sg13g2 kit, and ngspice 45 with
+d_cosim, Icarus Verilog 13, xschem, Magic 8.3, Yosys and tclsh on the path.
 
 The project needs `signoff`, the sign-off tool of this workplace: `make test` ends with
 `signoff run signoff/addcfc.toml`, whose last line is the verdict. Only **SIGNOFF PASS** is
