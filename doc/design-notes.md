@@ -269,3 +269,127 @@ For the flow and the channel:
   counted and printed (`cosim_backsteps`, `cosim_backstep_max_ps`); a longer one still fails the
   run, and the COUNT and phase-order checks of each channel run would catch a logic event lost to
   it. The sign-off run then saw 5 to 7 back steps of at most 72.4 ps at ff_hot, none elsewhere.
+
+## injector layout
+
+Script `layout/injector.tcl` (`make layout` writes `build/layout/injector.gds`); checks in
+`signoff/injector.toml`; picture `doc/injector_layout.png` (from `doc/injector_layout.py`).
+The script places the kit's own Magic devices (`sg13g2::cap_cmim` 9.08 x 9.08 um,
+`sg13g2::sg13_hv_nmos` W 0.5 L 0.45, gate contact at the bottom) and paints the wiring between them.
+
+**Floorplan.** A 9 x 7 grid of 11.5 x 24.7 um tiles (area 19 753 um2 with the spines), one
+capacitor per tile:
+
+```
+  d d d d d d d d d      l  the low-range unit XL, at the centre of the 7 x 5 core
+  d h h h s h h h d      h  the 32 high-range units XH[1..32], point-symmetric about it
+  d h h h h h h h d      s  the two spare sites (ends of the centre column), drawn as dummies
+  d h h h l h h h d      d  the ring of dummies
+  d h h h h h h h d      gate spines (Metal3) on the left; VREFB (Metal3) and IN (Metal4)
+  d h h h s h h h d      spines on the right; a VSSA strap (Metal1) outermost on both sides
+  d d d d d d d d d
+```
+
+- Common centroid: Q_H and 32 Q_L share one centroid, so a linear gradient of MIM thickness
+  across the array cancels in the ratio. Every unit is its own instance (33 separate mismatch
+  draws in the extracted netlist).
+- Dummies: 30 capacitors with no switches, both plates on VSSA (LVS drops them as shorted), so
+  that every unit has the same neighbours and no dummy floats or carries a moving potential.
+- A tile is a channel under its capacitor. Bottom up: the gate tracks (Metal2, 0.6 um pitch),
+  the low range's four only in the low unit's row, each phase's A and B drives side by side and a
+  VSSA shield between the pairs that switch apart and above the last one; the switches M1A M2A
+  M1B M2B sharing terminals in the order VSSA, A, VREFB, B, IN; the VSSA rail (Metal1) on a
+  substrate tap, the one ground of array and switches; the VREFB track (Metal3); the IN track
+  (Metal4); the stacks up to the plates (A to the Metal5 bottom plate, B through TopVia1 to the
+  TopMetal1 over the MIM).
+- IN is kept away from the gate drives: its track is the channel's highest, two metal levels
+  and 4.3 um above the gate tracks with the shield, the switches and the VSSA rail between, and
+  its spine is on the side opposite the gate spines. IN enters a unit only at M2B's outer
+  terminal.
+- The plates are labelled in the top cell with the schematic's names (XH[k]_A, XL_B ...), so the
+  flat extracted netlist names them `xh[k]_a`, `xl_b`: the 32 high units are interchangeable, so
+  LVS alone leaves their plates named by place. The channel benches set the plates' `.ic` by
+  these names and stop, naming the node, when the netlist that runs lacks one
+  (`cfcbench::plate_ics`, tests bench-6 and bench-7).
+
+**Results.** Run: `signoff run signoff/injector.toml -j 1` on commit 3d8b9df (2026-12-20):
+SIGNOFF PASS. DRC: no violation in the kit's KLayout decks (density and antenna rules not run:
+no density = true for this block). LVS: 165 devices (33 cap_cmim, 132 sg13_hv_nmos) and 11
+ports match; the 30 dummies are dropped as shorted. Extraction: 1070 fF of wiring, capacitance
+only. The fault `tests/faults/low_g2b_on_high_track.patch` (the low unit's M2B gate stub on the
+G2B_H track) is caught by LVS ("port G2B_L lacks 1 sg13_hv_nmos gate") with DRC still clean.
+Run times on the shared machine: the script 0.5 s; DRC 14 to 18 s when the machine was quiet
+(108 s in the cited run, beside other helpers' simulations), LVS 2 s, extraction 2 s; the row's
+bench 25 to 30 s a corner at tt and ff_hot, 55 to 100 s at ss_cold.
+
+| injector_charge_ratio (extracted, no mismatch: the locked row has no samples) | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| q_high_over_low | 32.005 | 32.070 | 31.877 | 31.68 to 32.32 |
+| q_low_fc | 125.36 | 137.78 | 113.17 | |
+| q_high_pc | 4.0121 | 4.4187 | 3.6075 | |
+| VREFB's dip in the high-range transfer, mV | 615 | 637 | 599 | |
+
+The bench (`benches/injector_ratio.sp`) drives the extracted injector through the schematic swdrv
+and vref_buf (included from `build/xschem/`, as they are no cells of this configuration; the run
+folder's `cells.spice` holds the netlist "extracted by Magic"), holds IN at 1.0 V with an ideal
+source and integrates its current over each whole cycle. The schematic injector in the same
+bench gave 31.991 at tt (`signoff sim signoff/injector.toml ratio --corner tt --schematic`,
+3d8b9df; it lacks the array's wiring, which the estimates no longer hold): the extracted
+injector is within 0.05% of it, with 0.5% more charge in both ranges (the wiring adds 0.87 fF from A
+to B in every unit). Other runs on the extracted injector, at tt (`signoff sim signoff/addcfc.toml BENCH
+--corner tt --samples 0 -j 1`, on the files of 3d8b9df): the channel's ratio deck
+(benches/ratio.sp, nominal, no mismatch) 31.993 with eps_high -0.35 mV; injector_q 32.107;
+swdrv_t with the extracted gate loads: B before A by 3.28 ns (2 to 5), up-shift 1.65 ns,
+11.6 uA from VDDA (budget 15 uA; 5.9 uA on the schematic injector with the same 20 fF).
+
+**Extracted wiring against the old estimates** (addcfc_wires before this layout). Each net's
+total in the injector, coupling to other nets included:
+
+| net | estimate (whole channel) | extracted, injector only | of which |
+|---|---|---|---|
+| IN | 150 fF | 79 fF | 51 VSSA, 12 VREFB, 10 B plates, 5 A plates, 1.6 gate drives (G2B_H 0.7) |
+| VREFB | 300 fF | 83 fF | 54 VSSA, 12 IN, 8 A plates, 7 B plates, 2 gate drives |
+| G1A_H G1B_H G2A_H G2B_H | 100 fF each | 203 to 207 fF each | ~105 VSSA shields, ~90 the same phase's other drive, <8 any other drive |
+| G1A_L G1B_L G2A_L G2B_L | 10 fF each | 34 to 48 fF each | 11 to 20 VSSA, 21 the same phase's other drive |
+| each unit's A and B | | 4.3 and 3.7 fF | 0.87 fF A to B (alike in every unit: the ratio keeps it) |
+
+`spice/addcfc_wires.spice` now holds only the wiring between the blocks: IN 30 fF, VREFB 30 fF,
+20 fF on each gate drive (swdrv to the spines); `benches/blocks/swdrv_t.sp` likewise.
+
+**What failed on the way.**
+- **DRC: Metal3 area (M3.d), 33 times.** The IN stack's Metal3 pad was the 0.29 um square of one
+  via (0.084 um2, rule 0.144). Fix: a 0.4 um square pad. Run: `signoff run signoff/injector.toml
+  --only drc,lvs` on the first draw (not committed).
+- **The high units' plates had no names.** The first extraction named xl's plates `xl_a`, `xl_b`
+  (the match is unique) but every high unit's by place (`net_41_275_28_095`): 32 interchangeable
+  units give LVS no way to pair them, and the unit cell's own labels do not reach the flat
+  netlist (only the top cell's labels name nets). Fix: the top-cell labels above. Run: the same,
+  `--only drc,lvs,pex`, reading `build/signoff/injector/netlists/injector.spice`.
+- **Those labels landed on VREFB.** Magic moves a label to paint of its own cell; the top cell had
+  no Metal2 under them ("Moving label XH[10]_A from metal2 to space ... to metal3"), and they sat
+  on the VREFB track's edge. Fix: a patch of Metal2 under each label, between the VREFB and IN
+  tracks. Run: the script's own log.
+- **Gate drives coupled across ranges and into IN.** The first channel carried all eight gate
+  tracks in every row at 0.3 um gaps: 90 to 95 fF between neighbouring tracks of different ranges
+  and phases (G1B_H to G2A_L 93 fF), 195 fF on each low-range drive (estimate 10 fF), and 1.3 fF
+  from G2B_L, the track next to the switches, into IN. An idle drive next to a switching one
+  could have glitched by an estimated 0.5 V (95 of ~200 fF, a ~2 kohm driver, 1 ns edges; not
+  simulated). Fix: the low range's tracks only in the low unit's row, VSSA
+  shields between the pairs that switch apart and under the switches, gate spines 1.2 um apart:
+  now at most 7.8 fF between drives that switch apart (along the spines) and 0.02 fF from G2B_L
+  into IN. Run: the same, with the netlist's capacitors summed per pair of nets.
+- **Magic keeps going after a Tcl error** and waits on stdin; with stdin closed it exits 0 with
+  no layout or a stale one. Fix: `make layout` removes the GDS first, gives Magic no stdin, and
+  takes only the script's last line ("wrote build/layout/injector.gds") as success; the script
+  stops with a message when PDK_ROOT is unset, the kit (KITNAME, default ihp-sg13g2) is not
+  there, or Magic was not started with the kit's rcfile (tests/tcl/layout.test).
+
+**Smoke test of the channel with the extracted injector:** `signoff sim signoff/addcfc.toml
+conv_high --corner tt` on commit ab375d3 (the same layout, wiring estimates and benches as
+3d8b9df): conversion error +0.062% at 1 uA and -0.187% at 9 uA (the schematic sign-off run of
+d46b0a5: +0.061% and -0.183%), dV_step 1005.2 mV (999.3), Q_ref 4029 fC, VINT 0.84 to 2.28 V,
+OVF clear, no d_cosim back step; 2101 s of run time beside the other helpers' runs.
+
+**Not run here:** the injector row with mismatch (the locked row has no samples; the channel's
+`ratio` row with its 30 samples is the lead's sign-off run), `signoff run signoff/addcfc.toml`,
+and every channel bench but the smoke test below.
