@@ -5,7 +5,7 @@
 #   make layout    the injector's layout (Magic, layout/injector.tcl) into build/layout/
 #   make doc/injector_layout.png   the layout's picture for the documents (KLayout's module)
 #   make demo      the channel converts 1 uA at typical and prints the reading
-#   make test      the Tcl tests, then every check of signoff/addcfc.toml
+#   make test      the Tcl tests, then every check of each configuration in signoff/
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -91,13 +91,18 @@ tcl-test:
 demo: netlist rtl layout
 	signoff sim signoff/addcfc.toml demo --corner tt
 
-# What CI runs: the Tcl tests, then every check of the sign-off (it runs the RTL bench and every
-# bench of the specification's rows at their corners). Only SIGNOFF PASS is signed off; the
-# pending list says what is still open.
+# What CI runs: the Tcl tests, then every check of each sign-off configuration in signoff/ (the
+# channel, addcfc.toml: the RTL bench and every bench of the specification's rows at their corners;
+# the drawn injector, injector.toml: DRC, LVS and its charge ratio), each run whole. Only SIGNOFF
+# PASS is signed off; the pending list says what is still open. Every configuration runs; make
+# fails if any run failed.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist rtl layout tcl-test
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
-	signoff run signoff/addcfc.toml
+	@test -n "$(CONFIGS)" || { echo "test: no sign-off configuration in signoff/" >&2; exit 1; }
+	@bad=""; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run $$c || bad="$$bad $$c"; done; \
+	  if [[ -n "$$bad" ]]; then echo "test: signoff run failed on:$$bad" >&2; exit 1; fi
 
 clean:
 	rm -rf build
