@@ -1,0 +1,96 @@
+* bench_sources: what the board gives the channel. Every bench takes its supplies, VREF, IBIAS
+* and logic drive from here instead of ideal sources. The values and their reasons are stated
+* once in doc/interfaces.md ("Bench sources: what the board gives the channel"); the comments
+* here only name them. A {vdd} or {vddd} parameter is the regulator's set value (its EMF): the
+* pin sits below it by the rail's IR drop.
+*
+*   addcfc_board       the whole set for the channel (spice/addcfc.spice)
+*   board_supply       a 3.3 V or 1.2 V rail: regulator, decoupling at the package pin, bond
+*                      wire, pad, on-chip route to the IP's pin
+*   board_supply_ramp  the same rail, its regulator ramped from 0 V (power-up benches)
+*   board_vref         the 1.0 V reference IC behind the same kind of pin
+*   board_ibias        the 10 uA bias current source, its output resistance and capacitance
+*   board_drive        a logic driver's output resistance and the pin's load
+*
+* Ground is ideal (node 0 at the IP's VSSA and VSSD): every bench refers its stimuli and its
+* readings to the IP's ground, so a ground impedance would be common to both. Bond-wire and
+* trace inductance is left out (doc/interfaces.md says why).
+
+* ---- rails ---------------------------------------------------------------------------------
+* board_rail: from the regulator's output node SRC to the IP's pin PIN
+*   r_src    regulator's output resistance above its loop bandwidth
+*   c_dec    decoupling capacitor at the package pin, with its ESR r_esr
+*   r_bond   board trace, package lead and bond wire
+*   c_pad    pad, ESD protection and on-chip rail capacitance at the pad
+*   r_route  on-chip route from the pad to the IP's pin
+.subckt board_rail SRC PIN VSS params: r_src=0.2 c_dec=100n r_esr=0.05 r_bond=0.3 c_pad=10p r_route=1
+rsrc SRC BRD {r_src}
+cdec BRD ESR {c_dec}
+resr ESR VSS {r_esr}
+rbond BRD PAD {r_bond}
+cpad PAD VSS {c_pad}
+rroute PAD PIN {r_route}
+.ends board_rail
+
+* board_supply: VDDA (vset = {vdd}) or VDDD (vset = {vddd}); its regulator is vsrc, so a bench reads
+* the rail's current as i(v.XNAME.vsrc)
+.subckt board_supply PIN VSS params: vset={vdd}
+vsrc SRC VSS {vset}
+* LDO 0.2 Ohm; 100 nF X7R at the pin; 0.3 Ohm bond; 10 pF pad and clamp; 1 Ohm top-metal route
+xrail SRC PIN VSS board_rail r_src=0.2 c_dec=100n r_esr=0.05 r_bond=0.3 c_pad=10p r_route=1
+.ends board_supply
+
+* board_supply_ramp: the same rail, its regulator ramping from 0 V to vset in tr (power-up)
+.subckt board_supply_ramp PIN VSS params: vset={vdd} tr=5u
+vsrc SRC VSS pwl(0 0 {tr} {vset})
+xrail SRC PIN VSS board_rail r_src=0.2 c_dec=100n r_esr=0.05 r_bond=0.3 c_pad=10p r_route=1
+.ends board_supply_ramp
+
+* board_vref: the 1.0 V reference IC. vac = 1 makes its output the AC stimulus of a bench that
+* measures through the VREF pin (vrefbuf_ac); the pin's voltage is then the measured input.
+.subckt board_vref PIN VSS params: vset=1.0 vac=0
+vsrc SRC VSS dc {vset} ac {vac}
+* reference IC 10 Ohm; 100 nF at the pin; 0.3 Ohm bond; 2 pF pad (ESD diodes, no clamp);
+* 5 Ohm signal route
+xrail SRC PIN VSS board_rail r_src=10 c_dec=100n r_esr=0.05 r_bond=0.3 c_pad=2p r_route=5
+.ends board_vref
+
+* ---- bias current ---------------------------------------------------------------------------
+* board_ibias: 10 uA from SUP into PIN (the bias cell's diode), 50 Mohm of output resistance
+* across the source and 5 pF at the pin (the source's output, the trace, the pad)
+.subckt board_ibias SUP PIN VSS params: idc=10u
+isrc SUP PIN {idc}
+rout SUP PIN 50meg
+cpin PIN VSS 5p
+.ends board_ibias
+
+* ---- logic drive --------------------------------------------------------------------------
+* board_drive: a driver's output resistance r from the ideal 1 ns edge at IN to the pin, and
+* the pin's load c (the route and the controller's input)
+.subckt board_drive IN PIN VSS params: r=1k c=20f
+rdrv IN PIN {r}
+cpin PIN VSS {c}
+.ends board_drive
+
+* ---- the channel's whole board ---------------------------------------------------------------
+* addcfc_board: supplies, reference, bias and the logic inputs of the channel.
+*   va, vd   VDDA and VDDD regulators' values ({vdd}, {vddd} of the corner)
+*   rng      RANGE: 1 = high range, 0 = low range (held for the whole run)
+*   trst     RST_N released (1 ns edge) at this time
+*   tclk     the 10 MHz clock's first rising edge
+* Supply currents: i(v.XNAME.xva.vsrc) (VDDA, the bias source included), i(v.XNAME.xvd.vsrc).
+.subckt addcfc_board VDDA VDDD VREF IBIAS CLK RST_N RANGE VSS
++ params: va={vdd} vd={vddd} rng=1 trst=290n tclk=25n
+xva VDDA VSS board_supply vset={va}
+xvd VDDD VSS board_supply vset={vd}
+xvr VREF VSS board_vref vset=1.0
+xib VDDA IBIAS VSS board_ibias idc=10u
+* CLK: 10 MHz, 1 ns edges, from a clock buffer (300 Ohm) into 50 fF
+vclk CLK0 VSS pulse(0 {vd} {tclk} 1n 1n 49n 100n)
+xclk CLK0 CLK VSS board_drive r=300 c=50f
+* RST_N and RANGE: 1 ns edges from small drivers (1 kOhm) into 20 fF
+vrst RST0 VSS pwl(0 0 {trst} 0 {trst + 1n} {vd})
+xrst RST0 RST_N VSS board_drive r=1k c=20f
+vrng RNG0 VSS {rng * vd}
+xrng RNG0 RANGE VSS board_drive r=1k c=20f
+.ends addcfc_board

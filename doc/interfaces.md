@@ -11,11 +11,70 @@ is the order of each cell's `.subckt` line (and of its xschem symbol).
 | VSSA | 0 V | analog ground; every NMOS body |
 | VDDD | 1.08 / 1.2 / 1.32 V | logic supply, `{vddd}`; the comparator's output and swdrv's inputs |
 | VSSD | 0 V | logic ground, joined to VSSA in the benches |
-| VREF | 1.0 V, ideal, gate loads only plus the VTH divider (at most 1 uA) | the virtual ground |
-| IBIAS | 10 uA from the bench, flowing into the pin | the one current reference |
+| VREF | 1.0 V from a reference IC on the board; gate loads only plus the VTH divider (at most 1 uA) | the virtual ground |
+| IBIAS | 10 uA from the board, flowing into the pin | the one current reference |
+
+What drives these pins in every bench (impedances, decoupling, edges) is stated once, in
+"Bench sources: what the board gives the channel" below.
 
 All devices are `sg13_hv_nmos` / `sg13_hv_pmos`, `cap_cmim` and the kit's resistors. NMOS
 bodies go to VSSA; a PMOS body goes to its source or to VDDA.
+
+## Bench sources: what the board gives the channel
+
+The channel is the input of an industrial monitor chip: VDDA, VDDD and VREF come from regulators
+and a reference IC on its board, through the package and the chip's pads; IBIAS from a current
+source; CLK, RST_N and RANGE from logic drivers. Every transistor bench feeds the channel through
+these impedances, never from ideal sources: `spice/bench_sources.spice` holds them (subcircuits
+below), and the channel benches take them through `cfcbench::channel_run`. A `{vdd}` or `{vddd}`
+parameter is the regulator's set value; the IP's pin sits below it by the rail's IR drop.
+
+Each rail runs: source, its output resistance `r_src`, the board node with the decoupling
+capacitor `c_dec` (ESR `r_esr`) at the package pin, `r_bond` (board trace, package lead, bond
+wire) to the pad with `c_pad`, and `r_route` (the on-chip route) to the IP's pin.
+
+| pin | element | value | why this value |
+|---|---|---|---|
+| VDDA, VDDD | r_src | 0.2 Ohm | a board LDO above its loop bandwidth (~100 kHz), where its output capacitor takes over |
+| | c_dec, r_esr | 100 nF, 0.05 Ohm | one X7R 0402 per supply pin, next to the package: the usual practice |
+| | r_bond | 0.3 Ohm | ~2 mm of 25 um gold bond wire (~0.1 Ohm), package lead and board trace |
+| | c_pad | 10 pF | the pad, its rail clamp and the ring's well capacitance; no decoupling inside the IP is counted |
+| | r_route | 1 Ohm | ~1 mm of a 20 um TopMetal1 strap from the pad ring to the IP (0.018 Ohm/sq in the kit) |
+| VREF | r_src | 10 Ohm | a series reference IC's output impedance above its loop bandwidth (its DC load regulation is a few 0.1 Ohm); high, so the pin's decoupling has to do the work |
+| | c_dec, r_esr | 100 nF, 0.05 Ohm | the reference's output capacitor placed at the chip's pin, within most references' stable range |
+| | r_bond | 0.3 Ohm | as for the supplies |
+| | c_pad | 2 pF | a signal pad with its ESD diodes and no clamp |
+| | r_route | 5 Ohm | ~0.5 mm of a 10 um Metal3 line (0.088 Ohm/sq in the kit) from the pad to the IP; no series ESD resistor, since the pin feeds the VTH divider (~0.5 uA) and the resistor would carry the buffer's kicks into the OTA's INP |
+| IBIAS | source | 10 uA, from VDDA into the pin | the specification's bias current; drawn from VDDA so that the power row counts it |
+| | output resistance | 50 Mohm across the source | a cascoded or feedback current source on the board: 20 nA per volt across it; with the pin near 2.0 V it adds ~25 nA (0.25%) at tt |
+| | capacitance | 5 pF at the pin | the source's output, the board trace, the package and the pad |
+| CLK | edge, driver | 1 ns edges (0 to VDDD, 10 MHz), 300 Ohm | the specification's clock; a clock buffer's output resistance |
+| | load | 50 fF | the route and the controller's first clock buffer |
+| RST_N, RANGE | edge, driver | 1 ns edges, 1 kOhm | small logic drivers |
+| | load | 20 fF | the route and one input |
+
+Left out, and why: the ground's impedance (every bench refers its stimulus and its readings to the
+IP's ground, so a ground impedance would be common to both and needs the chip's ground plan); the
+inductance of the bond wires and traces (~1 nH/mm: it would ring with c_pad at 1-2 GHz, which
+the 120 us channel runs cannot resolve at their time step; for the buffer's kick, 0.24 mA peak
+within ~1 ns, it adds about 0.5 mV for that nanosecond and no net charge); the reference's and the
+regulators' noise.
+
+Subcircuits (`spice/bench_sources.spice`), their ports in order:
+
+| subcircuit | ports | parameters | job |
+|---|---|---|---|
+| addcfc_board | VDDA VDDD VREF IBIAS CLK RST_N RANGE VSS | va = {vdd}, vd = {vddd}, rng (1 high range, 0 low), trst (RST_N release), tclk (first rising clock edge) | the channel's whole board; supply currents are i(v.XNAME.xva.vsrc) and i(v.XNAME.xvd.vsrc) |
+| board_supply | PIN VSS | vset (the regulator's value) | one supply rail; its current is i(v.XNAME.vsrc) |
+| board_supply_ramp | PIN VSS | vset, tr (ramp from 0 V) | the same rail at power-up |
+| board_vref | PIN VSS | vset = 1.0, vac (AC stimulus at the reference's output) | the VREF pin |
+| board_ibias | SUP PIN VSS | idc = 10u | the bias current source |
+| board_drive | IN PIN VSS | r, c | a logic driver's resistance and the pin's load |
+| board_rail | SRC PIN VSS | r_src c_dec r_esr r_bond c_pad r_route | the rail network used by the three rails above |
+
+Where a block bench feeds a block a signal that comes from inside the channel (IB from the bias
+cell, VTH, VREFB, the gate drives, the phases, the integrator's virtual ground), that source stays
+ideal: it is no board pin, and each bench says so in its header.
 
 ## Bias distribution
 
