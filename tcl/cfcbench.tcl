@@ -158,12 +158,15 @@ proc cfcbench::channel_run {name opts} {
     set hi [expr {[dict get $o range] eq "h"}]
     set pwl [join [lmap x [dict get $o pwl] {format %.9g $x}] " "]
     set rpar [expr {[dict get $o rpar] ? "rch in 0 1e12" : "* the chamber's 1 Tohm is left out"}]
-    set rangev [expr {$hi ? "{vddd}" : "0"}]
+    set rangev [expr {$hi ? 1 : 0}]
     set dv0 [dict get $o dvstep0]
     set extra [dict get $o extra]
     set tstop [dict get $o tstop]
     set tmax [dict get $o tmax]
     set save [dict get $o save]
+    # the board's sources (supplies, VREF, IBIAS, logic drive), inlined like the channel
+    variable root
+    set board [inline [file join $root spice bench_sources.spice]]
     set plates ".ic v(xcfc.xinj.xl.a)=0 v(xcfc.xinj.xl.b)=1.0"
     for {set u 1} {$u <= 32} {incr u} { append plates "\n.ic v(xcfc.xinj.xh\[$u\].a)=0 v(xcfc.xinj.xh\[$u\].b)=1.0" }
     set body [subst -nocommands {
@@ -173,14 +176,10 @@ cch in 0 100p
 $rpar
 * what reads VINT: at most 0.3 pF (docs/interfaces.md)
 crd vint 0 0.3p
-* the bench's ideal sources
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vref vref 0 1.0
-ibias vdda ibias 10u
-vclk clk 0 pulse(0 {vddd} 25n 1n 1n 49n 100n)
-vrst rst_n 0 pwl(0 0 290n 0 291n {vddd})
-vrange range 0 $rangev
+* the board: supplies, VREF, IBIAS and the logic drive as doc/interfaces.md states them
+* (spice/bench_sources.spice): the clock's first rising edge at 25 ns, RST_N released at 290 ns
+$board
+xboard vdda vddd vref ibias clk rst_n range 0 addcfc_board va={vdd} vd={vddd} rng=$rangev trst=290n tclk=25n
 xcfc in vref ibias vint clk rst_n range
 + c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
@@ -195,7 +194,7 @@ $extra
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(in) v(vint) v(xcfc.vth) v(xcfc.cmp) v(xcfc.vrefb) v(win) v(ovf) v(range_q) v(vdda) v(vddd) i(vdda) i(vddd)
+save v(in) v(vint) v(xcfc.vth) v(xcfc.cmp) v(xcfc.vrefb) v(win) v(ovf) v(range_q) v(vdda) v(vddd) i(v.xboard.xva.vsrc) i(v.xboard.xvd.vsrc)
 + v(xcfc.g1a_l) v(xcfc.g1b_l) v(xcfc.g2a_l) v(xcfc.g2b_l)
 + v(xcfc.g1a_h) v(xcfc.g1b_h) v(xcfc.g2a_h) v(xcfc.g2b_h)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
@@ -214,8 +213,8 @@ let vrefb = v(xcfc.vrefb)
 let win = v(win)
 let ovf = v(ovf)
 let range_q = v(range_q)
-let ia = -i(vdda)
-let id = -i(vddd)
+let ia = -i(v.xboard.xva.vsrc)
+let id = -i(v.xboard.xvd.vsrc)
 let g1a_l = v(xcfc.g1a_l)
 let g1b_l = v(xcfc.g1b_l)
 let g2a_l = v(xcfc.g2a_l)
