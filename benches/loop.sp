@@ -10,23 +10,28 @@
 * Loop gain: Middlebrook's double injection at the break between the OTA's output (x, with the
 * comparators, the reader and the VINT wire) and C_f (y): run 1 drives vz (V(y) - V(x)), run 2
 * the shunt source iz into x; Tv = -V(x)/V(y), Ti = i_x/i_y, T = (Tv Ti - 1)/(Tv + Ti + 2).
+* Each copy has its own board (spice/bench_sources.spice: supplies, VREF, IBIAS with their
+* impedances and decoupling), so that neither copy's injection reaches the other through a
+* shared rail. The held gate drives (hi) stand for swdrv's outputs inside the channel and stay
+* ideal: they carry no AC signal.
 
 .include $ROOT/spice/addcfc_wires.spice
+.include $ROOT/spice/bench_sources.spice
 .param idc = {(vdd/2 - 1.0)/1e9}
 * starting guesses for the operating point (the integrator with 1 Gohm across C_f is stiff)
 .nodeset v(inl)=1.0 v(inh)=1.0 v(xl)={vdd/2} v(xh)={vdd/2} v(yl)={vdd/2} v(yh)={vdd/2} v(vthl)={1+(vdd-1)/3} v(vthh)={1+(vdd-1)/3}
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vref vref 0 1.0
 vhi hi 0 {vdd}
 
 * ---- low range: both arrays in phi1
-ibl vdda ibiasl 10u
-xbl ibiasl vref iotal ibufl icmpl iovrl vthl vovrl vdda 0 bias
-xol vref inl xl iotal vdda 0 ota
-xcl xl vthl cl icmpl vdda 0 vddd comparator
-xvl xl vovrl ovl iovrl vdda 0 vddd comparator
+xvddal vddal 0 board_supply vset={vdd}
+xvdddl vdddl 0 board_supply vset={vddd}
+xvrefl vrefl 0 board_vref
+xibl vddal ibiasl 0 board_ibias
+xbl ibiasl vrefl iotal ibufl icmpl iovrl vthl vovrl vddal 0 bias
+xol vrefl inl xl iotal vddal 0 ota
+xcl xl vthl cl icmpl vddal 0 vdddl comparator
+xvl xl vovrl ovl iovrl vddal 0 vdddl comparator
 crl xl 0 0.3p
 vzl yl xl dc 0 ac 1
 izl 0 xl dc 0 ac 0
@@ -35,16 +40,19 @@ rdcl yl inl 1e9
 cchl inl 0 100p
 rchl inl 0 1e12
 idl inl 0 {idc}
-xbufl vref vrefbl ibufl vdda 0 vref_buf
+xbufl vrefl vrefbl ibufl vddal 0 vref_buf
 xinjl inl vrefbl 0 hi hi 0 0 hi hi 0 0 injector
 xwl inl xl vrefbl vthl cl ovl hi hi 0 0 hi hi 0 0 0 addcfc_wires
 
 * ---- high range: the high array in phi2, the low one in phi1
-ibh vdda ibiash 10u
-xbh ibiash vref iotah ibufh icmph iovrh vthh vovrh vdda 0 bias
-xoh vref inh xh iotah vdda 0 ota
-xch xh vthh ch icmph vdda 0 vddd comparator
-xvh xh vovrh ovh iovrh vdda 0 vddd comparator
+xvddah vddah 0 board_supply vset={vdd}
+xvdddh vdddh 0 board_supply vset={vddd}
+xvrefh vrefh 0 board_vref
+xibh vddah ibiash 0 board_ibias
+xbh ibiash vrefh iotah ibufh icmph iovrh vthh vovrh vddah 0 bias
+xoh vrefh inh xh iotah vddah 0 ota
+xch xh vthh ch icmph vddah 0 vdddh comparator
+xvh xh vovrh ovh iovrh vddah 0 vdddh comparator
 crh xh 0 0.3p
 vzh yh xh dc 0 ac 1
 izh 0 xh dc 0 ac 0
@@ -53,13 +61,13 @@ rdch yh inh 1e9
 cchh inh 0 100p
 rchh inh 0 1e12
 idh inh 0 {idc}
-xbufh vref vrefbh ibufh vdda 0 vref_buf
+xbufh vrefh vrefbh ibufh vddah 0 vref_buf
 xinjh inh vrefbh 0 hi hi 0 0 0 0 hi hi injector
 xwh inh xh vrefbh vthh ch ovh hi hi 0 0 0 0 hi hi 0 addcfc_wires
 
 .control
 op
-let vmid = v(vdda)/2
+let vmid = v(vddal)/2
 if abs(v(xl) - vmid) > 0.15
   echo "Error: OUT of the low-range copy is not near VDDA/2"
 end

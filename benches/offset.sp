@@ -12,8 +12,11 @@
 .param rdc = 10meg
 .param idc = {(vdd/2 - 1.0)/rdc}
 
-vdd vdda 0 {vdd}
-vref inp 0 1.0
+* the board's VDDA and VREF (spice/bench_sources.spice); IB stands for the bias cell's output
+* inside the channel (no board pin) and stays an ideal 10 uA
+.include $ROOT/spice/bench_sources.spice
+xvdd vdda 0 board_supply vset={vdd}
+xvref inp 0 board_vref
 iib vdda ib 10u
 xdut inp inn out ib vdda 0 ota
 cl out 0 0.4p

@@ -8,6 +8,7 @@
 * before the cycle).
 
 .include $ROOT/spice/addcfc_wires.spice
+.include $ROOT/spice/bench_sources.spice
 
 * the leaf cells as the channel connects them (spice/addcfc.spice), with a probe in the
 * injector's IN lead
@@ -28,13 +29,15 @@ cch in 0 100p
 rch in 0 1e12
 crd vint 0 0.3p
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vref vref 0 1.0
-ibias vdda ibias 10u
+* the board's supplies, reference and bias current (spice/bench_sources.spice)
+xvdda vdda 0 board_supply vset={vdd}
+xvddd vddd 0 board_supply vset={vddd}
+xvref vref 0 board_vref
+xibias vdda ibias 0 board_ibias
 
-* phases: cycle k starts (phi1 falls) at t_k; phi2 from t_k+50n to t_k+200n; phi1 back at
-* t_k+250n. Low range at 1.0, 1.5, 2.0 us; high range at 2.5 us. Edges 1 ns.
+* phases: ideal PWL sources with 1 ns edges, as the controller's d_cosim bridge drives swdrv
+* inside the channel (no board pin). Cycle k starts (phi1 falls) at t_k; phi2 from t_k+50n to
+* t_k+200n; phi1 back at t_k+250n. Low range at 1.0, 1.5, 2.0 us; high range at 2.5 us.
 vp1l phi1_l 0 pwl(0 {vddd} 1.0u {vddd} 1.001u 0 1.25u 0 1.251u {vddd}
 + 1.5u {vddd} 1.501u 0 1.75u 0 1.751u {vddd} 2.0u {vddd} 2.001u 0 2.25u 0 2.251u {vddd})
 vp2l phi2_l 0 pwl(0 0 1.05u 0 1.051u {vddd} 1.2u {vddd} 1.201u 0
