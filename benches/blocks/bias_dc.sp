@@ -1,9 +1,12 @@
 * bias_dc: bias output currents into 1.0 V and 1.6 V loads, VTH and VOVR against their targets,
 * and the bias cell's own supply current (IBIAS included)
+* Sources: VDDA, VREF and IBIAS from the board (spice/bench_sources.spice), IBIAS with its
+* 50 Mohm output resistance (i_own counts what it adds)
+.include $ROOT/spice/bench_sources.spice
 xb ibias vref ib_ota ib_buf ib_cmp ib_ovr vth vovr vdda 0 bias
-vdda vdda 0 {vdd}
-vref vref 0 1.0
-iref vdda ibias 10u
+xvdda vdda 0 board_supply vset={vdd}
+xvref vref 0 board_vref
+xiref vdda ibias 0 board_ibias
 * the receiving cells hold their IB pins between 0.6 and 1.6 V
 vo1 ib_ota 0 {vload}
 vo2 ib_buf 0 {vload}
@@ -18,8 +21,8 @@ let i_cmp = i(vo3)*1e6
 let i_ovr = i(vo4)*1e6
 let vth_err = (v(vth) - (1 + (v(vdda)-1)/3))*1000
 let vovr_err = (v(vovr) - (1 + 0.68*(v(vdda)-1)))*1000
-let i_own = (-i(vdda) - i(vo1) - i(vo2) - i(vo3) - i(vo4))*1e6
-let i_vref = -i(vref)*1e6
+let i_own = (-i(v.xvdda.vsrc) - i(vo1) - i(vo2) - i(vo3) - i(vo4))*1e6
+let i_vref = -i(v.xvref.vsrc)*1e6
 let vth = v(vth)
 let vovr = v(vovr)
 echo "i_ota_ua = $&i_ota"

@@ -2,10 +2,14 @@
 * at the loop threshold VTH (x1) and at the overload threshold VOVR (x2)
 .param vth={1+(vdd-1)/3}
 .param vovr={1+0.68*(vdd-1)}
+* Sources: VDDA and VDDD from the board (spice/bench_sources.spice). IB stands for the bias
+* cell's 5 uA output inside the channel (no board pin) and stays ideal; INN (VTH, VOVR from the
+* bias cell) and INP are the measurement's stimulus and stay ideal.
+.include $ROOT/spice/bench_sources.spice
 x1 inp1 inn1 out1 ib1 vdda 0 vddd comparator
 x2 inp2 inn2 out2 ib2 vdda 0 vddd comparator
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+xvdda vdda 0 board_supply vset={vdd}
+xvddd vddd 0 board_supply vset={vddd}
 ib1 vdda ib1 5u
 ib2 vdda ib2 5u
 vinn1 inn1 0 {vth}
@@ -26,7 +30,7 @@ meas tran tdf when v(out1)=$&dh fall=2
 meas tran tup2 when v(out2)=$&dh rise=1
 meas tran tdn2 when v(out2)=$&dh fall=1
 meas tran tdr2 when v(out2)=$&dh rise=2
-meas tran ia avg i(vdda) from=1u to=9u
+meas tran ia avg i(v.xvdda.vsrc) from=1u to=9u
 let hyst_mv = (tup/10u*0.06 - 0.03)*1000 - ((20u - tdn)/10u*0.06 - 0.03)*1000
 let trip_mv = ((tup/10u*0.06 - 0.03)*1000 + ((20u - tdn)/10u*0.06 - 0.03)*1000)/2
 let delay_ns = max((tdr-20.5005u)*1e9, (tdf-21.0005u)*1e9)

@@ -13,11 +13,15 @@
 *          alone (1 V AC behind its 1 F) and gives the input capacitance at 1 MHz with OUT at AC
 *          ground, the load that the OTA adds to IN; its DC gate current is printed in pA.
 * Each operating point is checked: the loop must hold OUT within 1 mV of V(set).
+* Sources: each copy's VDDA from its own board rail (spice/bench_sources.spice). INP is the
+* measurement's input (DC 1.0 V and the 1 V AC) and stays ideal; IB stands for the bias cell's
+* output inside the channel (no board pin) and stays an ideal 10 uA.
 
+.include $ROOT/spice/bench_sources.spice
 .param vmid = {vdd/2}
 
 * copy 1: gain over the output range
-vdd1 vdda1 0 {vdd}
+xvdd1 vdda1 0 board_supply vset={vdd}
 iib1 vdda1 ib1 10u
 vinp1 inp1 0 dc 1.0 ac 1
 vset1 set1 0 dc {vmid}
@@ -28,7 +32,7 @@ xdut1 inp1 inn1 out1 ib1 vdda1 0 ota
 cl1 out1 0 0.4p
 
 * copy 2: transconductance into an AC short at VDDA/2
-vdd2 vdda2 0 {vdd}
+xvdd2 vdda2 0 board_supply vset={vdd}
 iib2 vdda2 ib2 10u
 vinp2 inp2 0 dc 1.0 ac 1
 vset2 set2 0 dc {vmid}
@@ -50,7 +54,7 @@ end
 if abs(v(out2) - v(set2)) > 1e-3
   echo "Error: the DC loop did not hold OUT of copy 2 at VDDA/2"
 end
-let tmp = -i(vdd1) * 1e6
+let tmp = -i(v.xvdd1.vsrc) * 1e6
 set i_ua = "$&tmp"
 let tmp = i(lfb1) * 1e12
 set iin_pa = "$&tmp"

@@ -18,12 +18,17 @@
 
 .param ibias_in = {(vdd/2 - 1.0)/1e9}
 
-vdd vdda 0 {vdd}
-vref vref 0 1.0
+* Sources: VDDA and VREF from the board (spice/bench_sources.spice), one board per copy so that
+* neither copy's injection reaches the other through a shared rail. The high range's C_ref
+* returns to vrefb, an ideal 1.0 V standing for the buffer's output inside the channel (the
+* whole channel's loop, with vref_buf, is benches/loop.sp). IB stands for the bias cell's output.
+.include $ROOT/spice/bench_sources.spice
 
 * low range
-iibl vdda ibl 10u
-xdutl vref inl xl ibl vdda 0 ota
+xvddl vddal 0 board_supply vset={vdd}
+xvrefl vrefl 0 board_vref
+iibl vddal ibl 10u
+xdutl vrefl inl xl ibl vddal 0 ota
 cll xl 0 0.4p
 vzl yl xl dc 0 ac 1
 izl 0 xl dc 0 ac 0
@@ -34,8 +39,11 @@ rdetl inl 0 1e12
 idcl inl 0 {ibias_in}
 
 * high range
-iibh vdda ibh 10u
-xduth vref inh xh ibh vdda 0 ota
+xvddh vddah 0 board_supply vset={vdd}
+xvrefh vrefh 0 board_vref
+vrefb vrefb 0 1.0
+iibh vddah ibh 10u
+xduth vrefh inh xh ibh vddah 0 ota
 clh xh 0 0.4p
 vzh yh xh dc 0 ac 1
 izh 0 xh dc 0 ac 0
@@ -46,12 +54,12 @@ rdeth inh 0 1e12
 idch inh 0 {ibias_in}
 rswb inh bh 1k
 xcref bh ah cap_cmim w=51.6u l=51.6u
-rswa ah vref 1k
+rswa ah vrefb 1k
 
 .control
 set num_threads=1
 op
-let vmid = v(vdda) / 2
+let vmid = v(vddal) / 2
 if abs(v(xl) - vmid) > 0.1
   echo "Error: OUT of the low-range copy is not near VDDA/2"
 end

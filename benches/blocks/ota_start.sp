@@ -10,24 +10,28 @@
 * the ramped copy's IB pin voltage. The row ota_startup judges the ratio; a live copy that is not live voids
 * the run.
 
-vdd vdda 0 pwl(0 0 5u {vdd})
-vref vref 0 1.0
+* Sources: VDDA from the board's rail with its regulator ramped (board_supply_ramp), VREF from
+* the board's reference, already up (spice/bench_sources.spice). The IB sources stand for the
+* bias cell inside the channel (no board pin).
+.include $ROOT/spice/bench_sources.spice
+xvdd vdda 0 board_supply_ramp vset={vdd} tr=5u
+xvref vref 0 board_vref
 bib vdda ib i = 10u * min(time/5u, 1) * (1 - exp(-max(v(vdda) - 0.8 - v(ib), 0) / 0.05))
 xdut vref vref out ib vdda 0 ota
 cl out 0 0.4p
 
 * the live copy
-vlive vddl 0 {vdd}
+xvlive vddl 0 board_supply vset={vdd}
 ilive vddl ibl 10u
 xlive vref vref outl ibl vddl 0 ota
 cll outl 0 0.4p
 
 .control
 set num_threads=1
-save v(ib) i(vdd) i(vlive)
+save v(ib) i(v.xvdd.vsrc) i(v.xvlive.vsrc)
 tran 10n 20u
-meas tran i_end find i(vdd) at=19.9u
-meas tran il_end find i(vlive) at=19.9u
+meas tran i_end find i(v.xvdd.vsrc) at=19.9u
+meas tran il_end find i(v.xvlive.vsrc) at=19.9u
 meas tran vib_end find v(ib) at=19.9u
 let tmp = -i_end * 1e6
 let tmpl = -il_end * 1e6

@@ -25,8 +25,12 @@
 .param t2 = 300n
 .param t3 = 450n
 
-vdd vdda 0 {vdd}
-vref vref 0 {vrefv}
+* Sources: VDDA and VREF from the board (spice/bench_sources.spice). VREFB stands for the
+* buffer's output, IB for the bias cell's 10 uA, the gates for swdrv's outputs: all inside the
+* channel, they stay ideal (vref_buf has its own benches).
+.include $ROOT/spice/bench_sources.spice
+xvdd vdda 0 board_supply vset={vdd}
+xvref vref 0 board_vref vset={vrefv}
 vrefb vrefb 0 {vrefv}
 iib vdda ib 10u
 

@@ -7,10 +7,14 @@ cw1 g1a_h 0 100f
 cw2 g1b_h 0 100f
 cw3 g2a_h 0 100f
 cw4 g2b_h 0 100f
+* IN (the integrator's virtual ground) and VREFB (the buffer's output) are nodes inside the
+* channel and stay ideal here; VDDA and VDDD come from the board (spice/bench_sources.spice).
+* The phases stand for the controller's outputs (d_cosim bridge, 1 ns edges) and stay ideal.
 vin in 0 1.0
 vrefb vrefb 0 1.0
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+.include $ROOT/spice/bench_sources.spice
+xvdda vdda 0 board_supply vset={vdd}
+xvddd vddd 0 board_supply vset={vddd}
 * low range idle in phi1
 vp1l phi1_l 0 {vddd}
 vp2l phi2_l 0 0
@@ -30,8 +34,8 @@ meas tran ta2f when v(g2a_h)=$&vh fall=3
 meas tran tin1f when v(phi1_h)=$&dh fall=3
 meas tran tb1f when v(g1b_h)=$&vh fall=3
 meas tran ta1f when v(g1a_h)=$&vh fall=3
-meas tran iavg avg i(vdda) from=450n to=1500n
-meas tran idavg avg i(vddd) from=450n to=1500n
+meas tran iavg avg i(v.xvdda.vsrc) from=450n to=1500n
+meas tran idavg avg i(v.xvddd.vsrc) from=450n to=1500n
 let up_ns = (tb2r - tin2r)*1e9
 let gap2_ns = (ta2f - tb2f)*1e9
 let gap1_ns = (ta1f - tb1f)*1e9

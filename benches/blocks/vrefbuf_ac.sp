@@ -15,23 +15,28 @@
 * pm0_deg, pm5_deg (worst over every 0 dB crossing). The DC loop gain is not printed: at
 * low frequency the common-mode gain through the tail is not negligible against 1 - H,
 * so H/(1 - H) there is not the loop gain; near the crossover the error is ~1/CMRR.
+* Sources: VDDA and VREF from the board (spice/bench_sources.spice). The AC stimulus is the
+* reference IC's output (vac = 1); H is taken from the VREF pin (IN) to OUT, so the board's
+* impedance and decoupling stay in place and do not enter the ratio. IB stands for the bias
+* cell's output inside the channel (no board pin) and stays an ideal 10 uA.
 
+.include $ROOT/spice/bench_sources.spice
 .param cload=0
-VDD  vdda 0 {vdd}
+xvdd vdda 0 board_supply vset={vdd}
 VSS  vssa 0 0
-VREF vref 0 DC 1.0 AC 1
+xvref vref 0 board_vref vac=1
 IB   vdda ib 10u
 XDUT vref vrefb ib vdda vssa vref_buf
 CL   vrefb 0 {cload}
 
 .control
 set num_threads=1
-save v(vrefb)
+save v(vrefb) v(vref)
 set fail = 0
 foreach cl 1e-18 5e-12
   alter CL = $cl
   ac dec 100 10 2e9
-  let h = v(vrefb)
+  let h = v(vrefb) / v(vref)
   let t = h / (1 - h)
   let tdb = db(t)
   let tph = 180 / pi * cph(t)

@@ -12,10 +12,16 @@
 *   dip_v     largest drop of VREFB below its quiescent value
 *   settle_mv worst |VREFB - quiescent VREFB| 100 ns after each rising phase edge, in mV
 *   end2_mv   worst |VREFB - quiescent VREFB| at the end of phi2 (the charge's instant)
+*   vref_kick_mv  largest excursion of the VREF pin from its quiescent value (the buffer's
+*             input kick into the board's reference impedance)
+* Sources: VDDA and VREF from the board (spice/bench_sources.spice). IB stands for the bias cell's output inside the channel (no board pin) and stays an ideal 10 uA;
+* VINJ stands for the integrator's virtual ground and the gate drives for swdrv's outputs, both
+* inside the channel: they are the bench's stimulus and stay ideal.
 
-VDD  vdda 0 {vdd}
+.include $ROOT/spice/bench_sources.spice
+xvdd vdda 0 board_supply vset={vdd}
 VSS  vssa 0 0
-VREF vref 0 1.0
+xvref vref 0 board_vref
 VINJ injin 0 1.0
 IB   vdda ib 10u
 XDUT vref vrefb ib vdda vssa vref_buf
@@ -73,22 +79,25 @@ VG2A g2a 0 PULSE(0 {vdd} 250n 1n 1n 152n 350n)
 
 .control
 set num_threads=1
-save v(vrefb) v(ib) i(VDD)
+save v(vrefb) v(ib) v(vref) i(v.xvdd.vsrc)
 tran 0.1n 1610n 0 0.2n
 * uniform 0.1 ns grid: index = t / 0.1 ns
-linearize v(vrefb) v(ib) i(VDD)
+linearize v(vrefb) v(ib) v(vref) i(v.xvdd.vsrc)
 if length(time) < 16101
   echo "vrefbuf_dip: transient did not reach its end"
   quit 1
 end
 let vb = v(vrefb)
-let iq = -i(VDD)
+let iq = -i(v.xvdd.vsrc)
 * quiescent: 100 to 190 ns
 let vq = mean(vb[1000,1900])
 let i_ua = mean(iq[1000,1900]) * 1e6
 let vib = v(ib)
 let vib_v = mean(vib[1000,1900])
 let dip_v = vq - vecmin(vb[2000,16100])
+let vr = v(vref)
+let vrq = mean(vr[1000,1900])
+let vref_kick_mv = vecmax(abs(vr[2000,16100] - vrq)) * 1e3
 * 100 ns after each rising edge (edge = start of the 1 ns gate ramp)
 let tchk = vector(8)
 let tchk[0] = 350
@@ -127,5 +136,6 @@ echo "i_ua = $&i_ua"
 echo "dip_v = $&dip_v"
 echo "settle_mv = $&settle_mv"
 echo "end2_mv = $&end2_mv"
+echo "vref_kick_mv = $&vref_kick_mv"
 .endc
 .end

@@ -6,10 +6,13 @@
 * (drift under 1 uV over the last 0.5 us) and that the loop is in its linear range
 * (|V(OUT) - V(IN)| < 50 mV) before it prints; otherwise it prints nothing and exits 1.
 * Prints vos_mv = V(OUT) - V(IN) in mV (run with mismatch samples for its sigma).
+* Sources: VDDA and VREF from the board (spice/bench_sources.spice); IN is the VREF pin.
+* IB stands for the bias cell's output inside the channel (no board pin) and stays an ideal 10 uA.
 
-VDD  vdda 0 {vdd}
+.include $ROOT/spice/bench_sources.spice
+xvdd vdda 0 board_supply vset={vdd}
 VSS  vssa 0 0
-VREF vref 0 1.0
+xvref vref 0 board_vref
 IB   vdda ib 10u
 XDUT vref vrefb ib vdda vssa vref_buf
 
