@@ -110,9 +110,10 @@ therefore 64.0 deg by the exact break.
   the pair should remove most of it (not tried).
 - **Kicks at the pins.** At each edge the pair's tail and M6's gate move by tens to hundreds
   of mV. Through M2's gate this returns up to ~40 fC (0.24 mA peak) to the VREF pin, which is
-  also the OTA's INP. IB moves by 12 mV for ~20 ns (tt, hand run of vrefbuf_dip). Both are
-  invisible with the benches' ideal sources. The channel's VREF source impedance decides
-  whether the VREF kick matters.
+  also the OTA's INP. IB moves by 12 mV for ~20 ns (tt, hand run of vrefbuf_dip). With the
+  board's VREF source (doc/interfaces.md) the pin moves by 1.24 to 1.35 mV at the edges
+  (vrefbuf_dip.vref_kick_mv), and the conversion figures do not move: see "Bench sources and
+  the VREF kick" below.
 - **GBW margin at ff_hot** is 11% (22.3 MHz) and the PM margin 4 to 5 deg. Extraction will
   eat into both, not into the dip settling.
 ## ota (integrator OTA)
@@ -269,3 +270,102 @@ For the flow and the channel:
   counted and printed (`cosim_backsteps`, `cosim_backstep_max_ps`); a longer one still fails the
   run, and the COUNT and phase-order checks of each channel run would catch a logic event lost to
   it. The sign-off run then saw 5 to 7 back steps of at most 72.4 ps at ff_hot, none elsewhere.
+
+## Bench sources and the VREF kick
+
+Every transistor bench now feeds the channel from the board's sources (doc/interfaces.md, "Bench
+sources: what the board gives the channel"; `spice/bench_sources.spice`): VREF from a reference
+IC with 10 Ohm, 100 nF at the package pin and 5.3 Ohm of bond wire and on-chip route to the IP;
+the supplies from LDOs through 1.3 Ohm with 100 nF at the pin; IBIAS with 50 Mohm and 5 pF;
+CLK, RST_N and RANGE with 1 ns edges from 300 Ohm / 1 kOhm drivers. The question was whether
+vref_buf's input kick (~40 fC into the VREF pin at each phase edge, also the OTA's INP) moves
+the conversion once the VREF pin has a real source impedance.
+
+**The kick at the pin.** vrefbuf_dip now prints the VREF pin's largest excursion from its
+quiescent value over four back-to-back high-range cycles: 1.25 / 1.24 / 1.35 mV at tt / ss_cold /
+ff_hot (`signoff sim signoff/addcfc.toml vrefbuf_dip --corner C`, schematic, the benches of
+commit 5cd4bc5). That is the 0.24 mA peak across the 5.3 Ohm between the pin and the decoupling
+capacitor, for a few nanoseconds after each edge; the 40 fC itself moves the 100 nF by 0.4 nV.
+
+**The channel, ideal against board sources** (conv_high at tt, schematic netlists):
+
+| figure | ideal sources | board sources | moved | a tenth of the limit |
+|---|---|---|---|---|
+| err_1u_pct (row conv_high_1u, converts_tt) | +0.06097% | +0.06075% | -0.0002% | 0.1% |
+| err_9u_pct (row conv_high_9u) | -0.18266% | -0.18245% | +0.0002% | 0.1% |
+| residue_1u_pct / residue_9u_pct | -0.111 / +0.381% | -0.107 / +0.384% | | |
+| dvstep_mv | 999.317 | 999.16 | -0.16 mV | |
+| qref_fc | 4006.88 | 4006.7 | -0.004% | |
+| fit_rms_uv | 146.0 | 119.8 | | |
+| VINT min / max over the measured windows (V) | 0.8429 / 2.2773 | 0.8432 / 2.2752 | | |
+| VTH ripple at 1 uA / 9 uA (mV) | 0.797 / 1.249 | 0.798 / 1.256 | | |
+| OVF, extra comparator trips, d_cosim back steps | 0, 0, 0 | 0, 0, 0 | | |
+
+- Ideal sources: the lead's baseline sign-off run of main at commit 35a1b63, its conv_high item
+  at tt (`signoff run signoff/addcfc.toml`, 4676 s). The channel, its leaves and conv.tcl are the
+  same at 69b2013, where this branch starts; between the two commits only the run's .spiceinit
+  moved from the bench to signoff, with the same lines.
+- Board sources: `signoff sim signoff/addcfc.toml conv_high --corner tt` on branch `sources`, the
+  tree of commit bea5fe4 (channel_run with addcfc_board), 2144 s.
+
+Both rows move by 0.0002% of reading, a five-hundredth of a tenth of their limit. No circuit fix
+was needed, and none was made. This fits the kick's timing: the large kicks follow the edges
+that connect the plates to VREFB (phi2 and phi1 rising), last a few nanoseconds, and their
+charge comes back out of the decoupling capacitor; when the B switches open at the end of phi2
+(where the charge is fixed; VREFB is then within 0.001 mV, vrefbuf_dip.end2_mv) and when WIN
+samples VINT, the buffer and the pin are quiet. dV_step reads 0.16 mV (0.016%) smaller with
+the board; its cause was not isolated (the fit's rms residue is 120 to 146 uV), and the
+same-run calibration takes a shift common to both points out.
+Not run with board sources: conv_high at ss_cold and ff_hot, conv_low, dynamic, step, power,
+leakage, negative and overload (the channel benches take the board through channel_run, so
+the lead's next sign-off run is the first to show them).
+
+The block benches at tt, ideal (a copy of 69b2013) against board sources (the benches of commit
+5cd4bc5), `signoff sim signoff/addcfc.toml BENCH --corner tt --samples 0`, schematic, nominal
+devices (no mismatch draw):
+
+| bench: figure (row) | ideal | board |
+|---|---|---|
+| vrefbuf_ac: pm5_deg (vref_buf_phase_margin, >= 60), gbw5_mhz | 72.37, 26.07 | 72.35, 26.05 |
+| loop: pm_low_deg, pm_high_deg (phase_margin_low/high, >= 60) | 81.14, 81.55 | 81.10, 81.52 |
+| loop: fu_low_mhz, fu_high_mhz | 4.857, 4.676 | 4.867, 4.686 |
+| ratio: q_high_over_low (charge_ratio, 31.68 to 32.32), eps_high_mv | 32.008, -0.326 | 32.007, -0.329 |
+| offset: vos_mv, one nominal run (integrator_offset) | 0.0290 | 0.0290 |
+| ota_step: eps_mv (vint_reader_settling, +-1.5) | 0.152 | 0.151 |
+| ota_start: startup_ratio (ota_startup, 0.9 to 1.1) | 1.000 | 1.000 |
+| ota_loop: pm_low_deg, pm_high_deg | 81.09, 81.87 | 81.06, 81.85 |
+| ota_dc: gm_ms, a0_min_db, i_ua | 3.646, 77.94, 425.4 | 3.646, 77.94, 425.4 |
+| vrefbuf_dip: dip_v, settle_mv, i_ua | 0.648, 0.0023, 134.96 | 0.648, 0.0025, 134.96 |
+| vrefbuf_offset: vos_mv | 1.751 | 1.751 |
+| cmp_t: hyst_mv, delay_ns, i_ua | 6.558, 16.9, 17.990 | 6.558, 16.9, 18.005 |
+| swdrv_t: gap_min_ns, up_ns, i_ua | 3.315, 1.566, 8.83 | 3.315, 1.566, 8.85 |
+| bias_dc: i_ota_ua, i_cmp_ua, vth_err_mv | 10.001, 5.0205, -0.002 | 10.026, 5.0328, +0.003 |
+
+vrefbuf_ac also at ss_cold / ff_hot with board sources: pm5_deg 74.22 / 65.24, gbw5_mhz 34.91 /
+22.27 (ideal: 74.22 / 65.26, 34.95 / 22.28). The bias currents rise by 0.25%: the IBIAS source's
+50 Mohm with the pin near 2.0 V. The loop's phase margins read as before with the board's
+impedances in the AC analysis (each copy on its own board). Not run: the mismatch rows'
+samples (ratio 30 a corner, offset 100), and the block benches at ss_cold and ff_hot other than
+vrefbuf_ac and vrefbuf_dip.
+
+## Planted circuit fault: RZ shorted
+
+`tests/faults/rz_shorted.patch` (a deliberate test bug, `[[fault]]` in signoff/addcfc.toml, built
+by `make -s netlist`) labels the top plate of vref_buf's Miller capacitor CC `x1` instead of
+`xz`: CC then joins M6's gate directly and RZ carries no current. The zero that RZ puts near the
+crossover is gone and a right-half-plane zero at gm6/CC takes its place. Row
+vref_buf_phase_margin (vrefbuf_ac.pm5_deg >= 60 deg) catches it at every corner:
+
+| corner | pm5_deg with the fault | pm5_deg without | gbw5_mhz with / without |
+|---|---|---|---|
+| tt | 37.96 | 72.35 | 20.28 / 26.05 |
+| ss_cold | 39.15 | 74.22 | 21.66 / 34.91 |
+| ff_hot | 36.25 | 65.24 | 19.42 / 22.27 |
+
+Runs: by hand, `signoff sim signoff/addcfc.toml vrefbuf_ac --corner C` on a scratch copy of the
+branch with the patch applied and `make netlist` (with the fault), and on the branch (without),
+schematic, benches of commit 5cd4bc5. `signoff run signoff/addcfc.toml --only faults` reported
+the faulted copy's row failed at all three corners (36.25 to 39.15 deg). Its other half, the
+clean copy's run, runs every row of the specification (a whole sign-off's simulations) and was
+stopped after 20 minutes to keep within this machine's share; the clean row's pass is the hand
+runs above.
