@@ -12,6 +12,8 @@
 *     make rtl && ngspice -b benches/blocks/ctrl_cosim.sp
 * Prints name = number lines; cosim_ok = 1 when COUNT equals the phi2 pulses of its window,
 * TICKS the WIN spacing, RANGE_Q the high range and OVF is clear.
+* Its sources stay ideal: the deck holds no transistor and runs with plain ngspice (no signoff,
+* so no $ROOT include); the board's logic drive (spice/bench_sources.spice) is in every channel run.
 
 .param vddd = 1.2        $ logic supply, tt
 .param vth  = 1.77       $ VTH at 3.3 V

@@ -1,5 +1,8 @@
 * injector_q: charge per transfer of the injector alone, ideal IN and VREFB at 1.0 V
 * Phases as the controller makes them (one-tick gaps), with B opening 3 ns before A.
+* No board source: the injector takes no supply, VREF or IBIAS pin. IN (the virtual ground),
+* VREFB (the buffer's output) and the gate drives (swdrv's outputs) are nodes inside the channel
+* and the measurement's stimulus, so they stay ideal; the charge is read through vin.
 xinj in vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 vin in 0 1.0
 vrefb vrefb 0 1.0
