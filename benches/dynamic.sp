@@ -23,6 +23,7 @@
 * counts, and V(IN) below VREF in the 9 uA span (the ramp offset).
 
 .include $ROOT/spice/addcfc_wires.spice
+.include $ROOT/spice/bench_sources.spice
 
 * the corner's capacitor scale, and the schedule built on it
 .param cp = {cap_cpara}
@@ -52,10 +53,12 @@ cch in 0 100p
 rch in 0 1e12
 crd vint 0 0.3p
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vref vref 0 1.0
-ibias vdda ibias 10u
+* the board's supplies, VREF and IBIAS (spice/bench_sources.spice, doc/interfaces.md); the phases
+* stand for the controller's outputs and stay ideal
+xvdda vdda 0 board_supply vset={vdd}
+xvddd vddd 0 board_supply vset={vddd}
+xvref vref 0 board_vref
+xibias vdda ibias 0 board_ibias
 
 * the low range idles in phi1; the high range's phases
 vp1l phi1_l 0 {vddd}

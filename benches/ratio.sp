@@ -2,8 +2,12 @@
 *
 * The controller's fixed phase sequence as PWL sources (one-tick gaps, 150 ns transfer): three
 * low-range cycles, then one high-range cycle, from a settled idle channel with no chamber
-* current. The charge of each cycle is the integral of the current that the injector puts into
-* IN over the whole 350 ns cycle (clock feedthrough and charge injection included). epsilon is
+* current. The charge of each cycle is what the injector puts into IN over the whole 350 ns cycle
+* (clock feedthrough and charge injection included), read on a charge meter: the probe's current
+* into an ideal 1 pF, integrated by the simulator with the circuit's own method, so that the
+* charge between two quiet instants does not depend on the time steps (a .meas integral of the
+* sampled current read 0.1 to 0.5% high, depending on reltol and the largest step:
+* doc/design-notes.md, "Simulation cost"). epsilon is
 * what the transfer's step leaves on IN at the end of phi2 (V(IN) when G2B falls, against V(IN)
 * before the cycle).
 
@@ -17,6 +21,10 @@ xota vref in vint ib_ota vdda 0 ota
 xcf in vint cap_cmim w=51.59e-6 l=51.59e-6 m=1
 xbuf vref vrefb ib_buf vdda 0 vref_buf
 vprobe in inj 0
+* the charge meter: V(qm) = the charge into IN through vprobe, in pC
+fq 0 qm vprobe -1
+cq qm 0 1p
+rq qm 0 1e18
 xinj inj vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
@@ -46,15 +54,23 @@ vp1h phi1_h 0 pwl(0 {vddd} 2.5u {vddd} 2.501u 0 2.75u 0 2.751u {vddd})
 vp2h phi2_h 0 pwl(0 0 2.55u 0 2.551u {vddd} 2.7u {vddd} 2.701u 0)
 
 * VINT starts 0.8 V below VDDA, so that the high-range step (1 V down) stays in the OTA's range
-.ic v(in)=1.0 v(vint)={vdd - 0.8}
+.ic v(in)=1.0 v(vint)={vdd - 0.8} v(qm)=0
 
 .control
-tran 0.5n 3.1u 0 1n
-let iq = -i(vprobe)
-meas tran ql1 integ iq from=0.95u to=1.45u
-meas tran ql2 integ iq from=1.45u to=1.95u
-meas tran ql3 integ iq from=1.95u to=2.45u
-meas tran qh integ iq from=2.45u to=3.05u
+* reltol 1e-3 and 20 ns steps in the quiet stretches: the meter's reading moved by 0.0003 in the
+* ratio against reltol 1e-4 and 1 ns (doc/design-notes.md, "Simulation cost")
+option reltol=1e-3
+tran 0.5n 3.1u 0 20n
+* the meter between quiet instants: before the first cycle and after each
+meas tran m0 find v(qm) at=0.95u
+meas tran m1 find v(qm) at=1.45u
+meas tran m2 find v(qm) at=1.95u
+meas tran m3 find v(qm) at=2.45u
+meas tran m4 find v(qm) at=3.05u
+let ql1 = (m1 - m0)*1p
+let ql2 = (m2 - m1)*1p
+let ql3 = (m3 - m2)*1p
+let qh = (m4 - m3)*1p
 meas tran vin_l0 find v(in) at=0.99u
 meas tran tfl when v(g2b_l)=1.5 fall=3
 meas tran vin_lend find v(in) when v(g2b_l)=1.5 fall=3
