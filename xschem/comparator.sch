@@ -4,10 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {comparator: continuous time, hysteresis from a cross-coupled PMOS load, output at VDDD level.
+T {comparator: continuous time, hysteresis from a current steered by the output, output at VDDD level.
 OUT = VDDD when INP > INN.  NMOS input pair: its common-mode range covers VTH (1.65-1.87 V) and
 VOVR (2.36-2.77 V) at every supply, and any VINT from 0 to VDDA gives the right output.
-Budget 30 uA incl. the 5 uA reference; delay 20 ns at 10 mV overdrive; hysteresis 3-8 mV.} -560 -560 0 0 0.2 0.2 {}
+Budget 30 uA incl. the 5 uA reference; delay 20 ns at 10 mV overdrive; hysteresis 3-8 mV.
+The hysteresis is 2 I_H / g_m of the pair (I_H from MH, sunk from A or B by MSA/MSB as the
+output stands), so the loads' mismatch moves only the trip points' middle (the offset), never the
+window: sigma 0.15 mV over 30 mismatch samples at tt (benches/blocks/cmp_t.sp). The first cut's
+window came from cross-coupled loads above unity and spread 0.3 to 14 mV over the same samples.} -560 -560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -540 -420 0 0 {name=p_INP lab=INP}
 C {devices/ipin.sym} -540 -390 0 0 {name=p_INN lab=INN}
 C {devices/opin.sym} -540 -360 0 0 {name=p_OUT lab=OUT}
@@ -49,14 +53,15 @@ C {devices/lab_pin.sym} 260 -30 0 1 {name=l_M4_d lab=B}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=l_M4_g lab=B}
 C {devices/lab_pin.sym} 260 -90 0 1 {name=l_M4_s lab=VDDA}
 C {devices/lab_pin.sym} 260 -60 0 1 {name=l_M4_b lab=VDDA}
-T {M6, M7  cross-coupled loads, 1.1x the diodes: the ratio sets the hysteresis (6.0-6.6 mV over
-the three corners in benches/blocks/cmp_t.sp); at 1.05x it fell to 1.4 mV, at 1.2x it was 10 mV.} 400 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 440 -60 0 0 {name=M6 l=0.5u w=1.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {M6, M7  cross-coupled loads at 0.7x the diodes: below unity they add gain (about 1/(1 - 0.7))
+and no hysteresis of their own; 0.7 keeps the loop gain (0.7 x 0.7) far from 1 under mismatch.
+At 1.1x (first cut) they made the window, and their mismatch spread it from 0.3 to 14 mV.} 400 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 -60 0 0 {name=M6 l=0.5u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 460 -30 0 1 {name=l_M6_d lab=A}
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l_M6_g lab=B}
 C {devices/lab_pin.sym} 460 -90 0 1 {name=l_M6_s lab=VDDA}
 C {devices/lab_pin.sym} 460 -60 0 1 {name=l_M6_b lab=VDDA}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 -60 0 0 {name=M7 l=0.5u w=1.1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 640 -60 0 0 {name=M7 l=0.5u w=0.7u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l_M7_d lab=B}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l_M7_g lab=A}
 C {devices/lab_pin.sym} 660 -90 0 1 {name=l_M7_s lab=VDDA}
@@ -106,3 +111,22 @@ C {devices/lab_pin.sym} 1460 -30 0 1 {name=l_M15_d lab=OUT}
 C {devices/lab_pin.sym} 1420 -60 0 0 {name=l_M15_g lab=O3}
 C {devices/lab_pin.sym} 1460 -90 0 1 {name=l_M15_s lab=VDDD}
 C {devices/lab_pin.sym} 1460 -60 0 1 {name=l_M15_b lab=VDDD}
+T {MH  hysteresis sink, I_H ~0.2 uA from IB (W/L 1/26 of MB's): the window is 2 I_H / g_m of
+the pair, 5.7 mV at tt. Long (13 um) for a small, well-matched current.} 1640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 300 0 0 {name=MH l=13u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1660 270 0 1 {name=l_MH_d lab=H}
+C {devices/lab_pin.sym} 1620 300 0 0 {name=l_MH_g lab=IB}
+C {devices/lab_pin.sym} 1660 330 0 1 {name=l_MH_s lab=VSSA}
+C {devices/lab_pin.sym} 1660 300 0 1 {name=l_MH_b lab=VSSA}
+T {MSA, MSB  steer I_H into A while O2 is high (OUT high), into B while it is low: the winning
+side gets I_H more, so the input must come back by 2 I_H / g_m to flip the output. Minimum size.} 1840 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1840 150 0 0 {name=MSA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1860 120 0 1 {name=l_MSA_d lab=A}
+C {devices/lab_pin.sym} 1820 150 0 0 {name=l_MSA_g lab=O2}
+C {devices/lab_pin.sym} 1860 180 0 1 {name=l_MSA_s lab=H}
+C {devices/lab_pin.sym} 1860 150 0 1 {name=l_MSA_b lab=VSSA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2040 150 0 0 {name=MSB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2060 120 0 1 {name=l_MSB_d lab=B}
+C {devices/lab_pin.sym} 2020 150 0 0 {name=l_MSB_g lab=O3}
+C {devices/lab_pin.sym} 2060 180 0 1 {name=l_MSB_s lab=H}
+C {devices/lab_pin.sym} 2060 150 0 1 {name=l_MSB_b lab=VSSA}
