@@ -14,6 +14,10 @@
 .include $ROOT/spice/addcfc_wires.spice
 .param idc = {(vdd/2 - 1.0)/1e9}
 * starting guesses for the operating point (the integrator with 1 Gohm across C_f is stiff)
+* and more Newton iterations before gmin stepping: with 100 (the default) the operating point fell
+* through gmin and source stepping to a transient one at tt once the comparator's hysteresis became
+* an output-steered current, and at tt, -40 C, 3.6 V before (design notes, crossed corners)
+.option itl1=1000
 .nodeset v(inl)=1.0 v(inh)=1.0 v(xl)={vdd/2} v(xh)={vdd/2} v(yl)={vdd/2} v(yh)={vdd/2} v(vthl)={1+(vdd-1)/3} v(vthh)={1+(vdd-1)/3}
 
 vdda vdda 0 {vdd}
