@@ -25,7 +25,9 @@ netlist: $(NETLISTS)
 
 # xschem wants a writable HOME with .xschem; give it one inside build/ so that an
 # empty or read-only HOME works. 'set undo_type memory' keeps parallel runs apart.
-build/xschem/%.spice: xschem/%.sch xschem/*.sym | build/xschem
+# Every schematic is a prerequisite: a leaf's netlist holds its children (injector_unit,
+# swdrv_phase), whose changes must rebuild it.
+build/xschem/%.spice: xschem/%.sch xschem/*.sym xschem/*.sch | build/xschem
 	@test -r $(XSCHEMRC) || { echo "netlist: no xschemrc at the kit (is ihp-sg13g2 installed?)" >&2; exit 1; }
 	@mkdir -p build/home/.xschem
 	HOME=$(CURDIR)/build/home PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) \
