@@ -71,10 +71,13 @@ C {devices/lab_pin.sym} 620 -60 0 1 {name=l_MP4_d lab=GB}
 C {devices/lab_pin.sym} 580 -90 0 0 {name=l_MP4_g lab=YB}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l_MP4_s lab=VDDA}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l_MP4_b lab=VDDA}
-T {MN5, CD  the B-to-A delay: when YB rises the long MN5 (L 6 um) discharges CD (4.4 um square,
-~30 fF) slowly; MP5 recharges it fast.  C x L sets 3.2-3.3 ns at all three corners (target 2-5 ns).} 0 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 380 0 0 {name=MN5 l=6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 350 0 1 {name=l_MN5_d lab=D}
+T {MN5, RD, CD  the B-to-A delay: when YB rises MN5 discharges CD (7 um square, ~75 fF) through RD
+(rppd 0.5 x 77 um, ~40 kOhm) to MN6's threshold; MP5 recharges it fast. An RC to a threshold near
+VDDA/2 hardly moves with the supply, the process or the temperature (rppd and MIM +-10% each, rppd
+170 ppm/K): 2.6 to 3.9 ns over the corners and crossings, budget 2-5 ns. The first cut's long
+MN5 (L 6 um) alone into 30 fF gave 1.9 ns (ff, -40 C, 3.6 V) to 5.3 ns (ss, 85 C, 3.0 V).} 0 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 380 0 0 {name=MN5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 350 0 1 {name=l_MN5_d lab=DR}
 C {devices/lab_pin.sym} -20 380 0 0 {name=l_MN5_g lab=YB}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l_MN5_s lab=VSSA}
 C {devices/lab_pin.sym} 20 380 0 1 {name=l_MN5_b lab=VSSA}
@@ -83,7 +86,7 @@ C {devices/lab_pin.sym} 20 320 0 1 {name=l_MP5_d lab=D}
 C {devices/lab_pin.sym} -20 290 0 0 {name=l_MP5_g lab=YB}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l_MP5_s lab=VDDA}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l_MP5_b lab=VDDA}
-C {sg13g2_pr/cap_cmim.sym} 100 380 0 0 {name=CD model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 380 0 0 {name=CD model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 350 0 1 {name=l_CD_p lab=D}
 C {devices/lab_pin.sym} 100 410 0 1 {name=l_CD_m lab=VSSA}
 T {MN6, MP6  restores the slow node D into YBD, YB delayed on its rising edge.} 200 200 0 0 0.2 0.2 {}
@@ -119,3 +122,6 @@ C {devices/lab_pin.sym} 460 450 0 1 {name=l_MN8_d lab=N1}
 C {devices/lab_pin.sym} 420 480 0 0 {name=l_MN8_g lab=YBD}
 C {devices/lab_pin.sym} 460 510 0 1 {name=l_MN8_s lab=VSSA}
 C {devices/lab_pin.sym} 460 480 0 1 {name=l_MN8_b lab=VSSA}
+C {sg13g2_pr/rppd.sym} -100 560 0 0 {name=RD w=0.5e-6 l=77e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} -100 530 0 1 {name=l_RD_p lab=D}
+C {devices/lab_pin.sym} -100 590 0 1 {name=l_RD_m lab=DR}
