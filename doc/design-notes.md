@@ -227,14 +227,16 @@ For the flow and the channel:
 - **comparator: hysteresis far too large.** First cut with the cross-coupled loads 1.5x the diode
   loads: 60 mV of hysteresis (limit 8). In near-weak inversion a small ratio already gives a large
   window. Fix: 1.1x, which gave 6.0 to 6.6 mV; at 1.05x it was 1.4 mV, at 1.2x 10 mV.
-  Run: `benches/blocks/cmp_t.sp` at the three corners.
+  Run: `benches/blocks/cmp_t.sp` at the three corners. (Superseded: under mismatch that window spread
+  from 0.3 to 14 mV; the window is now an output-steered current, see "Comparator under mismatch".)
 - **comparator: too slow.** With 1 um long loads the delay at 10 mV overdrive was 35 to 39 ns (limit
   20). Cause: the latch nodes carried six long PMOS gates. Fix: 0.5 um loads and second stage:
   15 to 17 ns at the three corners, same current (18 uA with its 5 uA reference). Run: cmp_t.
 - **swdrv: B ahead of A by only 1 ns.** The first delay element (L 2 um, 4 um square cap) gave
   0.95 to 1.0 ns (target 2 to 5 ns). Fix: L 6 um and a 4.4 um square cap: 3.17 to 3.32 ns over the
   three corners, since the product of the NMOS's length and the cap sets it and both corners move
-  the two the same way. Run: `benches/blocks/swdrv_t.sp` (into the real injector).
+  the two the same way. Run: `benches/blocks/swdrv_t.sp` (into the real injector). (Superseded: at the
+  crossed corners it gave 1.9 to 5.3 ns; the delay is now an RC, see "Crossed corners".)
 - **xschem netlists failed with exit code 10 and no message.** Two causes: the kit's xschemrc
   builds paths from $PDK, which pointed at another kit here (set PDK=ihp-sg13g2 for xschem), and
   two labels placed on the same point (a PMOS and an NMOS drain label 60 units apart stack their
@@ -269,3 +271,219 @@ For the flow and the channel:
   counted and printed (`cosim_backsteps`, `cosim_backstep_max_ps`); a longer one still fails the
   run, and the COUNT and phase-order checks of each channel run would catch a logic event lost to
   it. The sign-off run then saw 5 to 7 back steps of at most 72.4 ps at ff_hot, none elsewhere.
+
+## Crossed corners
+
+The locked corners pair slow devices with cold, low supply and slow passives, and fast devices with
+hot, high supply and fast passives. These runs cross them: each block's short benches at the
+combinations the specification's ranges allow. Every figure is from the schematic netlists.
+
+How they were run (outside CI, once): a scratch copy of `signoff/addcfc.toml` whose `include` is a
+scratch copy of the locked limits with eight more `[[corner]]`s (neither is committed):
+
+| crossing | process | VDDA | temp | res, cap, hbt | VDDD |
+|---|---|---|---|---|---|
+| ss_cold_bcs | ss | 3.0 V | -40 C | bcs (the other extreme) | 1.08 V |
+| ss_hot_3v0 | ss | 3.0 V | 85 C | wcs | 1.08 V |
+| ff_hot_3v0 | ff | 3.0 V | 85 C | bcs | 1.08 V |
+| ff_cold_3v6 | ff | 3.6 V | -40 C | bcs | 1.32 V |
+| tt_cold_3v0 | tt | 3.0 V | -40 C | typical | 1.08 V |
+| tt_hot_3v0 | tt | 3.0 V | 85 C | typical | 1.08 V |
+| tt_cold_3v6 | tt | 3.6 V | -40 C | typical | 1.32 V |
+| tt_hot_3v6 | tt | 3.6 V | 85 C | typical | 1.32 V |
+
+    signoff sim SCRATCH.toml ota_dc ota_start ota_step ota_loop loop vrefbuf_ac vrefbuf_dip \
+        bias_dc injector_q cmp_t swdrv_t --corner <the eight crossings> -j 2
+
+### First cut (schematics of commit 69b2013)
+
+The cmp_t line is from the first bench (the rising step began at -30 mV); every other line is the
+bench of 69b2013. `*` marks a miss.
+
+| bench figure (limit or budget) | ss_cold_bcs | ss_hot_3v0 | ff_hot_3v0 | ff_cold_3v6 | tt_cold_3v0 | tt_hot_3v0 | tt_cold_3v6 | tt_hot_3v6 |
+|---|---|---|---|---|---|---|---|---|
+| ota_dc g_m, mS (>= 3.0) | 4.40 | 3.06 | 3.13 | 4.54 | 4.46 | 3.10 | 4.48 | 3.11 |
+| ota_dc A0 min, dB (>= 70) | 79.2 | 72.5 | 74.0 | 77.4 | 79.3 | 73.3 | 77.4 | 73.1 |
+| ota_dc current, uA (<= 440) | 425.3 | 425.2 | 425.3 | 425.6 | 425.4 | 425.3 | 425.6 | 425.4 |
+| ota_dc IB pin, V (0.6 to 1.6) | 0.856 | 0.777 | 0.678 | 0.756 | 0.807 | 0.728 | 0.807 | 0.728 |
+| ota_start startup_ratio (row 0.9 to 1.1) | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| ota_step eps, mV (row +-1.5) | 0.06 | 0.43 | 0.41 | 0.04 | 0.03 | 0.42 | 0.02 | 0.40 |
+| ota_step ramp offset at 9 uA, mV (budget 2.9) | 2.32 | 3.25 * | 3.25 * | 2.21 | 2.25 | 3.25 * | 2.22 | 3.21 * |
+| ota_loop PM low / high, deg (>= 70) | 80.8 / 81.5 | 81.4 / 82.3 | 81.5 / 82.1 | 80.5 / 81.2 | 80.5 / 81.4 | 81.5 / 82.2 | 80.4 / 81.3 | 81.4 / 82.1 |
+| loop PM low / high, deg (rows >= 60) | 80.8 / 81.2 | 81.5 / 82.0 | 81.6 / 81.9 | 80.5 / 80.9 | 80.6 / 81.0 | 81.5 / 81.9 | no run * | 81.5 / 81.9 |
+| vrefbuf_ac pm5, deg (row >= 60) | 66.1 | 77.5 | 64.9 | 65.5 | 70.7 | 71.5 | 70.9 | 71.9 |
+| vrefbuf_ac pm0, deg (>= 60) | 103.5 | 109.1 | 97.2 | 104.2 | 109.2 | 103.4 | 109.8 | 104.0 |
+| vrefbuf_ac gbw5, MHz (>= 20) | 31.7 | 20.6 | 22.1 | 34.1 | 33.9 | 21.2 | 34.4 | 21.4 |
+| vrefbuf_dip current, uA (<= 140) | 134.4 | 134.9 | 135.4 | 135.1 | 134.7 | 135.1 | 134.8 | 135.2 |
+| vrefbuf_dip settle, mV (<= 0.5) | 0.0014 | 0.0035 | 0.0023 | 0.0013 | 0.0017 | 0.0030 | 0.0016 | 0.0029 |
+| bias_dc VTH error, mV | -0.0014 | -0.0014 | -0.0014 | -0.0024 | -0.0014 | -0.0014 | -0.0024 | -0.0024 |
+| bias_dc own current incl. IBIAS, uA (<= 30) | 23.4 | 23.0 | 23.2 | 23.5 | 23.2 | 23.1 | 23.4 | 23.2 |
+| injector_q q_low, fC; ratio | 111.8; 32.00 | 136.9; 32.00 | 112.1; 32.00 | 111.6; 32.00 | 124.1; 32.00 | 124.5; 32.00 | 124.0; 32.00 | 124.5; 32.00 |
+| cmp_t hysteresis loop / ovr, mV (3 to 8) | 6.41 / 4.94 | 7.61 / 5.98 | 5.93 / 4.64 | 5.40 / 4.23 | 5.85 / 4.51 | 6.80 / 5.34 | 6.00 / 4.74 | 6.92 / 5.56 |
+| cmp_t delay loop / ovr, ns (<= 20) | 16.5 / 15.5 | 20.3 * / 19.0 | 16.8 / 16.0 | 14.0 / 13.4 | 15.2 / 14.3 | 18.5 / 17.5 | 15.2 / 14.4 | 18.6 / 17.6 |
+| swdrv_t B before A, ns (2 to 5) | 2.89 | 5.25 * | 3.83 | 1.92 * | 2.81 | 4.51 | 2.30 | 3.75 |
+| swdrv_t current, uA (<= 15) | 7.4 | 7.8 | 8.2 | 9.8 | 7.7 | 8.0 | 9.7 | 10.1 |
+
+No block stopped working: every bias started, every comparator crossed, no output railed. Against
+the rows: vref_buf_phase_margin, ota_startup and vint_reader_settling held at every crossing, also
+the passives-against-transistors one (ss_cold_bcs), so nothing of it goes to `signoff/pending`. What
+missed, and what was done:
+
+- **swdrv: B before A 5.25 ns slow/hot/3.0 V and 1.92 ns fast/cold/3.6 V** (budget 2 to 5 ns; the
+  locked corners gave 3.17 to 3.32 ns). Cause: the delay was a long NMOS (L 6 um) discharging 30 fF,
+  whose current goes as the mobility and (VDDA - VT)^2: the supply, the process and the temperature
+  all moved it the same way at each crossing, a 2.7:1 spread in a 2.5:1 window. Fix
+  (`xschem/swdrv_phase.sch`): MN5 becomes a switch into an RC, rppd 0.5 x 77 um (~40 kOhm) into a
+  7 um square MIM (~75 fF), read by an inverter whose threshold follows VDDA/2, so the supply drops
+  out and the spread is the passives' (+-10% each, rppd 170 ppm/K). Rows `swdrv_gap_min_crossed`
+  and `swdrv_gap_max_crossed` (ss_cold and ff_hot at -40 and 85 C).
+- **comparator: delay 20.3 ns slow/hot/3.0 V** (budget 20). With the bench's symmetric step (+-10 mV
+  about the trip points' middle, 96e14d7) the first cell gave 19.9 ns there. Mended by the new cell
+  (next section), 11.1 ns there. Rows `cmp_delay_crossed`, `ovr_delay_crossed`.
+- **loop: no operating point at tt, -40 C, 3.6 V.** The bench's op fell through gmin and source
+  stepping to a transient op, which left OUT at the rail; the bench refused it, so the locked
+  phase-margin rows could not be judged there. After the comparator's change the same happened at
+  tt itself. Cause: the integrator with 1 Gohm across C_f is stiff for Newton, and 100 iterations
+  (the default) before gmin stepping were too few. Fix (`benches/loop.sp`): `.option itl1=1000`;
+  at tt_hot_3v0 the op still needs source stepping, which completes. Rows
+  `phase_margin_low_tt_ends`, `phase_margin_high_tt_ends` (tt at 3.0/3.6 V and -40/85 C; VDDD stays
+  1.2 V there, it feeds only the comparators' output inverters).
+- **Left, a budget and no row: the ramp offset at 9 uA** is 3.21 to 3.25 mV at every hot crossing
+  against R7's 2.9 mV, as at the locked ff_hot (3.21 mV), with g_m 3.06 to 3.13 mS (ff_hot 3.14). The
+  row it feeds, dynamic_error, read +0.287% at ff_hot in the sign-off run of d46b0a5; at the hot
+  crossings it should read about +0.29 to +0.30% (limit 0.5%). Not run: dynamic is a channel bench.
+- Thin but met: vrefbuf_ac gbw5 20.6 MHz at ss_hot_3v0 (budget 20); pm5 64.9 deg at ff_hot_3v0,
+  which the Tian-probe break of the vref_buf section reads about 1.3 deg lower; ota_dc g_m 3.06 mS at
+  ss_hot_3v0 (budget 3.0).
+
+### After the mends
+
+cmp_t at 7d11e83 (bench of 96e14d7), swdrv_t at eb3faa9, loop at fcc2e53; the three locked corners
+beside the crossings (`signoff sim ... --corner tt,ss_cold,ff_hot,<the eight>`).
+
+| bench figure | tt | ss_cold | ff_hot | ss_cold_bcs | ss_hot_3v0 | ff_hot_3v0 | ff_cold_3v6 | tt_cold_3v0 | tt_hot_3v0 | tt_cold_3v6 | tt_hot_3v6 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cmp_t hysteresis loop / ovr, mV | 5.69 / 5.60 | 4.76 / 4.69 | 6.53 / 6.41 | 4.76 / 4.69 | 7.13 / 7.04 | 6.72 / 6.61 | 4.28 / 4.19 | 4.61 / 4.54 | 6.93 / 6.83 | 4.44 / 4.36 | 6.72 / 6.61 |
+| cmp_t delay loop / ovr, ns | 9.39 / 9.30 | 8.59 / 8.52 | 10.60 / 10.49 | 8.59 / 8.52 | 11.11 / 11.03 | 10.26 / 10.18 | 7.82 / 7.73 | 8.12 / 8.06 | 10.66 / 10.58 | 8.08 / 8.00 | 10.89 / 10.80 |
+| cmp_t offset loop / ovr, mV | 3.82 / 3.92 | 2.92 / 3.01 | 4.85 / 4.95 | 2.92 / 3.01 | 3.09 / 3.17 | 3.61 / 3.69 | 4.79 / 4.91 | 3.15 / 3.25 | 3.35 / 3.43 | 4.57 / 4.69 | 4.61 / 4.71 |
+| cmp_t current, uA (<= 30) | 21.4 | 20.9 | 21.8 | 20.9 | 21.4 | 21.6 | 21.3 | 21.0 | 21.5 | 21.3 | 21.7 |
+| swdrv_t B before A, ns (2 to 5) | 3.21 | 3.79 | 2.67 | 2.70 | 3.86 | 2.75 | 2.62 | 3.23 | 3.29 | 3.15 | 3.21 |
+| swdrv_t up-shift, ns (<= 10) | 1.50 | 1.70 | 1.37 | 1.70 | 2.11 | 1.68 | 1.05 | 1.48 | 1.87 | 1.19 | 1.52 |
+| swdrv_t current, uA (<= 15) | 10.1 | 8.8 | 11.4 | 8.2 | 8.7 | 8.9 | 11.7 | 8.9 | 8.8 | 11.6 | 11.3 |
+| loop PM low / high, deg (rows >= 60) | 81.1 / 81.5 | 80.5 / 81.0 | 81.5 / 81.9 | 80.8 / 81.2 | 81.5 / 82.0 | 81.6 / 81.9 | 80.5 / 80.9 | 80.6 / 81.0 | 81.5 / 81.9 | 80.5 / 80.9 | 81.5 / 81.9 |
+
+The comparator's current is the larger of its two output states (the first bench averaged them:
+18 uA for 15 and 20.3 uA). swdrv draws 1.2 uA more at tt than the first cut (8.8 uA): the larger C
+is charged every cycle.
+
+What the mends could move in the channel, not re-run here (the channel benches take 10 to 17
+minutes each): the comparator's shorter delay (9.4 against 16.5 ns at tt) shortens the loop's
+latency, so VINT's peak above VTH at 9 uA (R9, 0.51 / 0.47 / 0.56 V in the sign-off run) should
+fall by about 7 ns x 2.25 V/us = 16 mV; its systematic offset (+3 to +5 mV, where the first cell had
+none) moves VTH and VOVR by as much, and so VINT's span (R13) and the OVF and overload rows' margin
+(VOVR - VTH - 0.63 V is 60 mV at 3.0 V). swdrv's change moves the charge per transfer: the ratio
+bench's nominal `q_high_over_low` went from 32.008 / 32.030 / 31.924 to 31.934 / 31.983 / 31.881
+(tt / ss_cold / ff_hot, `signoff sim signoff/addcfc.toml ratio --corner C --samples 0`, netlists of
+69b2013 against those of eb3faa9), mostly through q_low (+0.2% at tt). The B-to-A gap itself is not the cause
+(RD from 50 to 110 um left it within 0.03 fC), and neither is the B drive's edge (MN5 at the first
+cut's gate area left it too); what is, is not pinned down. With 0.2 ns steps in place of the bench's
+1 ns the same two netlists give 32.016 and 31.964 at tt. The row's 30-sample spread in the sign-off
+run (31.850 to 32.118 over the corners) moved by that much still lies at least 0.4% inside 31.68 to
+32.32; the row was not re-run. The power row gains swdrv's 1.2 uA and the two comparators' 1.2 uA each
+in their usual state, output low (about 12 uW of 2.16 mW).
+
+## Comparator under mismatch
+
+Both comparators are one cell: the loop comparator (x1 of cmp_t, at VTH) and the overload
+detector (x2, at VOVR). cmp_t prints, for each, the hysteresis, the offset (the trip points' middle
+against the threshold), the rising and falling delay at +-10 mV about that middle, and the current.
+
+    signoff sim signoff/addcfc.toml cmp_t --corner tt --samples 30 -j 2
+
+| 30 samples at tt | first cut (cell of 69b2013, bench of 96e14d7) | mended (7d11e83) |
+|---|---|---|
+| loop hysteresis, mV: min / max / mean / sigma | 0.33 / 14.26 / 6.90 / 4.08 | 5.50 / 5.88 / 5.68 / 0.086 |
+| ovr hysteresis, mV | 0.38 / 11.94 / 5.12 / 2.87 | 5.33 / 5.79 / 5.58 / 0.115 |
+| loop delay (larger of rise and fall), ns | 11.7 / 25.1 / 17.5 / 3.40 | 8.86 / 10.19 / 9.47 / 0.32 |
+| ovr delay, ns | 12.1 / 20.6 / 15.8 / 1.87 | 8.56 / 9.97 / 9.24 / 0.33 |
+| loop offset, mV | -15.2 / 11.3 / -1.75 / 7.08 | -16.5 / 14.5 / 1.69 / 7.71 |
+| ovr offset, mV | -11.6 / 8.5 / -0.82 / 5.04 | -7.5 / 13.2 / 3.05 / 6.18 |
+| current (larger state), uA | 19.6 / 20.8 / 20.3 / 0.27 | 20.6 / 22.1 / 21.5 / 0.38 |
+
+- **The first cell's hysteresis all but collapsed** (0.33 mV) in one sample and reached 14.3 mV in
+  another; 12 of 30 loop samples and 4 of 30 overload samples lay outside 3 to 8 mV. Cause: the
+  window came from cross-coupled loads at 1.1x the diodes, W = 1 um, L = 0.5 um. Referred to the input
+  it is n U_T ln(k6 k7 / k3 k4), so each load's VT mismatch (4.5 mV/sqrt(0.5 um2) = 6.4 mV) enters
+  nearly whole, against a nominal ln(1.21) = 0.19. Larger loads would have had to be about 25 times
+  the area for a 0.8 mV spread, and 1 um long loads had already made the cell twice as slow.
+  Fix (`xschem/comparator.sch`): the window is now 2 I_H / g_m of the pair: MH sinks I_H (~0.2 uA,
+  W/L 1/26 of the reference diode) from node A while the output is high and from node B while it is
+  low (MSA, MSB, gates O2 and O3), so the side that won carries I_H more and the input must come back
+  by 2 I_H / g_m to turn it over. The loads' mismatch now moves the trip points together (the offset),
+  never apart. The cross-coupled loads stay at 0.7x the diodes for gain (1/(1 - 0.7)) with no window
+  of their own: their loop gain 0.49 would need +0.7 in ln(k) to reach 1. A first try with plain
+  diode loads had a second stage too weak to rail O2 (it stood at 2.33 V, and the output inverter
+  drew 37 uA) and a 17 mV systematic offset.
+- **The offset is the same as before** (sigma 7.7 against 7.1 mV, from the pair's and the loads' VT).
+  It moves VTH and VOVR; the reading does not depend on VTH. The mended cell adds a systematic +3 to
+  +5 mV (most likely the second stage's length modulation, divided by the first stage's gain).
+- **Numerics:** with 10 ns steps on the triangle one mismatch sample lost Newton convergence at its
+  regenerative edge ("timestep too small" on IB); cmp_t's first run uses steps of at most 2 ns.
+- **Row `cmp_hysteresis_mismatch`, `ovr_hysteresis_mismatch`** (`signoff/addcfc.toml`): 3 to 8 mV in
+  every one of 30 samples at tt, for each instance. 3 mV is the architecture's floor: the window must
+  hold one clean output edge through the slowest crossing (VINT moves 2.5 uV/us at 10 pA), and the
+  cell's own input noise is 0.18 mV rms at tt (hand `.noise` run on the cell with MSA and MSB left
+  out, INP servoed to the balance point where O2 sits at VDDA/2: 37 mV rms on O2 over a gain of 212;
+  the run was not kept). 8 mV is the architecture's ceiling: the window adds to the bottom of VINT's
+  span (VTH - dV_step - hysteresis, R13), and the delay figure's overdrive is 10 mV less half the
+  window. The mended cell meets it with 5.33 mV at the least.
+
+What the same-corner gain calibration (Q_ref fitted at 100 nA or 3 uA in the same run) takes out,
+and what it does not, as far as the comparator and its neighbours go:
+
+- Taken out: any shift of Q_ref common to every window of a range: VREFB's offset, the OTA's
+  offset, the C_ref corner, and the comparator's offset as far as it moves where VINT turns (a fixed
+  VTH shift changes the OTA's output level and so its finite-gain share of each transfer by a fixed
+  amount).
+- Not taken out: the high-to-low charge ratio (untrimmed, row charge_ratio); anything that changes
+  with the input current, such as the ramp offset (dynamic_error) and the comparator's delay, which
+  grows the overshoot at high currents (VINT's peak, R9, and the OVF and overload margins) though it
+  does not enter the reading; the hysteresis, which moves the bottom of VINT's window (R13) but not
+  the charge; and a calibration made at one temperature or supply and used at another, since the
+  calibration is per corner.
+
+## Leakage reading's floor
+
+`benches/leakage.tcl` reads the input leakage from VINT's slope over the ~50 us after the first
+window edge (1 pA moves VINT by 12.5 uV there). It now also prints an operating point of the leaves
+that hang on IN (OTA, C_f, injector idle in phi1 through swdrv, vref_buf, bias, both comparators)
+with IN held by a source at the transient's mean V(IN): `i_in_op_pa`, split into the injector's IN
+pin (`i_in_op_inj_pa`) and the OTA's INN (`i_in_op_ota_pa`). `tclsh benches/leakage.tcl floor`
+(bench `leakage_floor`, no row, not in CI: about 13 minutes a corner) runs the transient three
+times, with 0, 1 pA and 10 pA drawn from IN after the 100 nA, and prints what is read back of the
+known currents.
+
+    signoff sim signoff/addcfc.toml leakage_floor --corner tt      (and ff_hot), commit dddcf96
+
+(776 s at tt and 741 s at ff_hot for the three transients and the operating point.)
+
+| figure | tt | ff_hot |
+|---|---|---|
+| slope reading at zero input, pA (`i_in_pa`) | -0.0167 | +0.0758 |
+| operating point: into IN, pA (`i_in_op_pa`) | +0.0071 | +0.0782 |
+| of which the injector / the OTA, pA | +0.0076 / -0.00003 | +0.0778 / -0.00001 |
+| 1 pA drawn from IN: reading, pA; read back less 1 pA | 0.9825; -0.0007 | 1.0751; -0.0007 |
+| 10 pA drawn from IN: reading, pA; read back less 10 pA | 9.9802; -0.0031 | 10.089; +0.0138 |
+| VINT about its fitted line, rms, nV (0 / 1 / 10 pA) | 0.46 / 0.68 / 0.91 | 1.14 / 1.34 / 2.11 |
+| VREFB - V(IN) at the idle B switches, mV | 1.71 | 2.09 |
+| C_f,eff, pF | 4.010 | 3.611 |
+
+The slope method reads a known 1 pA back within 0.001 pA at both corners and 10 pA within 0.03%
+(tt) and 0.14% (ff_hot). VINT lies within about a nanovolt of a straight line: at this ramp the
+integration error of reltol 1e-4 does not show as noise, so the 1 pA of the stretch row is read
+nowhere near the method's floor. The operating point agrees with the slope within 0.024 pA at tt and
+0.0024 pA at ff_hot; at tt both readings are below 0.03 pA and differ in sign, which is the floor of
+the comparison (the op has no charge error to integrate; the slope carries whatever the transient
+leaves). The leakage is the injector's (the B switches' junctions and their subthreshold current at
+1.7 to 2.1 mV of VDS); the OTA's input is a gate, and the kit's PSP cards model no gate current
+for sg13_hv devices, so the OTA's share is zero in simulation and a real part will add its own.

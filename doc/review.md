@@ -12,7 +12,7 @@ named. Where a run has not been made, the row says so and why.
 | R1 | the residue weighted by a nominal C_f | `tcl/cfc.tcl` reads I = Q_ref (N + dV_INT/dV_step)/T_w with dV_step fitted on the calibration window of the same run (`cfc::fit_step`); conv_low and conv_high print `dvstep_mv` and each point's `residue_*_pct`; the sign-off runs them at ss_cold and ff_hot too; tcltest `reading-1` reads a ramp of known charge with C_f and Q_ref off nominal | sign-off run: conv_low dV_step 31.30 / 31.26 / 31.35 mV (tt / ss_cold / ff_hot), the residue 5.9 / -3.4 / 14.7% of the 20 nA reading, errors +0.006 / +0.004 / +0.007%; conv_high dV_step 999.2 to 999.3 mV, errors within +0.061% (1 uA) and -0.215% (9 uA) at the three corners; tcltest passes |
 | R2 | VTH taken from a node the injector kicks | VTH and VOVR come from a divider between VDDA and the VREF pin with 3 pF filters (tau ~3 us), no switch on it (`xschem/bias.sch`); conv benches print `vth_ripple_*_mv` and `cmp_extra_*` (comparator rising edges beyond the transfers) of each measured window; `benches/blocks/vrefbuf_dip.sp` measures the buffer's dip | vrefbuf_dip: dip 0.62 to 0.68 V, back within 0.0024 mV 100 ns after each edge at all three corners; conv_high at ss_cold (`signoff sim`): no comparator edge beyond the transfers at 1 uA or 9 uA, VTH ripple 0.75 mV (1 uA) and 1.14 mV (9 uA); the plot around the phase edges at 9 uA, ss_cold, is not made yet (pending `datasheet`) |
 | R3 | window edges not at a settled instant | RTL bench `edge` test (nominal edge at each of the 7 ticks of the cycle, and idle; WIN legal, at most 7 ticks late, TICKS = WIN spacing, COUNT = phi2 rises); every channel bench reads VINT at WIN, takes T_w from the WIN edges and checks TICKS against it (`cfcbench::run_plan`) | RTL bench: 40 178 checks, 0 failures, latest WIN 6 ticks after its nominal edge; no channel run has shown a TICKS disagreement |
-| R4 | OVF judged by burst length | RTL bench `ovf` test: OVF set in 0 of 10 windows at 95% of full scale and in 16 of 16 at 105%; conv_low's 300 nA window prints `ovf_300n` (row `ovf_clear_300n` at every corner); comparator hysteresis from `benches/blocks/cmp_t.sp` | RTL bench: 0 failures; conv_low: OVF clear at 300 nA at tt, ss_cold and ff_hot (sign-off run); hysteresis 6.0 to 6.6 mV (limit 8) at the three corners |
+| R4 | OVF judged by burst length | RTL bench `ovf` test: OVF set in 0 of 10 windows at 95% of full scale and in 16 of 16 at 105%; conv_low's 300 nA window prints `ovf_300n` (row `ovf_clear_300n` at every corner); comparator hysteresis from `benches/blocks/cmp_t.sp` | RTL bench: 0 failures; conv_low: OVF clear at 300 nA at tt, ss_cold and ff_hot (sign-off run, with the first comparator); hysteresis 5.7 / 4.8 / 6.5 mV at tt / ss_cold / ff_hot and 4.2 to 7.1 mV at the crossed corners (cmp_t, `signoff sim`, commit 7d11e83; limits 3 to 8), 5.3 to 5.9 mV over 30 mismatch samples at tt for both instances (rows `cmp_hysteresis_mismatch`, `ovr_hysteresis_mismatch`); the first comparator spread 0.3 to 14 mV there (design notes) |
 | R5 | routing switched with no regard to the phase | RTL bench `range` (36 range changes, the pin toggled at every tick of the cycle) and `reset` (28 resets at every tick) tests | RTL bench: 0 failures. The transistor run with a range change is not built yet (pending `range_change_run`) |
 | R6 | initial state of a never-reset integrator | every channel bench starts with `.ic` on IN (1.0 V) and VINT (half a step below VTH) and on the injector's plates; `cfc::start_check` refuses a run unless, at the edge that closes the settling window, abs(V(IN) - VREF) < 1 mV, VINT has crossed VTH and OVF is clear; tcltest `start-1` and `start-2` | tcltest: a run that never settles is refused, and one whose VINT never crossed VTH is too; every channel run so far passed its start check |
 | R7 | g_m bought with too little current | dynamic bench (whole channel, 1 uA and 9 uA windows) at every corner; power bench converting 9 uA; OTA block figures in `benches/blocks/ota_dc.sp` | sign-off run: dynamic +0.244 / +0.197 / +0.287% (tt / ss_cold / ff_hot; limit 0.5%); power 2.159 mW at tt (limit 2.5); OTA g_m 3.65 / 4.40 / 3.14 mS (tt / ss_cold / ff_hot, aim 3.0); the lever (a follower of IN for the B plates) was not needed |
