@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 1620 300 0 0 {name=l_MH_g lab=IB}
 C {devices/lab_pin.sym} 1660 330 0 1 {name=l_MH_s lab=VSSA}
 C {devices/lab_pin.sym} 1660 300 0 1 {name=l_MH_b lab=VSSA}
 T {MSA, MSB  steer I_H into A while O2 is high (OUT high), into B while it is low: the winning
-side gets I_H more, so the input must come back by 2 I_H / g_m to flip the output. Minimum size.} 1840 -260 0 0 0.2 0.2 {}
+side gets I_H more, so the input must come back by 2 I_H / g_m to flip the output. Minimum size.} 1640 -180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1840 150 0 0 {name=MSA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1860 120 0 1 {name=l_MSA_d lab=A}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l_MSA_g lab=O2}
