@@ -23,6 +23,7 @@
 * counts, and V(IN) below VREF in the 9 uA span (the ramp offset).
 
 .include $ROOT/spice/addcfc_wires.spice
+.include $ROOT/spice/vrefb_iso.spice
 .include $ROOT/spice/bench_sources.spice
 
 * the corner's capacitor scale, and the schedule built on it
@@ -39,7 +40,8 @@
 xbias ibias vref ib_ota ib_buf ib_cmp ib_ovr vth vovr vdda 0 bias
 xota vref in vint ib_ota vdda 0 ota
 xcf in vint cap_cmim w=51.59e-6 l=51.59e-6 m=1
-xbuf vref vrefb ib_buf vdda 0 vref_buf
+xbuf vref vrefbo ib_buf vdda 0 vref_buf
+xiso vrefbo vrefb 0 vrefb_iso
 xinj in vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
@@ -115,6 +117,9 @@ vp2h phi2_h 0 pwl(0 0
 
 .control
 save v(in) v(vint)
+* reltol 1e-4 (the configuration's 1e-3 scattered this figure by about 0.01 %, a fiftieth of its
+* limit, from one variant of the circuit to the next: design notes, "Simulation cost")
+option reltol=1e-4
 tran 0.5n $&tstop 0 5n
 let sp1 = 4u*cp
 let sp9 = 4u*cp/9

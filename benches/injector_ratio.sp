@@ -2,7 +2,8 @@
 *
 * The injector (its extracted netlist under signoff run; the schematic with --schematic) driven as
 * the channel drives it: the schematic swdrv from the controller's phase sequence (PWL, one-tick
-* gaps, 150 ns transfer), VREFB from the schematic vref_buf on 10 uA of bias, and the wire-load
+* gaps, 150 ns transfer), VREFB from the schematic vref_buf on 10 uA of bias through its isolation
+* and decoupling (spice/vrefb_iso.spice), and the wire-load
 * estimates of the channel outside the injector (spice/addcfc_wires.spice). IN is an ideal 1.0 V
 * source, the virtual ground with no OTA: the charge its current carries over each whole 350 ns
 * cycle is the charge of one transfer, clock feedthrough and charge injection included, read on a
@@ -12,11 +13,13 @@
 .include $ROOT/build/xschem/swdrv.spice
 .include $ROOT/build/xschem/vref_buf.spice
 .include $ROOT/spice/addcfc_wires.spice
+.include $ROOT/spice/vrefb_iso.spice
 .include $ROOT/spice/bench_sources.spice
 
 xinj in vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
-xbuf vref vrefb ib_buf vdda 0 vref_buf
+xbuf vref vrefbo ib_buf vdda 0 vref_buf
+xiso vrefbo vrefb 0 vrefb_iso
 * the channel's wiring outside the injector (VINT, VTH and the comparator outputs are not here)
 xwires in 0 vrefb 0 0 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
 

@@ -16,6 +16,7 @@
 * ideal: they carry no AC signal.
 
 .include $ROOT/spice/addcfc_wires.spice
+.include $ROOT/spice/vrefb_iso.spice
 .include $ROOT/spice/bench_sources.spice
 .param idc = {(vdd/2 - 1.0)/1e9}
 * starting guesses for the operating point (the integrator with 1 Gohm across C_f is stiff)
@@ -44,7 +45,8 @@ rdcl yl inl 1e9
 cchl inl 0 100p
 rchl inl 0 1e12
 idl inl 0 {idc}
-xbufl vrefl vrefbl ibufl vddal 0 vref_buf
+xbufl vrefl vrefbol ibufl vddal 0 vref_buf
+xisol vrefbol vrefbl 0 vrefb_iso
 xinjl inl vrefbl 0 hi hi 0 0 hi hi 0 0 injector
 xwl inl xl vrefbl vthl cl ovl hi hi 0 0 hi hi 0 0 0 addcfc_wires
 
@@ -65,7 +67,8 @@ rdch yh inh 1e9
 cchh inh 0 100p
 rchh inh 0 1e12
 idh inh 0 {idc}
-xbufh vrefh vrefbh ibufh vddah 0 vref_buf
+xbufh vrefh vrefboh ibufh vddah 0 vref_buf
+xisoh vrefboh vrefbh 0 vrefb_iso
 xinjh inh vrefbh 0 hi hi 0 0 0 0 hi hi injector
 xwh inh xh vrefbh vthh ch ovh hi hi 0 0 0 0 hi hi 0 addcfc_wires
 

@@ -12,6 +12,7 @@
 * before the cycle).
 
 .include $ROOT/spice/addcfc_wires.spice
+.include $ROOT/spice/vrefb_iso.spice
 .include $ROOT/spice/bench_sources.spice
 
 * the leaf cells as the channel connects them (spice/addcfc.spice), with a probe in the
@@ -19,7 +20,8 @@
 xbias ibias vref ib_ota ib_buf ib_cmp ib_ovr vth vovr vdda 0 bias
 xota vref in vint ib_ota vdda 0 ota
 xcf in vint cap_cmim w=51.59e-6 l=51.59e-6 m=1
-xbuf vref vrefb ib_buf vdda 0 vref_buf
+xbuf vref vrefbo ib_buf vdda 0 vref_buf
+xiso vrefbo vrefb 0 vrefb_iso
 vprobe in inj 0
 * the charge meter: V(qm) = the charge into IN through vprobe, in pC
 fq 0 qm vprobe -1

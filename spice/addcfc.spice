@@ -29,8 +29,10 @@ xcf IN VINT cap_cmim w=51.59e-6 l=51.59e-6 m=1
 xcmp VINT VTH CMP IB_CMP VDDA VSSA VDDD comparator
 xovr VINT VOVR OVR IB_OVR VDDA VSSA VDDD comparator
 
-* the reference buffer: VREFB feeds only the injector
-xbuf VREF VREFB IB_BUF VDDA VSSA vref_buf
+* the reference buffer: VREFB feeds only the injector, through the buffer's isolation resistor,
+* with the array's local decoupling (spice/vrefb_iso.spice)
+xbuf VREF VREFBO IB_BUF VDDA VSSA vref_buf
+xiso VREFBO VREFB VSSA vrefb_iso
 
 * the charge injector and its gate drives
 xinj IN VREFB VSSA G1A_L G1B_L G2A_L G2B_L G1A_H G1B_H G2A_H G2B_H injector
@@ -65,3 +67,4 @@ adac [dphi1_l dphi2_l dphi1_h dphi2_h dwin dovf drangeq
 .ends addcfc
 
 .include addcfc_wires.spice
+.include vrefb_iso.spice

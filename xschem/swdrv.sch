@@ -27,8 +27,8 @@ C {devices/lab_pin.sym} -100 140 0 0 {name=l_1_L_a lab=PHI1_L}
 C {devices/lab_pin.sym} -100 180 0 0 {name=l_1_L_b lab=VDDA}
 C {devices/lab_pin.sym} -100 220 0 0 {name=l_1_L_c lab=VSSA}
 C {devices/lab_pin.sym} -100 260 0 0 {name=l_1_L_d lab=VDDD}
-C {devices/lab_pin.sym} 100 140 0 1 {name=l_1_L_e lab=G1A_L}
-C {devices/lab_pin.sym} 100 180 0 1 {name=l_1_L_f lab=G1B_L}
+C {devices/lab_pin.sym} 100 140 0 1 {name=l_1_L_e lab=G1B_L}
+C {devices/lab_pin.sym} 100 180 0 1 {name=l_1_L_f lab=G1A_L}
 C {swdrv_phase.sym} 300 200 0 0 {name=XP2_L}
 C {devices/lab_pin.sym} 200 140 0 0 {name=l_2_L_a lab=PHI2_L}
 C {devices/lab_pin.sym} 200 180 0 0 {name=l_2_L_b lab=VDDA}
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 500 140 0 0 {name=l_1_H_a lab=PHI1_H}
 C {devices/lab_pin.sym} 500 180 0 0 {name=l_1_H_b lab=VDDA}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l_1_H_c lab=VSSA}
 C {devices/lab_pin.sym} 500 260 0 0 {name=l_1_H_d lab=VDDD}
-C {devices/lab_pin.sym} 700 140 0 1 {name=l_1_H_e lab=G1A_H}
-C {devices/lab_pin.sym} 700 180 0 1 {name=l_1_H_f lab=G1B_H}
+C {devices/lab_pin.sym} 700 140 0 1 {name=l_1_H_e lab=G1B_H}
+C {devices/lab_pin.sym} 700 180 0 1 {name=l_1_H_f lab=G1A_H}
 C {swdrv_phase.sym} 900 200 0 0 {name=XP2_H}
 C {devices/lab_pin.sym} 800 140 0 0 {name=l_2_H_a lab=PHI2_H}
 C {devices/lab_pin.sym} 800 180 0 0 {name=l_2_H_b lab=VDDA}
@@ -50,4 +50,9 @@ C {devices/lab_pin.sym} 800 220 0 0 {name=l_2_H_c lab=VSSA}
 C {devices/lab_pin.sym} 800 260 0 0 {name=l_2_H_d lab=VDDD}
 C {devices/lab_pin.sym} 1000 140 0 1 {name=l_2_H_e lab=G2A_H}
 C {devices/lab_pin.sym} 1000 180 0 1 {name=l_2_H_f lab=G2B_H}
-T {Same cell for both ranges: the low range's light load only makes its edges faster.} -100 320 0 0 0.2 0.2 {}
+T {Same cell for both ranges: the low range's light load only makes its edges faster.
+Order at each falling phase: the cell's early output (GB) opens the switch on the stiff node first.
+phi2: B to IN first (IN is the virtual ground on 100 pF), then A to VREFB: what the unit gave IN
+is frozen before the A switch's charge can reach it.  phi1: A to VSSA first, then B to VREFB: the
+unit's charge is frozen on VSSA before 32 B switches kick VREFB together (about 2 mV), which had
+taken 0.3 to 0.5% off the high range's charge and none off the low range's (design notes).} -100 320 0 0 0.2 0.2 {}

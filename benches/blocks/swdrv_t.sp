@@ -39,7 +39,8 @@ meas tran iavg avg i(v.xvdda.vsrc) from=450n to=1500n
 meas tran idavg avg i(v.xvddd.vsrc) from=450n to=1500n
 let up_ns = (tb2r - tin2r)*1e9
 let gap2_ns = (ta2f - tb2f)*1e9
-let gap1_ns = (ta1f - tb1f)*1e9
+* phi1 opens A (to VSSA) first, phi2 opens B (to IN) first: each gap is the second edge after the first
+let gap1_ns = (tb1f - ta1f)*1e9
 let gap_min = min(gap1_ns, gap2_ns)
 let gap_max = max(gap1_ns, gap2_ns)
 let dn_ns = (tb2f - tin2f)*1e9

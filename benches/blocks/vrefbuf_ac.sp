@@ -12,7 +12,11 @@
 * reading is 1 to 2 deg optimistic in phase margin at 5 pF.
 *
 * Prints gbw0_mhz, gbw5_mhz (unity loop gain at 0 and 5 pF), gbw_mhz (the lower),
-* pm0_deg, pm5_deg (worst over every 0 dB crossing). The DC loop gain is not printed: at
+* pm0_deg, pm5_deg (worst over every 0 dB crossing). A second copy (XDUT2) drives the load the
+* channel gives it: the isolation resistor and the array's decoupling (spice/vrefb_iso.spice)
+* with 0 pF and 4.5 pF (the idle high array and its wiring) beyond them; its loop is read at the
+* buffer's own output (vrefbo2), where the feedback is taken, and printed as gbw_chan_mhz and
+* pm_chan_deg (the lower and the worse of the two loads). The DC loop gain is not printed: at
 * low frequency the common-mode gain through the tail is not negligible against 1 - H,
 * so H/(1 - H) there is not the loop gain; near the crossover the error is ~1/CMRR.
 * Sources: VDDA and VREF from the board (spice/bench_sources.spice). The AC stimulus is the
@@ -21,6 +25,7 @@
 * cell's output inside the channel (no board pin) and stays an ideal 10 uA.
 
 .include $ROOT/spice/bench_sources.spice
+.include $ROOT/spice/vrefb_iso.spice
 .param cload=0
 xvdd vdda 0 board_supply vset={vdd}
 VSS  vssa 0 0
@@ -28,15 +33,32 @@ xvref vref 0 board_vref vac=1
 IB   vdda ib 10u
 XDUT vref vrefb ib vdda vssa vref_buf
 CL   vrefb 0 {cload}
+* the channel's load: isolation, decoupling and the idle array
+IB2  vdda ib2 10u
+XDUT2 vref vrefbo2 ib2 vdda vssa vref_buf
+XISO2 vrefbo2 vrefb2 vssa vrefb_iso
+CL2  vrefb2 0 0
 
 .control
 set num_threads=1
-save v(vrefb) v(vref)
+save v(vrefb) v(vref) v(vrefbo2)
 set fail = 0
 foreach cl 1e-18 5e-12
   alter CL = $cl
+  if $cl < 1e-15
+    alter CL2 = 1e-18
+  else
+    alter CL2 = 4.5e-12
+  end
   ac dec 100 10 2e9
-  let h = v(vrefb) / v(vref)
+  set acplot = $curplot
+  foreach which 1 2
+  setplot $acplot
+  if $which = 1
+    let h = v(vrefb) / v(vref)
+  else
+    let h = v(vrefbo2) / v(vref)
+  end
   let t = h / (1 - h)
   let tdb = db(t)
   let tph = 180 / pi * cph(t)
@@ -66,12 +88,23 @@ foreach cl 1e-18 5e-12
     set fail = 1
   end
   let gbw = fu / 1e6
-  if $cl < 1e-15
-    set gbw0 = "$&gbw"
-    set pm0 = "$&pmw"
+  if $which = 1
+    if $cl < 1e-15
+      set gbw0 = "$&gbw"
+      set pm0 = "$&pmw"
+    else
+      set gbw5 = "$&gbw"
+      set pm5 = "$&pmw"
+    end
   else
-    set gbw5 = "$&gbw"
-    set pm5 = "$&pmw"
+    if $cl < 1e-15
+      set gbwc0 = "$&gbw"
+      set pmc0 = "$&pmw"
+    else
+      set gbwc5 = "$&gbw"
+      set pmc5 = "$&pmw"
+    end
+  end
   end
   destroy
 end
@@ -90,5 +123,9 @@ echo "gbw5_mhz = $gbw5"
 echo "gbw_mhz = $&gmin"
 echo "pm0_deg = $pm0"
 echo "pm5_deg = $pm5"
+let gc = min($gbwc0, $gbwc5)
+let pc = min($pmc0, $pmc5)
+echo "gbw_chan_mhz = $&gc"
+echo "pm_chan_deg = $&pc"
 .endc
 .end

@@ -711,3 +711,82 @@ the comparison (the op has no charge error to integrate; the slope carries whate
 leaves). The leakage is the injector's (the B switches' junctions and their subthreshold current at
 1.7 to 2.1 mV of VDS); the OTA's input is a gate, and the kit's PSP cards model no gate current
 for sg13_hv devices, so the OTA's share is zero in simulation and a real part will add its own.
+
+## Simulation cost
+
+The first cut's sign-off took 2 h 04 min on a slower machine of this project's kind, its runs
+adding up to 54 000 s (conv_low 9 960, step 9 700, conv_high 9 000, ratio 8 860, dynamic 8 140,
+negative 2 640, overload 2 110, power 1 760, the rest under 1 000 s); single runs there were about
+three times slower than here. The trials below ran on this machine with three helpers' simulations
+beside them (load 15 to 23 on 8 cores), so their seconds compare only with runs of the same hour;
+every figure was compared with the run of 35a1b63's configuration (`signoff run` on a clone of
+69b2013 with the old options, "baseline" below) at the same corners, and a lever was kept only if
+no row's figure moved by more than a fiftieth of its limit.
+
+- **trtol back to 7 and reltol 1e-3 for every run** (`[spice]` in signoff/addcfc.toml; signoff's
+  .spiceinit now reaches the command benches, whose own .spiceinit had shadowed it). Trial: the
+  whole configuration on a clone of main with both (`signoff run`, 2026-12-20), against the
+  baseline. Channel runs took 0.53 to 0.59 of the baseline's time in the same hour (conv_high tt
+  2577 s against 4676 s; step 1933 against 3624; power 789 against 2143). Figures, baseline ->
+  trial: conv_high err_1u +0.0610 -> +0.0607 / +0.0386 -> +0.0408 / +0.0607 -> +0.0615 % (tt /
+  ss_cold / ff_hot), err_9u -0.1827 -> -0.1825 / -0.1506 -> -0.1510 / -0.2154 -> -0.2156 %;
+  conv_low err_20n +0.0062 -> -0.0069 / +0.0041 -> +0.0020 %, err_250n -0.0369 -> -0.0371 /
+  -0.0383 -> -0.0373 %; step -0.2676 -> -0.2673 / -0.2225 -> -0.2221 / -0.3202 -> -0.3188 %;
+  power 2.1591 -> 2.1577 mW; negative err_after +0.0013 -> +0.0020 %, false counts 0 -> 0;
+  leakage +0.0755 -> +0.0755 pA (ff_hot), -0.0166 -> -0.0155 pA (tt); loop phase margins within
+  0.001 deg; offset unchanged (0.4999 mV sigma, 100 samples). Largest move: conv_low at 20 nA,
+  0.013 % against a fiftieth of 1 % (0.02 %). Kept.
+- **The ratio bench under reltol 1e-3 failed the test**: its 90 samples moved by up to 0.33 (the
+  limit's fiftieth is 0.0064), because the bench read each charge as a `.meas integ` of the
+  sampled probe current, whose trapezoid disagrees with the simulator's own integration by an
+  amount that follows the time steps: at tt, nominal, 31.967 (reltol 1e-4, largest step 1 ns),
+  31.998 (5 ns) and 31.997 (20 ns); 32.118 and 32.350 at reltol 1e-3. **Fix (a measurement
+  failure, not a lever):** a charge meter, the probe's current into an ideal 1 pF through a CCCS,
+  which the simulator integrates with the circuit's own method, so that the charge between two
+  quiet instants telescopes to the same value whatever the steps: 31.9051 (1e-4, 1 ns), 31.9043
+  (1e-4, 5 ns), 31.9047 (1e-4, 20 ns), 31.9048 (1e-3, 20 ns) on the schematic at tt. The old
+  reading was 0.1 to 0.5 % high. With the meter the bench runs at reltol 1e-3 and 20 ns steps in
+  its quiet stretches: 50 s of transient against 138 s (same machine, same hour). On the
+  extracted injector with the board's sources, nominal: 31.850 -> 31.843 (tt), 31.762 -> 31.754
+  (ff_hot) between the two settings, a little over the fiftieth; the meter was kept for its
+  correctness, the settings for their cost, and the move is written here. benches/injector_ratio.sp
+  reads its charge the same way.
+- **The dynamic row on a reduced circuit** (benches/dynamic.sp: the leaf cells with the
+  controller's phases as PWL sources, transfers spaced as the loop spaces them, the reading of
+  R1 between quiet instants) in place of the whole channel with the controller. Against the
+  baseline's channel figure: +0.2440 / +0.2017 / +0.2897 % against +0.244 / +0.197 / +0.287 %
+  (tt / ss_cold / ff_hot, reltol 1e-4, schematic, ideal sources); at reltol 1e-3 +0.2471 /
+  +0.1970 / +0.2977 %. A first cut with the schedule fixed at tt's spacing railed VINT at the
+  other corners (the capacitor corner scales Q_H by 0.9 or 1.1): the schedule now follows the
+  corner's capacitor scale (the kit's cap_cpara). One run is a few minutes against 14 to 15
+  minutes of the channel bench here.
+- **Largest step in the ratio bench** (1, 2, 5 ns with the old reading): it moved the figure by
+  up to 0.018, inside the old reading's own scatter; settled by the meter above.
+- Plain decks print no run time of their own; `tcl/runtimes.tcl` (run by `make test`) sums each
+  run's time from its folder under build/signoff/ and prints the sum per bench and in all.
+
+## The charge ratio and VREFB
+
+- **The high range gave 0.3 to 0.5 % less charge per unit than the low range.** Read with the
+  charge meter, the channel's ratio bench gave 31.85 (tt), 31.90 (ss_cold) and 31.76 (ff_hot) on
+  the extracted injector, nominal; the injector's own bench 31.844 / 31.76 extracted and 31.906 /
+  31.843 on the schematic (tt / ff_hot). ff_hot sat 0.25 % above the limit before mismatch. Cause
+  (runs of benches/injector_ratio.sp at tt, schematic): with an ideal VREFB the ratio was 32.000;
+  with the buffer 31.90. Loading the low range's gate lines to match the high range's (100 and
+  190 fF each) moved nothing (31.846, 31.848 extracted), so the gate edges were not it. VREFB was
+  settled at both instants that set a unit's charge (within 23 uV 60 ns into phi2, 0 uV at its
+  end). The difference is in the switches' charge at turn-off: at the end of phi2 the charge of
+  M2B splits between IN and the unit, whose far side is VREFB through M2A; 32 units kick VREFB
+  together, so each high-range unit sees a softer VREFB than the low unit, which transfers while
+  the idle high array (4 pF in phi1) holds VREFB. Charge meter by phase, high range: 4054 fC into
+  IN during phi2 and -49.6 fC as the B switches open, against 4063 and -46.9 fC with an ideal
+  VREFB. Opening A before B at the end of phi1 (so that the recharge is frozen on VSSA, not on
+  VREFB) alone: 31.941 (B first: 31.902), and with a stiff VREFB 32.040 (B first 31.998).
+  **Fix:** a 10 pF decoupling capacitor on VREFB at the array, behind 500 Ohm of isolation from
+  the buffer (spice/vrefb_iso.spice), and phi1 opens A first (xschem/swdrv.sch: the phi1 cells'
+  early output drives G1A). Decoupling alone: 5 pF gave 32.024, 10 pF behind 200 or 500 Ohm
+  32.04 and 32.034, 20 pF behind 300 Ohm 32.032 (schematic, tt). The buffer's loop with that load
+  (vrefbuf_ac, `pm_chan_deg`): 75.5 / 87.3 / 65.8 deg (tt / ss_cold / ff_hot; 200 Ohm gave 54.9
+  at ff_hot, 1 kOhm 80.5), its crossover 14.8 to 18.3 MHz. The 4 pC transfer now dips VREFB by
+  0.24 V instead of 0.6 V. Result on the extracted injector (injector_ratio, nominal): 32.007 /
+  31.974 / 31.992 (tt / ss_cold / ff_hot).
