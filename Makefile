@@ -104,7 +104,9 @@ test: netlist rtl layout tcl-test
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 	@test -n "$(CONFIGS)" || { echo "test: no sign-off configuration in signoff/" >&2; exit 1; }
 	@bad=""; for c in $(CONFIGS); do echo "---- signoff run $$c ----"; signoff run $$c || bad="$$bad $$c"; done; \
-	  if [[ -n "$$bad" ]]; then echo "test: signoff run failed on:$$bad" >&2; exit 1; fi
+	  echo "---- run times (tcl/runtimes.tcl) ----"; \
+	  tclsh tcl/runtimes.tcl $(foreach c,$(CONFIGS),build/signoff/$(basename $(notdir $(c)))) || bad="$$bad runtimes"; \
+	  if [[ -n "$$bad" ]]; then echo "test: failed:$$bad" >&2; exit 1; fi
 
 clean:
 	rm -rf build

@@ -273,9 +273,10 @@ proc cfc::check_counts {tbl wins vdda} {
 # ---- phase order on the gate drives -------------------------------------------------------------
 
 # check_phases TBL VDDA ?RANGES?: the gate drives g1a_R g1b_R g2a_R g2b_R of each range obey
-# the phase rules: phi1 and phi2 never on together; each B drive falls before its A drive (the
-# virtual-ground switch opens first, by 1 to 10 ns); at least 40 ns between a phase falling and
-# the other rising. Returns a list of violations (empty when all hold).
+# the phase rules: phi1 and phi2 never on together; at each falling phase the switch on the stiff
+# node opens first, by 1 to 10 ns: in phi2 B (to IN, the virtual ground) before A, in phi1 A (to
+# VSSA) before B; at least 40 ns between a phase falling and the other rising. Returns a list of
+# violations (empty when all hold).
 proc cfc::check_phases {tbl vdda {ranges {l h}}} {
     set th [expr {$vdda / 2.0}]
     set bad {}
@@ -291,21 +292,24 @@ proc cfc::check_phases {tbl vdda {ranges {l h}}} {
                 break
             }
         }
-        foreach ph {1 2} {
-            set bf [crossings $tbl g${ph}b_$r $th fall]
-            set af [crossings $tbl g${ph}a_$r $th fall]
-            foreach tb $bf {
-                set ta ""
-                foreach x $af { if {$x > $tb - 20e-9} { set ta $x; break } }
-                if {$ta eq ""} { continue }
-                set d [expr {$ta - $tb}]
+        foreach {ph first second} {2 b a 1 a b} {
+            set ff [crossings $tbl g${ph}${first}_$r $th fall]
+            set sf [crossings $tbl g${ph}${second}_$r $th fall]
+            set F [string toupper $first]
+            set S [string toupper $second]
+            foreach t1 $ff {
+                set t2 ""
+                foreach x $sf { if {$x > $t1 - 20e-9} { set t2 $x; break } }
+                if {$t2 eq ""} { continue }
+                set d [expr {$t2 - $t1}]
                 if {$d < 1e-9 || $d > 10e-9} {
-                    lappend bad [format "range %s phi%s: B falls at %.4g s, A %.3g ns after it (B must open first, by 1 to 10 ns)" $r $ph $tb [expr {$d * 1e9}]]
+                    lappend bad [format "range %s phi%s: %s falls at %.4g s, %s %.3g ns after it (%s must open first, by 1 to 10 ns)" $r $ph $F $t1 $S [expr {$d * 1e9}] $F]
                 }
             }
         }
-        # non-overlap gaps: phi1 off to phi2 on, and phi2 off to phi1 on, at least 40 ns
-        set fall1 [crossings $tbl g1a_$r $th fall]
+        # non-overlap gaps: phi1 off (its B drive, the last to fall) to phi2 on, and phi2 off (its
+        # A drive, the last to fall) to phi1 on, at least 40 ns
+        set fall1 [crossings $tbl g1b_$r $th fall]
         set rise2 [crossings $tbl g2b_$r $th rise]
         set fall2 [crossings $tbl g2a_$r $th fall]
         set rise1 [crossings $tbl g1b_$r $th rise]

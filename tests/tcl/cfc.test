@@ -140,7 +140,7 @@ test phases-1 {the right phase order passes} -body {
 
 test phases-2 {A opening before B at the end of phi2 is caught} -body {
     set v [cfc::check_phases [tbl swap_ab.txt] $vdda]
-    list [expr {[llength $v] > 0}] [string match {*B must open first*} [lindex $v 0]]
+    list [expr {[llength $v] > 0}] [string match {*phi2: B falls*B must open first*} [lindex $v 0]]
 } -result {1 1}
 
 test phases-3 {phi1 and phi2 exchanged on the B side is caught} -body {

@@ -126,8 +126,9 @@ proc run {mode} {
             set keep {}
             foreach tr $trans { if {$t - $tr < 40 * $tau} { lappend keep $tr } }
             set trans $keep
-            # gate drives: B rises with the tick, A with it; at a falling phase B falls at the tick,
-            # A 3 ns later (swap_ab: A first)
+            # gate drives: B rises with the tick, A with it; at the end of phi2 B falls at the tick
+            # and A 3 ns later (swap_ab: A first), at the end of phi1 A falls at the tick and B 3 ns
+            # later
             set g2b [expr {$p2 ? $vdda : 0.0}]
             set g2a $g2b
             set g1b [expr {$p1 ? $vdda : 0.0}]
@@ -135,7 +136,7 @@ proc run {mode} {
             if {!$p2 && $lastp2fall == $j && $s < 3} {
                 if {$mode eq "swap_ab"} { set g2b $vdda } else { set g2a $vdda }
             }
-            if {!$p1 && $phase eq "run" && $k == 0 && $s < 3} { set g1a $vdda }
+            if {!$p1 && $phase eq "run" && $k == 0 && $s < 3} { set g1b $vdda }
             if {$mode eq "swap_phase"} { lassign [list $g1b $g2b] g2b g1b }
             set vin [expr {$mode eq "nosettle" ? -0.4 : $vref + 0.1e-3}]
             set vv [expr {$mode eq "nosettle" ? 0.35 : $v}]

@@ -735,7 +735,16 @@ no row's figure moved by more than a fiftieth of its limit.
   power 2.1591 -> 2.1577 mW; negative err_after +0.0013 -> +0.0020 %, false counts 0 -> 0;
   leakage +0.0755 -> +0.0755 pA (ff_hot), -0.0166 -> -0.0155 pA (tt); loop phase margins within
   0.001 deg; offset unchanged (0.4999 mV sigma, 100 samples). Largest move: conv_low at 20 nA,
-  0.013 % against a fiftieth of 1 % (0.02 %). Kept.
+  0.013 % against a fiftieth of 1 % (0.02 %). Kept at first.
+- **trtol 7 did not survive the new comparator** (Comparator under mismatch, above). With both
+  levers, the channel's runs on the merged design stopped with "timestep too small" just as VINT
+  crossed VTH (demo at 10.2 us, step at ff_hot 5.5 us, conv_low ff_hot and conv_high ss_cold;
+  `signoff sim`, commit 7d661b1). Bisected on demo at tt: the first comparator with everything else
+  new ran through; the first swdrv_phase did not help; the schematic injector failed too (26.4 us).
+  Step at ff_hot ran through both with reltol 1e-4 and trtol 7 and with reltol 1e-3 and trtol 1;
+  the second took 1145 s, the first was still running after 1600 s beside it. **Kept: reltol 1e-3,
+  trtol 1** (ngspice's own for XSPICE). The trial's figures above compare reltol 1e-3 and trtol 7
+  with reltol 1e-4 and trtol 1; reltol alone was not compared at every corner on the old design.
 - **The ratio bench under reltol 1e-3 failed the test**: its 90 samples moved by up to 0.33 (the
   limit's fiftieth is 0.0064), because the bench read each charge as a `.meas integ` of the
   sampled probe current, whose trapezoid disagrees with the simulator's own integration by an
