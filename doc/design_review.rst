@@ -1,34 +1,227 @@
-Second review of the plan: the cases that held
-==============================================
+addcfc: the design review table
+================================
 
-Three cases were found by reading the plan and the specification, with nothing simulated. Each
-held for the plan as it was written. What was done about each, and the run that shows it, is in
-the project's review table (``docs/review.md``).
+Every finding of the reviews of addcfc's plan and of its first cut, with the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it, with its result
+now. The findings R1 to R13 come from the review of the plan, the three cases from its second
+review, R14 to R18 from the review of the corner, layout, model and flow work, and N1 to N7 from
+the runs of this project's corner and layout work. Reviews are cited by the number of the finding.
 
-1. Overload in part of a window
--------------------------------
+Severity: **critical**, the channel misreads or stalls in normal operation; **major**, a binding
+row misses at a corner, a mode or under mismatch; **minor**, a margin, a check or a cost.
 
-OVF was set only for a window with no idle decision slot, or a saturated COUNT. An overload that
-starts after one idle slot (1 uA, then 20 uA for most of the window) saturates VINT while OVF stays
-clear; the window under-reads, and the next one over-reads while the loop pays back the charge
-stored on the chamber's capacitance. A second comparator now watches VINT against VOVR, a tap of
-the VTH divider set between VINT's normal peak and the OTA's linear limit, and OVF is set for
-every window in which it fired. Overload bench, typical, high range.
+"Sign-off run" is the run that the README names (``.ci/run`` on a clean clone, both
+configurations, on the extracted injector); "schematic" marks figures from runs before the
+injector was drawn. Where a run has not been made, the row says so and why.
 
-2. No load budget for the VINT pin
-----------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 22 22 21
 
-The OTA drives the VINT pin directly, and the plan's loop and ramp-offset budgets left only a few
-tenths of a picofarad for it. With 5 pF more on the pin, a high-range transfer left 3.9 mV on IN
-at the end of phi2 (budget 1.5 mV) and the ramp offset at 9 uA doubled to 5.6 mV (the OTA's step
-bench at typical). The pin's load is now limited to 0.3 pF, and every transistor bench that holds
-the integrator carries that load. A reader of more capacitance needs a buffer between the OTA and
-the pin.
-
-3. The step row did not measure the step
-----------------------------------------
-
-The step figure used the windows after the step, where the input is already steady at 9 uA, so a
-transfer lost while the loop answered the step would go unseen. The figure now starts at the last
-window edge before the step, takes in the window that holds the step and the one after, and
-compares the count with the true charge over exactly that interval.
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result now
+   * - R1
+     - 20 nA, 20 us: the residue C_f dV_INT is up to 31% of the window's charge; a one-point
+       calibration fixes one constant where the reading has two
+     - critical
+     - I = Q_ref (N + dV_INT/dV_step)/T_w with dV_step measured per range in the same run; the
+       calibration fixes Q_ref alone
+     - conv_low, conv_high print ``dvstep_mv`` and each window's residue share; tcltest
+       ``reading-1`` (a ramp of known charge with C_f and Q_ref off nominal)
+     - @R1@
+   * - R2
+     - VTH taken from VREFB dips 0.6 V at each high-range edge; false comparator trips
+     - critical
+     - VTH and VOVR from a divider between VDDA and the VREF pin, 3 pF filters; no switch on it
+     - conv benches print ``vth_ripple_*_mv`` and ``cmp_extra_*``; vrefbuf_dip
+     - @R2@
+   * - R3
+     - window edge 0 to 100 ns after phi2 falls, or inside phi2: VINT read unsettled
+     - major
+     - each edge moves to the first tick with phi2 low for 3 ticks; WIN marks it; TICKS latched
+     - RTL bench ``edge`` test (row logic_bench); every channel bench checks TICKS against the WIN
+       edges; planted fault ``win_any_tick``
+     - @R3@
+   * - R4
+     - OVF judged by burst length fires at 84% of the low range's full scale
+     - major
+     - OVF only when no decision slot was idle, COUNT saturated or the overload detector fired;
+       hysteresis at most 8 mV
+     - RTL bench ``ovf`` test; conv_low's 300 nA window (row ovf_clear_300n, every corner);
+       cmp_t hysteresis (rows cmp_hysteresis_mismatch, ovr_hysteresis_mismatch)
+     - @R4@
+   * - R5
+     - RANGE changed at an edge inside phi2: a transfer cut, VREFB shorted, COUNT read with the
+       wrong Q_ref
+     - major
+     - routing changes only with phi2 low, at a window edge; RANGE_Q latched with COUNT
+     - RTL bench ``range`` and ``reset`` tests; planted fault ``route_at_once``
+     - @R5@
+   * - R6
+     - ``.ic`` on VINT alone: IN starts far from VREF, the integrator on a rail, a false pass
+     - major
+     - ``.ic`` on IN, VINT and the plates; the start check refuses an unsettled run
+     - ``cfc::start_check`` in every channel bench; tcltest ``start-1``, ``start-2``; the plates'
+       ``.ic`` follows the extracted names and refuses a missing one (tcltest ``bench-6``, ``bench-7``)
+     - @R6@
+   * - R7
+     - 9 uA against 1 uA: ramp offset and VREFB terms use the whole 0.5% budget
+     - major
+     - OTA g_m at least 3.0 mS at every corner within 440 uA; the lever (a follower of IN for
+       the B plates) held in reserve
+     - dynamic bench (row dynamic_error, every corner); power (row power); ota_dc
+     - @R7@
+   * - R8
+     - the step row judged on the count alone against a nominal expectation
+     - major
+     - N + dV_INT/dV_step over the windows around the step against the true charge over the same
+       interval / Q_ref of the same run's calibration
+     - step bench (row step_1u_9u, every corner)
+     - @R8@
+   * - R9
+     - one-edge synchroniser misses short low pulses at 9 uA; overshoot 0.68 V
+     - major
+     - two two-flop chains, one on each clock edge; latency at most 200 ns of logic
+     - RTL bench ``latency`` test; planted fault ``sync_rise_only``; conv_high prints
+       ``vint_max_9u_v``
+     - @R9@
+   * - R10
+     - the buffer settles a 0.9 V dip to 0.1 mV in 82 to 103 ns: the ratio's settling item used up
+     - major
+     - vref_buf GBW 20 MHz or more, 0.5 mV in 100 ns after the dip; now also 10 pF of
+       decoupling behind 500 Ohm at the array (N2), which halves the dip
+     - vrefbuf_dip, vrefbuf_ac (row vref_buf_phase_margin and vref_buf_phase_margin_channel);
+       ratio prints ``eps_*_mv``
+     - @R10@
+   * - R11
+     - 90 mismatch runs of the whole channel: 23 to 100 minutes of CI
+     - minor
+     - the ratio row on the leaf cells with PWL phases; run times reported
+     - ``tcl/runtimes.tcl`` after every ``make test``
+     - @R11@
+   * - R12
+     - a net current into IN parks VINT at the bottom rail with no flag
+     - major
+     - documented (datasheet, pending); a bench with -100 nA shows no false count and recovery
+     - negative bench (rows negative_no_false_count, negative_recovers, tt)
+     - @R12@
+   * - R13
+     - ss_cold, 3.0 V: VTH 20 mV from the floor of the OTA's range
+     - major
+     - latency cut (R9); VTH = VREF + (VDDA - VREF)/3
+     - bias_dc; conv benches print ``vint_min_v``, ``vint_max_v``
+     - @R13@
+   * - case 1
+     - an overload that fills part of a window leaves OVF clear
+     - major
+     - an overload detector (VINT against VOVR); OVF for every window in which it fired
+     - RTL bench ``ovr`` test; overload bench (rows overload_flagged, overload_clears, tt)
+     - @C1@
+   * - case 2
+     - the OTA budget left no room for whatever reads VINT (5 pF left 3.9 mV on IN)
+     - major
+     - the VINT pin's load limited to 0.3 pF, carried by every bench with the integrator
+     - ota_step (row vint_reader_settling, every corner)
+     - @C2@
+   * - case 3
+     - the step row measured only windows after the step
+     - major
+     - the figure starts at the last edge before the step
+     - step bench
+     - @C3@
+   * - R14
+     - the model-moving circuit fault planted in the injector cannot fail the agreement row once
+       the injector is drawn
+     - minor
+     - plant it in a leaf still simulated from its schematic and measured by a fit
+     - built with the model (next issue); pending row ``fault_model_figure``
+     - not built: there is no model yet
+   * - R15
+     - range changes and power-up never run on transistors; every bench starts from ``.ic``
+     - major
+     - a range-change bench and a high-range power-up bench at tt; the low range's start-up once
+     - built with the model and flow work (next issue); pending ``range_change_run``
+     - not built
+   * - R16
+     - the extracted injector with whole dummy units adds ~120 MOS to every run; CI grows
+       towards 100 minutes
+     - minor
+     - dummy units MIM only (both plates on VSSA, no switches); per-run times reported; a bound
+       for CI
+     - the drawn injector (30 MIM-only dummies, 132 MOS in all); ``tcl/runtimes.tcl``; the
+       README's wall time and sum
+     - @R16@
+   * - R17
+     - the power row's logic share and the gate-level reset test taken across benches
+     - minor
+     - the power bench computes the logic's share itself; the reset test runs in the flow bench
+     - built with the flow (next issue); pending ``logic_flow``
+     - not built: the power figure holds the transistors alone
+   * - R18
+     - the stock flow maps the clock gate to a latch and an AND on the clock
+     - minor
+     - sg13g2_lgcp_1 instantiated under synthesis and allowed in the flow
+     - built with the flow (next issue)
+     - not built
+   * - N1
+     - the ratio bench's ``.meas integ`` of the sampled probe current read 0.1 to 0.5% high, by an
+       amount that followed the time steps (31.97 to 32.35 for one circuit)
+     - major
+     - a charge meter: the probe's current into an ideal 1 pF, integrated by the simulator with
+       the circuit's own method (design notes, "Simulation cost")
+     - ratio and injector_ratio benches; the same circuit at four step settings
+     - 31.9043 to 31.9051 at four settings (schematic, tt), where the old reading spread 0.4
+   * - N2
+     - with the reading corrected, the high range gave 0.3 to 0.5% less charge per unit than the
+       low range: 31.76 at ff_hot, nominal, 0.25% above the limit before mismatch (extracted)
+     - major
+     - 10 pF of decoupling on VREFB at the array behind 500 Ohm of isolation
+       (``spice/vrefb_iso.spice``), and phi1 opens A before B (``xschem/swdrv.sch``): 32 switches
+       no longer kick a soft VREFB while the units' charge is set (design notes, "The charge ratio
+       and VREFB")
+     - injector_ratio (row injector_charge_ratio); ratio (row charge_ratio, 30 samples a corner);
+       vrefbuf_ac ``pm_chan_deg`` (row vref_buf_phase_margin_channel)
+     - @N2@
+   * - N3
+     - the comparator's hysteresis from cross-coupled loads spread 0.3 to 14 mV over 30 mismatch
+       samples: collapsed in some, 14 mV in others
+     - major
+     - hysteresis from an output-steered current (2 I_H/g_m), cross-coupled loads at 0.7x
+     - cmp_t, 30 samples at tt (rows cmp_hysteresis_mismatch, ovr_hysteresis_mismatch)
+     - @N3@
+   * - N4
+     - crossed corners: swdrv's B-before-A gap 5.25 ns (slow, 85 C, 3.0 V) and 1.92 ns (fast,
+       -40 C, 3.6 V), budget 2 to 5 ns; the comparator's delay 20.3 ns (slow, 85 C, 3.0 V)
+     - minor
+     - the gap from an RC (rppd into a MIM) read near VDDA/2; the new comparator (N3)
+     - rows swdrv_gap_min_crossed, swdrv_gap_max_crossed, cmp_delay_crossed, ovr_delay_crossed
+       (locked corners at the other temperature end)
+     - @N4@
+   * - N5
+     - the loop bench found no operating point at tt, -40 C, 3.6 V (and at tt with the new
+       comparator): the phase-margin rows could not be judged there
+     - minor
+     - ``.option itl1=1000`` in the loop bench
+     - rows phase_margin_low_tt_ends, phase_margin_high_tt_ends
+     - @N5@
+   * - N6
+     - the bench sources were ideal; the VREF buffer kicks about 40 fC into the VREF pin at
+       each edge
+     - minor
+     - one bench-source subcircuit (``spice/bench_sources.spice``) with the board's impedances,
+       stated in doc/interfaces.md, in every channel and block bench
+     - conv_high at tt, ideal against board sources
+     - +0.0610 -> +0.0608% at 1 uA, -0.1827 -> -0.1825% at 9 uA (schematic, before N2 and N3):
+       under a tenth of the limit, no circuit fix needed
+   * - N7
+     - the ramp offset at 9 uA is 3.21 to 3.25 mV at ff_hot and every hot crossing, against R7's
+       2.9 mV budget (g_m 3.06 to 3.14 mS)
+     - minor
+     - none: the row it feeds, dynamic_error, holds with margin at every corner; the budget
+       stays written as missed
+     - ota_step at the crossings (design notes); dynamic at ff_hot
+     - @N7@

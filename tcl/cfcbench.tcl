@@ -60,6 +60,12 @@ proc cfcbench::channel {} {
 # need_controller: the controller must be compiled for d_cosim before a deck names it
 proc cfcbench::need_controller {} {
     variable root
+    # ngspice lowers the case of the netlist's text, d_cosim's path to the controller included: a
+    # project folder with capitals leaves the controller unloaded ("Unable to open input file")
+    # and the channel silent, so it is refused here with its reason
+    if {[string tolower $root] ne $root} {
+        cfc::fail "the project's path has capitals ($root): ngspice lowers the case of d_cosim's path to the controller; clone it into a lower-case path"
+    }
     if {![file exists [file join $root build rtl addcfc_cosim.vvp]]} {
         cfc::fail "the controller is not compiled: build/rtl/addcfc_cosim.vvp is missing (make rtl)"
     }

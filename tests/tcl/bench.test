@@ -65,5 +65,14 @@ test bench-7 {a missing extracted netlist is named before the channel bench comp
     }
 } -returnCodes error -match glob -result {cfc: the cells' netlist is missing: *extracted_missing.spice}
 
+test bench-8 {a project path with capitals, which ngspice would lower for d_cosim, is refused} -setup {
+    set saved $cfcbench::root
+    set cfcbench::root [file join $data Upper]
+} -body {
+    cfcbench::need_controller
+} -cleanup {
+    set cfcbench::root $saved
+} -returnCodes error -match glob -result {cfc: the project's path has capitals*}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }
