@@ -117,9 +117,6 @@ vp2h phi2_h 0 pwl(0 0
 
 .control
 save v(in) v(vint)
-* reltol 1e-4 (the configuration's 1e-3 scattered this figure by about 0.01 %, a fiftieth of its
-* limit, from one variant of the circuit to the next: design notes, "Simulation cost")
-option reltol=1e-4
 tran 0.5n $&tstop 0 5n
 let sp1 = 4u*cp
 let sp9 = 4u*cp/9

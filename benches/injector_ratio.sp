@@ -8,7 +8,8 @@
 * source, the virtual ground with no OTA: the charge its current carries over each whole 350 ns
 * cycle is the charge of one transfer, clock feedthrough and charge injection included, read on a
 * charge meter as in benches/ratio.sp (the current into an ideal 1 pF, integrated by the simulator
-* itself). Three low-range cycles, then one high-range cycle, as in benches/ratio.sp.
+* itself). Three low-range cycles, then one high-range cycle (benches/ratio.sp, run on 30 mismatch
+* samples at each corner, keeps two low-range cycles to save time).
 
 .include $ROOT/build/xschem/swdrv.spice
 .include $ROOT/build/xschem/vref_buf.spice
@@ -48,8 +49,7 @@ vp1h phi1_h 0 pwl(0 {vddd} 2.5u {vddd} 2.501u 0 2.75u 0 2.751u {vddd})
 vp2h phi2_h 0 pwl(0 0 2.55u 0 2.551u {vddd} 2.7u {vddd} 2.701u 0)
 
 .control
-* reltol 1e-3 and 20 ns steps in the quiet stretches, as in benches/ratio.sp
-option reltol=1e-3
+* 20 ns steps in the quiet stretches, as in benches/ratio.sp
 tran 0.5n 3.1u 0 20n
 meas tran m0 find v(qm) at=0.95u
 meas tran m1 find v(qm) at=1.45u

@@ -1,6 +1,6 @@
 * ratio: high-range over low-range charge per injection, transistor injector, ota, vref_buf, bias and swdrv with PWL phases (R11)
 *
-* The controller's fixed phase sequence as PWL sources (one-tick gaps, 150 ns transfer): three
+* The controller's fixed phase sequence as PWL sources (one-tick gaps, 150 ns transfer): two
 * low-range cycles, then one high-range cycle, from a settled idle channel with no chamber
 * current. The charge of each cycle is what the injector puts into IN over the whole 350 ns cycle
 * (clock feedthrough and charge injection included), read on a charge meter: the probe's current
@@ -47,45 +47,54 @@ xibias vdda ibias 0 board_ibias
 
 * phases: ideal PWL sources with 1 ns edges, as the controller's d_cosim bridge drives swdrv
 * inside the channel (no board pin). Cycle k starts (phi1 falls) at t_k; phi2 from t_k+50n to
-* t_k+200n; phi1 back at t_k+250n. Low range at 1.0, 1.5, 2.0 us; high range at 2.5 us.
-vp1l phi1_l 0 pwl(0 {vddd} 1.0u {vddd} 1.001u 0 1.25u 0 1.251u {vddd}
-+ 1.5u {vddd} 1.501u 0 1.75u 0 1.751u {vddd} 2.0u {vddd} 2.001u 0 2.25u 0 2.251u {vddd})
-vp2l phi2_l 0 pwl(0 0 1.05u 0 1.051u {vddd} 1.2u {vddd} 1.201u 0
-+ 1.55u 0 1.551u {vddd} 1.7u {vddd} 1.701u 0 2.05u 0 2.051u {vddd} 2.2u {vddd} 2.201u 0)
-vp1h phi1_h 0 pwl(0 {vddd} 2.5u {vddd} 2.501u 0 2.75u 0 2.751u {vddd})
-vp2h phi2_h 0 pwl(0 0 2.55u 0 2.551u {vddd} 2.7u {vddd} 2.701u 0)
+* t_k+200n; phi1 back at t_k+250n. Low range at 0.5 and 1.0 us; high range at 1.5 us.
+vp1l phi1_l 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 0.75u 0 0.751u {vddd}
++ 1.0u {vddd} 1.001u 0 1.25u 0 1.251u {vddd})
+vp2l phi2_l 0 pwl(0 0 0.55u 0 0.551u {vddd} 0.7u {vddd} 0.701u 0
++ 1.05u 0 1.051u {vddd} 1.2u {vddd} 1.201u 0)
+vp1h phi1_h 0 pwl(0 {vddd} 1.5u {vddd} 1.501u 0 1.75u 0 1.751u {vddd})
+vp2h phi2_h 0 pwl(0 0 1.55u 0 1.551u {vddd} 1.7u {vddd} 1.701u 0)
 
-* VINT starts 0.8 V below VDDA, so that the high-range step (1 V down) stays in the OTA's range
-.ic v(in)=1.0 v(vint)={vdd - 0.8} v(qm)=0
+* The start. The integrator has no DC path (C_f alone from VINT to IN), so its operating point is
+* not defined; an .ic on IN and VINT left some mismatch samples' operating point unsolved, and the
+* simulator's fallback settled them with VINT at VDDA and IN at 0.25 V. Here a bench switch closes
+* the loop for the operating point (IN to VINT through a source of VDD - 1.8 V: IN at the OTA's own
+* balance, VINT 0.8 V below VDDA, so that the high-range step of 1 V down stays in the OTA's range)
+* and opens at 0.3 us, 0.15 us before the meter's first reading.
+vst vint vst1 {vdd - 1.8}
+sst vst1 in stc 0 swstart
+vstc stc 0 pwl(0 1 0.3u 1 0.301u 0)
+.model swstart sw(vt=0.5 vh=0.1 ron=1k roff=1e16)
+* The comparators' hysteresis and the bias cell give the operating point more than one solution:
+* Newton from the start point left one mismatch sample in 30 unsolved, and the simulator's
+* transient fallback left VTH still charging at t = 0. Gmin stepping from the outset finds it.
+.option noopiter itl1=300
+* the meter starts at zero (its 1e18 Ohm would otherwise hold the probe's DC current times 1e18)
+.ic v(qm)=0
 
 .control
-* reltol 1e-3 and 20 ns steps in the quiet stretches: the meter's reading moved by 0.0003 in the
-* ratio against reltol 1e-4 and 1 ns (doc/design-notes.md, "Simulation cost")
-option reltol=1e-3
-tran 0.5n 3.1u 0 20n
+* 20 ns steps in the quiet stretches: the meter's reading moved by 0.0004 in the ratio against
+* 1 ns (doc/design-notes.md, "Simulation cost")
+tran 0.5n 2.1u 0 20n
 * the meter between quiet instants: before the first cycle and after each
-meas tran m0 find v(qm) at=0.95u
-meas tran m1 find v(qm) at=1.45u
-meas tran m2 find v(qm) at=1.95u
-meas tran m3 find v(qm) at=2.45u
-meas tran m4 find v(qm) at=3.05u
+meas tran m0 find v(qm) at=0.45u
+meas tran m1 find v(qm) at=0.95u
+meas tran m2 find v(qm) at=1.45u
+meas tran m3 find v(qm) at=2.05u
 let ql1 = (m1 - m0)*1p
 let ql2 = (m2 - m1)*1p
-let ql3 = (m3 - m2)*1p
-let qh = (m4 - m3)*1p
+let qh = (m3 - m2)*1p
 meas tran vin_l0 find v(in) at=0.99u
-meas tran tfl when v(g2b_l)=1.5 fall=3
-meas tran vin_lend find v(in) when v(g2b_l)=1.5 fall=3
-meas tran vin_l3 find v(in) at=1.99u
-meas tran vin_h0 find v(in) at=2.49u
+meas tran vin_lend find v(in) when v(g2b_l)=1.5 fall=2
+meas tran vin_h0 find v(in) at=1.49u
 meas tran vin_hend find v(in) when v(g2b_h)=1.5 fall=1
-let ql = (ql1 + ql2 + ql3)/3
+let ql = (ql1 + ql2)/2
 let q_low_fc = ql*1e15
 let q_high_pc = qh*1e12
 let q_high_over_low = qh/ql
-let eps_low_mv = (vin_lend - vin_l3)*1e3
+let eps_low_mv = (vin_lend - vin_l0)*1e3
 let eps_high_mv = (vin_hend - vin_h0)*1e3
-let q_low_spread_pct = (max(max(ql1, ql2), ql3) - min(min(ql1, ql2), ql3))/ql*100
+let q_low_spread_pct = abs(ql1 - ql2)/ql*100
 echo "q_high_over_low = $&q_high_over_low"
 echo "q_low_fc = $&q_low_fc"
 echo "q_high_pc = $&q_high_pc"

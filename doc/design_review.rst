@@ -4,7 +4,7 @@ addcfc: the design review table
 Every finding of the reviews of addcfc's plan and of its first cut, with the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it, with its result
 now. The findings R1 to R13 come from the review of the plan, the three cases from its second
-review, R14 to R18 from the review of the corner, layout, model and flow work, and N1 to N7 from
+review, R14 to R18 from the review of the corner, layout, model and flow work, and N1 to N10 from
 the runs of this project's corner and layout work. Reviews are cited by the number of the finding.
 
 Severity: **critical**, the channel misreads or stalls in normal operation; **major**, a binding
@@ -225,3 +225,33 @@ injector was drawn. Where a run has not been made, the row says so and why.
        stays written as missed
      - ota_step at the crossings (design notes); dynamic at ff_hot
      - @N7@
+   * - N8
+     - the ratio bench's operating point was not found in three of 30 mismatch samples at tt
+       (reltol 1e-4): the simulator's fallback left IN at 0.25 V and VINT at VDDA, and those
+       samples read 30.72, outside the limit
+     - major
+     - the bench closes the integrator's DC loop through a switch for the operating point and
+       opens it at 0.3 us; gmin stepping from the outset (``.option noopiter``) (design notes,
+       "Simulation cost")
+     - ratio (row charge_ratio, 30 samples a corner)
+     - @N8@
+   * - N9
+     - the co-simulated channel runs stopped at the comparator's trip with "Timestep too small
+       ... cause unrecorded" (conv_low at tt and ss_cold, conv_high at ss_cold at reltol 1e-4 and
+       trtol 7; conv_low at every corner at reltol 1e-3 and trtol 1): a bench that cannot run
+       fails its rows
+     - major
+     - mechanism not found (not the iteration limit, d_cosim's queue or the controller's time
+       precision); the bench runner reruns such a run once at trtol 3 and prints
+       ``sim_reruns``; a second stop, or one that names a node, fails the run
+     - every channel bench; tcltest ``bench-9``, ``bench-10``
+     - @N9@
+   * - N10
+     - the sign-off's run times add up to more than half of the first cut's (54 000 s on a
+       slower machine, about 18 600 s here), and CI takes more than 30 minutes here
+     - minor
+     - the clock's board RC carried as its delay, swdrv_t's largest step, the ratio bench's
+       start and length, trtol 7; the clock's edges themselves set a floor of about 26 time
+       points a 100 ns cycle in every channel run (design notes, "Simulation cost")
+     - ``tcl/runtimes.tcl`` and the wall time printed by ``.ci/run``
+     - @N10@

@@ -85,9 +85,12 @@ xva VDDA VSS board_supply vset={va}
 xvd VDDD VSS board_supply vset={vd}
 xvr VREF VSS board_vref vset=1.0
 xib VDDA IBIAS VSS board_ibias idc=10u
-* CLK: 10 MHz, 1 ns edges, from a clock buffer (300 Ohm) into 50 fF
-vclk CLK0 VSS pulse(0 {vd} {tclk} 1n 1n 49n 100n)
-xclk CLK0 CLK VSS board_drive r=300 c=50f
+* CLK: 10 MHz, 1 ns edges, from a clock buffer (300 Ohm) into 50 fF. The pin drives only the
+* controller, whose input here is d_cosim's bridge (an ideal threshold), so the driver and its load
+* act on the channel as one thing: the edge arrives 300 Ohm x 50 fF = 15 ps late. The source carries
+* that delay in place of the RC, whose 15 ps node cost each clock edge about 13 more time steps
+* (doc/design-notes.md, "Simulation cost").
+vclk CLK VSS pulse(0 {vd} {tclk + 300*50f} 1n 1n 49n 100n)
 * RST_N and RANGE: 1 ns edges from small drivers (1 kOhm) into 20 fF
 vrst RST0 VSS pwl(0 0 {trst} 0 {trst + 1n} {vd})
 xrst RST0 RST_N VSS board_drive r=1k c=20f

@@ -13,6 +13,7 @@ package provide cfcbench 1.0
 namespace eval cfcbench {
     variable root [pwd]
     variable t_start [clock milliseconds]
+    variable reruns 0   ;# runs rerun after a stall of the step control (cfcbench::ngspice)
 }
 
 proc cfcbench::need {name} {
@@ -104,18 +105,36 @@ proc cfcbench::deck {name title body {with_channel 1}} {
 
 # ngspice DECK: run it in SIGNOFF_DIR; returns the log's path. A non-zero exit, a log with an
 # ngspice error or no log at all stops the bench.
+#
+# One exception, for the channel's co-simulated runs only: ngspice's step control can stall at a
+# comparator edge ("Timestep too small ... cause unrecorded": a NaN solution at the smallest
+# step, and no node is named), at an isolated instant that moves with any change of the steps
+# (doc/design-notes.md, "Simulation cost"). Such a run is rerun once from the start with the
+# truncation-error tolerance trtol at 3 in place of 7 (a tighter step control, set for that run
+# by `set xtrtol=3` before its transient); its first log stays beside it as NAME.stall.log, the
+# rerun is counted (sim_reruns) and a second stall stops the bench.
 proc cfcbench::ngspice {deck} {
-    set dir [need SIGNOFF_DIR]
-    spiceinit $dir
-    set log [file rootname $deck].log
-    set here [pwd]
-    cd $dir
-    set rc [catch {exec ngspice -b [file tail $deck] > $log 2>@1} msg]
-    cd $here
-    if {$rc} {
-        set tail ""
-        if {[file exists $log]} { set tail [join [lrange [split [slurp $log] "\n"] end-15 end] "\n"] }
-        cfc::fail "ngspice failed on $deck: $msg\n$tail"
+    variable reruns
+    set log [run_ngspice $deck]
+    set stall [stalled $log]
+    if {$stall ne ""} {
+        set text [slurp $deck]
+        if {![string match *d_cosim* $text]} {
+            cfc::fail "ngspice reported an error in $deck: $stall"
+        }
+        if {[string first "\n.control\n" $text] < 0} { cfc::fail "$deck has no .control section to rerun" }
+        file rename -force $log [file rootname $deck].stall.log
+        set deck2 [file rootname $deck].rerun.sp
+        set f [open $deck2 w]
+        puts -nonewline $f [string map [list "\n.control\n" \
+            "\n.control\n* rerun after a stall of the step control (trtol 3 in place of 7)\nset xtrtol=3\n"] $text]
+        close $f
+        incr reruns
+        set log [run_ngspice $deck2]
+        set again [stalled $log]
+        if {$again ne ""} {
+            cfc::fail "ngspice stalled twice on $deck (trtol 7, then 3): $stall; then: $again"
+        }
     }
     # errors ngspice reports without failing its exit status
     foreach line [split [slurp $log] "\n"] {
@@ -128,6 +147,33 @@ proc cfcbench::ngspice {deck} {
     return $log
 }
 
+# run_ngspice DECK: one ngspice run in SIGNOFF_DIR; returns the log's path. A non-zero exit
+# or no log stops the bench (a stalled transient exits 0 with its message in the log).
+proc cfcbench::run_ngspice {deck} {
+    set dir [need SIGNOFF_DIR]
+    spiceinit $dir
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd $dir
+    set rc [catch {exec ngspice -b [file tail $deck] > $log 2>@1} msg]
+    cd $here
+    if {![file exists $log]} { cfc::fail "ngspice left no log for $deck" }
+    if {$rc && [stalled $log] eq ""} {
+        set tail [join [lrange [split [slurp $log] "\n"] end-15 end] "\n"]
+        cfc::fail "ngspice failed on $deck: $msg\n$tail"
+    }
+    return $log
+}
+
+# stalled LOG: the line of a step-control stall (the transient stopped with its step cut below
+# the minimum and no node or device named), or ""
+proc cfcbench::stalled {log} {
+    foreach line [split [slurp $log] "\n"] {
+        if {[regexp {Timestep too small;.*cause unrecorded} $line]} { return [string trim $line] }
+    }
+    return ""
+}
+
 # emit NAME VALUE: print one figure, refusing anything that is not a finite number
 proc cfcbench::emit {name value} {
     if {![string is double -strict $value] || [string tolower $value] in {nan inf -inf}} {
@@ -138,6 +184,9 @@ proc cfcbench::emit {name value} {
 
 proc cfcbench::runtime {} {
     variable t_start
+    variable reruns
+    # runs rerun after a stall of the step control (cfcbench::ngspice)
+    emit sim_reruns $reruns
     # d_cosim's back steps (cfc::note_backstep): how many, and the longest
     emit cosim_backsteps $cfc::backsteps
     emit cosim_backstep_max_ps [expr {$cfc::backstep_max * 1e12}]

@@ -23,7 +23,7 @@ vp2l phi2_l 0 0
 vp1h phi1_h 0 pulse({vddd} 0 100n 1n 1n 249n 350n)
 vp2h phi2_h 0 pulse(0 {vddd} 150n 1n 1n 149n 350n)
 .control
-tran 0.05n 1500n
+tran 0.05n 1500n 0 1n
 let vh = v(vdda)[0]/2
 let dh = v(vddd)[0]/2
 * third cycle: phi2 rises at 850 ns, falls at 1000 ns; phi1 falls at 800 ns, rises at 1050 ns

@@ -74,5 +74,21 @@ test bench-8 {a project path with capitals, which ngspice would lower for d_cosi
     set cfcbench::root $saved
 } -returnCodes error -match glob -result {cfc: the project's path has capitals*}
 
+test bench-9 {a stall of the step control (no node or device named) is told apart, for one rerun} -setup {
+    set f [open [file join $data stall.log] w]
+    puts $f "tran_done = 1\ndoAnalyses: TRAN:  Timestep too small; time = 0.000101856, timestep = 2.5e-20: cause unrecorded.\n"
+    close $f
+} -body {
+    cfcbench::stalled [file join $data stall.log]
+} -result {doAnalyses: TRAN:  Timestep too small; time = 0.000101856, timestep = 2.5e-20: cause unrecorded.}
+
+test bench-10 {a step cut for a node that does not converge is not a stall: no rerun, the run fails} -setup {
+    set f [open [file join $data trouble.log] w]
+    puts $f "doAnalyses: TRAN:  Timestep too small; time = 2.58e-06, timestep = 1.25e-16: trouble with node \"ibias\""
+    close $f
+} -body {
+    list [cfcbench::stalled [file join $data trouble.log]] [cfc::ngspice_error [string trim [cfcbench::slurp [file join $data trouble.log]]]]
+} -result {{} 1}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }

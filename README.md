@@ -13,9 +13,12 @@ each window edge, where the residue on VINT is read. The reading is
 with Q_ref from a one-point calibration and dV_step (the VINT step of one transfer) measured in
 the same run.
 
-This is the first cut: every leaf at transistor level (xschem schematics), the channel in SPICE,
-the controller co-simulated in ngspice through d_cosim. The charge injector is drawn (Magic Tcl,
-`layout/injector.tcl`; doc/design-notes.md, "injector layout"); no other leaf is drawn yet.
+Every leaf is at transistor level (xschem schematics), the channel is SPICE, and the controller is
+co-simulated in ngspice through d_cosim. The charge injector is drawn (Magic Tcl,
+`layout/injector.tcl`), and every row of the sign-off simulates its extracted netlist; no other leaf
+is drawn yet. The benches feed the channel as a board would (`spice/bench_sources.spice`, stated in
+doc/interfaces.md). The real-number model, the controller's flow and the datasheet are not built yet
+(`signoff/pending`).
 
 ## Block diagram
 
@@ -37,7 +40,7 @@ the controller co-simulated in ngspice through d_cosim. The charge injector is d
       |         |                               | addcfc_ctrl (SV, |<-- CLK, RST_N, RANGE
       |         |                               | d_cosim)         |--> COUNT[23:0], TICKS[25:0],
       |         |                               +------------------+    RANGE_Q, WIN, OVF
- VREF 1.0 V ----+--> vref_buf (two-stage Miller, x1) --> VREFB (injector only)
+ VREF 1.0 V ----+--> vref_buf (two-stage Miller, x1) --500 Ohm--> VREFB (injector only), 10 pF
  IBIAS 10 uA ------> bias (cascode mirrors) --> IB of each block; VTH, VOVR
 ```
 
@@ -88,34 +91,38 @@ its best figure; CI prints it.
 
 ## Commands
 
-    make demo     # the channel converts 1 uA at typical and prints the reading (about 6 minutes)
-    make test     # what CI runs (.ci/run): the Tcl tests, then `signoff run signoff/addcfc.toml`
+    make demo     # the channel converts 1 uA at typical and prints the reading (a few minutes)
+    make test     # what CI runs (.ci/run): the Tcl tests, then `signoff run` on each configuration
 
 Both build what they need first: the leaf netlists (`make netlist`, xschem into `build/xschem/`),
 the controller for d_cosim (`make rtl`, Icarus into `build/rtl/`) and the injector's layout
-(`make layout`, Magic into `build/layout/`). The drawn injector alone, in about a minute and a half:
+(`make layout`, Magic into `build/layout/`). `make test` runs `signoff run` on every configuration
+in `signoff/` (the channel, `addcfc.toml`; the drawn injector, `injector.toml`) and then
+`tcl/runtimes.tcl`, which prints each bench's run time and their sum. The drawn injector alone, in
+under a minute:
 
     make netlist layout && signoff run signoff/injector.toml   # DRC, LVS, extraction, its row, its fault
 
 They need `PDK_ROOT` to name the folder that holds the ihp-sg13g2 kit, and ngspice 45 with
-d_cosim, Icarus Verilog 13, xschem, Magic 8.3, Yosys and tclsh on the path.
+d_cosim, Icarus Verilog 13, xschem, Magic 8.3, Netgen, KLayout, Yosys and tclsh on the path. Clone
+the project into a folder whose path has no capitals: ngspice lowers the case of d_cosim's path to
+the compiled controller, and the benches refuse such a path with that reason.
 
-The project needs `signoff`, the sign-off tool of this workplace: `make test` ends with
-`signoff run signoff/addcfc.toml`, whose last line is the verdict. Only **SIGNOFF PASS** is
-signed off. SIGNOFF OPEN means that everything that failed is on the pending list; it is not a
-sign-off.
+The project needs `signoff`, the sign-off tool of this workplace: `make test` runs `signoff run`
+on each configuration, whose last line is the verdict. Only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list; it is not a sign-off.
 
 ## What is where
 
 | path | what |
 |---|---|
 | `xschem/` | the leaf cells: ota, comparator, vref_buf, injector (33 `injector_unit`s), bias, swdrv (4 `swdrv_phase`s), schematics and symbols, each size with its reason beside it |
-| `spice/addcfc.spice` | the channel, by hand: leaves, C_f, the controller and its bridges; `spice/addcfc_wires.spice`, the wire-load estimates |
+| `layout/injector.tcl` | the injector drawn with the kit's Magic device generators (`make layout`) |
+| `spice/addcfc.spice` | the channel, by hand: leaves, C_f, the controller and its bridges; `addcfc_wires.spice` (wire-load estimates outside the injector), `vrefb_iso.spice` (VREFB's isolation and decoupling), `bench_sources.spice` (what the board gives the channel) |
 | `rtl/` | the controller (`addcfc_ctrl` and its parts) and its d_cosim top (`addcfc_cosim`) |
-| `tb/rtl/` | the controller's RTL bench, its deliberate test bugs and its runner (`make rtl-test`) |
-| `tcl/` | the measurement library (`cfc.tcl`), the bench runner (`cfcbench.tcl`) |
-| `tests/tcl/` | tcltest tests of the library and the generator of their synthetic inputs |
-| `benches/` | one bench per figure group (conv, ratio, dynamic, offset, leakage, loop, power, step, negative, overload, demo); `benches/blocks/` the leaf benches |
-| `signoff/` | `addcfc.toml` (benches, cells, project rows), the locked `addcfc.limits.toml`, `pending` |
-| `docs/` | `interfaces.md` (ports, levels, bias), `review.md` (R1 to R13 and their runs), `design-notes.md` (each design failure, its cause and fix) |
-| `doc/design_review.rst` | the cases of the second review of the plan that held |
+| `tb/rtl/` | the controller's RTL bench and its runner (`make rtl-test`) |
+| `tcl/` | the measurement library (`cfc.tcl`), the bench runner (`cfcbench.tcl`), the run-time sum (`runtimes.tcl`) |
+| `tests/tcl/` | tcltest tests of the library, the bench runner and the layout script, and the generator of their synthetic inputs; `tests/cases/` inputs the project writes; `tests/faults/` the planted faults' patches |
+| `benches/` | one bench per figure group (conv, ratio, dynamic, offset, leakage, loop, power, step, negative, overload, demo, injector_ratio); `benches/blocks/` the leaf benches |
+| `signoff/` | `addcfc.toml` (benches, cells, project rows, faults) and `injector.toml` (the drawn injector), the locked `*.limits.toml`, `pending` |
+| `doc/` | `interfaces.md` (ports, levels, bias, bench sources, controller timing), `design-notes.md` (each design failure, its cause and fix; crossed corners; simulation cost), `design_review.rst` (every review finding, its test or run and result), `injector_layout.png` and its generator |

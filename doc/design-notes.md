@@ -736,15 +736,24 @@ no row's figure moved by more than a fiftieth of its limit.
   leakage +0.0755 -> +0.0755 pA (ff_hot), -0.0166 -> -0.0155 pA (tt); loop phase margins within
   0.001 deg; offset unchanged (0.4999 mV sigma, 100 samples). Largest move: conv_low at 20 nA,
   0.013 % against a fiftieth of 1 % (0.02 %). Kept at first.
-- **trtol 7 did not survive the new comparator** (Comparator under mismatch, above). With both
-  levers, the channel's runs on the merged design stopped with "timestep too small" just as VINT
-  crossed VTH (demo at 10.2 us, step at ff_hot 5.5 us, conv_low ff_hot and conv_high ss_cold;
-  `signoff sim`, commit 7d661b1). Bisected on demo at tt: the first comparator with everything else
-  new ran through; the first swdrv_phase did not help; the schematic injector failed too (26.4 us).
-  Step at ff_hot ran its transient to the end both with reltol 1e-4 and trtol 7 (1320 s) and
-  with reltol 1e-3 and trtol 1 (1145 s), the two side by side. **Kept: reltol 1e-3,
-  trtol 1** (ngspice's own for XSPICE). The trial's figures above compare reltol 1e-3 and trtol 7
-  with reltol 1e-4 and trtol 1; reltol alone was not compared at every corner on the old design.
+- **reltol 1e-3 did not survive the merged design.** With both levers the channel's runs on the
+  merged design (new comparator, new swdrv, VREFB isolation, board sources, extracted injector)
+  stopped with "timestep too small" (demo at 10.2 us, step at ff_hot 5.5 us, conv_low ff_hot and
+  conv_high ss_cold; `signoff sim`, commit 7d661b1). Bisected on demo at tt: the first comparator
+  with everything else new ran through, the schematic injector did not (26.4 us); step at ff_hot
+  ran to its end both with reltol 1e-4 and trtol 7 (1320 s) and with reltol 1e-3 and trtol 1
+  (1145 s), side by side. The sign-off run on a clean clone of 8bb8c71 (reltol 1e-3, trtol 1,
+  44 min 41 s, run times summing to 17 270 s) then lost conv_low at all three corners, conv_high
+  at ss_cold, leakage at ff_hot and two of the ninety ratio samples to the same stop, at scattered
+  instants (2.6 to 130 us). One of them (ratio, ss_cold, sample 16, stopped at 2.58 us, "trouble
+  with node ibias") reran: to its end at reltol 1e-4 (32.0015); stopped again with itl4 = 100 and
+  with gmin = 1e-15; to its end with abstol 1e-10 (32.026) or without the board's 5 pF at the IBIAS
+  pin (32.028): the stop comes and goes with small changes, and at reltol 1e-3 the ratio moved by
+  0.025 from the 1e-4 figure, four fiftieths of its limit. **Kept: reltol 1e-4 and trtol 7**
+  (`[spice]` in signoff/addcfc.toml). trtol 7 alone at reltol 1e-4 was not compared row by row at
+  every corner; the change that was compared (reltol 1e-3 with trtol 7, above) moved no row by
+  more than a fiftieth, and on a channel run at tt trtol 7 alone moved the reading by 0.0004 % and
+  ran 1.37 times faster (Known traps: signoff, ngspice, the kit and the flow; section ngspice).
 - **The ratio bench under reltol 1e-3 failed the test**: its 90 samples moved by up to 0.33 (the
   limit's fiftieth is 0.0064), because the bench read each charge as a `.meas integ` of the
   sampled probe current, whose trapezoid disagrees with the simulator's own integration by an
@@ -754,18 +763,16 @@ no row's figure moved by more than a fiftieth of its limit.
   which the simulator integrates with the circuit's own method, so that the charge between two
   quiet instants telescopes to the same value whatever the steps: 31.9051 (1e-4, 1 ns), 31.9043
   (1e-4, 5 ns), 31.9047 (1e-4, 20 ns), 31.9048 (1e-3, 20 ns) on the schematic at tt. The old
-  reading was 0.1 to 0.5 % high. With the meter the bench runs at reltol 1e-3 and 20 ns steps in
-  its quiet stretches: 50 s of transient against 138 s (same machine, same hour). On the
-  extracted injector with the board's sources, nominal: 31.850 -> 31.843 (tt), 31.762 -> 31.754
-  (ff_hot) between the two settings, a little over the fiftieth; the meter was kept for its
-  correctness, the settings for their cost, and the move is written here. benches/injector_ratio.sp
-  reads its charge the same way.
+  reading was 0.1 to 0.5 % high. With the meter the bench runs with 20 ns steps in its quiet
+  stretches: 99.7 s of transient against 138.4 s at 1 ns (reltol 1e-4, same machine, same hour),
+  the figure moving by 0.0004. (At reltol 1e-3 and 20 ns: 50.6 s and 31.9048 on the schematic,
+  but see the next item.) benches/injector_ratio.sp reads its charge the same way.
 - **The dynamic row on a reduced circuit** (benches/dynamic.sp: the leaf cells with the
   controller's phases as PWL sources, transfers spaced as the loop spaces them, the reading of
   R1 between quiet instants) in place of the whole channel with the controller. Against the
   baseline's channel figure: +0.2440 / +0.2017 / +0.2897 % against +0.244 / +0.197 / +0.287 %
   (tt / ss_cold / ff_hot, reltol 1e-4, schematic, ideal sources); at reltol 1e-3 +0.2471 /
-  +0.1970 / +0.2977 %. A first cut with the schedule fixed at tt's spacing railed VINT at the
+  +0.1970 / +0.2977 %. It runs at the configuration's reltol 1e-4. A first cut with the schedule fixed at tt's spacing railed VINT at the
   other corners (the capacitor corner scales Q_H by 0.9 or 1.1): the schedule now follows the
   corner's capacitor scale (the kit's cap_cpara). One run is a few minutes against 14 to 15
   minutes of the channel bench here.
@@ -773,6 +780,79 @@ no row's figure moved by more than a fiftieth of its limit.
   up to 0.018, inside the old reading's own scatter; settled by the meter above.
 - Plain decks print no run time of their own; `tcl/runtimes.tcl` (run by `make test`) sums each
   run's time from its folder under build/signoff/ and prints the sum per bench and in all.
+
+### Second round: reltol 1e-4 with trtol 7 on the merged design
+
+Each trial below is one bench at one corner (`signoff sim`, extracted injector, 2026-12-20), run
+beside up to ten other simulations on 8 cores, so seconds compare only within a trial.
+
+- **Where a channel run's time goes.** 10 us of conv_high at tt with `rusage`: 68.0 s, 6515
+  accepted and 1172 rejected time points, 20 618 Newton iterations, 56 s of it in the devices'
+  load (about 230 PSP transistors, 2.7 ms an iteration). 65 points a 100 ns clock cycle, almost
+  all of them at the clock's edges: ngspice sets a breakpoint at both ends of each 1 ns ramp, cuts
+  the step there to a tenth of the time to the next one, and lets it double from 0.04 ns back to
+  the 20 ns largest step, about 14 points an edge. The rest of the circuit was quiet between edges.
+- **The clock's board RC replaced by its delay** (first step). CLK drives only the controller,
+  whose input in the benches is d_cosim's bridge (an ideal threshold), so the 300 Ohm driver into
+  50 fF acts on the channel only as a 15 ps delay of the edge; its 15 ps node cost 26 points a
+  cycle. Same 10 us with the pulse carrying the delay: 50.7 s and 3890 points. Whole conv_high at
+  tt: 1354 s -> 964 s; err_1u +0.0590 -> +0.0599 %, err_9u -0.1861 -> -0.1859 % (a fiftieth of
+  the limit is 0.02 %).
+- **The clock as a digital source** (a d_source feeding d_cosim, no analog edges; the bench's
+  interface would no longer see the board's CLK): the same 10 us took 35.8 s and 1763 points, but
+  d_cosim reported time reversals of 2.2 to 10.7 ns (the analog side rejected steps after the
+  logic had run past an edge), beyond the 1 ns that the channel benches accept. Not kept.
+- **The clock as a step at its threshold instant** (tried, not kept). The bridge reads CLK only at
+  time points, so all that the 1 ns edge gives the controller is the instant at which it crosses
+  VDDD/2. Trial: CLK a square wave (a B source of time) switching 0.1 ns before each of those
+  instants, and a triangle source on a resistor of its own with its corners at the instants, so
+  that the simulator stops there: one breakpoint an edge, none at the end of a ramp. The same
+  10 us took 1759 points (17.6 a cycle, as with no analog clock at all). But in whole runs some
+  clock edges reached the controller about 9 ns late (overload at tt: window 2 lasted 20.0086 us
+  for 400 ticks; step at tt and ff_hot the same kind of miss), and the benches' TICKS check (2 ns)
+  stopped them: now and then the simulator stepped over a corner, and with a single corner an edge
+  nothing else stops it near the threshold. With the ramped pulse the ramp's second corner, 1 ns
+  after the first, bounds such a miss. Reverted to the ramped pulse with its delay.
+- Not kept, not compared row by row: 5 ns clock edges (12% fewer points; the interface states
+  1 ns), a largest step of 100 ns (11% less time on the same 10 us).
+- **swdrv_t had no largest step**, so ngspice took its 0.05 ns print step as the largest: 1 ns now.
+  Two runs side by side (tt at -40 and 85 C): 264 s -> 36 s; gap_min 3.1279 -> 3.1266 and
+  3.1815 -> 3.1787 ns, gap_max 3.143 -> 3.142 and 3.199 -> 3.197 ns. **Kept.**
+- **The ratio bench's start.** At reltol 1e-4 three of 30 mismatch samples at tt (14, 15, 17) read
+  30.72, 4% low: their operating point was not found (gmin and source stepping failed) and
+  ngspice's transient fallback left IN at 0.25 V with VINT at VDDA. The integrator has no DC path,
+  so the .ic on IN and VINT was the only thing that set its operating point. **Fix:** a bench switch
+  closes the loop (IN to VINT through VDD - 1.8 V) for the operating point and opens at 0.3 us; and
+  `.option noopiter` (gmin stepping from the outset), after one sample in 30 still failed Newton
+  from its start point and left VTH charging at t = 0. At ss_cold one sample of 30 still went to
+  the fallback; its reading (its meter starts 0.45 us later) was in line with the others. The
+  bench also runs two low-range cycles in place of three, from 0.5 us in place of 1.0 us (2.1 us
+  in all, against 3.1). The 27 samples at tt whose operating point had been found moved by at
+  most 0.0018 (a fiftieth of the limit's width is 0.013); the three others read 31.95 to 31.96.
+  30 samples at tt: 13 min 53 s -> 11 min 32 s of processor time.
+- **A stall of the step control at the comparator's trip in co-simulated runs.** conv_low at tt
+  (at 101.856 us) and at ss_cold, and conv_high at ss_cold (46.858 us) stopped with "Timestep too
+  small; timestep = 2.5e-20: cause unrecorded" (Newton failing at the smallest step, 2e-19 s, and
+  no node named) as VINT passed
+  the comparator's rising trip point, before its output moved. Each stop repeats exactly in a
+  rerun of its deck. Unchanged (the same stop at the same instant): itl4 50 and 100, d_cosim's
+  input queue at 4096, the controller's time precision 1 fs in place of 1 ps. Gone (the run passed
+  that instant): trtol 1 (45% slower) or 3 (15% slower), the adc bridge's delay 1 ns, d_cosim's
+  output delay 1 ns; each of these only changes the sequence of steps. The comparator alone with
+  the bridge and a flip-flop, 60 crossings at the same slope, did not stop. The mechanism was not
+  found by those trials. The rerun of conv_high at ss_cold at trtol 3 stopped again at 91.46 us,
+  and one with method=trap at 80.61 us; conv_low at tt and ss_cold and step at ss_cold ran
+  through on their rerun (+0.0029 / -0.0400 %, +0.0084 / -0.0341 %, -0.2196 %). With `set ngdebug`
+  the stop showed its cause: "non-convergence, node in is nan", a NaN solution, which no smaller
+  step can mend; a small conductance from every node to ground is the usual cure for a matrix
+  that goes singular, and the trials below bear it out, without showing which node floated. **Kept:** `rshunt=1e15` (1e15 Ohm from every node
+  to ground: 1 fA at 1 V, a thousandth of the leakage rows' tightest limit, below the slope
+  reading's floor). With it conv_low at tt (141 us) and conv_high at ss_cold (121 us), the two
+  decks that had stopped, ran through at trtol 7. **Kept as well:** the bench runner reruns a
+  co-simulated run that still stops this way once, with trtol 3 for that run (`set xtrtol=3`
+  before its transient), keeps the first log as NAME.stall.log, prints `sim_reruns`, and fails on
+  a second stop (tcl/cfcbench.tcl, tests bench-9 and bench-10). A stop that names a node, or one
+  in a deck with no controller, still fails the run at once.
 
 ## The charge ratio and VREFB
 

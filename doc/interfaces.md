@@ -49,7 +49,7 @@ wire) to the pad with `c_pad`, and `r_route` (the on-chip route) to the IP's pin
 | | output resistance | 50 Mohm across the source | a cascoded or feedback current source on the board: 20 nA per volt across it; with the pin near 2.0 V it adds ~25 nA (0.25%) at tt |
 | | capacitance | 5 pF at the pin | the source's output, the board trace, the package and the pad |
 | CLK | edge, driver | 1 ns edges (0 to VDDD, 10 MHz), 300 Ohm | the specification's clock; a clock buffer's output resistance |
-| | load | 50 fF | the route and the controller's first clock buffer |
+| | load | 50 fF | the route and the controller's first clock buffer; the benches carry the pair as the 15 ps delay it gives the edge at the controller's threshold, since the pin drives nothing else in the channel (spice/bench_sources.spice) |
 | RST_N, RANGE | edge, driver | 1 ns edges, 1 kOhm | small logic drivers |
 | | load | 20 fF | the route and one input |
 
