@@ -22,8 +22,13 @@
 * starting guesses for the operating point (the integrator with 1 Gohm across C_f is stiff)
 * and more Newton iterations before gmin stepping: with 100 (the default) the operating point fell
 * through gmin and source stepping to a transient one at tt once the comparator's hysteresis became
-* an output-steered current, and at tt, -40 C, 3.6 V before (design notes, crossed corners)
-.option itl1=1000
+* an output-steered current, and at tt, -40 C, 3.6 V before (design notes, crossed corners). At
+* the configuration's reltol 1e-4 the same fall happened at ss_cold and the transient fallback left
+* OUT far from VDDA/2; gmin stepping from the outset (noopiter) found it there but not at tt, -40 C,
+* 3.0 V, and a 20 ms fallback did not settle it. This bench takes reltol 1e-3, at which its
+* operating point was found at every corner and crossing (sign-off run of 8bb8c71); the loop gain
+* is a small-signal figure about that point.
+.option itl1=1000 reltol=1e-3
 .nodeset v(inl)=1.0 v(inh)=1.0 v(xl)={vdd/2} v(xh)={vdd/2} v(yl)={vdd/2} v(yh)={vdd/2} v(vthl)={1+(vdd-1)/3} v(vthh)={1+(vdd-1)/3}
 
 vhi hi 0 {vdd}

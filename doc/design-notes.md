@@ -853,6 +853,15 @@ beside up to ten other simulations on 8 cores, so seconds compare only within a 
   before its transient), keeps the first log as NAME.stall.log, prints `sim_reruns`, and fails on
   a second stop (tcl/cfcbench.tcl, tests bench-9 and bench-10). A stop that names a node, or one
   in a deck with no controller, still fails the run at once.
+- **The loop bench's operating point at reltol 1e-4.** The sign-off run of 2c9e97d lost the
+  phase-margin rows at ss_cold: the operating point fell through gmin and source stepping to the
+  transient fallback, which left OUT far from VDDA/2 ("OUT of the low-range copy is not near
+  VDDA/2"); the same without rshunt. Tried on that deck and on tt at -40 C, 3.0 V: noopiter found
+  ss_cold (80.5051 / 81.2071 deg) but lost tt at -40 C, 3.0 V; nodesets on the comparators'
+  outputs lost both; a 20 ms transient fallback (optran) ended with OUT still far off at ss_cold.
+  **Kept:** reltol 1e-3 in benches/loop.sp alone, at which the operating point is found at both
+  (80.5051 / 81.207 deg at ss_cold, 80.5285 / 81.1287 deg at tt, -40 C, 3.0 V: the same figures as
+  the runs at 1e-4 that found it).
 
 ## The charge ratio and VREFB
 
