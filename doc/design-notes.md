@@ -861,7 +861,15 @@ beside up to ten other simulations on 8 cores, so seconds compare only within a 
   outputs lost both; a 20 ms transient fallback (optran) ended with OUT still far off at ss_cold.
   **Kept:** reltol 1e-3 in benches/loop.sp alone, at which the operating point is found at both
   (80.5051 / 81.207 deg at ss_cold, 80.5285 / 81.1287 deg at tt, -40 C, 3.0 V: the same figures as
-  the runs at 1e-4 that found it).
+  the runs at 1e-4 that found it). The sign-off run of 70832eb then lost the point at tt, -40 C,
+  3.6 V ("Transient op failed, timestep too small"): the two rows at the tt ends are on the pending
+  list with their best figure (80.45 / 81.03 deg at 1e-4, run of 2c9e97d). Not mended: the loop
+  bench's operating point needs a start that does not hang on Newton (for example a bench switch
+  across C_f, as the ratio bench now has), not tried for lack of time.
+- **The sign-off run of 70832eb**: 47 min 57 s of wall time, runs adding up to 19 516 s
+  (conv_low 4806, conv_high 3320, step 3159, ratio 2328, loop 1336, dynamic 913, negative 863,
+  overload 786, cmp_t 644, power 457). conv_low at ss_cold and ff_hot stopped once each and
+  finished on their rerun. Neither the half of the first cut's sum nor the 30 minutes is met.
 
 ## The charge ratio and VREFB
 
