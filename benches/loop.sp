@@ -25,9 +25,9 @@
 * an output-steered current, and at tt, -40 C, 3.6 V before (design notes, crossed corners). At
 * the configuration's reltol 1e-4 the same fall happened at ss_cold and the transient fallback left
 * OUT far from VDDA/2; gmin stepping from the outset (noopiter) found it there but not at tt, -40 C,
-* 3.0 V, and a 20 ms fallback did not settle it. This bench takes reltol 1e-3, at which its
-* operating point was found at every corner and crossing (sign-off run of 8bb8c71); the loop gain
-* is a small-signal figure about that point.
+* 3.0 V, and a 20 ms fallback did not settle it. This bench takes reltol 1e-3, at which the
+* sign-off run of 8bb8c71 found its operating point everywhere; the run of 70832eb then lost it at
+* tt, -40 C, 3.6 V (signoff/pending). The loop gain is a small-signal figure about that point.
 .option itl1=1000 reltol=1e-3
 .nodeset v(inl)=1.0 v(inh)=1.0 v(xl)={vdd/2} v(xh)={vdd/2} v(yl)={vdd/2} v(yh)={vdd/2} v(vthl)={1+(vdd-1)/3} v(vthh)={1+(vdd-1)/3}
 

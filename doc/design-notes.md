@@ -848,7 +848,8 @@ beside up to ten other simulations on 8 cores, so seconds compare only within a 
   that goes singular, and the trials below bear it out, without showing which node floated. **Kept:** `rshunt=1e15` (1e15 Ohm from every node
   to ground: 1 fA at 1 V, a thousandth of the leakage rows' tightest limit, below the slope
   reading's floor). With it conv_low at tt (141 us) and conv_high at ss_cold (121 us), the two
-  decks that had stopped, ran through at trtol 7. **Kept as well:** the bench runner reruns a
+  decks that had stopped, ran through at trtol 7; it did not end the stops (the sign-off run of
+  70832eb stopped conv_low at ss_cold and ff_hot once each). **Kept as well:** the bench runner reruns a
   co-simulated run that still stops this way once, with trtol 3 for that run (`set xtrtol=3`
   before its transient), keeps the first log as NAME.stall.log, prints `sim_reruns`, and fails on
   a second stop (tcl/cfcbench.tcl, tests bench-9 and bench-10). A stop that names a node, or one
