@@ -5,8 +5,10 @@
 * estimates), one per range, with the injector's gates held at the phase being judged:
 *   low:  both arrays in phi1 (B on VREFB, A on VSSA): no C_ref on IN;
 *   high: the high array in phi2 (B on IN, A on VREFB): C_ref = 4 pF on IN through its switches.
-* OUT is held near VDDA/2 by 1 Gohm across C_f and a DC current drawn out of IN (the pole at
-* 40 Hz lies five decades below the crossover).
+* OUT is held near VDDA/2 by a DC path across C_f: 1 GH in series with VDDA/2 - 1.0 V, a short at
+* DC (so the operating point sees the OTA as a follower with that offset, a well-posed problem)
+* and 6e11 Ohm or more from 100 Hz up (its resonance with C_f and the chamber lies near 0.5 Hz,
+* over five decades below the crossover).
 * Loop gain: Middlebrook's double injection at the break between the OTA's output (x, with the
 * comparators, the reader and the VINT wire) and C_f (y): run 1 drives vz (V(y) - V(x)), run 2
 * the shunt source iz into x; Tv = -V(x)/V(y), Ti = i_x/i_y, T = (Tv Ti - 1)/(Tv + Ti + 2).
@@ -18,20 +20,30 @@
 .include $ROOT/spice/addcfc_wires.spice
 .include $ROOT/spice/vrefb_iso.spice
 .include $ROOT/spice/bench_sources.spice
-.param idc = {(vdd/2 - 1.0)/1e9}
-* starting guesses for the operating point (the integrator with 1 Gohm across C_f is stiff)
-* and more Newton iterations before gmin stepping: with 100 (the default) the operating point fell
-* through gmin and source stepping to a transient one at tt once the comparator's hysteresis became
-* an output-steered current, and at tt, -40 C, 3.6 V before (design notes, crossed corners). At
-* the configuration's reltol 1e-4 the same fall happened at ss_cold and the transient fallback left
-* OUT far from VDDA/2; gmin stepping from the outset (noopiter) found it there but not at tt, -40 C,
-* 3.0 V, and a 20 ms fallback did not settle it. This bench takes reltol 1e-3, at which the
-* sign-off run of 8bb8c71 found its operating point everywhere; the run of 70832eb then lost it at
-* tt, -40 C, 3.6 V (signoff/pending). The loop gain is a small-signal figure about that point.
-.option itl1=1000 reltol=1e-3
-.nodeset v(inl)=1.0 v(inh)=1.0 v(xl)={vdd/2} v(xh)={vdd/2} v(yl)={vdd/2} v(yh)={vdd/2} v(vthl)={1+(vdd-1)/3} v(vthh)={1+(vdd-1)/3}
+* The operating point: the integrator has no DC path of its own, and with the first cut's 1 Gohm
+* across C_f (and a DC current out of IN to centre OUT) IN was tied to the rest of the circuit by
+* a nanosiemens: Newton fell through gmin and source stepping at one corner or another whatever the
+* options (design notes, "Simulation cost"). The 1 GH path ties IN to OUT through a voltage
+* source at DC instead. That alone still failed at tt, -40 C, 3.0 V (and with the first cut's
+* nodesets at 3.6 V): both comparators hang on OUT, and their hysteresis (an output-steered
+* current) is bistable, so Newton and gmin stepping wandered across their trip points. Each copy's
+* comparators therefore take OUT through 1 uF (a short from 100 Hz up: they load OUT exactly as
+* in the channel) and their DC input from a VDDA/2 source through 1 GH (open from 100 Hz up).
+* OUT's own DC level is VDDA/2 plus the OTA's offset, so the comparators sit in the state they
+* have there, low, 0.17 V or more below VTH. Each part's operating point is then well posed.
+* Even so the operating point stayed fragile: at ss_cold the high-range copy's Newton did not meet
+* the configuration's reltol 1e-4 (gmin and source stepping failed; it converged with its
+* comparators or its injector left out), and under the configuration's KLU solver fast, -40 C,
+* 3.6 V failed (a crossing of issue 5). The loop gain is a small-signal figure about that point,
+* so this bench takes ngspice's default reltol 1e-3, 1000 iterations, gmin stepping from the
+* outset (noopiter) and the Sparse solver: with these the operating point is found at the three
+* corners, at typical at both supply and temperature ends and at fast, -40 C, 3.6 V (OUT within
+* 0.1 mV of VDDA/2 in each); not at slow, -40 C, 3.6 V (design notes).
+.option itl1=1000 reltol=1e-3 noopiter sparse
 
 vhi hi 0 {vdd}
+* the comparators' inputs held at VDDA/2 for the operating point (see above)
+vkdc kdc 0 {vdd/2}
 
 * ---- low range: both arrays in phi1
 xvddal vddal 0 board_supply vset={vdd}
@@ -40,16 +52,18 @@ xvrefl vrefl 0 board_vref
 xibl vddal ibiasl 0 board_ibias
 xbl ibiasl vrefl iotal ibufl icmpl iovrl vthl vovrl vddal 0 bias
 xol vrefl inl xl iotal vddal 0 ota
-xcl xl vthl cl icmpl vddal 0 vdddl comparator
-xvl xl vovrl ovl iovrl vddal 0 vdddl comparator
+xcl kl vthl cl icmpl vddal 0 vdddl comparator
+xvl kl vovrl ovl iovrl vddal 0 vdddl comparator
+ckl xl kl 1u
+lkl kl kdc 1e9
 crl xl 0 0.3p
 vzl yl xl dc 0 ac 1
 izl 0 xl dc 0 ac 0
 xcfl inl yl cap_cmim w=51.59e-6 l=51.59e-6 m=1
-rdcl yl inl 1e9
+ldcl yl ml 1e9
+vdcl ml inl {vdd/2 - 1.0}
 cchl inl 0 100p
 rchl inl 0 1e12
-idl inl 0 {idc}
 xbufl vrefl vrefbol ibufl vddal 0 vref_buf
 xisol vrefbol vrefbl 0 vrefb_iso
 xinjl inl vrefbl 0 hi hi 0 0 hi hi 0 0 injector
@@ -62,16 +76,18 @@ xvrefh vrefh 0 board_vref
 xibh vddah ibiash 0 board_ibias
 xbh ibiash vrefh iotah ibufh icmph iovrh vthh vovrh vddah 0 bias
 xoh vrefh inh xh iotah vddah 0 ota
-xch xh vthh ch icmph vddah 0 vdddh comparator
-xvh xh vovrh ovh iovrh vddah 0 vdddh comparator
+xch kh vthh ch icmph vddah 0 vdddh comparator
+xvh kh vovrh ovh iovrh vddah 0 vdddh comparator
+ckh xh kh 1u
+lkh kh kdc 1e9
 crh xh 0 0.3p
 vzh yh xh dc 0 ac 1
 izh 0 xh dc 0 ac 0
 xcfh inh yh cap_cmim w=51.59e-6 l=51.59e-6 m=1
-rdch yh inh 1e9
+ldch yh mh 1e9
+vdch mh inh {vdd/2 - 1.0}
 cchh inh 0 100p
 rchh inh 0 1e12
-idh inh 0 {idc}
 xbufh vrefh vrefboh ibufh vddah 0 vref_buf
 xisoh vrefboh vrefbh 0 vrefb_iso
 xinjh inh vrefbh 0 hi hi 0 0 0 0 hi hi injector
