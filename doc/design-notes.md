@@ -872,6 +872,77 @@ beside up to ten other simulations on 8 cores, so seconds compare only within a 
   overload 786, cmp_t 644, power 457). conv_low at ss_cold and ff_hot stopped once each and
   finished on their rerun. Neither the half of the first cut's sum nor the 30 minutes is met.
 
+### Third round: where a channel run's steps go, the solver, and the loop bench's start
+
+Trials of one deck at one corner (decks of the sign-off run of 70832eb, cut to 10 or 12 us at a
+constant current, `rusage`), up to eight side by side on 8 cores, 2026-12-20.
+
+- **Where the steps go.** conv_low at tt, 1414 clock cycles, 107 944 time points: a quiet cycle
+  (no phase edge) takes 28 points, 14 at each clock edge (the ramp's two breakpoints, then the
+  step doubling from 0.08 ns back to 20 ns); a cycle with a transfer's phase edges takes 110 to 290,
+  the gate drives' edges and IN's and VINT's settling resolved in steps of 10 to 50 ps. Quiet cycles
+  are 56% of conv_high's cycles but 19% of its points (15% in step, 38% in negative, 2% in power).
+  A quarter of all tried points are rejected by the truncation-error test (4 637 of 18 975 in 10 us
+  of conv_high at 9 uA), at 3.5 Newton iterations a try. The floor is the transfers themselves.
+- **Options tried on the same 10 us (conv_low at 250 nA, conv_high at 9 uA, tt), against the
+  configuration's (gear, reltol 1e-4, trtol 7, Sparse): points and whether it ran through.**
+  abstol 1e-10: 11 702 against 11 719 points, through (no gain). abstol 1e-11, chgtol 1e-13,
+  vntol 1e-5, reltol 1e-3, 3e-4 and 2e-4: each stopped with "Timestep too small ... cause
+  unrecorded" within 0.9 to 8 us. maxord 4, itl4 5 and itl4 30: identical to the last point
+  (neither option acted on these decks). trtol 10: 12 946 against 14 338 points, through; not
+  kept (beyond the simulator's own default of 7, not compared row by row). method=trap: 21% fewer
+  points at 250 nA and 23% at 9 uA (the latter with KLU), but with Sparse the 9 uA deck stopped at
+  7.5 us; not kept (gear stays for the switched-capacitor charge; not compared row by row).
+- **Why every loosening stops the run (reading, not instrumented).** ngspice's OSDI device load
+  (the kit's PSP transistors and r3_cmc resistors are OSDI models) evaluates each device at the
+  previous Newton iterate (`prev_solve = CKTrhsOld` in osdi/osdiload.c) in every iteration,
+  including the first one of a retried time point, where the built-in models predict their
+  terminal voltages from their stored states; the transient loop does not restore that vector
+  when it rejects a point. A Newton try that diverges (as at a comparator's regenerative trip,
+  where a long step leaves the latch's Jacobian nearly singular) and ends in NaN therefore leaves
+  the NaN in every retry: the step is cut eight-fold down to 2.5e-20 s and the run stops, "node in
+  is nan" (IN is the circuit's first node). That fits every stop seen: at a comparator's rising
+  trip, repeatable in a rerun, gone with any change of the step sequence (trtol, bridge delays),
+  more frequent with any looser tolerance, and the cmp_t bench's note that 10 ns steps lost a
+  sample's regenerative edge. The project cannot mend the simulator; the rerun at trtol 3 stays.
+- **A step governor (tried, not kept).** If long steps onto the comparator's trip set off the
+  divergence, a node that forces short steps there should end it: a behavioural source sensing
+  VINT against VTH (and VOVR), sin(d/4 mV) (1 - (d/60 mV)^2)^3 inside 60 mV and 0 beyond, driving
+  1 nF through 1 Ohm on nodes of its own (no path into the channel). With reltol 1e-3 the 10 us of
+  conv_high at 9 uA then ran through (10 066 points against 14 338 at 1e-4 without it) where it
+  had stopped at 3.2 us; but the conv_low deck at 250 nA still stopped at 8.0 us, where VINT crept
+  past the trip at 0.06 mV/ns in 10 ns steps and the comparator regenerated slowly (the governor
+  sees VINT, not the latch). At reltol 1e-4 it cost 48% more points at 9 uA (21 182), and the two
+  conv_low decks of the run below that had stopped at 94.2 us (tt) and 92.5 us (ss_cold) stopped
+  with it at 10.6 us and 25.4 us instead. The stops move with the step sequence; the governor does
+  not remove them. Not kept.
+- **The solver.** The dynamic bench took 868 s at ss_cold against 250 s at tt with the same
+  number of Newton iterations (67 905 against 64 783): 596 s of it in factoring, because Sparse
+  1.3's pivot order at ss_cold filled the matrix with 20 042 fill-ins against 1 507 at tt. The
+  first microsecond of that deck: 27.4 s with Sparse, 10.3 s with `klu` (3 299 fill-ins), 23.1 s
+  with pivrel 1e-5 (no change), 17.0 s with pivtol 1e-20. conv_high at ss_cold had 6 342 fill-ins
+  with Sparse (2 us: 21.4 s against 11.8 s with KLU). At tt KLU keeps 3 466 fill-ins against
+  Sparse's 1 513 and runs as fast. The 12 us conv_low deck that stopped at 10.56 us with Sparse ran
+  through with KLU (one case, not a cure). The ratio bench at ss_cold with KLU, 30 samples:
+  31.915 to 32.037, the same as the sign-off run of 70832eb with Sparse. **Kept:** `klu` in the
+  `[spice]` options of both configurations.
+- **The loop bench's start.** Bisected on op-only decks: at tt, -40 C, 3.6 V the low-range copy
+  alone converged without the bench's nodesets and failed with them; at tt, -40 C, 3.0 V the low
+  copy converged without its comparators (or with the loop comparator alone) and failed with both;
+  at ss_cold the high-range copy alone failed and converged without its comparators or without its
+  injector. Tried and not enough: options alone (itl1 300 and 1000, gminsteps 100, gmin 1e-11,
+  pivrel 1e-2, srcsteps 50, abstol 1e-10, vntol 1e-5). **Kept** (benches/loop.sp): C_f's DC path
+  through 1 GH in series with a VDDA/2 - 1.0 V source in place of 1 Gohm and a DC current out of IN
+  (a short at DC, open above 100 Hz), no nodesets, each copy's comparators fed from OUT through
+  1 uF with their DC input held at VDDA/2 through 1 GH (they load OUT as before at every frequency
+  the bench reads; at DC they sit in the state that OUT at VDDA/2 gives them, 0.17 V or more below
+  VTH), and reltol 1e-3, noopiter and Sparse for this bench. The operating point is then found at
+  the three corners and at the four tt ends (figures the same as before to 0.001 deg: 80.446 /
+  81.035 deg at tt, -40 C, 3.6 V, the point that had been lost) and at fast, -40 C, 3.6 V (80.47 /
+  80.97 deg); not at slow, -40 C, 3.6 V or fast, -40 C, 3.0 V (no row there; found and not
+  mended: the operating point of two copies of the integrator with bistable comparators stays
+  fragile at -40 C).
+
 ## The charge ratio and VREFB
 
 - **The high range gave 0.3 to 0.5 % less charge per unit than the low range.** Read with the
