@@ -46,28 +46,29 @@ doc/interfaces.md). The real-number model, the controller's flow and the datashe
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 70832eb (2026-12-20, empty HOME), which runs
+Run: `.ci/run` on a clean clone of commit 1d48c79 (2026-12-20, empty HOME), which runs
 `signoff run` on both configurations. Every transistor figure below simulates the **extracted
 injector** (capacitance only) with the other leaves (ota, comparator, vref_buf, bias, swdrv) from
 their schematics; signoff's `values.csv` labels such a run "schematic" because some of its cells
 are. No figure is from a model: there is no model yet. Figures are tt / ss_cold / ff_hot unless
 one corner is named.
 
-Verdicts: `signoff/addcfc.toml` **SIGNOFF FAIL**: every row met but the four rows on the pending list with no bench yet (model_agreement, logic_routed, logic_slack_slow, logic_slack_fast) and the two phase-margin rows at the tt ends, whose loop bench found no operating point at tt, -40 C, 3.6 V. Those two rows were then put on the pending list with their best figure; with the same runs the verdict would be SIGNOFF OPEN, which was not rerun before this submission; `signoff/injector.toml` **SIGNOFF
-PASS** (DRC 0, LVS match, the row `injector_charge_ratio` met, its planted layout fault caught).
-Neither is a sign-off of the whole specification: the model, its sweeps, the controller's flow and
-the datasheet are not built (`signoff/pending`).
+Verdicts: `signoff/addcfc.toml` **SIGNOFF OPEN**: every row met but the four on the pending list
+with no bench yet (model_agreement, logic_routed, logic_slack_slow, logic_slack_fast);
+`signoff/injector.toml` **SIGNOFF PASS** (DRC 0, LVS match, the row `injector_charge_ratio` met,
+its planted layout fault caught). Neither is a sign-off of the whole specification: the model, its
+sweeps, the controller's flow and the datasheet are not built (`signoff/pending`).
 
 | specification row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| conversion error, 20 nA, low range | +-1% | +0.008% | +0.008% | +0.017% | conv_low |
-| conversion error, 250 nA, low range | +-1% | -0.039% | -0.034% | -0.041% | conv_low |
+| conversion error, 20 nA, low range | +-1% | +0.003% | +0.008% | +0.014% | conv_low |
+| conversion error, 250 nA, low range | +-1% | -0.040% | -0.034% | -0.043% | conv_low |
 | conversion error, 1 uA, high range | +-1% | +0.060% | +0.035% | +0.087% | conv_high |
 | conversion error, 9 uA, high range | +-1% | -0.186% | -0.150% | -0.229% | conv_high |
-| high-to-low charge ratio, 30 mismatch samples a corner | 31.68 to 32.32 | 31.904 to 32.025 | 31.915 to 32.037 | 31.875 to 31.994 | ratio |
+| high-to-low charge ratio, 30 mismatch samples a corner | 31.68 to 32.32 | 31.903 to 32.023 | 31.915 to 32.037 | 31.875 to 31.994 | ratio |
 | dynamic error, Q(9 uA) against Q(1 uA) | +-0.5% | +0.244% | +0.203% | +0.294% | dynamic |
 | integrator offset, abs(mean) + 3 sigma, 100 samples at tt | 6 mV | 1.51 mV | | | offset |
-| input leakage at zero input, ff_hot | 20 pA | | | +0.081 pA | leakage |
+| input leakage at zero input, ff_hot | 20 pA | | | +0.102 pA | leakage |
 | phase margin, low range, 100 pF at IN | >= 60 deg | 81.1 | 80.5 | 81.5 | loop |
 | phase margin, high range, 100 pF at IN | >= 60 deg | 81.7 | 81.2 | 81.9 | loop |
 | power, converting 9 uA, tt (transistors; the controller's share waits for its flow) | 2.5 mW | 2.177 mW | | | power |
@@ -76,7 +77,7 @@ the datasheet are not built (`signoff/pending`).
 | OTA start-up: supply current after a ramp from zero over the live OTA's | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | ota_start |
 | controller RTL bench failures, tt | 0 | 0 | | | rtl |
 | high-to-low charge ratio of the drawn injector alone (injector.toml) | 31.68 to 32.32 | 31.975 | 31.982 | 31.958 | injector_ratio |
-| input leakage at 27 C (stretch) | 1 pA | -0.003 pA | | | leakage |
+| input leakage at 27 C (stretch) | 1 pA | -0.005 pA | | | leakage |
 | low-range INL, model (stretch) | 0.5% | not measured: no model yet | | | |
 | model against transistors at 1 uA | +-0.3% | not measured: no model yet | | | |
 | controller routed, slack at slow and fast libraries | | not measured: no flow yet | | | |
@@ -89,22 +90,28 @@ the datasheet are not built (`signoff/pending`).
 | comparator hysteresis, 30 mismatch samples at tt (loop / overload instance) | 3 to 8 mV | 5.50 to 5.88 / 5.33 to 5.79 mV | | | cmp_t |
 | comparator delay at 10 mV overdrive, crossings (-40 C / 85 C) | <= 20 ns | | 8.59 / 11.11 ns | 7.82 / 10.60 ns | cmp_t |
 | swdrv B-to-A gap, crossings (-40 C / 85 C) | 2 to 5 ns | | 3.70 to 3.80 ns | 2.57 to 2.63 ns | swdrv_t |
-| phase margin at tt, 3.0/3.6 V and -40/85 C (low / high range) | >= 60 deg | low 80.53 / 81.50 / 81.44, high 81.13 / 82.04 / 81.95 deg (-40 C 3.0 V, 85 C 3.0 V, 85 C 3.6 V); -40 C 3.6 V not measured (no operating point; pending, best 80.45 / 81.03 deg at reltol 1e-4) | | | loop |
+| phase margin at tt, 3.0/3.6 V and -40/85 C (low / high range) | >= 60 deg | low 80.53 / 80.45 / 81.50 / 81.44, high 81.13 / 81.03 / 82.04 / 81.95 deg (-40 C 3.0 V, -40 C 3.6 V, 85 C 3.0 V, 85 C 3.6 V) | | | loop |
 | -100 nA for 60 us: false counts; reading after recovery (R12) | 0; +-1% | 0; -0.004% | | | negative |
 | partial-window overload: windows wrong with OVF clear; clean window's OVF | 0; clear | 0; clear | | | overload |
 
 What is not met yet, and what is not built yet, stands in `signoff/pending` with its reason and
 its best figure; CI prints it.
 
-**Cost.** The same run: 47 min 57 s of wall time on this machine (8 cores), its runs adding up to
-19 516 s (`tcl/runtimes.tcl`: conv_low 4806, conv_high 3320, step 3159, ratio 2328 (90 runs),
-dynamic 913, loop 1336, negative 863, overload 786, cmp_t 644 (34 runs), power 457, the rest
-under 320 s). The first cut's sign-off added up to 54 000 s on a machine of this kind about three
-times slower (about 16 000 to 18 600 s here, from conv_low at ff_hot and the ratio runs on both);
-this issue asked for at most half of that and for CI under 30 minutes here: **neither is met.**
-Every channel run simulates each 100 ns clock cycle of five to eight 20 us windows with the
-co-simulated controller, and the clock's edges alone cost about 26 time points a cycle
-(doc/design-notes.md, "Simulation cost", which records each lever tried and its figures).
+**Cost.** The same run: 41 min 36 s of wall time on this machine (8 cores), its runs adding up to
+18 070 s (`tcl/runtimes.tcl`: conv_low 4889, conv_high 3424, ratio 2813 (90 runs), step 2549,
+dynamic 982, negative 739, overload 726, cmp_t 629 (34 runs), power 345, leakage 302, loop 192,
+the rest under 120 s); conv_low at tt and ss_cold stopped once each ("Timestep too small") and
+finished on their rerun. The run of 3234843 (the same benches but the dynamic one, whose
+operating point at ss_cold KLU did not find) took 34 min 33 s with runs adding up to 15 458 s;
+in the later run the same decks took up to a third longer (conv_high 3424 s against 2591 s,
+ratio 2813 s against 2265 s; step 2549 s against 2638 s), so a single sum on this machine
+scatters by that much. The first cut's sign-off added up to 54 000 s on a machine of this kind
+about three times slower (about 16 000 to 18 600 s here); this issue asked for at most half of
+that and for CI under 30 minutes here: **neither is met.** Every channel run simulates each
+100 ns clock cycle of five to eight 20 us windows with the co-simulated controller: a quiet cycle
+costs 28 time points, a cycle with a transfer's phase edges 110 to 290, and every looser
+tolerance tried stopped the runs (doc/design-notes.md, "Simulation cost", which records each
+lever tried and its figures).
 
 ## Commands
 

@@ -866,7 +866,7 @@ beside up to ten other simulations on 8 cores, so seconds compare only within a 
   3.6 V ("Transient op failed, timestep too small"): the two rows at the tt ends are on the pending
   list with their best figure (80.45 / 81.03 deg at 1e-4, run of 2c9e97d). Not mended: the loop
   bench's operating point needs a start that does not hang on Newton (for example a bench switch
-  across C_f, as the ratio bench now has), not tried for lack of time.
+  across C_f, as the ratio bench now has), not tried for lack of time. (Mended in the third round below.)
 - **The sign-off run of 70832eb**: 47 min 57 s of wall time, runs adding up to 19 516 s
   (conv_low 4806, conv_high 3320, step 3159, ratio 2328, loop 1336, dynamic 913, negative 863,
   overload 786, cmp_t 644, power 457). conv_low at ss_cold and ff_hot stopped once each and
@@ -942,6 +942,23 @@ constant current, `rusage`), up to eight side by side on 8 cores, 2026-12-20.
   80.97 deg); not at slow, -40 C, 3.6 V or fast, -40 C, 3.0 V (no row there; found and not
   mended: the operating point of two copies of the integrator with bistable comparators stays
   fragile at -40 C).
+- **The sign-off runs of 3234843 and 1d48c79** (`.ci/run` on clean clones, empty HOME; 1d48c79
+  adds only the dynamic bench's Sparse solver). 3234843: 34 min 33 s, runs adding up to 15 458 s
+  (conv_low 4221, ratio 2265, step 2638, conv_high 2591, negative 766, overload 737, cmp_t 578,
+  dynamic 381 with its ss_cold run failed at the operating point, power 378), red on the dynamic
+  row only; every other figure within a fiftieth of its limit of the run of 70832eb (largest:
+  conv_low at 20 nA at tt, +0.0075 -> +0.0029 %, a rerun's; leakage at ff_hot +0.081 -> +0.102
+  pA; the charge ratio's samples by at most 0.0023; the phase margins by at most 0.002 deg, the
+  comparators' hysteresis by at most 0.0005 mV; conv_high, step and power unchanged to the printed
+  digit). 1d48c79: 41 min 36 s,
+  18 070 s (conv_low 4889, conv_high 3424, ratio 2813, step 2549, dynamic 982, negative 739,
+  overload 726, cmp_t 629, power 345), SIGNOFF OPEN; its figures are those of 3234843 to the
+  printed digit and the dynamic row's are those of 70832eb (+0.2440 / +0.2031 / +0.2936 %). The
+  same decks took up to a third longer in the second run (conv_high 3424 against 2591 s, ratio
+  2813 against 2265 s, step 2549 against 2638 s): a single run's sum on this machine scatters by
+  that much. In both, conv_low at tt and ss_cold stopped at the same instants (94.2 and 92.5 us)
+  and finished on their rerun: a deck's stops repeat. Neither the half of the first cut's sum nor
+  the 30 minutes is met.
 
 ## The charge ratio and VREFB
 
