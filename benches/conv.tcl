@@ -28,7 +28,13 @@ cfcbench::main {
         }
         default { cfc::fail "usage: conv.tcl low|high" }
     }
-    set run [cfcbench::run_plan conv_$range $range $plan]
+    # conv_low runs at trtol 3 from the start: at the configuration's 7 its deck stalled ("Timestep
+    # too small ... cause unrecorded") at tt and ss_cold in every run, at the same instants (94.2
+    # and 92.5 us in the runs of 3234843 and 1d48c79), and ran through on its rerun at 3; the
+    # stalled first run cost 60 to 70% of a run each time (doc/design-notes.md, "Simulation cost")
+    set opts {}
+    if {$range eq "l"} { set opts {trtol 3} }
+    set run [cfcbench::run_plan conv_$range $range $plan $opts]
     set kcal [lsearch -index 0 $plan cal]
     set cal [cfcbench::calibrate $run $range $kcal]
     set dv [dict get $cal dvstep]

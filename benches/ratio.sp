@@ -1,7 +1,7 @@
 * ratio: high-range over low-range charge per injection, transistor injector, ota, vref_buf, bias and swdrv with PWL phases (R11)
 *
-* The controller's fixed phase sequence as PWL sources (one-tick gaps, 150 ns transfer): two
-* low-range cycles, then one high-range cycle, from a settled idle channel with no chamber
+* The controller's fixed phase sequence as PWL sources (one-tick gaps, 150 ns transfer): one
+* low-range cycle, then one high-range cycle, from a settled idle channel with no chamber
 * current. The charge of each cycle is what the injector puts into IN over the whole 350 ns cycle
 * (clock feedthrough and charge injection included), read on a charge meter: the probe's current
 * into an ideal 1 pF, integrated by the simulator with the circuit's own method, so that the
@@ -47,13 +47,14 @@ xibias vdda ibias 0 board_ibias
 
 * phases: ideal PWL sources with 1 ns edges, as the controller's d_cosim bridge drives swdrv
 * inside the channel (no board pin). Cycle k starts (phi1 falls) at t_k; phi2 from t_k+50n to
-* t_k+200n; phi1 back at t_k+250n. Low range at 0.5 and 1.0 us; high range at 1.5 us.
-vp1l phi1_l 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 0.75u 0 0.751u {vddd}
-+ 1.0u {vddd} 1.001u 0 1.25u 0 1.251u {vddd})
-vp2l phi2_l 0 pwl(0 0 0.55u 0 0.551u {vddd} 0.7u {vddd} 0.701u 0
-+ 1.05u 0 1.051u {vddd} 1.2u {vddd} 1.201u 0)
-vp1h phi1_h 0 pwl(0 {vddd} 1.5u {vddd} 1.501u 0 1.75u 0 1.751u {vddd})
-vp2h phi2_h 0 pwl(0 0 1.55u 0 1.551u {vddd} 1.7u {vddd} 1.701u 0)
+* t_k+200n; phi1 back at t_k+250n. Low range at 0.5 us; high range at 1.0 us. (There were two
+* low-range cycles, at 0.5 and 1.0 us: they agreed within 0.024% over the 90 samples of the
+* sign-off run of 1d48c79, so the second one moved the ratio by at most 0.004; design notes,
+* "Simulation cost".)
+vp1l phi1_l 0 pwl(0 {vddd} 0.5u {vddd} 0.501u 0 0.75u 0 0.751u {vddd})
+vp2l phi2_l 0 pwl(0 0 0.55u 0 0.551u {vddd} 0.7u {vddd} 0.701u 0)
+vp1h phi1_h 0 pwl(0 {vddd} 1.0u {vddd} 1.001u 0 1.25u 0 1.251u {vddd})
+vp2h phi2_h 0 pwl(0 0 1.05u 0 1.051u {vddd} 1.2u {vddd} 1.201u 0)
 
 * The start. The integrator has no DC path (C_f alone from VINT to IN), so its operating point is
 * not defined; an .ic on IN and VINT left some mismatch samples' operating point unsolved, and the
@@ -75,30 +76,25 @@ vstc stc 0 pwl(0 1 0.3u 1 0.301u 0)
 .control
 * 20 ns steps in the quiet stretches: the meter's reading moved by 0.0004 in the ratio against
 * 1 ns (doc/design-notes.md, "Simulation cost")
-tran 0.5n 2.1u 0 20n
+tran 0.5n 1.6u 0 20n
 * the meter between quiet instants: before the first cycle and after each
 meas tran m0 find v(qm) at=0.45u
 meas tran m1 find v(qm) at=0.95u
-meas tran m2 find v(qm) at=1.45u
-meas tran m3 find v(qm) at=2.05u
-let ql1 = (m1 - m0)*1p
-let ql2 = (m2 - m1)*1p
-let qh = (m3 - m2)*1p
-meas tran vin_l0 find v(in) at=0.99u
-meas tran vin_lend find v(in) when v(g2b_l)=1.5 fall=2
-meas tran vin_h0 find v(in) at=1.49u
+meas tran m2 find v(qm) at=1.55u
+let ql = (m1 - m0)*1p
+let qh = (m2 - m1)*1p
+meas tran vin_l0 find v(in) at=0.49u
+meas tran vin_lend find v(in) when v(g2b_l)=1.5 fall=1
+meas tran vin_h0 find v(in) at=0.99u
 meas tran vin_hend find v(in) when v(g2b_h)=1.5 fall=1
-let ql = (ql1 + ql2)/2
 let q_low_fc = ql*1e15
 let q_high_pc = qh*1e12
 let q_high_over_low = qh/ql
 let eps_low_mv = (vin_lend - vin_l0)*1e3
 let eps_high_mv = (vin_hend - vin_h0)*1e3
-let q_low_spread_pct = abs(ql1 - ql2)/ql*100
 echo "q_high_over_low = $&q_high_over_low"
 echo "q_low_fc = $&q_low_fc"
 echo "q_high_pc = $&q_high_pc"
-echo "q_low_spread_pct = $&q_low_spread_pct"
 echo "eps_low_mv = $&eps_low_mv"
 echo "eps_high_mv = $&eps_high_mv"
 .endc

@@ -109,10 +109,11 @@ proc cfcbench::deck {name title body {with_channel 1}} {
 # One exception, for the channel's co-simulated runs only: ngspice's step control can stall at a
 # comparator edge ("Timestep too small ... cause unrecorded": a NaN solution at the smallest
 # step, and no node is named), at an isolated instant that moves with any change of the steps
-# (doc/design-notes.md, "Simulation cost"). Such a run is rerun once from the start with the
-# truncation-error tolerance trtol at 3 in place of 7 (a tighter step control, set for that run
-# by `set xtrtol=3` before its transient); its first log stays beside it as NAME.stall.log, the
-# rerun is counted (sim_reruns) and a second stall stops the bench.
+# (doc/design-notes.md, "Simulation cost"). Such a run is rerun once from the start with a
+# tighter truncation-error tolerance (a tighter step control, set for that run by `set xtrtol=N`
+# at the top of its .control section): trtol 3 after a run at the configuration's 7, trtol 1
+# after a run that already had 3 (rerun_deck); its first log stays beside it as NAME.stall.log,
+# the rerun is counted (sim_reruns) and a second stall stops the bench.
 proc cfcbench::ngspice {deck} {
     variable reruns
     set log [run_ngspice $deck]
@@ -122,18 +123,17 @@ proc cfcbench::ngspice {deck} {
         if {![string match *d_cosim* $text]} {
             cfc::fail "ngspice reported an error in $deck: $stall"
         }
-        if {[string first "\n.control\n" $text] < 0} { cfc::fail "$deck has no .control section to rerun" }
+        lassign [rerun_deck $text] text2 tr1 tr2
         file rename -force $log [file rootname $deck].stall.log
         set deck2 [file rootname $deck].rerun.sp
         set f [open $deck2 w]
-        puts -nonewline $f [string map [list "\n.control\n" \
-            "\n.control\n* rerun after a stall of the step control (trtol 3 in place of 7)\nset xtrtol=3\n"] $text]
+        puts -nonewline $f $text2
         close $f
         incr reruns
         set log [run_ngspice $deck2]
         set again [stalled $log]
         if {$again ne ""} {
-            cfc::fail "ngspice stalled twice on $deck (trtol 7, then 3): $stall; then: $again"
+            cfc::fail "ngspice stalled twice on $deck (trtol $tr1, then $tr2): $stall; then: $again"
         }
     }
     # errors ngspice reports without failing its exit status
@@ -163,6 +163,29 @@ proc cfcbench::run_ngspice {deck} {
         cfc::fail "ngspice failed on $deck: $msg\n$tail"
     }
     return $log
+}
+
+# rerun_deck TEXT: {the deck's text for its rerun, its trtol, the rerun's trtol}. The deck's own
+# `set xtrtol=N` lines (the run's trtol; 7, the configuration's, where it has none) give way to
+# one line at the top of its .control section: 3, or 1 where the run already had 3 or less.
+proc cfcbench::rerun_deck {text} {
+    if {[string first "\n.control\n" $text] < 0} { cfc::fail "the deck has no .control section to rerun" }
+    set tr1 7
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^set xtrtol=(\S+)$} [string trim $line] -> v]} {
+            if {![string is double -strict $v]} { cfc::fail "the deck sets xtrtol to '$v'" }
+            set tr1 $v
+            continue
+        }
+        lappend lines $line
+    }
+    set tr2 [expr {$tr1 > 3 ? 3 : 1}]
+    if {$tr1 <= 1} { cfc::fail "the deck already runs at trtol $tr1: there is no tighter rerun" }
+    set text2 [string map [list "\n.control\n" \
+        "\n.control\n* rerun after a stall of the step control (trtol $tr2 in place of $tr1)\nset xtrtol=$tr2\n"] \
+        [join $lines "\n"]]
+    return [list $text2 $tr1 $tr2]
 }
 
 # stalled LOG: the line of a step-control stall (the transient stopped with its step cut below
@@ -249,9 +272,10 @@ proc cfcbench::plate_ics {netlist} {
 # channel_run NAME OPTS: one transient of the channel with the chamber model, returns the table.
 # OPTS: range (l or h), pwl (the chamber current, {t i ...}), tstop, dvstep0 (the expected VINT
 # step, for the start of VINT half a step below VTH), rpar (1 to keep the chamber's 1 Tohm),
-# extra (deck lines), save (extra vectors for the table, as {name expr ...}).
+# extra (deck lines), save (extra vectors for the table, as {name expr ...}), trtol (the run's
+# truncation-error tolerance, 1 to 7, where it is not the configuration's 7).
 proc cfcbench::channel_run {name opts} {
-    set o [dict merge {range h rpar 1 extra {} save {} dvstep0 1.0 tmax 20e-9} $opts]
+    set o [dict merge {range h rpar 1 extra {} save {} dvstep0 1.0 tmax 20e-9 trtol {}} $opts]
     foreach k {pwl tstop} { if {![dict exists $o $k]} { cfc::fail "channel_run: no $k" } }
     set hi [expr {[dict get $o range] eq "h"}]
     set pwl [join [lmap x [dict get $o pwl] {format %.9g $x}] " "]
@@ -262,6 +286,15 @@ proc cfcbench::channel_run {name opts} {
     set tstop [dict get $o tstop]
     set tmax [dict get $o tmax]
     set save [dict get $o save]
+    # trtol: the run's truncation-error tolerance where it is not the configuration's 7
+    set trtol [dict get $o trtol]
+    set trline ""
+    if {$trtol ne ""} {
+        if {![string is double -strict $trtol] || $trtol < 1 || $trtol > 7} {
+            cfc::fail "channel_run: trtol must be a number from 1 to 7, not '$trtol'"
+        }
+        set trline "set xtrtol=$trtol"
+    }
     set plates [plate_ics [need SIGNOFF_NETLIST]]
     # the board's sources (supplies, VREF, IBIAS, logic drive), inlined like the channel
     variable root
@@ -288,6 +321,7 @@ xcfc in vref ibias vint clk rst_n range
 $plates
 $extra
 .control
+$trline
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

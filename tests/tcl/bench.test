@@ -90,5 +90,23 @@ test bench-10 {a step cut for a node that does not converge is not a stall: no r
     list [cfcbench::stalled [file join $data trouble.log]] [cfc::ngspice_error [string trim [cfcbench::slurp [file join $data trouble.log]]]]
 } -result {{} 1}
 
+test bench-11 {a rerun after a stall tightens trtol from the configuration's 7 to 3} -body {
+    lassign [cfcbench::rerun_deck "* d\nx 1 0 d_cosim\n.control\ntran 1n 1u\n.endc"] text tr1 tr2
+    list $tr1 $tr2 [regexp -all -line {^set xtrtol=3$} $text] [string match "*.control\n* rerun*\nset xtrtol=3\ntran 1n 1u*" $text]
+} -result {7 3 1 1}
+
+test bench-12 {a run that already had trtol 3 is rerun at 1, its own trtol line dropped} -body {
+    lassign [cfcbench::rerun_deck "* d\n.control\nset xtrtol=3\ntran 1n 1u\n.endc"] text tr1 tr2
+    list $tr1 $tr2 [regexp -all -line {^set xtrtol=} $text] [regexp -line {^set xtrtol=1$} $text]
+} -result {3 1 1 1}
+
+test bench-13 {a run at trtol 1 has no tighter rerun} -body {
+    cfcbench::rerun_deck "* d\n.control\nset xtrtol=1\ntran 1n 1u\n.endc"
+} -returnCodes error -result {cfc: the deck already runs at trtol 1: there is no tighter rerun}
+
+test bench-14 {a channel run's trtol outside 1 to 7 is refused before ngspice} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 trtol 10}
+} -returnCodes error -result {cfc: channel_run: trtol must be a number from 1 to 7, not '10'}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }
