@@ -32,20 +32,20 @@ injector was drawn. Where a run has not been made, the row says so and why.
        calibration fixes Q_ref alone
      - conv_low, conv_high print ``dvstep_mv`` and each window's residue share; tcltest
        ``reading-1`` (a ramp of known charge with C_f and Q_ref off nominal)
-     - met: conv rows at every corner, 20 nA +0.003 / +0.008 / +0.014 % with the residue 4.5 / -4.6 / -15.2 % of the reading; dV_step 31.77 / 31.64 / 31.94 mV (low) and 1016.3 / 1012.6 / 1020.9 mV (high); ``reading-1`` passes (sign-off run of 1d48c79, extracted injector)
+     - met: conv rows at every corner, 20 nA +0.003 / +0.008 / +0.017 % with the residue 4.5 / -4.6 / -15.3 % of the reading; dV_step 31.77 / 31.64 / 31.94 mV (low) and 1016.3 / 1012.6 / 1020.9 mV (high); ``reading-1`` passes (sign-off run of d006d59, extracted injector)
    * - R2
      - VTH taken from VREFB dips 0.6 V at each high-range edge; false comparator trips
      - critical
      - VTH and VOVR from a divider between VDDA and the VREF pin, 3 pF filters; no switch on it
      - conv benches print ``vth_ripple_*_mv`` and ``cmp_extra_*``; vrefbuf_dip
-     - VTH ripple in the measured windows 0.10 to 0.16 mV (low range) and 1.14 to 1.40 mV (9 uA); ``cmp_extra`` 0 in eight of twelve windows, +1 at ss_cold 9 uA, -1 at ff_hot 1 uA and at ff_hot 250 nA (low): a comparator edge counted in the neighbouring window or a false trip, not resolved by these runs and held by no row; those windows read -0.150, +0.087 and -0.043 %; -11 at ff_hot 300 nA, where the transfers come every 7 to 8 ticks (91% of the low range's full scale) and CMP stays high across some of them (42 rising edges for 52 transfers, read off the run's table), no false trip (the run of 70832eb had -12 there, not reported then) (sign-off run of 1d48c79, extracted injector)
+     - VTH ripple in the measured windows 0.10 to 0.16 mV (low range) and 1.14 to 1.40 mV (9 uA); ``cmp_extra`` 0 in eight of twelve windows, +1 at ss_cold 9 uA, -1 at ff_hot 1 uA and at ff_hot 250 nA (low): a comparator edge counted in the neighbouring window or a false trip, not resolved by these runs and held by no row; those windows read -0.150, +0.087 and -0.041 %; -12 at ff_hot 300 nA, where the transfers come every 7 to 8 ticks (91% of the low range's full scale) and CMP stays high across some of them (42 rising edges for 52 transfers in the run of 1d48c79, -11 there, read off that run's table), no false trip (the run of 70832eb had -12 there too, not reported then) (sign-off run of d006d59, extracted injector)
    * - R3
      - window edge 0 to 100 ns after phi2 falls, or inside phi2: VINT read unsettled
      - major
      - each edge moves to the first tick with phi2 low for 3 ticks; WIN marks it; TICKS latched
      - RTL bench ``edge`` test (row logic_bench); every channel bench checks TICKS against the WIN
        edges; planted fault ``win_any_tick``
-     - every channel run's TICKS check held (each run completed); RTL ``edge`` test passes (row logic_bench: 0 failures); ``win_any_tick`` caught (sign-off run of 1d48c79, extracted injector)
+     - every channel run's TICKS check held (each run completed); RTL ``edge`` test passes (row logic_bench: 0 failures); ``win_any_tick`` caught (sign-off run of d006d59, extracted injector)
    * - R4
      - OVF judged by burst length fires at 84% of the low range's full scale
      - major
@@ -53,42 +53,42 @@ injector was drawn. Where a run has not been made, the row says so and why.
        hysteresis at most 8 mV
      - RTL bench ``ovf`` test; conv_low's 300 nA window (row ovf_clear_300n, every corner);
        cmp_t hysteresis (rows cmp_hysteresis_mismatch, ovr_hysteresis_mismatch)
-     - row ovf_clear_300n met at every corner; hysteresis 5.50 to 5.88 mV (loop) and 5.33 to 5.79 mV (overload) over 30 samples at tt (sign-off run of 1d48c79, extracted injector)
+     - row ovf_clear_300n met at every corner; hysteresis 5.50 to 5.88 mV (loop) and 5.33 to 5.79 mV (overload) over 30 samples at tt (sign-off run of d006d59, extracted injector)
    * - R5
      - RANGE changed at an edge inside phi2: a transfer cut, VREFB shorted, COUNT read with the
        wrong Q_ref
      - major
      - routing changes only with phi2 low, at a window edge; RANGE_Q latched with COUNT
      - RTL bench ``range`` and ``reset`` tests; planted fault ``route_at_once``
-     - RTL ``range`` and ``reset`` tests pass; ``route_at_once`` caught (sign-off run of 1d48c79, extracted injector); the transistor run with a range change is not built (pending ``range_change_run``)
+     - RTL ``range`` and ``reset`` tests pass; ``route_at_once`` caught (sign-off run of d006d59, extracted injector); the transistor run with a range change is not built (pending ``range_change_run``)
    * - R6
      - ``.ic`` on VINT alone: IN starts far from VREF, the integrator on a rail, a false pass
      - major
      - ``.ic`` on IN, VINT and the plates; the start check refuses an unsettled run
      - ``cfc::start_check`` in every channel bench; tcltest ``start-1``, ``start-2``; the plates'
        ``.ic`` follows the extracted names and refuses a missing one (tcltest ``bench-6``, ``bench-7``)
-     - the start check held in every channel run; ``start-1``, ``start-2``, ``bench-6``, ``bench-7`` pass (sign-off run of 1d48c79, extracted injector)
+     - the start check held in every channel run; ``start-1``, ``start-2``, ``bench-6``, ``bench-7`` pass (sign-off run of d006d59, extracted injector)
    * - R7
      - 9 uA against 1 uA: ramp offset and VREFB terms use the whole 0.5% budget
      - major
      - OTA g_m at least 3.0 mS at every corner within 440 uA; the lever (a follower of IN for
        the B plates) held in reserve
      - dynamic bench (row dynamic_error, every corner); power (row power); ota_dc
-     - row dynamic_error met: +0.244 / +0.203 / +0.294 %; power 2.177 mW at tt (sign-off run of 1d48c79, extracted injector)
+     - row dynamic_error met: +0.244 / +0.203 / +0.294 %; power 2.177 mW at tt (sign-off run of d006d59, extracted injector)
    * - R8
      - the step row judged on the count alone against a nominal expectation
      - major
      - N + dV_INT/dV_step over the windows around the step against the true charge over the same
        interval / Q_ref of the same run's calibration
      - step bench (row step_1u_9u, every corner)
-     - row step_1u_9u met: -0.274 / -0.220 / -0.327 % (sign-off run of 1d48c79, extracted injector)
+     - row step_1u_9u met: -0.274 / -0.220 / -0.327 % (sign-off run of d006d59, extracted injector)
    * - R9
      - one-edge synchroniser misses short low pulses at 9 uA; overshoot 0.68 V
      - major
      - two two-flop chains, one on each clock edge; latency at most 200 ns of logic
      - RTL bench ``latency`` test; planted fault ``sync_rise_only``; conv_high prints
        ``vint_max_9u_v``
-     - RTL ``latency`` test passes; ``sync_rise_only`` caught; VINT peaks at 9 uA 0.51 / 0.46 / 0.56 V above VTH (sign-off run of 1d48c79, extracted injector); ff_hot past the budget's 0.53 V, held by no row
+     - RTL ``latency`` test passes; ``sync_rise_only`` caught; VINT peaks at 9 uA 0.51 / 0.46 / 0.56 V above VTH (sign-off run of d006d59, extracted injector); ff_hot past the budget's 0.53 V, held by no row
    * - R10
      - the buffer settles a 0.9 V dip to 0.1 mV in 82 to 103 ns: the ratio's settling item used up
      - major
@@ -96,43 +96,43 @@ injector was drawn. Where a run has not been made, the row says so and why.
        decoupling behind 500 Ohm at the array (N2), which halves the dip
      - vrefbuf_dip, vrefbuf_ac (row vref_buf_phase_margin and vref_buf_phase_margin_channel);
        ratio prints ``eps_*_mv``
-     - rows vref_buf_phase_margin 72.4 / 74.3 / 65.3 deg and vref_buf_phase_margin_channel 75.5 / 87.3 / 65.8 deg met (sign-off run of 1d48c79, extracted injector)
+     - rows vref_buf_phase_margin 72.4 / 74.3 / 65.3 deg and vref_buf_phase_margin_channel 75.5 / 87.3 / 65.8 deg met (sign-off run of d006d59, extracted injector)
    * - R11
      - 90 mismatch runs of the whole channel: 23 to 100 minutes of CI
      - minor
      - the ratio row on the leaf cells with PWL phases; run times reported
      - ``tcl/runtimes.tcl`` after every ``make test``
-     - ratio: 90 runs, 2813 s in all, the longest 49 s (sign-off run of 1d48c79, extracted injector; the ss_cold samples of up to 161 s in the run of 70832eb, under Sparse, are gone under KLU, N11)
+     - ratio: 90 runs of one low-range and one high-range cycle, 1720 s in all, the longest 31 s (sign-off run of d006d59, extracted injector; the ss_cold samples of up to 161 s in the run of 70832eb, under Sparse, are gone under KLU, N11)
    * - R12
      - a net current into IN parks VINT at the bottom rail with no flag
      - major
      - documented (datasheet, pending); a bench with -100 nA shows no false count and recovery
      - negative bench (rows negative_no_false_count, negative_recovers, tt)
-     - rows met at tt: 0 false counts, -0.004 % after recovery, first transfer 24.2 us after the input returned (sign-off run of 1d48c79, extracted injector)
+     - rows met at tt: 0 false counts, -0.004 % after recovery, first transfer 24.2 us after the input returned (sign-off run of d006d59, extracted injector)
    * - R13
      - ss_cold, 3.0 V: VTH 20 mV from the floor of the OTA's range
      - major
      - latency cut (R9); VTH = VREF + (VDDA - VREF)/3
      - bias_dc; conv benches print ``vint_min_v``, ``vint_max_v``
-     - VINT over the measured windows 0.83 to 2.27 / 0.70 to 2.13 / 0.94 to 2.43 V (high range), inside 0.55 V to VDDA - 0.55 V (sign-off run of 1d48c79, extracted injector)
+     - VINT over the measured windows 0.83 to 2.27 / 0.70 to 2.13 / 0.94 to 2.43 V (high range), inside 0.55 V to VDDA - 0.55 V (sign-off run of d006d59, extracted injector)
    * - case 1
      - an overload that fills part of a window leaves OVF clear
      - major
      - an overload detector (VINT against VOVR); OVF for every window in which it fired
      - RTL bench ``ovr`` test; overload bench (rows overload_flagged, overload_clears, tt)
-     - rows overload_flagged and overload_clears met at tt: 0 and clear (sign-off run of 1d48c79, extracted injector)
+     - rows overload_flagged and overload_clears met at tt: 0 and clear (sign-off run of d006d59, extracted injector)
    * - case 2
      - the OTA budget left no room for whatever reads VINT (5 pF left 3.9 mV on IN)
      - major
      - the VINT pin's load limited to 0.3 pF, carried by every bench with the integrator
      - ota_step (row vint_reader_settling, every corner)
-     - row vint_reader_settling met: 0.151 / 0.005 / 0.392 mV (sign-off run of 1d48c79, extracted injector)
+     - row vint_reader_settling met: 0.151 / 0.005 / 0.392 mV (sign-off run of d006d59, extracted injector)
    * - case 3
      - the step row measured only windows after the step
      - major
      - the figure starts at the last edge before the step
      - step bench
-     - row step_1u_9u met as built: -0.274 / -0.220 / -0.327 % (sign-off run of 1d48c79, extracted injector)
+     - row step_1u_9u met as built: -0.274 / -0.220 / -0.327 % (sign-off run of d006d59, extracted injector)
    * - R14
      - the model-moving circuit fault planted in the injector cannot fail the agreement row once
        the injector is drawn
@@ -154,7 +154,7 @@ injector was drawn. Where a run has not been made, the row says so and why.
        for CI
      - the drawn injector (30 MIM-only dummies, 132 MOS in all); ``tcl/runtimes.tcl``; the
        README's wall time and sum
-     - the drawn injector carries 30 MIM-only dummies and 132 MOS; CI 41 min 36 s with runs adding to 18 070 s (sign-off run of 1d48c79, extracted injector): over the bound that issue 7 set (N10)
+     - the drawn injector carries 30 MIM-only dummies and 132 MOS; CI 32 min 48 s with runs adding to 14 304 s (sign-off run of d006d59, extracted injector): over the bound that issue 7 set (N10)
    * - R17
      - the power row's logic share and the gate-level reset test taken across benches
      - minor
@@ -185,14 +185,14 @@ injector was drawn. Where a run has not been made, the row says so and why.
        and VREFB")
      - injector_ratio (row injector_charge_ratio); ratio (row charge_ratio, 30 samples a corner);
        vrefbuf_ac ``pm_chan_deg`` (row vref_buf_phase_margin_channel)
-     - row injector_charge_ratio met: 31.975 / 31.982 / 31.958 (drawn injector, injector.toml); row charge_ratio met: 31.903 to 32.023 / 31.915 to 32.037 / 31.875 to 31.994 over 30 samples a corner; pm_chan 75.5 / 87.3 / 65.8 deg (sign-off run of 1d48c79, extracted injector)
+     - row injector_charge_ratio met: 31.975 / 31.982 / 31.958 (drawn injector, injector.toml); row charge_ratio met: 31.905 to 32.023 / 31.913 to 32.036 / 31.876 to 31.996 over 30 samples a corner; pm_chan 75.5 / 87.3 / 65.8 deg (sign-off run of d006d59, extracted injector)
    * - N3
      - the comparator's hysteresis from cross-coupled loads spread 0.3 to 14 mV over 30 mismatch
        samples: collapsed in some, 14 mV in others
      - major
      - hysteresis from an output-steered current (2 I_H/g_m), cross-coupled loads at 0.7x
      - cmp_t, 30 samples at tt (rows cmp_hysteresis_mismatch, ovr_hysteresis_mismatch)
-     - rows met: 5.50 to 5.88 mV and 5.33 to 5.79 mV over 30 samples at tt (sign-off run of 1d48c79, extracted injector)
+     - rows met: 5.50 to 5.88 mV and 5.33 to 5.79 mV over 30 samples at tt (sign-off run of d006d59, extracted injector)
    * - N4
      - crossed corners: swdrv's B-before-A gap 5.25 ns (slow, 85 C, 3.0 V) and 1.92 ns (fast,
        -40 C, 3.6 V), budget 2 to 5 ns; the comparator's delay 20.3 ns (slow, 85 C, 3.0 V)
@@ -200,7 +200,7 @@ injector was drawn. Where a run has not been made, the row says so and why.
      - the gap from an RC (rppd into a MIM) read near VDDA/2; the new comparator (N3)
      - rows swdrv_gap_min_crossed, swdrv_gap_max_crossed, cmp_delay_crossed, ovr_delay_crossed
        (locked corners at the other temperature end)
-     - rows met: gap 3.70 to 3.80 ns (slow, -40/85 C, 3.0 V) and 2.57 to 2.63 ns (fast, -40/85 C, 3.6 V); delay 8.59 / 11.11 ns (slow) and 7.82 / 10.60 ns (fast) at -40 / 85 C (sign-off run of 1d48c79, extracted injector)
+     - rows met: gap 3.70 to 3.80 ns (slow, -40/85 C, 3.0 V) and 2.57 to 2.63 ns (fast, -40/85 C, 3.6 V); delay 8.59 / 11.11 ns (slow) and 7.82 / 10.60 ns (fast) at -40 / 85 C (sign-off run of d006d59, extracted injector)
    * - N5
      - the loop bench found no operating point at tt, -40 C, 3.6 V (and at tt with the new
        comparator, and later at ss_cold or tt, -40 C, 3.0 V as options changed): the
@@ -211,7 +211,7 @@ injector was drawn. Where a run has not been made, the row says so and why.
        through 1 GH; no nodesets; reltol 1e-3, noopiter and the Sparse solver for this bench
        (design notes, "Simulation cost", third round)
      - rows phase_margin_low_tt_ends, phase_margin_high_tt_ends
-     - met at the four ends: 80.53 / 80.45 / 81.50 / 81.44 deg low, 81.13 / 81.03 / 82.04 / 81.95 deg high (-40 C 3.0 V, -40 C 3.6 V, 85 C 3.0 V, 85 C 3.6 V), and at the three corners (sign-off run of 1d48c79, extracted injector); outside the rows, no operating point at slow, -40 C, 3.6 V or fast, -40 C, 3.0 V (``signoff sim``, design notes)
+     - met at the four ends: 80.53 / 80.45 / 81.50 / 81.44 deg low, 81.13 / 81.03 / 82.04 / 81.95 deg high (-40 C 3.0 V, -40 C 3.6 V, 85 C 3.0 V, 85 C 3.6 V), and at the three corners (sign-off run of d006d59, extracted injector); outside the rows, no operating point at slow, -40 C, 3.6 V or fast, -40 C, 3.0 V (``signoff sim``, design notes)
    * - N6
      - the bench sources were ideal; the VREF buffer kicks about 40 fC into the VREF pin at
        each edge
@@ -228,7 +228,7 @@ injector was drawn. Where a run has not been made, the row says so and why.
      - none: the row it feeds, dynamic_error, holds with margin at every corner; the budget
        stays written as missed
      - ota_step at the crossings (design notes); dynamic at ff_hot
-     - still missed as a budget: the ramp offset at 9 uA 2.74 / 2.26 / 3.18 mV (dynamic bench); row dynamic_error met with +0.294 % at ff_hot (sign-off run of 1d48c79, extracted injector)
+     - still missed as a budget: the ramp offset at 9 uA 2.74 / 2.26 / 3.18 mV (dynamic bench); row dynamic_error met with +0.294 % at ff_hot (sign-off run of d006d59, extracted injector)
    * - N8
      - the ratio bench's operating point was not found in three of 30 mismatch samples at tt
        (reltol 1e-4): the simulator's fallback left IN at 0.25 V and VINT at VDDA, and those
@@ -238,7 +238,7 @@ injector was drawn. Where a run has not been made, the row says so and why.
        opens it at 0.3 us; gmin stepping from the outset (``.option noopiter``) (design notes,
        "Simulation cost")
      - ratio (row charge_ratio, 30 samples a corner)
-     - row charge_ratio met at every corner, all 90 samples inside 31.875 to 32.037 (sign-off run of 1d48c79, extracted injector); signoff notes that some sample still reached its operating point through the transient fallback, and its reading is in line with the others
+     - row charge_ratio met at every corner, all 90 samples inside 31.876 to 32.036 (sign-off run of d006d59, extracted injector); signoff notes that some sample still reached its operating point through the transient fallback, and its reading is in line with the others
    * - N9
      - the co-simulated channel runs stopped at the comparator's trip with "Timestep too small
        ... cause unrecorded" (conv_low at tt and ss_cold, conv_high at ss_cold at reltol 1e-4 and
@@ -249,21 +249,23 @@ injector was drawn. Where a run has not been made, the row says so and why.
        devices are evaluated at the last Newton iterate, which a rejected time point does not
        restore, so a NaN from one diverged try (a long step onto the latch's trip) stays in every
        retry; the project cannot mend the simulator. The bench runner reruns such a run once at
-       trtol 3 and prints ``sim_reruns``; a second stop, or one that names a node, fails the run.
+       a tighter trtol (3 after 7, 1 after 3) and prints ``sim_reruns``; a second stop, or one
+       that names a node, fails the run; conv_low runs at trtol 3 from the start.
        A step governor on VINT near the thresholds was tried and not kept (design notes)
-     - every channel bench; tcltest ``bench-9``, ``bench-10``
-     - runs rerun once after a stop: conv_low at tt and at ss_cold, the same in the runs of 3234843 and 1d48c79 (a run's stops repeat with its deck) (sign-off run of 1d48c79, extracted injector); every channel row measured
+     - every channel bench; tcltest ``bench-9`` to ``bench-13``
+     - no run stopped (sign-off run of d006d59, extracted injector): conv_low, whose deck stopped at tt and at ss_cold at trtol 7 in the runs of 3234843 and 1d48c79 at the same instants (a deck's stops repeat) and ran through on its rerun at 3, now runs at trtol 3 from the start; a rerun steps down from the run's own trtol (7 to 3, 3 to 1; tcltest ``bench-11`` to ``bench-13``); every channel row measured
    * - N10
      - the sign-off's run times add up to more than half of the first cut's (54 000 s on a
        slower machine, about 18 600 s here), and CI takes more than 30 minutes here
      - minor
      - the clock's board RC carried as its delay, swdrv_t's largest step, the ratio bench's
-       start and length, trtol 7, the loop bench's start (N5), the KLU solver (N11); a quiet
+       start and length (one low-range cycle), trtol 7, conv_low at trtol 3 from the start (N9),
+       the loop bench's start (N5), the KLU solver (N11); a quiet
        clock cycle costs 28 time points and one with a transfer's edges 110 to 290 in every
        channel run, and every looser tolerance tried stopped the runs (N9; design notes,
        "Simulation cost")
      - ``tcl/runtimes.tcl`` and the wall time printed by ``.ci/run``
-     - not met: 41 min 36 s of wall time, runs adding to 18 070 s (sign-off run of 1d48c79, extracted injector); 34 min 33 s and 15 458 s for nearly the same runs (sign-off run of 3234843): against about 8 000 to 9 300 s asked for and 30 minutes; listed in the README and the design notes
+     - not met: 32 min 48 s of wall time, runs adding to 14 304 s (sign-off run of d006d59, extracted injector), against about 8 000 to 9 300 s asked for and 30 minutes (19 516 s and 47 min 57 s in the run of 70832eb; a single run's sum scatters by up to a third on this machine: 18 070 s and 15 458 s for nearly the same runs of 1d48c79 and 3234843); listed in the README and the design notes
    * - N11
      - Sparse 1.3 filled the matrix at ss_cold (20 042 fill-ins against 1 507 at tt in the
        dynamic bench, 6 342 in a channel run): the dynamic bench at ss_cold took 3.5 times its

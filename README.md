@@ -46,7 +46,7 @@ doc/interfaces.md). The real-number model, the controller's flow and the datashe
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 1d48c79 (2026-12-20, empty HOME), which runs
+Run: `.ci/run` on a clean clone of commit d006d59 (2026-12-20, empty HOME), which runs
 `signoff run` on both configurations. Every transistor figure below simulates the **extracted
 injector** (capacitance only) with the other leaves (ota, comparator, vref_buf, bias, swdrv) from
 their schematics; signoff's `values.csv` labels such a run "schematic" because some of its cells
@@ -61,11 +61,11 @@ sweeps, the controller's flow and the datasheet are not built (`signoff/pending`
 
 | specification row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| conversion error, 20 nA, low range | +-1% | +0.003% | +0.008% | +0.014% | conv_low |
-| conversion error, 250 nA, low range | +-1% | -0.040% | -0.034% | -0.043% | conv_low |
+| conversion error, 20 nA, low range | +-1% | +0.003% | +0.008% | +0.017% | conv_low |
+| conversion error, 250 nA, low range | +-1% | -0.040% | -0.034% | -0.041% | conv_low |
 | conversion error, 1 uA, high range | +-1% | +0.060% | +0.035% | +0.087% | conv_high |
 | conversion error, 9 uA, high range | +-1% | -0.186% | -0.150% | -0.229% | conv_high |
-| high-to-low charge ratio, 30 mismatch samples a corner | 31.68 to 32.32 | 31.903 to 32.023 | 31.915 to 32.037 | 31.875 to 31.994 | ratio |
+| high-to-low charge ratio, 30 mismatch samples a corner | 31.68 to 32.32 | 31.905 to 32.023 | 31.913 to 32.036 | 31.876 to 31.996 | ratio |
 | dynamic error, Q(9 uA) against Q(1 uA) | +-0.5% | +0.244% | +0.203% | +0.294% | dynamic |
 | integrator offset, abs(mean) + 3 sigma, 100 samples at tt | 6 mV | 1.51 mV | | | offset |
 | input leakage at zero input, ff_hot | 20 pA | | | +0.102 pA | leakage |
@@ -97,21 +97,18 @@ sweeps, the controller's flow and the datasheet are not built (`signoff/pending`
 What is not met yet, and what is not built yet, stands in `signoff/pending` with its reason and
 its best figure; CI prints it.
 
-**Cost.** The same run: 41 min 36 s of wall time on this machine (8 cores), its runs adding up to
-18 070 s (`tcl/runtimes.tcl`: conv_low 4889, conv_high 3424, ratio 2813 (90 runs), step 2549,
-dynamic 982, negative 739, overload 726, cmp_t 629 (34 runs), power 345, leakage 302, loop 192,
-the rest under 120 s); conv_low at tt and ss_cold stopped once each ("Timestep too small") and
-finished on their rerun. The run of 3234843 (the same benches but the dynamic one, whose
-operating point at ss_cold KLU did not find) took 34 min 33 s with runs adding up to 15 458 s;
-in the later run the same decks took up to a third longer (conv_high 3424 s against 2591 s,
-ratio 2813 s against 2265 s; step 2549 s against 2638 s), so a single sum on this machine
-scatters by that much. The first cut's sign-off added up to 54 000 s on a machine of this kind
-about three times slower (about 16 000 to 18 600 s here); this issue asked for at most half of
-that and for CI under 30 minutes here: **neither is met.** Every channel run simulates each
-100 ns clock cycle of five to eight 20 us windows with the co-simulated controller: a quiet cycle
-costs 28 time points, a cycle with a transfer's phase edges 110 to 290, and every looser
-tolerance tried stopped the runs (doc/design-notes.md, "Simulation cost", which records each
-lever tried and its figures).
+**Cost.** The same run: 32 min 48 s of wall time on this machine (8 cores), its runs adding up to
+14 304 s (`tcl/runtimes.tcl`: conv_low 3447, conv_high 2605, step 2420, ratio 1720 (90 runs),
+dynamic 887, negative 713, overload 683, cmp_t 601 (34 runs), power 361, leakage 293, loop 160,
+the rest under 100 s); no run stopped. The sign-off run of 70832eb had taken 47 min 57 s and
+19 516 s. A single run's sum on this machine scatters by up to a third: the runs of 3234843 and
+1d48c79, nearly the same, added up to 15 458 s and 18 070 s (34 min 33 s and 41 min 36 s). The
+first cut's sign-off added up to 54 000 s on a machine of this kind about three times slower
+(about 16 000 to 18 600 s here); this issue asked for at most half of that and for CI under
+30 minutes here: **neither is met.** Every channel run simulates each 100 ns clock cycle of five
+to eight 20 us windows with the co-simulated controller: a quiet cycle costs 28 time points, a
+cycle with a transfer's phase edges 110 to 290, and every looser tolerance tried stopped the runs
+(doc/design-notes.md, "Simulation cost", which records each lever tried and its figures).
 
 ## Commands
 

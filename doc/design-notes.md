@@ -959,6 +959,25 @@ constant current, `rusage`), up to eight side by side on 8 cores, 2026-12-20.
   that much. In both, conv_low at tt and ss_cold stopped at the same instants (94.2 and 92.5 us)
   and finished on their rerun: a deck's stops repeat. Neither the half of the first cut's sum nor
   the 30 minutes is met.
+- **conv_low at trtol 3 from the start, and one low-range cycle in the ratio bench** (d006d59).
+  A deck's stops repeat (above), and conv_low's deck stopped at tt and ss_cold in every run at 7
+  and ran through on its rerun at 3, after 60 to 70% of a run spent on the stopped try. It now
+  runs at trtol 3 from the start (`trtol` of `cfcbench::channel_run`); a rerun after a stop steps
+  down from the run's own trtol (7 to 3, 3 to 1), so a run already at 3 is not rerun with the same
+  steps. The ratio bench's two low-range cycles agreed within 0.024% over its 90 samples (run of
+  1d48c79), so it now runs one (1.6 us in place of 2.1): 30 samples at tt (`signoff sim`, eight at
+  a time, before the commit) took 598 s against 834 and 1080 s in the runs of 3234843 and
+  1d48c79, each sample moving by 0.0022 at most.
+- **The sign-off run of d006d59** (`.ci/run` on a clean clone, empty HOME): 32 min 48 s, runs
+  adding up to 14 304 s (conv_low 3447, conv_high 2605, step 2420, ratio 1720, dynamic 887,
+  negative 713, overload 683, cmp_t 601, power 361, leakage 293, loop 160), no run stopped,
+  SIGNOFF OPEN (injector PASS). Against the run of 1d48c79: conv_low at tt and ss_cold the same
+  to the printed digit (its rerun's deck, now its only one), at ff_hot +0.0142 -> +0.0174 % at
+  20 nA and -0.0430 -> -0.0410 % at 250 nA; the charge ratio's samples by at most 0.0042 (a
+  fiftieth of the limit's width is 0.0128); every other row unchanged. The critical path: the
+  step runs (about 820 s each) start once the conv runs and the ratio, dynamic, offset, leakage,
+  loop and power runs ahead of them in signoff's queue have freed a core, at 990 to 1100 s. The
+  half of the first cut's sum (about 8 000 to 9 300 s here) and the 30 minutes are not met.
 
 ## The charge ratio and VREFB
 
