@@ -27,9 +27,9 @@
 .include $ROOT/spice/bench_sources.spice
 
 * The Sparse solver for this bench: under the configuration's KLU the operating point at ss_cold
-* failed (a singular matrix at the plates' first Newton iteration, then gmin and source stepping;
-* the transient fallback left VOVR at 1.76 V against 2.36 V and the reading undefined: sign-off
-* run of 3234843). Sparse finds it by gmin stepping, at the cost of its fill-in at that corner
+* failed (a singular matrix at the plates' first Newton iteration, then failed gmin and source
+* stepping; the transient fallback left VOVR at 1.76 V against 2.36 V and the reading undefined:
+* sign-off run of 3234843). Sparse finds it by gmin stepping, at the cost of its fill-in at that corner
 * (design notes, "Simulation cost", third round).
 .option sparse
 

@@ -34,11 +34,12 @@
 * Even so the operating point stayed fragile: at ss_cold the high-range copy's Newton did not meet
 * the configuration's reltol 1e-4 (gmin and source stepping failed; it converged with its
 * comparators or its injector left out), and under the configuration's KLU solver fast, -40 C,
-* 3.6 V failed (a crossing of issue 5). The loop gain is a small-signal figure about that point,
+* 3.6 V failed (one of the crossed corners of the design notes). The loop gain is a small-signal figure about that point,
 * so this bench takes ngspice's default reltol 1e-3, 1000 iterations, gmin stepping from the
 * outset (noopiter) and the Sparse solver: with these the operating point is found at the three
 * corners, at typical at both supply and temperature ends and at fast, -40 C, 3.6 V (OUT within
-* 0.1 mV of VDDA/2 in each); not at slow, -40 C, 3.6 V (design notes).
+* 0.1 mV of VDDA/2 in each); not at slow, -40 C, 3.6 V or fast, -40 C, 3.0 V, where no row is
+* judged (design notes).
 .option itl1=1000 reltol=1e-3 noopiter sparse
 
 vhi hi 0 {vdd}

@@ -166,8 +166,9 @@ proc cfcbench::run_ngspice {deck} {
 }
 
 # rerun_deck TEXT: {the deck's text for its rerun, its trtol, the rerun's trtol}. The deck's own
-# `set xtrtol=N` lines (the run's trtol; 7, the configuration's, where it has none) give way to
-# one line at the top of its .control section: 3, or 1 where the run already had 3 or less.
+# `set xtrtol=N` lines (the run's trtol; 7, the `init` of signoff/addcfc.toml, where it has none)
+# give way to one line at the top of its .control section: 3, or 1 where the run already had 3 or
+# less.
 proc cfcbench::rerun_deck {text} {
     if {[string first "\n.control\n" $text] < 0} { cfc::fail "the deck has no .control section to rerun" }
     set tr1 7
@@ -180,8 +181,8 @@ proc cfcbench::rerun_deck {text} {
         }
         lappend lines $line
     }
-    set tr2 [expr {$tr1 > 3 ? 3 : 1}]
     if {$tr1 <= 1} { cfc::fail "the deck already runs at trtol $tr1: there is no tighter rerun" }
+    set tr2 [expr {$tr1 > 3 ? 3 : 1}]
     set text2 [string map [list "\n.control\n" \
         "\n.control\n* rerun after a stall of the step control (trtol $tr2 in place of $tr1)\nset xtrtol=$tr2\n"] \
         [join $lines "\n"]]

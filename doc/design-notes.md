@@ -920,12 +920,23 @@ constant current, `rusage`), up to eight side by side on 8 cores, 2026-12-20.
   number of Newton iterations (67 905 against 64 783): 596 s of it in factoring, because Sparse
   1.3's pivot order at ss_cold filled the matrix with 20 042 fill-ins against 1 507 at tt. The
   first microsecond of that deck: 27.4 s with Sparse, 10.3 s with `klu` (3 299 fill-ins), 23.1 s
-  with pivrel 1e-5 (no change), 17.0 s with pivtol 1e-20. conv_high at ss_cold had 6 342 fill-ins
+  with pivrel 1e-5 (no change), 17.0 s with pivtol 1e-20 (2 946 fill-ins); the KLU and pivtol
+  runs, it turned out later (below), had not found the operating point. conv_high at ss_cold had 6 342 fill-ins
   with Sparse (2 us: 21.4 s against 11.8 s with KLU). At tt KLU keeps 3 466 fill-ins against
   Sparse's 1 513 and runs as fast. The 12 us conv_low deck that stopped at 10.56 us with Sparse ran
   through with KLU (one case, not a cure). The ratio bench at ss_cold with KLU, 30 samples:
   31.915 to 32.037, the same as the sign-off run of 70832eb with Sparse. **Kept:** `klu` in the
   `[spice]` options of both configurations.
+- **Failure: KLU lost the dynamic bench's operating point at ss_cold** (sign-off run of 3234843,
+  the row not measured: "argument out of range for divide"). Cause: at the first Newton iteration
+  the switches are off and the plates float behind the kit's 55 mOhm MIM series resistance, which
+  KLU reports as a singular matrix; gmin and source stepping then failed and the transient
+  fallback left the bias cell in another state (VOVR 1.76 V against 2.36 V). Tried on the first
+  microsecond of that deck: noopiter and .ic on every plate still failed; Sparse (gmin stepping
+  succeeds, at its fill-in) found it, and Sparse with pivtol 1e-20 (less fill-in) did not. Fix:
+  `.option sparse` in benches/dynamic.sp; its figures are those of the run of 70832eb (+0.2440 /
+  +0.2031 / +0.2936 %, sign-off run of 1d48c79), and its ss_cold run takes about 650 s again (646 s in the run of d006d59). The
+  loop bench keeps Sparse for the same kind of reason (below).
 - **The loop bench's start.** Bisected on op-only decks: at tt, -40 C, 3.6 V the low-range copy
   alone converged without the bench's nodesets and failed with them; at tt, -40 C, 3.0 V the low
   copy converged without its comparators (or with the loop comparator alone) and failed with both;
@@ -938,7 +949,8 @@ constant current, `rusage`), up to eight side by side on 8 cores, 2026-12-20.
   the bench reads; at DC they sit in the state that OUT at VDDA/2 gives them, 0.17 V or more below
   VTH), and reltol 1e-3, noopiter and Sparse for this bench. The operating point is then found at
   the three corners and at the four tt ends (figures the same as before to 0.001 deg: 80.446 /
-  81.035 deg at tt, -40 C, 3.6 V, the point that had been lost) and at fast, -40 C, 3.6 V (80.47 /
+  81.035 deg at tt, -40 C, 3.6 V, the point that had been lost; `signoff sim` of the working copy
+  that became 3234843) and at fast, -40 C, 3.6 V (80.47 /
   80.97 deg); not at slow, -40 C, 3.6 V or fast, -40 C, 3.0 V (no row there; found and not
   mended: the operating point of two copies of the integrator with bistable comparators stays
   fragile at -40 C).
