@@ -78,9 +78,11 @@ cpin PIN VSS {c}
 *   rng      RANGE: 1 = high range, 0 = low range (held for the whole run)
 *   trst     RST_N released (1 ns edge) at this time
 *   tclk     the 10 MHz clock's first rising edge
+*   trng1    RANGE goes to the other range (1 ns edge) at this time, and back at trng2 (a range
+*            change; both lie beyond any run unless a bench sets them)
 * Supply currents: i(v.XNAME.xva.vsrc) (VDDA, the bias source included), i(v.XNAME.xvd.vsrc).
 .subckt addcfc_board VDDA VDDD VREF IBIAS CLK RST_N RANGE VSS
-+ params: va={vdd} vd={vddd} rng=1 trst=290n tclk=25n
++ params: va={vdd} vd={vddd} rng=1 trst=290n tclk=25n trng1=1 trng2=2
 xva VDDA VSS board_supply vset={va}
 xvd VDDD VSS board_supply vset={vd}
 xvr VREF VSS board_vref vset=1.0
@@ -94,6 +96,27 @@ vclk CLK VSS pulse(0 {vd} {tclk + 300*50f} 1n 1n 49n 100n)
 * RST_N and RANGE: 1 ns edges from small drivers (1 kOhm) into 20 fF
 vrst RST0 VSS pwl(0 0 {trst} 0 {trst + 1n} {vd})
 xrst RST0 RST_N VSS board_drive r=1k c=20f
-vrng RNG0 VSS {rng * vd}
+vrng RNG0 VSS pwl(0 {rng * vd} {trng1} {rng * vd} {trng1 + 1n} {(1 - rng) * vd}
++ {trng2} {(1 - rng) * vd} {trng2 + 1n} {rng * vd})
 xrng RNG0 RANGE VSS board_drive r=1k c=20f
 .ends addcfc_board
+
+* addcfc_board_pu: the same board powered up from nothing. The two regulators and the reference
+* IC ramp from 0 V over tr; the bias source's current ramps with them (its output follows the
+* VDDA rail it hangs from). The clock runs from the start (a crystal oscillator on its own
+* supply); RST_N is held low until trst, as a supervisor holds it until the rails are good.
+.subckt addcfc_board_pu VDDA VDDD VREF IBIAS CLK RST_N RANGE VSS
++ params: va={vdd} vd={vddd} rng=1 trst=10.29u tclk=25n tr=5u
+xva VDDA VSS board_supply_ramp vset={va} tr={tr}
+xvd VDDD VSS board_supply_ramp vset={vd} tr={tr}
+vvr SRCR VSS pwl(0 0 {tr} 1.0)
+xvr SRCR VREF VSS board_rail r_src=10 c_dec=100n r_esr=0.05 r_bond=0.3 c_pad=2p r_route=5
+isrc VDDA IBIAS pwl(0 0 {tr} 10u)
+rout VDDA IBIAS 50meg
+cpin IBIAS VSS 5p
+vclk CLK VSS pulse(0 {vd} {tclk + 300*50f} 1n 1n 49n 100n)
+vrst RST0 VSS pwl(0 0 {trst} 0 {trst + 1n} {vd})
+xrst RST0 RST_N VSS board_drive r=1k c=20f
+vrng RNG0 VSS {rng * vd}
+xrng RNG0 RANGE VSS board_drive r=1k c=20f
+.ends addcfc_board_pu

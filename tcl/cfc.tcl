@@ -275,9 +275,10 @@ proc cfc::check_counts {tbl wins vdda} {
 # check_phases TBL VDDA ?RANGES?: the gate drives g1a_R g1b_R g2a_R g2b_R of each range obey
 # the phase rules: phi1 and phi2 never on together; at each falling phase the switch on the stiff
 # node opens first, by 1 to 10 ns: in phi2 B (to IN, the virtual ground) before A, in phi1 A (to
-# VSSA) before B; at least 40 ns between a phase falling and the other rising. Returns a list of
-# violations (empty when all hold).
-proc cfc::check_phases {tbl vdda {ranges {l h}}} {
+# VSSA) before B; at least 40 ns between a phase falling and the other rising. Only from T0 on
+# (a power-up run checks from RST_N's release: before it the rails are still rising and the gate
+# drives follow no phase order). Returns a list of violations (empty when all hold).
+proc cfc::check_phases {tbl vdda {ranges {l h}} {t0 -Inf}} {
     set th [expr {$vdda / 2.0}]
     set bad {}
     set ts [col $tbl time]
@@ -287,6 +288,7 @@ proc cfc::check_phases {tbl vdda {ranges {l h}}} {
         set g2a [col $tbl g2a_$r]
         set g2b [col $tbl g2b_$r]
         foreach t $ts a1 $g1a b1 $g1b a2 $g2a b2 $g2b {
+            if {$t < $t0} continue
             if {($a1 > $th || $b1 > $th) && ($a2 > $th || $b2 > $th)} {
                 lappend bad "range $r: phi1 and phi2 on together at $t s"
                 break
@@ -298,6 +300,7 @@ proc cfc::check_phases {tbl vdda {ranges {l h}}} {
             set F [string toupper $first]
             set S [string toupper $second]
             foreach t1 $ff {
+                if {$t1 < $t0} continue
                 set t2 ""
                 foreach x $sf { if {$x > $t1 - 20e-9} { set t2 $x; break } }
                 if {$t2 eq ""} { continue }
@@ -315,6 +318,7 @@ proc cfc::check_phases {tbl vdda {ranges {l h}}} {
         set rise1 [crossings $tbl g1b_$r $th rise]
         foreach {offs ons what} [list $fall1 $rise2 "phi1 off to phi2 on" $fall2 $rise1 "phi2 off to phi1 on"] {
             foreach ton $ons {
+                if {$ton < $t0} continue
                 set last ""
                 foreach x $offs { if {$x <= $ton} { set last $x } else break }
                 if {$last ne "" && $ton - $last < 40e-9} {

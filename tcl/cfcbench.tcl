@@ -274,10 +274,31 @@ proc cfcbench::plate_ics {netlist} {
 # OPTS: range (l or h), pwl (the chamber current, {t i ...}), tstop, dvstep0 (the expected VINT
 # step, for the start of VINT half a step below VTH), rpar (1 to keep the chamber's 1 Tohm),
 # extra (deck lines), save (extra vectors for the table, as {name expr ...}), trtol (the run's
-# truncation-error tolerance, 1 to 7, where it is not the configuration's 7).
+# truncation-error tolerance, 1 to 7, where it is not the configuration's 7), trng (one or two
+# times at which the RANGE pin goes to the other range and back), start (ic: the run starts
+# settled from .ic, with RST_N released at 290 ns; ramp: the board powers up from nothing over
+# 5 us with no .ic, and RST_N is released at trst).
 proc cfcbench::channel_run {name opts} {
-    set o [dict merge {range h rpar 1 extra {} save {} dvstep0 1.0 tmax 20e-9 trtol {}} $opts]
+    variable t_rst
+    set o [dict merge [dict create range h rpar 1 extra {} save {} dvstep0 1.0 tmax 20e-9 trtol {} \
+        trng {} start ic trst $t_rst] $opts]
     foreach k {pwl tstop} { if {![dict exists $o $k]} { cfc::fail "channel_run: no $k" } }
+    set trng [dict get $o trng]
+    if {[llength $trng] > 2 || ([llength $trng] == 2 && [lindex $trng 1] <= [lindex $trng 0])} {
+        cfc::fail "channel_run: trng must be one time or two rising times, not '$trng'"
+    }
+    foreach t $trng {
+        if {![string is double -strict $t] || $t <= 0} { cfc::fail "channel_run: trng holds '$t', not a time" }
+    }
+    set rngp {}
+    set k 0
+    foreach t $trng { lappend rngp [format "trng%d=%.9g" [incr k] $t] }
+    set rngp [join $rngp " "]
+    set start [dict get $o start]
+    if {$start ni {ic ramp}} { cfc::fail "channel_run: start must be ic or ramp, not '$start'" }
+    if {$start eq "ramp" && [llength $trng]} { cfc::fail "channel_run: a power-up run holds its range (no trng)" }
+    set trst [dict get $o trst]
+    if {![string is double -strict $trst] || $trst <= 0} { cfc::fail "channel_run: trst '$trst' is not a time" }
     set hi [expr {[dict get $o range] eq "h"}]
     set pwl [join [lmap x [dict get $o pwl] {format %.9g $x}] " "]
     set rpar [expr {[dict get $o rpar] ? "rch in 0 1e12" : "* the chamber's 1 Tohm is left out"}]
@@ -296,7 +317,22 @@ proc cfcbench::channel_run {name opts} {
         }
         set trline "set xtrtol=$trtol"
     }
-    set plates [plate_ics [need SIGNOFF_NETLIST]]
+    # the start: settled from .ic (R6), or powered up from nothing with no .ic at all
+    if {$start eq "ic"} {
+        set plates [plate_ics [need SIGNOFF_NETLIST]]
+        set xboard [format "xboard vdda vddd vref ibias clk rst_n range 0 addcfc_board va={vdd} vd={vddd} rng=%d trst=%.9g tclk=25n %s" $rangev $trst $rngp]
+        set ics [subst -nocommands {* start (R6): IN at VREF, VINT half a step below VTH
+.ic v(in)=1.0 v(vint)={1 + (vdd - 1)/3 - $dv0/2}
+* the injector's plates as the idle phase (phi1) leaves them: the controller holds every switch
+* open until its reset is released, so the operating point would otherwise see them floating
+$plates}]
+    } else {
+        set xboard [format "xboard vdda vddd vref ibias clk rst_n range 0 addcfc_board_pu va={vdd} vd={vddd} rng=%d trst=%.9g tclk=25n tr=5u" $rangev $trst]
+        set ics "* power-up: no .ic; every node starts from the operating point with the board unpowered"
+    }
+    # COUNT and TICKS are read off the bridges' outputs, whose high level is the corner's VDDD
+    # (a power-up run starts with the rail at 0 V, so the rail's first value cannot scale them)
+    set vdddv [format %.9g [need SIGNOFF_VDDD]]
     # the board's sources (supplies, VREF, IBIAS, logic drive), inlined like the channel
     variable root
     set board [inline [file join $root spice bench_sources.spice]]
@@ -308,18 +344,14 @@ $rpar
 * what reads VINT: at most 0.3 pF (doc/interfaces.md)
 crd vint 0 0.3p
 * the board: supplies, VREF, IBIAS and the logic drive as doc/interfaces.md states them
-* (spice/bench_sources.spice): the clock's first rising edge at 25 ns, RST_N released at 290 ns
+* (spice/bench_sources.spice): the clock's first rising edge at 25 ns, RST_N released at $trst s
 $board
-xboard vdda vddd vref ibias clk rst_n range 0 addcfc_board va={vdd} vd={vddd} rng=$rangev trst=290n tclk=25n
+$xboard
 xcfc in vref ibias vint clk rst_n range
 + c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + range_q win ovf vdda 0 vddd 0 addcfc
-* start (R6): IN at VREF, VINT half a step below VTH
-.ic v(in)=1.0 v(vint)={1 + (vdd - 1)/3 - $dv0/2}
-* the injector's plates as the idle phase (phi1) leaves them: the controller holds every switch
-* open until its reset is released, so the operating point would otherwise see them floating
-$plates
+$ics
 $extra
 .control
 $trline
@@ -334,7 +366,7 @@ save v(in) v(vint) v(xcfc.vth) v(xcfc.cmp) v(xcfc.vrefb) v(win) v(ovf) v(range_q
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)
 + v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25)
 tran 20n $tstop 0 $tmax
-let vd = v(vddd)[0]
+let vd = $vdddv
 let count = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) + 4096*v(c12) + 8192*v(c13) + 16384*v(c14) + 32768*v(c15) + 65536*v(c16) + 131072*v(c17) + 262144*v(c18) + 524288*v(c19) + 1048576*v(c20) + 2097152*v(c21) + 4194304*v(c22) + 8388608*v(c23))/vd
 let ticks = (v(t0) + 2*v(t1) + 4*v(t2) + 8*v(t3) + 16*v(t4) + 32*v(t5) + 64*v(t6) + 128*v(t7) + 256*v(t8) + 512*v(t9) + 1024*v(t10) + 2048*v(t11) + 4096*v(t12) + 8192*v(t13) + 16384*v(t14) + 32768*v(t15) + 65536*v(t16) + 131072*v(t17) + 262144*v(t18) + 524288*v(t19) + 1048576*v(t20) + 2097152*v(t21) + 4194304*v(t22) + 8388608*v(t23) + 16777216*v(t24) + 33554432*v(t25))/vd
 let vin = v(in)
@@ -370,8 +402,21 @@ echo "tran_done = 1"
 
 namespace eval cfcbench {
     variable t_w 20e-6       ;# 200 clocks: the channel's window
+    variable t_rst 0.29e-6   ;# RST_N released (its 1 ns edge starts here)
     variable t_grid 0.45e-6  ;# where the window grid starts: reset released at 0.29 us,
                              ;# synchronised on the second rising clock edge after it
+}
+
+# set_reset T: RST_N is released at T (from 0.29 us on, on the same 100 ns clock phase) for
+# every run and plan of this bench; the window grid moves with it
+proc cfcbench::set_reset {t} {
+    variable t_rst
+    variable t_grid
+    if {![string is double -strict $t] || $t < 0.29e-6} { cfc::fail "set_reset: '$t' is not a time from 0.29 us on" }
+    set k [expr {($t - 0.29e-6) / 100e-9}]
+    if {abs($k - round($k)) > 1e-6} { cfc::fail "set_reset: $t s is not 0.29 us plus whole clock periods" }
+    set t_rst $t
+    set t_grid [expr {$t + 0.16e-6}]
 }
 
 # plan_pwl PLAN: the chamber current for a plan, {t i ...}. PLAN is a list of one item per
@@ -449,7 +494,11 @@ proc cfcbench::run_plan {name range plan {opts {}}} {
         cfc::fail "$name: [llength $wins] window edges where the plan needs [llength $plan]"
     }
     plan_check $wins $changes
-    cfc::start_check $tbl $wins 0 1.0
+    # a run that starts settled from .ic is checked at the edge that closes its settling window
+    # (R6); a power-up run (start ramp) has no such start, and its bench reads the start itself
+    if {![dict exists $opts start] || [dict get $opts start] eq "ic"} {
+        cfc::start_check $tbl $wins 0 1.0
+    }
     cfc::check_counts $tbl $wins $vdd
     # TICKS is each window's true length (R3): the WIN edges are 50 ns ticks apart
     for {set k 1} {$k < [llength $wins]} {incr k} {
@@ -458,7 +507,9 @@ proc cfcbench::run_plan {name range plan {opts {}}} {
             cfc::fail "$name: window $k lasts $tw s but TICKS is [dict get [lindex $wins $k] ticks]"
         }
     }
-    set bad [cfc::check_phases $tbl $vdd]
+    # a power-up run's gate drives follow the phase order from RST_N's release on
+    set t0 [expr {[dict exists $opts start] && [dict get $opts start] eq "ramp" ? [dict get $opts trst] : "-Inf"}]
+    set bad [cfc::check_phases $tbl $vdd {l h} $t0]
     if {[llength $bad]} { cfc::fail "$name: phase order: [lindex $bad 0] ([llength $bad] in all)" }
     return [dict create tbl $tbl wins $wins pwl $pwl]
 }

@@ -108,5 +108,28 @@ test bench-14 {a channel run's trtol outside 1 to 7 is refused before ngspice} -
     cfcbench::channel_run x {pwl {0 0} tstop 1e-6 trtol 10}
 } -returnCodes error -result {cfc: channel_run: trtol must be a number from 1 to 7, not '10'}
 
+test bench-15 {a range change's times must be one time or two rising ones} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 trng {3e-5 2e-5}}
+} -returnCodes error -result {cfc: channel_run: trng must be one time or two rising times, not '3e-5 2e-5'}
+
+test bench-16 {a channel run starts from .ic or powers up, nothing else} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 start cold}
+} -returnCodes error -result {cfc: channel_run: start must be ic or ramp, not 'cold'}
+
+test bench-17 {a power-up run holds its range} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 start ramp trng 2e-5}
+} -returnCodes error -result {cfc: channel_run: a power-up run holds its range (no trng)}
+
+test bench-18 {RST_N is released on the clock phase the window grid assumes} -body {
+    cfcbench::set_reset 10.3e-6
+} -returnCodes error -result {cfc: set_reset: 10.3e-6 s is not 0.29 us plus whole clock periods}
+
+test bench-19 {the window grid moves with the reset} -body {
+    cfcbench::set_reset 10.29e-6
+    set e [cfcbench::edge_nominal 1]
+    cfcbench::set_reset 0.29e-6
+    list [format %.4g $e] [format %.4g [cfcbench::edge_nominal 1]]
+} -result {3.045e-05 2.045e-05}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }

@@ -991,6 +991,40 @@ constant current, `rusage`), up to eight side by side on 8 cores, 2026-12-20.
   loop and power runs ahead of them in signoff's queue have freed a core, at 990 to 1100 s. The
   half of the first cut's sum (about 8 000 to 9 300 s here) and the 30 minutes are not met.
 
+### Fourth round: the clock's edges
+
+Where a quiet cycle's 28 points come from, on 6 us of conv_high's deck at tt (sign-off run of
+056525e) at a constant 1 uA, `rusage`, one run at a time, 2026-12-20:
+
+- **As it is** (CLK from the board's pulse source, 1 ns edges, into the controller's bridge):
+  2 266 accepted and 255 rejected points, 28.4 s. Each falling edge is taken in the breakpoint
+  pattern (75.01, 75.12, 75.31, 75.71, 76.01, 76.10 ... ns); at the rising edge the run stepped
+  from 25.01 to 27.02 ns in one step, so the bridge saw that crossing about 1.5 ns late. The
+  logic's rising-edge ticks then lag by up to 2 ns, which shifts when a transfer starts but not
+  its charge; no row depends on it. Noticed, left as it is.
+- **CLK as an event source** (an XSPICE `d_source` with the same edge instants, straight into
+  d_cosim; no analog clock): 1 003 accepted and 267 rejected points, 14.0 s. In quiet time the
+  steps reach the 20 ns limit. But d_cosim went back 11 ns ("time reversal (2.175615e-06 ->
+  2.164544483e-06)"): XSPICE hands an event to the logic before it solves the analog step that
+  spans it, and when that step is rejected the logic has already run. The bridge-fed clock avoids
+  this because its event lies 0.1 ns after an accepted point. A back step of more than 1 ns fails
+  a channel run (cfc::note_backstep), so this clock would fail runs. Not kept.
+- **The same with a pulse source on a node of its own**, to force a point 0.1 ns before each
+  event: 1 010 points, the back step unchanged; ngspice set no time point at that source's
+  corners. Not kept.
+- **A smooth clock** (a behavioural source with tanh edges of the same 0.8 ns 10-90% time into
+  50 fF, no breakpoints): 4 409 accepted and 1 812 rejected points, 54.6 s: the truncation-error
+  control on the edge costs more than the breakpoints. Not kept.
+
+A clock with no analog edge would need a time point just before each of its events without the
+order-1 restart that a breakpoint brings: a code model that sets a temporary breakpoint
+(`cm_analog_set_temp_bkpt`), which no stock ngspice model offers for a clock. The project builds
+no simulator code models, so the clock stays as it is.
+
+After four rounds the cost targets of part 1 of the work on corners and the drawn injector are
+not met: the best sign-off run is that of d006d59, 32 min 48 s with runs adding up to 14 304 s,
+against 30 minutes and about 8 000 to 9 300 s. The list of open items holds it (`ci_cost`).
+
 ## The charge ratio and VREFB
 
 - **The high range gave 0.3 to 0.5 % less charge per unit than the low range.** Read with the

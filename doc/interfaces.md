@@ -64,7 +64,8 @@ Subcircuits (`spice/bench_sources.spice`), their ports in order:
 
 | subcircuit | ports | parameters | job |
 |---|---|---|---|
-| addcfc_board | VDDA VDDD VREF IBIAS CLK RST_N RANGE VSS | va = {vdd}, vd = {vddd}, rng (1 high range, 0 low), trst (RST_N release), tclk (first rising clock edge) | the channel's whole board; supply currents are i(v.XNAME.xva.vsrc) and i(v.XNAME.xvd.vsrc) |
+| addcfc_board | VDDA VDDD VREF IBIAS CLK RST_N RANGE VSS | va = {vdd}, vd = {vddd}, rng (1 high range, 0 low), trst (RST_N release), tclk (first rising clock edge), trng1 and trng2 (RANGE goes to the other range and back; beyond any run unless a bench sets them) | the channel's whole board; supply currents are i(v.XNAME.xva.vsrc) and i(v.XNAME.xvd.vsrc) |
+| addcfc_board_pu | as addcfc_board | va, vd, rng, trst, tclk, tr (ramp time) | the same board powered up from nothing: both rails, the reference and the bias current ramp from 0 over tr; the clock runs from the start; RST_N held low until trst |
 | board_supply | PIN VSS | vset (the regulator's value) | one supply rail; its current is i(v.XNAME.vsrc) |
 | board_supply_ramp | PIN VSS | vset, tr (ramp from 0 V) | the same rail at power-up |
 | board_vref | PIN VSS | vset = 1.0, vac (AC stimulus at the reference's output) | the VREF pin |
