@@ -5,6 +5,9 @@
 #   make layout    the injector's layout (Magic, layout/injector.tcl) into build/layout/
 #   make doc/injector_layout.png   the layout's picture for the documents (KLayout's module)
 #   make demo      the channel converts 1 uA at typical and prints the reading
+#   make model     the real-number model around the controller (Icarus) into build/model/
+#   make sweep     the model's decade sweeps of both ranges at tt into doc/model_sweep_tt.md
+#   make sweep-corners  the same at ss_cold and ff_hot
 #   make test      the Tcl tests, then every check of each configuration in signoff/
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -22,7 +25,7 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := ota comparator vref_buf injector bias swdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl rtl-test layout tcl-test demo test clean
+.PHONY: all netlist rtl rtl-test layout tcl-test demo test clean model sweep sweep-corners
 all: netlist rtl layout
 
 netlist: $(NETLISTS)
@@ -79,7 +82,27 @@ doc/injector_layout.png: doc/injector_layout.py build/layout/injector.gds
 	@test -n "$${PYTHON_EXE:-}" || { echo "doc/injector_layout.png: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	$${PYTHON_EXE} doc/injector_layout.py
 
-build/xschem build/rtl build/layout:
+# The real-number model (model/addcfc_model.sv, doc/model.md) around the product controller,
+# with the board's bench (model/addcfc_model_tb.sv); tcl/cfcmodel.tcl runs it.
+MODEL_SRC := $(RTL_SRC) model/addcfc_model.sv model/addcfc_model_tb.sv
+model: build/model/addcfc_model.vvp
+
+build/model/addcfc_model.vvp: $(MODEL_SRC) | build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s addcfc_model_tb $(MODEL_SRC)
+
+# The model's decade sweeps (tcl/sweep.tcl): both ranges, the low from 10 pA to 300 nA and the
+# high from 10 nA to 10 uA, each point against a one-point calibration at 100 nA / 3 uA, with the
+# parameter set SWEEP_PARAMS (design values until the fits are merged). Writes the committed
+# record doc/model_sweep_CORNER.md, misses included.
+SWEEP_PARAMS ?= tests/cases/model_params_design.tcl
+sweep: model
+	tclsh tcl/sweep.tcl tt $(SWEEP_PARAMS) doc/model_sweep_tt.md
+
+sweep-corners: model
+	tclsh tcl/sweep.tcl ss_cold $(SWEEP_PARAMS) doc/model_sweep_ss_cold.md
+	tclsh tcl/sweep.tcl ff_hot $(SWEEP_PARAMS) doc/model_sweep_ff_hot.md
+
+build/xschem build/rtl build/layout build/model:
 	mkdir -p $@
 
 # The Tcl library's tests: measurements on synthetic tables made by their committed generator,
@@ -88,6 +111,7 @@ tcl-test:
 	tclsh tests/tcl/cfc.test
 	tclsh tests/tcl/bench.test
 	tclsh tests/tcl/layout.test
+	tclsh tests/tcl/model.test
 
 # The channel converts 1 uA at typical and prints the reading (about 6 minutes).
 demo: netlist rtl layout

@@ -1,0 +1,199 @@
+# cfcmodel: runs the real-number model of the channel (model/addcfc_model.sv around the product
+# controller, in Icarus) on a plan of windows, and returns what cfcbench::run_plan returns for the
+# transistors, so that cfcbench::calibrate and cfcbench::window_reading read the model as they
+# read the channel (doc/model.md).
+#
+#   cfcmodel::run_plan NAME RANGE PLAN PARAMS ?OPTS?
+#
+# PARAMS is the parameter dict of the contract (doc/model.md): q_l q_h kdyn_l kdyn_h ileak tcmp
+# vhys vth gm a0 cf, SI units, each required and numeric. PLAN is cfcbench's plan ({settle I},
+# {m I TAG}, {cal I}, {t I}, {x I}). OPTS: tw (the window in clocks, default 200), pwl (a current
+# of the bench's own on the plan's windows), vvp (another compiled image, for the tests).
+# The run's folder is $SIGNOFF_DIR when set, else build/model/run/NAME. Levels come from
+# SIGNOFF_VDD and SIGNOFF_VDDD (cfcmodel::use_corner sets them outside signoff). Every failure
+# is an error whose message starts with "cfc:"; nothing is returned from a run that failed.
+
+package require Tcl 8.6
+package require cfc
+package require cfcbench
+package provide cfcmodel 1.0
+
+namespace eval cfcmodel {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    # the parameters of the contract, in its order
+    variable keys {q_l q_h kdyn_l kdyn_h ileak tcmp vhys vth gm a0 cf}
+    # the corners' supplies (doc/interfaces.md), for runs outside signoff
+    variable corners {
+        tt      {vdd 3.3 vddd 1.2  temp 27}
+        ss_cold {vdd 3.0 vddd 1.08 temp -40}
+        ff_hot  {vdd 3.6 vddd 1.32 temp 85}
+    }
+    variable clock 100e-9   ;# one clock: 10 MHz
+}
+
+# use_corner CORNER: outside signoff, set SIGNOFF_CORNER, _VDD, _VDDD and _TEMP for CORNER, so
+# that the readers that take the levels from the environment (cfcbench::calibrate) work. Under
+# signoff (SIGNOFF_CORNER set) the corner must be the one signoff runs.
+proc cfcmodel::use_corner {corner} {
+    variable corners
+    if {![dict exists $corners $corner]} { cfc::fail "no corner '$corner' (tt, ss_cold, ff_hot)" }
+    if {[info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ne ""} {
+        if {$::env(SIGNOFF_CORNER) ne $corner} {
+            cfc::fail "signoff runs corner $::env(SIGNOFF_CORNER), not $corner"
+        }
+        return
+    }
+    set c [dict get $corners $corner]
+    set ::env(SIGNOFF_CORNER) $corner
+    set ::env(SIGNOFF_VDD) [dict get $c vdd]
+    set ::env(SIGNOFF_VDDD) [dict get $c vddd]
+    set ::env(SIGNOFF_TEMP) [dict get $c temp]
+}
+
+# check_params PARAMS: every key of the contract present and a finite number; returns the
+# plusargs. Keys beyond the contract are not passed to the model.
+proc cfcmodel::check_params {params} {
+    variable keys
+    if {[catch {dict size $params}]} { cfc::fail "the model's parameters are not a dict" }
+    set args {}
+    foreach k $keys {
+        if {![dict exists $params $k]} { cfc::fail "model parameter $k is missing" }
+        set v [dict get $params $k]
+        if {![string is double -strict $v] || [string tolower $v] in {nan inf -inf +inf}} {
+            cfc::fail "model parameter $k is not a number ('$v')"
+        }
+        lappend args [format "+%s=%.17g" $k $v]
+    }
+    foreach k {q_l q_h cf gm a0} {
+        if {[dict get $params $k] <= 0} { cfc::fail "model parameter $k must be positive ([dict get $params $k])" }
+    }
+    foreach k {tcmp vhys} {
+        if {[dict get $params $k] < 0} { cfc::fail "model parameter $k must not be negative ([dict get $params $k])" }
+    }
+    return $args
+}
+
+# image: the compiled model (make model), rebuilt when a source is newer; returns its path
+proc cfcmodel::image {} {
+    variable root
+    set vvp [file join $root build model addcfc_model.vvp]
+    set srcs [concat [glob -directory [file join $root rtl] *.sv] [glob -directory [file join $root model] *.sv]]
+    set stale [expr {![file exists $vvp]}]
+    if {!$stale} {
+        set t [file mtime $vvp]
+        foreach f $srcs { if {[file mtime $f] > $t} { set stale 1 } }
+    }
+    if {$stale} {
+        if {[catch {exec make -s -C $root model 2>@1} msg]} { cfc::fail "the model did not compile (make model): $msg" }
+        if {![file exists $vvp]} { cfc::fail "make model left no $vvp" }
+    }
+    return $vvp
+}
+
+# folder NAME: the run's folder
+proc cfcmodel::folder {name} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
+        set dir $::env(SIGNOFF_DIR)
+        if {![file isdirectory $dir]} { cfc::fail "the run's folder is missing: $dir" }
+        return $dir
+    }
+    set dir [file join $root build model run $name]
+    file delete -force $dir
+    file mkdir $dir
+    return $dir
+}
+
+# with_window TW BODY: run BODY with cfcbench's window length set to TW seconds, so that its plan
+# readers (plan_pwl, plan_check, plan_tstop) place the plan on the model's windows
+proc cfcmodel::with_window {tw body} {
+    set saved $cfcbench::t_w
+    set cfcbench::t_w $tw
+    set rc [catch {uplevel 1 $body} res opts]
+    set cfcbench::t_w $saved
+    return -options $opts $res
+}
+
+# run NAME RANGE PWL TSTOP PARAMS TW VINT0 ?VVP?: one run of the model; returns the table
+proc cfcmodel::run {name range pwl tstop params tw vint0 {vvp ""}} {
+    set pargs [check_params $params]
+    if {$vvp eq ""} { set vvp [image] }
+    if {![file exists $vvp]} { cfc::fail "no compiled model at $vvp" }
+    set dir [folder $name]
+    set vdd [cfcbench::need SIGNOFF_VDD]
+    set vddd [cfcbench::need SIGNOFF_VDDD]
+    set pf [file join $dir $name.pwl]
+    set f [open $pf w]
+    foreach {t i} $pwl { puts $f [format "%.15g %.15g" $t $i] }
+    close $f
+    set out [file join $dir $name.txt]
+    file delete -force $out
+    set log [file join $dir $name.log]
+    set rc [catch {exec vvp -n $vvp {*}$pargs +vint0=[format %.17g $vint0] +pwl=$pf +out=$out \
+        +tstop=[format %.17g $tstop] +range=[expr {$range eq "h"}] +tw=$tw +vdda=$vdd +vddd=$vddd \
+        > $log 2>@1} msg]
+    set text [cfcbench::slurp $log]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(FATAL|ERROR|Error|model: |model bench: )} $line] || [string match "*: error:*" $line]} {
+            cfc::fail "$name: the model stopped: [string trim $line]"
+        }
+    }
+    if {$rc} { cfc::fail "$name: the model failed: $msg\n[join [lrange [split $text "\n"] end-8 end] "\n"]" }
+    if {![regexp {(?n)^model_done = 1$} $text]} { cfc::fail "$name: the model did not run to its end ($log)" }
+    return [cfc::read_table $out -tstop $tstop \
+        -need {vin vint vth cmp win ovf range_q count ticks g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h}]
+}
+
+# run_plan NAME RANGE PLAN PARAMS ?OPTS?: the plan on the model, checked as cfcbench::run_plan
+# checks the channel: the plan's changes against the edges, the start (R6), COUNT against the
+# gate drives, TICKS against the edges, the phase order. Returns a dict: tbl, wins, pwl.
+proc cfcmodel::run_plan {name range plan params {opts {}}} {
+    variable clock
+    if {$range ni {l h}} { cfc::fail "run_plan: range must be l or h, not '$range'" }
+    set tw [expr {[dict exists $opts tw] ? [dict get $opts tw] : 200}]
+    if {![string is integer -strict $tw] || $tw < 4 || $tw > 16777215} {
+        cfc::fail "run_plan: tw must be a whole number of clocks from 4 to 2^24-1, not '$tw'"
+    }
+    set tws [expr {$tw * $clock}]
+    with_window $tws {
+        lassign [cfcbench::plan_pwl $plan] pwl changes
+        set tstop [cfcbench::plan_tstop $plan]
+    }
+    if {[dict exists $opts pwl]} { set pwl [dict get $opts pwl] }
+    set params [dict merge $params {}]
+    # start (R6): VINT half a step below VTH on the range in use
+    set dv0 [expr {$range eq "h" ? 1.0 : 0.03125}]
+    check_params $params
+    set vint0 [expr {[dict get $params vth] - $dv0 / 2.0}]
+    set vvp [expr {[dict exists $opts vvp] ? [dict get $opts vvp] : ""}]
+    set tbl [run $name $range $pwl $tstop $params $tw $vint0 $vvp]
+    set vdd [cfcbench::need SIGNOFF_VDD]
+    set vddd [cfcbench::need SIGNOFF_VDDD]
+    set wins [cfc::windows $tbl $vddd]
+    if {[llength $wins] < [llength $plan]} {
+        cfc::fail "$name: [llength $wins] window edges where the plan needs [llength $plan]"
+    }
+    with_window $tws { cfcbench::plan_check $wins $changes }
+    cfc::start_check $tbl $wins 0 1.0
+    cfc::check_counts $tbl $wins $vdd
+    for {set k 1} {$k < [llength $wins]} {incr k} {
+        set d [expr {[dict get [lindex $wins $k] t] - [dict get [lindex $wins $k-1] t]}]
+        if {abs($d - [dict get [lindex $wins $k] ticks] * 50e-9) > 2e-9} {
+            cfc::fail "$name: window $k lasts $d s but TICKS is [dict get [lindex $wins $k] ticks]"
+        }
+    }
+    set bad [cfc::check_phases $tbl $vdd]
+    if {[llength $bad]} { cfc::fail "$name: phase order: [lindex $bad 0] ([llength $bad] in all)" }
+    return [dict create tbl $tbl wins $wins pwl $pwl]
+}
+
+# load_params FILE CORNER: the parameter dict of CORNER from a parameter file (a Tcl file that
+# sets `params` to a dict of corners, each a dict of the contract's keys), checked
+proc cfcmodel::load_params {file corner} {
+    if {![file readable $file]} { cfc::fail "cannot read the parameter file $file" }
+    set params [apply {{file} { source $file; return $params }} $file]
+    if {![dict exists $params $corner]} { cfc::fail "the parameter file $file has no corner $corner" }
+    set p [dict get $params $corner]
+    check_params $p
+    return $p
+}
