@@ -174,7 +174,11 @@ proc cfcmodel::run_plan {name range plan params {opts {}}} {
         cfc::fail "$name: [llength $wins] window edges where the plan needs [llength $plan]"
     }
     with_window $tws { cfcbench::plan_check $wins $changes }
-    cfc::start_check $tbl $wins 0 1.0
+    # the start (R6), at the edge that opens the first window the plan reads (for cfcbench's
+    # plans, the edge that closes the settling window; a long settling may take x windows)
+    set kfirst 1
+    while {$kfirst < [llength $plan] - 1 && [lindex $plan $kfirst 0] eq "x"} { incr kfirst }
+    cfc::start_check $tbl $wins [expr {$kfirst - 1}] 1.0
     cfc::check_counts $tbl $wins $vdd
     for {set k 1} {$k < [llength $wins]} {incr k} {
         set d [expr {[dict get [lindex $wins $k] t] - [dict get [lindex $wins $k-1] t]}]
@@ -196,4 +200,74 @@ proc cfcmodel::load_params {file corner} {
     set p [dict get $params $corner]
     check_params $p
     return $p
+}
+
+# ---- sweeps on the model (make sweep, the model_sweep bench) -------------------------------------
+
+# window_clocks RANGE I PARAMS NTARGET CAP: a window (clocks) long enough for about NTARGET
+# transfers at I, at least the channel's 200 clocks and at most CAP
+proc cfcmodel::window_clocks {range i params ntarget cap} {
+    variable clock
+    set q [dict get $params [expr {$range eq "h" ? "q_h" : "q_l"}]]
+    set n [expr {int(ceil($ntarget * $q / $i / $clock))}]
+    return [expr {max(200, min($cap, $n))}]
+}
+
+# calibration NAME RANGE PARAMS: the one-point gain calibration of the specification (100 nA on
+# the low range, 3 uA on the high), on 20 us windows; a dict: dvstep, qref, fit_rms, i_cal
+proc cfcmodel::calibration {name range params} {
+    if {$range eq "l"} {
+        set ic 100e-9
+        set plan {{settle 100e-9} {cal 100e-9}}
+    } else {
+        set ic 3e-6
+        set plan {{settle 1e-6} {t 3e-6} {cal 3e-6}}
+    }
+    set run [run_plan $name $range $plan $params]
+    set cal [cfcbench::calibrate $run $range [lsearch -index 0 $plan cal]]
+    dict set cal i_cal $ic
+    return $cal
+}
+
+# point NAME RANGE I PARAMS CAL TW: the reading of one window at I (after a settling window, and
+# on the high range above 1 uA a transition from 1 uA, so that the start check holds), against
+# the calibration CAL; a dict: i, tw (clocks), and window_reading's keys
+proc cfcmodel::point {name range i params cal tw} {
+    variable clock
+    if {$range eq "h" && $i > 1e-6} {
+        set plan [list {settle 1e-6} [list t $i] [list m $i p]]
+    } else {
+        # VINT starts half a step below VTH: the settling window must hold its first crossing
+        # (at the input alone, leakage aside); where one window is too short, more stand before
+        # the measured one
+        set dv0 [expr {$range eq "h" ? 1.0 : 0.03125}]
+        set tx [expr {($dv0 / 2.0 + [dict get $params vhys]) * [dict get $params cf] / $i}]
+        set nx [expr {max(0, int(ceil(1.2 * $tx / ($tw * $clock))) - 1)}]
+        set plan [concat [list [list settle $i]] [lrepeat $nx [list x $i]] [list [list m $i p]]]
+    }
+    set run [run_plan $name $range $plan $params [dict create tw $tw]]
+    set k [lsearch -index 0 $plan m]
+    set r [cfcbench::window_reading $run $k [dict get $cal qref] [dict get $cal dvstep]]
+    return [dict merge $r [dict create i $i tw $tw]]
+}
+
+# inl POINTS: the integral nonlinearity of readings POINTS ({i_true i_read} pairs, the end points
+# first and last by current): each reading's deviation from the straight line through the two
+# end points, in % of that reading; returns {largest |deviation| {deviation of each point}}
+proc cfcmodel::inl {points} {
+    set pts [lsort -real -index 0 $points]
+    if {[llength $pts] < 3} { cfc::fail "inl: needs at least three points" }
+    lassign [lindex $pts 0] i1 r1
+    lassign [lindex $pts end] i2 r2
+    if {$i2 <= $i1} { cfc::fail "inl: the end points have the same current" }
+    set worst 0.0
+    set devs {}
+    foreach p $pts {
+        lassign $p i r
+        set line [expr {$r1 + ($r2 - $r1) * ($i - $i1) / ($i2 - $i1)}]
+        set d [expr {($r - $line) / $r * 100.0}]
+        lappend devs $d
+        set worst [expr {max($worst, abs($d))}]
+    }
+    return [list $worst $devs]
 }
