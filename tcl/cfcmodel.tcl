@@ -160,7 +160,6 @@ proc cfcmodel::run_plan {name range plan params {opts {}}} {
         set tstop [cfcbench::plan_tstop $plan]
     }
     if {[dict exists $opts pwl]} { set pwl [dict get $opts pwl] }
-    set params [dict merge $params {}]
     # start (R6): VINT half a step below VTH on the range in use
     set dv0 [expr {$range eq "h" ? 1.0 : 0.03125}]
     check_params $params

@@ -109,6 +109,47 @@ proc cfcsweep::report {corner source params res secs} {
     return $md
 }
 
+# plot CORNER RESULTS PNG: error (% of reading) against current, both ranges (gnuplot), small
+proc cfcsweep::plot {corner res png} {
+    global root
+    if {[catch {exec which gnuplot}]} { cfc::fail "gnuplot is not on PATH: the sweep's plot cannot be made" }
+    set dir [file join $root build model]
+    file mkdir $dir
+    set dat [file join $dir sweep_$corner.dat]
+    set f [open $dat w]
+    foreach range {l h} {
+        foreach p [dict get $res $range pts] { puts $f [format "%.6g %.6g" [dict get $p i] [dict get $p err_pct]] }
+        puts $f "\n"
+    }
+    close $f
+    # points beyond the plot's +-1.5 % (the misses at the low range's bottom) are written at its edge
+    set labels {}
+    set n 0
+    foreach range {l h} {
+        foreach p [dict get $res $range pts] {
+            set e [dict get $p err_pct]
+            if {abs($e) > 1.5} {
+                set y [expr {($e > 0 ? 1.0 : -1.0) * (1.35 - 0.17 * ($n % 3))}]
+                lappend labels [format "set label %d '%+.1f %%' at %.6g,%.2f center textcolor rgb 'red'" [incr n] $e [dict get $p i] $y]
+            }
+        }
+    }
+    set gp [join [list {*}$labels \
+        "set terminal pngcairo size 640,400 font 'Sans,9'" \
+        "set output '$png'" \
+        "set logscale x" \
+        "set format x '%.0s%cA'" \
+        "set xlabel 'input current'" \
+        "set ylabel 'error (% of reading)'" \
+        "set yrange \[-1.5:1.5\]" \
+        "set grid" \
+        "set title 'addcfc model, $corner: error after one-point calibration (make sweep)'" \
+        "set key top right" \
+        "plot 1 dt 2 lc rgb 'gray' notitle, -1 dt 2 lc rgb 'gray' notitle, '$dat' index 0 with linespoints pt 7 title 'low range (cal. 100 nA)', '$dat' index 1 with linespoints pt 5 title 'high range (cal. 3 uA)'"] "\n"]
+    if {[catch {exec gnuplot << $gp} msg]} { cfc::fail "gnuplot failed on the sweep's plot: $msg" }
+    if {![file exists $png]} { cfc::fail "gnuplot left no $png" }
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[llength $argv] != 3} {
         puts stderr "usage: tclsh tcl/sweep.tcl CORNER PARAMS_FILE|fit OUT.md"
@@ -131,11 +172,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         }
         set res [cfcsweep::run $corner $params]
         set md [cfcsweep::report $corner $source $params $res [expr {([clock milliseconds] - $t0) / 1000.0}]]
+        set png [file rootname $out].png
+        cfcsweep::plot $corner $res $png
+        append md "\nPlot: [file tail $png] (error against current, both ranges; generated with this file).\n"
         set f [open $out.tmp w]
         puts -nonewline $f $md
         close $f
         file rename -force $out.tmp $out
-        puts "sweep: wrote $out"
+        puts "sweep: wrote $out and $png"
     } msg]} {
         puts stderr "sweep failed: $msg"
         exit 1

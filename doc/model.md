@@ -1,0 +1,165 @@
+# addcfc: the real-number model
+
+`model/addcfc_model.sv` is a real-number model of the analog channel (chamber, integrator,
+comparator and overload detector, injector with swdrv's gate drives, VREFB's offset, the input
+leakage) around the product controller `addcfc_ctrl` (rtl/*.sv, unchanged), which it instantiates:
+the logic it exercises is the real one, clocked at 10 MHz on both edges. It runs in Icarus.
+`model/addcfc_model_tb.sv` is the board (the clock with its first rising edge at 25 ns, RST_N
+released at 290 ns, the RANGE pin, the chamber current) and writes each run as a table that
+`tcl/cfc.tcl` reads as it reads ngspice's. `tcl/cfcmodel.tcl` runs it on a plan of windows and
+checks it as the transistor benches are checked.
+
+    make model                      # compile into build/model/addcfc_model.vvp
+    make test                       # ... tests/tcl/model.test among the Tcl tests
+    make sweep                      # decade sweeps at tt into doc/model_sweep_tt.md
+    make sweep-corners              # the same at ss_cold and ff_hot
+    make sweep SWEEP_PARAMS=FILE    # another parameter file
+    signoff sim signoff/addcfc.toml model_sweep --corner tt   # the INL bench (needs cfcfit)
+
+## Equations
+
+Event-driven: between two events every current is constant, so VINT and IN are straight lines
+in time. An event is a change of the chamber current, a transfer, or a comparator trip; the
+instant of a trip is solved from the line and scheduled, not searched on a time grid.
+
+The state is the charge on IN's node, the one quantity that only the currents at IN and the
+injector change:
+
+    q = C_f (V_IN - V_INT) + C_ch V_IN
+    dq/dt = -J,      J = I_ch + V_IN / R_ch + I_leak          (current out of IN)
+    q += Q_r(I_ch) = q_r (1 + kdyn_r I_ch)                    (each transfer of range r)
+
+The OTA sets IN from its output and from the ramp it drives (finite gain, finite g_m):
+
+    V_IN = VREF - (V_INT - vth)/a0 - s (C_f + C_L)/g_m,      s = dV_INT/dt
+
+which gives, with K = C_f + (C_f + C_ch)/a0 (the finite-gain factor 1 + (C_ch + C_f)/(C_f a0)
+of architecture.md, times C_f),
+
+    s     = J / K
+    V_INT = ((C_f + C_ch)(VREF + vth/a0 - s (C_f + C_L)/g_m) - q) / K
+
+- Ramp offset: IN sits J (C_f + C_L)/(K g_m) ~ I (1 + C_L/C_f)/g_m below VREF.
+- A change dI of the current changes s; q is conserved, so IN moves by the ramp offset's change
+  and C_ch dI (1 + C_L/C_f)/g_m stays on the chamber's capacitance: V_INT steps with it (in
+  place of the loop's settling, about 40 ns).
+- V_IN / R_ch is taken at the start of each line: along one line V_IN moves by V_INT's swing over
+  a0, which changes it by less than 1e-16 A.
+- Transfer: a transfer of range r moves Q_r(I_ch) into IN when its phi2 drives close (swdrv's
+  level shift after the controller's phi2 rise), and V_INT steps down by Q_r/K. q_r holds
+  C_ref (V_ref + 2 delta_buf - V_os - eps) at the corner of the fits: VREFB's offset delta_buf,
+  the OTA's offset V_os and what the transfer leaves on IN at the end of phi2 (eps). kdyn_r holds
+  the ramp offset's share (I (1 + C_L/C_f)/g_m over V_ref) and VREFB's recovery at high current.
+- Comparator: the decision rises when V_INT reaches vth + vhys/2 and falls when it reaches
+  vth - vhys/2; the output `cmp` follows tcmp later (a transport delay: every edge is kept). The
+  overload detector is the same cell at VOVR = VREF + 0.68 (VDDA - VREF), on the divider that
+  gives VTH = VREF + (VDDA - VREF)/3 (doc/interfaces.md): VOVR = VREF + 2.04 (vth - VREF).
+- swdrv: each gate drive closes 8 ns after its phase rises; at a phase's fall the switch on the
+  stiff node opens first, 4 ns after it, and the other 3 ns later (B first in phi2, A first in
+  phi1), as cfc::check_phases expects of the transistors.
+- Phase order: for each array the model checks what the controller gives it: phi1 and phi2 never
+  high together; phi2 rises only after a recharge (phi1 high at least 100 ns) that ended at least
+  40 ns before; phi2 lasts 150 ns; phi1 rises at least 40 ns after phi2 fell. Any other order
+  stops the run ("model: phase order: ...").
+- The start (R6): IN at its level for the first current, V_INT half a step below VTH (0.5 V on the
+  high range, 15.6 mV on the low), as the transistor benches' `.ic`.
+- Validity: V_INT must stay between 0 and VDDA (= VREF + 3 (vth - VREF)); a run that leaves it
+  (a negative input parking VINT, R12) stops, since the model has no saturated OTA.
+
+## Parameters
+
+The parameters are a Tcl dict (and, for Icarus, plusargs of the same names), in SI units. Every
+key is required; a missing or non-numeric one stops the run with a message naming it
+(cfcmodel::check_params, and the model itself). They are fitted at the corner by
+`cfcfit::fit_all` (tcl/cfcfit.tcl) from block runs; `tests/cases/model_params_design.tcl` holds
+design values, not fits, for development.
+
+| key | symbol | unit | meaning | design value at tt |
+|---|---|---|---|---|
+| q_l, q_h | q_r | C | charge per transfer of each range, extrapolated to zero input | 125 fC, 4 pC |
+| kdyn_l, kdyn_h | kdyn_r | 1/A | dynamic coefficient: Q_r(I) = q_r (1 + kdyn_r I) | 314 |
+| ileak | I_leak | A | the channel's own leakage at IN at zero input; positive = out of IN, read as input | 1 pA |
+| tcmp | t_cmp | s | loop comparator delay, VINT at its trip point to CMP at VDDD/2 | 20 ns |
+| vhys | V_hys | V | comparator hysteresis, full width | 5 mV |
+| vth | V_TH | V | the comparator threshold, the trip points' middle | 1.7667 V |
+| gm | g_m | S | OTA transconductance | 3.5 mS |
+| a0 | A_0 | V/V | OTA DC gain | 3162 (70 dB) |
+| cf | C_f | F | integrating capacitor at the corner | 4 pF |
+
+Fixed in the model (the specification's bench, and what the benches load VINT with):
+
+| constant | value | why |
+|---|---|---|
+| VREF | 1.0 V | the board's reference |
+| C_ch, R_ch | 100 pF, 1 TOhm | the chamber of the specification, from IN to ground |
+| C_L | 0.4 pF | VINT's load besides C_f: 0.3 pF reader (doc/interfaces.md) and 0.1 pF of wire |
+| swdrv | 8 ns on; 4 and 7 ns off | the architecture's level-shift budget (10 ns) and opening order (2 to 5 ns) |
+
+Not modelled: noise; VREFB's waveform (its dip and recovery act only through q_r and kdyn_r);
+the transfer's settling shape (V_INT steps at the instant the drives close); the comparator's
+delay against overdrive (one tcmp); the OTA's slew and saturation; mismatch (one parameter set
+is one die).
+
+## The runner and the reading
+
+`cfcmodel::run_plan NAME RANGE PLAN PARAMS ?OPTS?` takes cfcbench's plans ({settle I}, {m I TAG},
+{cal I}, {t I}, {x I}) and returns what `cfcbench::run_plan` returns: a dict of tbl (columns
+time vin vint vth cmp ovr win ovf range_q count ticks g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h
+g2b_h ich; logic at VDDD, gate drives at VDDA), wins and pwl. OPTS: tw (window in clocks,
+default 200), pwl (a bench's own current), vvp (another compiled image). It runs in
+$SIGNOFF_DIR, or in build/model/run/NAME outside signoff, compiles the model (make model) when
+a source is newer than build/model/addcfc_model.vvp, and stops on any Icarus error. It checks the
+run as the transistor benches are checked: the plan's current changes against the window edges,
+the start (R6: |V(IN) - VREF| < 1 mV, VINT has crossed VTH and OVF is clear at the edge that opens
+the first window the plan reads), COUNT against the transfers on the gate drives, TICKS against
+the edges, and the phase order on the gate drives (cfc::check_phases). `cfcbench::calibrate` and
+`cfcbench::window_reading` then read the model as they read the transistors (R1):
+I = Q_ref (N + dV_INT/dV_step)/T_w, dV_step fitted on the calibration window, Q_ref from its
+true charge. Outside signoff, `cfcmodel::use_corner CORNER` sets SIGNOFF_VDD and SIGNOFF_VDDD,
+which those readers take from the environment.
+
+## Sweeps (make sweep)
+
+`tcl/sweep.tcl CORNER PARAMS OUT` (PARAMS a parameter file, or `fit` for cfcfit::fit_all under
+signoff; `cfcsweep::run CORNER PARAMS` takes the dict): each range is calibrated once as the
+specification's benches are (100 nA low, 3 uA high, 20 us windows), then each point is one run:
+a settling window (more where the first crossing needs them; on the high range above 1 uA a
+settling window at 1 uA and a transition window) and one window of about 1000 transfers, at
+least 200 clocks and at most 50 ms. Points: low 10 pA to 300 nA, high 10 nA to 10 uA, 1-2-5 per
+decade. The record (doc/model_sweep_CORNER.md) is generated, names the tree and the parameter
+set, and lists every miss (|error| > 1% of reading).
+
+## Integral nonlinearity (row inl_low_model)
+
+Low range, points 1, 2, 5, 10, 20, 50, 100, 200 and 300 nA, each read against the calibration at
+100 nA. With R_k the reading at the true current I_k, the straight line through the two end
+points is
+
+    L(I) = R_1n + (R_300n - R_1n) (I - I_1n) / (I_300n - I_1n)
+
+and each point's deviation is INL_k = (R_k - L(I_k)) / R_k, in % of reading. The figure
+`model_sweep.inl_low_pct` is the largest |INL_k|. The line takes out gain and offset (the
+leakage and the chamber's 1 TOhm add a constant current), so what is left is the curvature: the
+dynamic error's kdyn I term and anything the controller adds with the count. The bench
+(benches/model_sweep.tcl) takes its parameters from cfcfit::fit_all in the same run at tt and
+fails, printing nothing measured, when that package is missing. Its windows hold about 500
+transfers (at least 200 clocks, at most 10 ms).
+
+## Tests (tests/tcl/model.test, in make test)
+
+One case with a known answer for each mechanism, on an otherwise ideal channel: a missing or
+non-numeric parameter is named (by the runner and by the model); charge balance (N + dV/dV_step
+equals the input charge in units of q_h within 1e-4; 150 counts); doubling q_l halves the count;
+the low range's q_l; the dynamic coefficient read back as Q(9 uA)/q_h - 1 = kdyn_h x 9 uA with its
+sign; a 100 pA leakage at zero input read as 101 pA (with the chamber's 1 pA at 1 V); the finite
+gain as VINT's slope (C_f + (C_f + C_ch)/a0 = 5.04 pF at a0 = 100); the ramp offset on IN (2.83 mV at
+9 uA and 3.5 mS); the comparator's trip at vth + vhys/2 and its delay tcmp (at two delays); and
+a controller with its phases swapped (tests/faults/phases_swapped.patch) stopped by the model.
+
+## Cost
+
+Icarus runs the controller at every clock edge, 20 million events a simulated second: about
+130 s of CPU a simulated second when little else happens, more with many transfers (where the
+table's reading in Tcl also counts). The 50 ms windows of the sweep's lowest points take about
+13 s a point; a 1-second window at 10 pA would take about two minutes, so the sweep caps its
+windows at 50 ms (4 counts at 10 pA, read with their residue) and says so.
