@@ -26,7 +26,7 @@ LEAVES   := ota comparator vref_buf injector bias swdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl rtl-test layout tcl-test demo test clean model sweep sweep-corners
-all: netlist rtl layout
+all: netlist rtl layout model
 
 netlist: $(NETLISTS)
 
@@ -123,7 +123,7 @@ demo: netlist rtl layout
 # PASS is signed off; the pending list says what is still open. Every configuration runs; make
 # fails if any run failed.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist rtl layout tcl-test
+test: netlist rtl layout model tcl-test
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true
 	@test -n "$(CONFIGS)" || { echo "test: no sign-off configuration in signoff/" >&2; exit 1; }
