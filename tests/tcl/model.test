@@ -1,7 +1,7 @@
 # Tests of the real-number model (model/addcfc_model.sv, run by tcl/cfcmodel.tcl): for each
 # mechanism a case with a known answer, tight enough to catch a factor of two or a sign; bad
 # parameters and a swapped phase order stop the run with a message naming what was wrong.
-# Every case runs the model in Icarus (short windows; about 20 s in all).
+# Every case runs the model in Icarus (short windows; under 10 s in all on this kind of machine).
 package require tcltest 2
 namespace import ::tcltest::*
 
