@@ -56,17 +56,24 @@ echo "bench cw5      checks $c, failures $f; a 5-bit COUNT: $(figure windows_sat
 grep '^    miss' "$OUT/cw5/tb.log" | sed 's/^/  cw5/' | head -10 || true
 fails=$((fails + f)); checks=$((checks + c))
 
-# 3. Synthesis: Yosys must map the controller to single-edge flops, latches and gates.
-yosys -p "read_slang ${RTL[*]}; synth -top addcfc_ctrl; stat" > "$OUT/yosys.log" 2>&1 \
+# 3. Synthesis: Yosys must map the controller to single-edge flops, latches and gates. read_slang
+# defines SYNTHESIS, under which each clock gate is the kit's sg13g2_lgcp_1 (rtl/addcfc_cg.sv),
+# read here as a black box from the kit's typical Liberty.
+KITLIB=${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+[[ -r "$KITLIB" ]] || die "the kit's sg13g2_stdcell Liberty is missing ($KITLIB): is PDK_ROOT set?"
+yosys -p "read_liberty -lib $KITLIB; read_slang ${RTL[*]}; synth -top addcfc_ctrl; stat" > "$OUT/yosys.log" 2>&1 \
     || { tail -20 "$OUT/yosys.log" >&2; die "yosys could not synthesise addcfc_ctrl"; }
-stat=$(awk '/^3\. Printing statistics/,0' "$OUT/yosys.log")
+# the script's own 'stat' (a top-level pass, the last one that prints statistics)
+stat=$(awk '/^[0-9]+\. Printing statistics/ {buf = ""; on = 1} on {buf = buf $0 "\n"} END {printf "%s", buf}' "$OUT/yosys.log")
 cells=$(echo "$stat" | awk '$2 == "cells" {print $1; exit}')
 flops=$(echo "$stat" | awk '$2 ~ /^\$_(S)?DFF/ {n += $1} END {print n + 0}')
 latches=$(echo "$stat" | awk '$2 ~ /^\$_DLATCH/ {n += $1} END {print n + 0}')
+icgs=$(echo "$stat" | awk '$2 == "sg13g2_lgcp_1" {n += $1} END {print n + 0}')
 [[ -n "$cells" ]] || die "no cell count in the yosys log"
 echo "synth_cells = $cells"
 echo "synth_flops = $flops"
 echo "synth_latches = $latches"
+echo "synth_icgs = $icgs"
 checks=$((checks + 1))
 
 # 4. The compiled controller in ngspice through d_cosim: the vector order.
