@@ -3,6 +3,8 @@
 #   make rtl       the controller compiled for d_cosim (Icarus) into build/rtl/
 #   make rtl-test  the controller's RTL bench, Yosys and the d_cosim deck
 #   make layout    the injector's layout (Magic, layout/injector.tcl) into build/layout/
+#   make flow      the controller through the kit's stock OpenROAD flow (flow/run.sh) into build/flow/
+#   make logic-power  the controller's power at 10 MHz from synthesis (flow/logic_power.sh)
 #   make doc/injector_layout.png   the layout's picture for the documents (KLayout's module)
 #   make demo      the channel converts 1 uA at typical and prints the reading
 #   make test      the Tcl tests, then every check of each configuration in signoff/
@@ -22,7 +24,7 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := ota comparator vref_buf injector bias swdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl rtl-test layout tcl-test demo test clean
+.PHONY: all netlist rtl rtl-test layout flow logic-power tcl-test demo test clean
 all: netlist rtl layout
 
 netlist: $(NETLISTS)
@@ -73,6 +75,17 @@ build/layout/injector.gds: layout/injector.tcl | build/layout
 	  || { echo "layout: Magic failed on layout/injector.tcl:" >&2; tail -5 build/layout/injector.mlog >&2; exit 1; }
 	@grep -q '^layout/injector.tcl: wrote $@' build/layout/injector.mlog && test -s $@ \
 	  || { echo "layout: layout/injector.tcl did not finish:" >&2; grep -iE 'error|layout/injector' build/layout/injector.mlog | tail -5 >&2; rm -f $@; exit 1; }
+
+# The controller through the kit's stock OpenROAD flow (platform ihp-sg13g2, two threads), from
+# synthesis to the routed and filled layout, into build/flow/ (about 3 minutes). Its figures
+# (DRC, slack at the slow and fast libraries, power, clock gates, the reset test) come from the
+# bench: signoff sim signoff/addcfc.toml flow.
+flow:
+	bash flow/run.sh build/flow
+
+# The controller's power at 10 MHz: synthesis, activity and OpenSTA, typical library.
+logic-power:
+	bash flow/logic_power.sh build/logic_power
 
 # The layout's picture, committed with its generator; PYTHON_EXE is a Python with KLayout's module.
 doc/injector_layout.png: doc/injector_layout.py build/layout/injector.gds
