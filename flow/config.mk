@@ -21,9 +21,13 @@ export SETUP_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.60
 
-# Liberty's fanout limit of 8 binds the clock tree too (signoff help closing).
+# Liberty's fanout limit of 8 binds the clock tree too (signoff help closing). The tree is built
+# of buf_2 and buf_4: with the buffers the flow picks itself (buf_8) the routed power at 10 MHz
+# was 62.6 uW against 55.9 uW, the same worst clock-pin slew at typical (0.18 against 0.17 ns)
+# and the same slack within 5 ps (trial runs, full-scale activity of flow/activity_tb.sv).
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+export CTS_BUF_LIST     = sg13g2_buf_2 sg13g2_buf_4
 
 # Routing tracks on the cells' grid and a lighter layer adjustment (signoff help closing).
 export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl

@@ -3,7 +3,8 @@
 # by STA_RC: 1.11 at the slow corner, 0.89 at the fast one, 1 at typical); the SDC is read, clocks
 # propagated, 5% derates early and late on cells and nets. Prints "NAME = number" lines:
 #   every corner:  setup_CORNER_ns, hold_CORNER_ns (worst setup-type and hold-type slack:
-#                  setup, recovery, clock gating; hold, removal, clock gating), slack_CORNER_ns
+#                  setup, recovery, clock gating; hold, removal, clock gating), slack_CORNER_ns,
+#                  unclocked_pins_CORNER, unconstrained_endpoints_CORNER (check_setup's counts)
 #   typical only:  power_mw (10 MHz, activity from STA_VCD), power_vectorless_mw, cells,
 #                  area_um2, icg_count, clock_latches, clock_logic_gates, latches
 # Environment: STA_ODB, STA_LIB, STA_SDC, STA_RCX, STA_CORNER (slow fast typ), STA_RC; at typical
@@ -68,6 +69,16 @@ set hold_ns  [expr {$hold / 1e-9}]
 puts [format "setup_%s_ns = %.4f" $corner $setup_ns]
 puts [format "hold_%s_ns = %.4f" $corner $hold_ns]
 puts [format "slack_%s_ns = %.4f" $corner [expr {min($setup_ns, $hold_ns)}]]
+# What the constraints leave untimed (check_setup): COUNT's latches open on WIN, a register's
+# output and no clock, so they and the COUNT outputs are unclocked and unconstrained.
+check_setup -verbose > $corner.check_setup.rpt
+set fh [open $corner.check_setup.rpt]; set ctxt [read $fh]; close $fh
+foreach {key pat} {unclocked_pins {There are (\d+) unclocked register/latch pins}
+                   unconstrained_endpoints {There are (\d+) unconstrained endpoints}} {
+    set n 0
+    regexp $pat $ctxt -> n
+    puts "${key}_$corner = $n"
+}
 report_checks -path_delay max -format full_clock_expanded -digits 3 > $corner.setup.rpt
 report_checks -path_delay min -format full_clock_expanded -digits 3 > $corner.hold.rpt
 report_check_types -violators -max_slew -max_capacitance -max_fanout > $corner.drv.rpt
