@@ -16,6 +16,8 @@
 #   latches            latch cells in the netlist (COUNT's 24), each with a Liberty view and a
 #                      Verilog model (the reset test compiles them)
 #   reset_x_outputs    output bits unknown after reset in Icarus on the flow's netlist (R17)
+#   reset_rtl_mismatches  samples at which the routed netlist's outputs differ from the RTL's in
+#                      the same run (two windows after reset, zero delay)
 # Each STA session loads one corner (flow/sta.tcl). Any step that cannot run stops the bench
 # with a message naming it, and nothing further is printed.
 set -euo pipefail
@@ -52,12 +54,11 @@ nrpt=$(grep -c 'violation type' "$rpt" || true)
 
 # Gate-level runs of the routed netlist in Icarus with the kit's cell models (zero delay):
 # the reset test (R17) and the activity run for the power figure.
-# gatesim TB DIR: compile flow/TB.sv with the netlist into DIR and run it there.
+# gatesim TB DIR NETLIST [MORE...]: compile flow/TB.sv with NETLIST (and MORE) into DIR, run it there.
 gatesim() {
-    local tb=$1 dir=$2
-    mkdir -p "$dir"
-    iverilog -g2012 -o "$dir/tb.vvp" -s "$tb" "$RES/6_final.v" "$MODELS/sg13g2_stdcell.v" \
-        "$MODELS/sg13g2_udp.v" "flow/$tb.sv" > "$dir/compile.log" 2>&1 \
+    local tb=$1 dir=$2 netlist=$3; shift 3
+    iverilog -g2012 -o "$dir/tb.vvp" -s "$tb" "$netlist" "$MODELS/sg13g2_stdcell.v" \
+        "$MODELS/sg13g2_udp.v" "$@" "flow/$tb.sv" > "$dir/compile.log" 2>&1 \
         || { grep -v 'sorry: ifnone with an edge-sensitive path' "$dir/compile.log" | tail -5 >&2
              die "$tb did not compile on the flow's netlist"; }
     # Icarus's only complaints may be the models' 'ifnone' specify paths, which it skips.
@@ -68,13 +69,17 @@ gatesim() {
     ( cd "$dir" && vvp -n tb.vvp > run.log 2>&1 ) || die "$tb did not run (log: $dir/run.log)"
     grep -q '\$finish called' "$dir/run.log" || die "$tb did not reach its end (log: $dir/run.log)"
 }
-gatesim reset_tb "$OUT/reset"
-for k in reset_x_outputs reset_x_in_reset reset_windows reset_phi2_pulses; do
+# The reset test runs the routed netlist (renamed addcfc_ctrl_routed) beside the RTL.
+mkdir -p "$OUT/reset" "$OUT/activity"
+sed '1,/^module /s/^module addcfc_ctrl (/module addcfc_ctrl_routed (/' "$RES/6_final.v" > "$OUT/reset/routed.v"
+grep -q '^module addcfc_ctrl_routed (' "$OUT/reset/routed.v" || die "the flow's netlist has no module addcfc_ctrl to rename"
+gatesim reset_tb "$OUT/reset" "$OUT/reset/routed.v" rtl/addcfc_cg.sv rtl/addcfc_detff.sv rtl/addcfc_sync.sv rtl/addcfc_ctrl.sv
+for k in reset_x_outputs reset_x_in_reset reset_windows reset_phi2_pulses reset_rtl_mismatches; do
     grep -qE "^$k = [0-9]+$" "$OUT/reset/run.log" || die "the reset test printed no $k"
 done
 [[ $(sed -n 's/^reset_windows = //p' "$OUT/reset/run.log") -gt 0 ]] \
     || die "the routed controller never ended a window after reset: the reset test saw no WIN"
-gatesim activity_tb "$OUT/activity"
+gatesim activity_tb "$OUT/activity" "$RES/6_final.v"
 [[ $(sed -n 's/^activity_windows = //p' "$OUT/activity/run.log") == 10 ]] \
     || die "the activity run did not see its ten windows (log: $OUT/activity/run.log)"
 [[ -s "$OUT/activity/activity.vcd" ]] || die "the activity run wrote no VCD"
@@ -100,5 +105,5 @@ done
 
 echo "violations = $drc"
 cat "$figs"
-grep -E '^reset_[a-z0-9_]+ = [0-9]+$|^    unknown:' "$OUT/reset/run.log"
+grep -E '^reset_[a-z0-9_]+ = [0-9]+$|^    unknown:|^    mismatch' "$OUT/reset/run.log"
 echo "runtime_s = $SECONDS"
