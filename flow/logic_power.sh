@@ -22,7 +22,8 @@ RTL=(rtl/addcfc_cg.sv rtl/addcfc_detff.sv rtl/addcfc_sync.sv rtl/addcfc_ctrl.sv)
 rm -rf "$DIR"; mkdir -p "$DIR"; DIR=$(cd "$DIR" && pwd)
 
 # Synthesis. The cells the flow's platform excludes stay excluded, but for the clock gate.
-dont_use="-dont_use sg13g2_sighold -dont_use sg13g2_slgcp_1 -dont_use sg13g2_dfrbp_2"
+dont_use=$(bash flow/dont_use.sh) || die "the platform's DONT_USE_CELLS could not be read"
+dont_use=$(for c in $dont_use; do printf -- '-dont_use %s ' "$c"; done)
 cat > "$DIR/synth.ys" <<YS
 read_liberty -lib $LIB
 read_slang -D SYNTHESIS ${RTL[*]/#/$ROOT/} --top addcfc_ctrl

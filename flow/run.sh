@@ -15,19 +15,11 @@ OUT=${1:-build/flow}
 die() { echo "flow/run.sh: $*" >&2; exit 1; }
 
 [[ -n "${FLOW_HOME:-}" && -r "$FLOW_HOME/Makefile" ]] || die "FLOW_HOME must name the OpenROAD flow's folder (flow/Makefile not found)"
-PLATFORM_CFG=$FLOW_HOME/platforms/ihp-sg13g2/config.mk
-[[ -r "$PLATFORM_CFG" ]] || die "the flow has no platform ihp-sg13g2 ($PLATFORM_CFG)"
 for t in yosys openroad make; do command -v $t > /dev/null || die "$t is not on PATH"; done
 
-# DONT_USE_CELLS: the platform's list without sg13g2_lgcp_1, read from the platform itself so
-# that a list that changes with the flow is followed; it is given on make's command line,
-# which overrides the platform's '+='.
-dont_use=$(sed -n '/^export DONT_USE_CELLS *+= *\\/,/^$/p' "$PLATFORM_CFG" \
-           | sed -e 's/^export DONT_USE_CELLS *+= *//' -e 's/\\//g' | tr -s ' \n' '  ')
-dont_use=$(echo $dont_use)
-[[ " $dont_use " == *" sg13g2_lgcp_1 "* ]] \
-    || die "the platform's DONT_USE_CELLS no longer lists sg13g2_lgcp_1 as read here: check $PLATFORM_CFG"
-dont_use=$(echo " $dont_use " | sed 's/ sg13g2_lgcp_1 / /' | xargs)
+# DONT_USE_CELLS: the platform's list without sg13g2_lgcp_1 (flow/dont_use.sh), given on make's
+# command line, which overrides the platform's '+='.
+dont_use=$(bash flow/dont_use.sh) || die "the platform's DONT_USE_CELLS could not be read"
 
 rm -rf "$OUT"; mkdir -p "$OUT"
 OUT=$(cd "$OUT" && pwd)
