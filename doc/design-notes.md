@@ -223,6 +223,58 @@ For the flow and the channel:
 - COUNT saturation cannot happen with 24 bits (a window holds at most 4.8 M transfers); the
   rule is exercised by the RTL bench on a copy with a 5-bit count.
 
+## Controller flow (flow/)
+
+The controller goes through the kit's stock OpenROAD flow (platform ihp-sg13g2) by one script,
+`flow/run.sh` (`make flow`, into `build/flow/`); the bench `flow` (`flow/bench.sh`) runs it afresh
+and judges what it built. Figures below: `signoff sim signoff/addcfc.toml flow` at commit 9be96f3.
+
+- **Settings** (`flow/config.mk`, `flow/addcfc_ctrl.sdc`): slang reads `rtl/` with SYNTHESIS
+  set; CORNERS = slow fast with hold and setup margins of 0.1 ns; core utilisation 40%, density
+  0.60; clock tree of buf_2 and buf_4, clusters of 8 (Liberty's fanout limit), buffers 100 um
+  apart; tracks at 0.48 um (x) and 0.42 um (y) on Metal1 to Metal5 and a global-routing layer
+  adjustment of 0.3 (`signoff help closing`); fillers without decaps; two threads. The SDC:
+  10 MHz on `clk`, uncertainty 0.05 ns (hold) and 0.2 ns (setup), inputs driven by buf_4 with
+  0 to 10 ns of input delay, no hold check from the asynchronous RANGE, CMP and OVR, outputs
+  10 fF with 0 to 10 ns of output delay.
+- **R18, the clock gate.** Under synthesis `addcfc_cg` is the kit's sg13g2_lgcp_1 (Icarus and
+  d_cosim keep the behavioural latch and AND). The platform lists sg13g2_lgcp_1 in
+  DONT_USE_CELLS; `flow/dont_use.sh` reads the platform's list and drops that one cell, and
+  `flow/run.sh` gives the rest on make's command line. The bench walks the clock network from
+  `clk` through buffers, inverters and the ICGs' CLK pins: 4 ICGs, no latch and no logic gate on
+  a clock net. The planted fault `tests/faults/discrete_clock_gate.patch` (the synthesis branch
+  removed) gave 0 ICGs, 4 latches and 4 AND gates on clock nets in a trial run on a patched copy.
+- **COUNT's latches** map to sg13g2_dlhq_1 (24, each with a Liberty view and a Verilog model).
+  Their enable is WIN, a register's output, not a clock: OpenSTA leaves them unclocked (24 pins)
+  and their D pins and the COUNT outputs unconstrained (48 endpoints), at every corner. The
+  margins are whole ticks (cnt holds from four ticks before WIN to the rising edge after it), but
+  no timer checks them; the bench prints both counts.
+- **Timing** (one OpenROAD session a corner, parasitics extracted afresh with the platform's
+  OpenRCX rules scaled by 1.11 at slow and 0.89 at fast, 5% derates early and late, clocks
+  propagated): worst slack 0.235 ns at slow (hold; setup 35.1 ns), 0.067 ns at fast (hold; setup
+  37.9 ns). Every register path is a half-cycle path of 50 ns; hold is what binds. The platform
+  has one set of extraction rules, so max and min RC are this scaling, not the kit's corners.
+- **Routed DRC:** 0 violations after detailed routing. 914 cells (fillers and taps aside),
+  13 795 um2.
+- **Power at 10 MHz, typical 1.2 V library.** Activity from a gate-level run of the routed
+  netlist in the same bench (`flow/activity_tb.sv`: CMP held high, a transfer at every decision
+  slot, 57 in 20 us, the most the controller makes; the power bench converts 9 uA, about 45):
+  55.9 uW routed; OpenSTA's vectorless default gives 52.8 uW. The clock tree of buf_8 that the flow
+  picks itself gave 62.6 uW (trial run): buf_2 and buf_4 saved 6.7 uW at the same worst
+  clock-pin slew (0.17 to 0.18 ns at typical). `flow/logic_power.sh` (synthesis, the same
+  activity run on the synthesised netlist, no tree, no wires) gives 41.3 uW. Both are over the
+  logic budget of 50 uW at full scale once routed; the ungated both-edge registers (about 43
+  flops at 0.6 to 1 uW each) and the tree (14 uW) make most of it.
+- **Reset (R17).** Icarus runs the routed netlist on the kit's sg13g2_stdcell models (zero delay)
+  beside the RTL: reset for 8 clocks with the clock running, then 500 clocks. No output bit is
+  unknown from the fourth clock of reset on, and the netlist's outputs equal the RTL's at every
+  sample (a quarter clock after each edge), through two windows and 100 transfers.
+- **Cost:** the flow 167 s and the whole bench 171 s in that run (the flow took 127 to 192 s in
+  six runs), on two threads. The flow's own final report gave 0.096 ns of hold slack, within
+  30 ps of the bench's fast-corner figure.
+- Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for the kit's
+  models' specify blocks (68 lines) and skips those paths; the bench accepts only those messages.
+
 ## Channel, comparator, bias, swdrv, injector and the benches
 
 - **comparator: hysteresis far too large.** First cut with the cross-coupled loads 1.5x the diode
