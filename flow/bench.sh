@@ -49,7 +49,7 @@ if v is None: sys.exit("no detailedroute__route__drc_errors in " + sys.argv[1])
 print(int(v))' "$LOGS/5_2_route.json") || die "the router's DRC count could not be read"
 rpt=$OUT/reports/ihp-sg13g2/addcfc_ctrl/base/5_route_drc.rpt
 [[ -e "$rpt" ]] || die "the router wrote no DRC report ($rpt)"
-nrpt=$(grep -c 'violation type' "$rpt" || true)
+nrpt=$(grep -c '^violation type: ' "$rpt" || true)
 [[ "$nrpt" == "$drc" ]] || die "the router's DRC report lists $nrpt violations, its metrics $drc"
 
 # Gate-level runs of the routed netlist in Icarus with the kit's cell models (zero delay):
