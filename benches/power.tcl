@@ -3,7 +3,10 @@
 # VDDA (every analog block, the gate drives' 3.3 V side and the 10 uA bias current, which the
 # bench draws from VDDA) and VDDD (the comparators' output stages and swdrv's input inverters),
 # averaged over 20 us after 5 us of settling. The controller runs in d_cosim and draws nothing
-# here: its power comes from the logic flow, which is not built yet.
+# in the transient; its share (R17) is computed in this run by flow/logic_power.sh (Yosys onto the
+# typical sg13g2_stdcell library, the synthesised netlist run in Icarus with a transfer at every
+# decision slot, OpenSTA's power at 10 MHz). p_mw, the row's figure, is the analog part plus the
+# logic part.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require cfcbench
@@ -33,7 +36,17 @@ cfcbench::main {
     set span [expr {[lindex $ts end] - [lindex $ts $i0]}]
     set pa [expr {$vdd * $qa / $span * 1e3}]
     set pd [expr {$vddd * $qd / $span * 1e3}]
-    cfcbench::emit p_mw [expr {$pa + $pd}]
+    # the logic's share, from this run alone (benches share no results)
+    set dir [file join [cfcbench::need SIGNOFF_DIR] logic_power]
+    if {[catch {exec bash [file join $root flow logic_power.sh] $dir 2>@1} out]} {
+        cfc::fail "power: flow/logic_power.sh failed: [string range $out end-600 end]"
+    }
+    if {![regexp -line {^logic_p_mw = ([-+0-9.eE]+)$} $out -> pl] || ![string is double -strict $pl]} {
+        cfc::fail "power: flow/logic_power.sh printed no logic_p_mw: [string range $out end-300 end]"
+    }
+    cfcbench::emit p_mw [expr {$pa + $pd + $pl}]
+    cfcbench::emit p_analog_mw [expr {$pa + $pd}]
+    cfcbench::emit p_logic_mw $pl
     cfcbench::emit p_vdda_mw $pa
     cfcbench::emit p_vddd_mw $pd
     cfcbench::emit i_vdda_ua [expr {$qa / $span * 1e6}]
