@@ -764,6 +764,41 @@ leaves). The leakage is the injector's (the B switches' junctions and their subt
 1.7 to 2.1 mV of VDS); the OTA's input is a gate, and the kit's PSP cards model no gate current
 for sg13_hv devices, so the OTA's share is zero in simulation and a real part will add its own.
 
+## Mode changes on transistors (R15)
+
+Every other channel bench starts settled from `.ic` and holds its range; these two do neither.
+
+- **Range change** (benches/range_change.tcl, tt). The RANGE pin moves in the middle of a window
+  and the controller latches it at the next edge; the chamber draws 100 nA while a range changes,
+  the high range is calibrated at 3 uA and the low at 100 nA in the same run. `signoff sim` at tt
+  of the working copy that became 222f27a: the first window on the high range reads +0.209%, the
+  second -0.035%; the first on the low range after the change back -0.052%, the second -0.006%;
+  RANGE_Q right at every edge, no transfer on the idle array. Read off that run's table: V(IN) at
+  the edge that closes the first high-range window is 1.000046 V against 1.000016 V at the edges
+  before it and 1.000017 V at the next; C_ch times those 30 uV is 3 fC, 0.15% of the window's
+  2 pC, which accounts for most of its +0.21%. Why IN stands higher at that edge (the first high
+  transfer's settling, or the change itself) was not traced further. After a high-to-low change
+  VINT may sit far below VTH (R15: here 1.17 V at the change), but the residue term reads the ramp
+  all the same: the first low window reads right. **Failure:** at trtol 7 the deck stopped at
+  16.2 us ("Timestep too small ... cause unrecorded", in the low range's first window) and ran
+  through on its rerun at 3; like conv_low it now runs at trtol 3 from the start. 1104 s, of which
+  the stopped try took about 2 minutes.
+- **Power-up, high range** (benches/power_up.tcl, tt). The board ramps both rails, the reference
+  and the bias current from 0 V over 5 us and releases RST_N at 10.29 us; no `.ic`. The chamber
+  has drawn 1 uA all along, so IN is at 0.28 V at RST_N. `signoff sim` at tt of 7d57bd4's bench
+  with its post-processing as committed: balance 6.99 us after RST_N, after 19 back-to-back
+  transfers; the first window after balance is window 1, which reads +0.060%, with IN 0.22 mV
+  below VREF at its opening edge and OVF clear in windows 1 and 2; 586 s. **Failures:** (1) the
+  deck scaled COUNT and TICKS by the VDDD rail's first value, 0 V at power-up ("argument out of
+  range for divide"); they are now scaled by the corner's VDDD, the bridges' high level, in every
+  run. (2) The phase check failed at 2.5 us: with the rails half up, swdrv's level shifters drove
+  a range's phi1 and phi2 switches on together for 140 ns in all, before RST_N. Nothing orders the
+  gate drives before the rails are good; the charge this moves onto IN is part of what the loop
+  puts back. The check of a power-up run starts at RST_N's release, and the bench prints the
+  overlap before it (overlap_before_reset_ns).
+- **Power-up, low range** (`tclsh benches/power_up.tcl low`, bench power_up_low, outside CI): see
+  below once run.
+
 ## Simulation cost
 
 The first cut's sign-off took 2 h 04 min on a slower machine of this project's kind, its runs
