@@ -9,6 +9,9 @@
 #   make sweep     the model's decade sweeps of both ranges at tt into doc/model_sweep_tt.md
 #   make sweep-corners  the same at ss_cold and ff_hot
 #   make test      the Tcl tests, then every check of each configuration in signoff/
+#   make wave      the datasheet's waveform run (bench wave at ss_cold, about a minute)
+#   make plots     the datasheet's plots into doc/ (gnuplot, installed by make plot-tool)
+#   make datasheet the electrical-characteristics tables of doc/datasheet.md from a values.csv
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -25,7 +28,8 @@ MAGICRC  := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES   := ota comparator vref_buf injector bias swdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl rtl-test layout tcl-test demo test clean model sweep sweep-corners
+.PHONY: all netlist rtl rtl-test layout tcl-test demo test clean model sweep sweep-corners \
+	wave plots plot-tool datasheet
 all: netlist rtl layout model
 
 netlist: $(NETLISTS)
@@ -101,6 +105,49 @@ sweep: model
 sweep-corners: model
 	tclsh tcl/sweep.tcl ss_cold $(SWEEP_PARAMS) doc/model_sweep_ss_cold.md
 	tclsh tcl/sweep.tcl ff_hot $(SWEEP_PARAMS) doc/model_sweep_ff_hot.md
+
+# ---- The datasheet (doc/datasheet.md) and its plots ----------------------------------------------
+# VALUES: a sign-off run's values.csv (build/signoff/addcfc/spec/values.csv after `make test` or
+# `signoff run signoff/addcfc.toml`); RUN: the words that name that run in the datasheet and on
+# the plots, e.g. RUN="sign-off run of 056525e". WAVE: the wave bench's run folder at ss_cold
+# (make wave), WAVE_RUN the words that name it. Nothing has a default name: each figure says
+# which run made it.
+VALUES   ?= build/signoff/addcfc/spec/values.csv
+WAVE     ?= build/signoff/addcfc.sim.wave/spec/wave/ss_cold
+RUN      ?=
+WAVE_RUN ?=
+
+# The electrical-characteristics tables between the markers of doc/datasheet.md (doc/datasheet.tcl).
+# A second run's values (VALUES2, RUN2) replace the first's for the rows it holds.
+VALUES2  ?=
+RUN2     ?=
+datasheet:
+	@test -n "$(strip $(RUN))" || { echo "datasheet: RUN must name the run of $(VALUES), e.g. RUN=\"sign-off run of 056525e\"" >&2; exit 1; }
+	@test -z "$(strip $(VALUES2))" || test -n "$(strip $(RUN2))" || { echo "datasheet: RUN2 must name the run of $(VALUES2)" >&2; exit 1; }
+	tclsh doc/datasheet.tcl doc/datasheet.md $(VALUES) "$(RUN)" $(if $(strip $(VALUES2)),$(VALUES2) "$(RUN2)")
+
+# The waveform run the plot of VINT, VREFB, VTH and CMP reads (no row; about a minute).
+wave: netlist rtl layout
+	signoff sim signoff/addcfc.toml wave --corner ss_cold
+
+# gnuplot with its PNG (cairo) terminal: Debian's gnuplot-nox, installed when missing.
+plot-tool:
+	@if ! command -v gnuplot >/dev/null; then \
+	  sudo=""; if [[ $$(id -u) -ne 0 ]]; then sudo=sudo; fi; \
+	  echo "plot-tool: installing gnuplot-nox"; \
+	  $$sudo apt-get update -q && $$sudo apt-get install -y -q --no-install-recommends gnuplot-nox \
+	    || { echo "plot-tool: could not install gnuplot-nox" >&2; exit 1; }; \
+	fi
+	@gnuplot -e "set terminal pngcairo" </dev/null \
+	  || { echo "plot-tool: this gnuplot has no pngcairo terminal" >&2; exit 1; }
+
+# The datasheet's plots (doc/plots.tcl): transfer curve and error against current (the model's
+# sweep records and the transistor points of VALUES), and the wave run at ss_cold.
+PLOTS := doc/transfer_curve.png doc/error_vs_current.png doc/wave_9u_ss_cold.png
+plots: plot-tool
+	@test -n "$(strip $(RUN))" || { echo "plots: RUN must name the run of $(VALUES)" >&2; exit 1; }
+	@test -n "$(strip $(WAVE_RUN))" || { echo "plots: WAVE_RUN must name the wave run in $(WAVE) (make wave)" >&2; exit 1; }
+	tclsh doc/plots.tcl $(VALUES) "$(RUN)" $(WAVE) "$(WAVE_RUN)"
 
 build/xschem build/rtl build/layout build/model:
 	mkdir -p $@

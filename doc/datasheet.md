@@ -1,0 +1,331 @@
+# addcfc datasheet
+
+Two-range charge-balancing current-to-frequency converter, IHP SG13G2 (sg13_hv devices), 3.0 to
+3.6 V, -40 to 85 C. The input channel of an industrial dose-rate monitor that reads an ionisation
+chamber: +-1% of reading from 20 nA to 9 uA, with no reset dead time.
+
+The electrical characteristics below are generated from a sign-off run's values (section
+"Electrical characteristics"); every figure there names its run and says whether it comes from
+the model, the schematic or the extracted injector. Everything else on this page is written by
+hand and quotes design values (doc/interfaces.md, the specification and the architecture) unless
+it names a run.
+
+## What it is
+
+A recycling integrator that is never reset, balanced by a switched-capacitor charge injector. The
+chamber's current I flows out of IN; the integrator (a PMOS-input folded-cascode OTA with
+C_f = 4 pF from VINT to IN) holds IN at VREF and ramps VINT up at I/C_f. A continuous-time
+comparator with hysteresis trips when VINT crosses VTH; the controller then runs one transfer of
+the selected range, which puts a reference charge Q_ref into IN and steps VINT down:
+
+| range | RANGE pin | injector | Q_ref (nominal) | VINT step | full scale tt / ss_cold / ff_hot |
+|---|---|---|---|---|---|
+| low | 0 | 1 unit of 125 fF | 125 fC | about 31 mV | 357 / 393 / 321 nA |
+| high | 1 | 32 units of 125 fF | 4 pC | about 1 V | 11.4 / 12.6 / 10.3 uA |
+
+The specified span is 20 nA to 9 uA: the low range covers 20 nA to 300 nA (it converts from
+10 pA, but below 1 nA its error is set by leakage), the high range 1 uA to 9 uA (it converts from
+10 nA to 10 uA). Full scale is one transfer every 7-tick cycle (350 ns); the figures are the
+architecture's, from Q_ref at each corner's capacitor value.
+
+The controller (synthesisable SystemVerilog, `rtl/addcfc_ctrl.sv`) counts the transfers in
+back-to-back windows of 200 clocks (20 us at 10 MHz) with no dead time. Each window edge falls at
+a settled tick (no transfer under way), where it latches COUNT (transfers started in the window),
+TICKS (the window's true length in 50 ns ticks), RANGE_Q (the range the window ran on) and OVF,
+and raises WIN for one tick: the instant at which the monitor samples VINT.
+
+## Reading
+
+The current of a window is
+
+    I = Q_ref (N + dV_INT / dV_step) / T_w
+
+with N = COUNT, T_w = TICKS x 50 ns, dV_INT the change of VINT between the window's two WIN
+samples (the residue), and dV_step the VINT step of one transfer with the ramp removed. The
+monitor calibrates each range once at one current (100 nA on the low range, 3 uA on the high
+range, as the benches do) to fix Q_ref, and measures dV_step in the same calibration. The
+capacitor corner, the finite-gain factor of the integrator and every term that scales Q_ref alone
+cancel in the ratio; what is left is what the tables below show.
+
+## Pins
+
+From `spice/addcfc.spice` (subcircuit `addcfc`, ports in this order) and doc/interfaces.md.
+
+| pin | direction | level | function |
+|---|---|---|---|
+| IN | input | VREF (virtual ground) | the chamber's collecting electrode; its current flows out of the pin |
+| VREF | input | 1.0 V | reference from the board; gate loads and the VTH divider only (at most 1 uA) |
+| IBIAS | input | 10 uA into the pin | the one bias current (the pin sits near 2.0 V at tt) |
+| VINT | output | linear from 0.55 V to VDDA - 0.55 V | the integrator's output, sampled at WIN for the residue; at most 0.3 pF of reader |
+| CLK | input | VDDD | 10 MHz, 1 ns edges; the controller acts on both edges (50 ns ticks) |
+| RST_N | input | VDDD | active low; clears both phases at once, release synchronised |
+| RANGE | input | VDDD | 1 = high range; taken at the next window edge |
+| COUNT[23:0] | output | VDDD | transfers of the window that has just ended, held until the next WIN |
+| TICKS[25:0] | output | VDDD | that window's length in 50 ns ticks |
+| RANGE_Q | output | VDDD | the range that window ran on |
+| WIN | output | VDDD | high for one tick at each window edge |
+| OVF | output | VDDD | that window overflowed (see "Overload") |
+| VDDA, VSSA | supply | 3.0 to 3.6 V, 0 V | analog supply and ground; every NMOS body on VSSA |
+| VDDD, VSSD | supply | 1.08 to 1.32 V, 0 V | logic supply and ground |
+
+## Operating conditions
+
+| condition | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| devices | typical | slow | fast |
+| VDDA | 3.3 V | 3.0 V | 3.6 V |
+| VDDD | 1.2 V | 1.08 V | 1.32 V |
+| temperature | 27 C | -40 C | 85 C |
+| resistors, capacitors, bipolars | typical | worst-case speed (wcs) | best-case speed (bcs) |
+
+At every corner: VREF 1.0 V, IBIAS 10 uA, CLK 10 MHz with 1 ns edges, the window 200 clocks. The
+chamber of the benches is a current source with 100 pF and 1 Tohm in parallel from IN to ground.
+Every bench feeds the channel as a board would (supplies through regulator, decoupling, bond wire
+and route; VREF from a reference IC through its decoupling; IBIAS from a 50 Mohm source; the
+logic pins from small drivers): doc/interfaces.md, "Bench sources". Thresholds from the bias cell:
+VTH = VREF + (VDDA - VREF)/3 (1.67, 1.77 and 1.87 V at 3.0, 3.3 and 3.6 V) and
+VOVR = VREF + 0.68 (VDDA - VREF) (2.36, 2.56 and 2.77 V).
+
+## Sources of the figures
+
+Each row of the tables names the source of its figures:
+
+- **extracted**: transistor level, with the charge injector drawn (`layout/injector.tcl`) and
+  extracted, capacitance only (Magic's extraction, no resistance), and every other leaf (ota,
+  comparator, vref_buf, bias, swdrv) from its xschem schematic, with the wire-load estimates of
+  `spice/addcfc_wires.spice` outside the injector. This is every bench that holds the injector:
+  the channel benches (conv, step, power, leakage, negative, overload, range_change, power_up), the
+  ratio, dynamic and loop benches, and swdrv_t (the drives with the injector as their load). The
+  sign-off tool's own values.csv labels such a run "schematic", since some of its cells are.
+- **schematic**: a block bench that holds no injector (ota_step, vrefbuf_ac, cmp_t, ota_start,
+  and offset, which holds the OTA and C_f alone), every leaf from its schematic.
+- **model**: the real-number model (`model/addcfc_model.sv`, doc/model.md) around the product
+  controller.
+- **routed netlist**: the controller after the sg13g2_stdcell flow.
+- **RTL**: the controller's self-checking RTL bench.
+
+No leaf but the injector is drawn, so no figure is from a fully extracted channel.
+
+## Electrical characteristics
+
+<!-- BEGIN GENERATED by doc/datasheet.tcl (make datasheet): do not edit by hand, rerun the target -->
+
+Generated by `make datasheet` (doc/datasheet.tcl, tree ec6f430) from the values of:
+
+- run A: sign-off run of commit 056525e (33 rows)
+
+Rows, limits and corners: signoff/addcfc.toml and signoff/addcfc.limits.toml; open items:
+signoff/pending. min and max span every corner, sample and condition the row is run at; typ is
+the value at tt (the mean of the tt samples for a mismatch row), blank where the row does not run
+at plain tt. Source: what the figure simulated (section "Sources").
+
+### Normal operation: conversion
+
+| parameter | conditions | min | typ | max | unit | limit | bench | source | status | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| conversion error at 20 nA, low range, 20 us window, gain calibrated at 100 nA | tt, ss_cold, ff_hot | 0.002875 | 0.002875 | 0.01735 | % | +-1 | conv_low | extracted | met | A |
+| conversion error at 250 nA, low range, 20 us window, gain calibrated at 100 nA | tt, ss_cold, ff_hot | -0.04104 | -0.03999 | -0.03411 | % | +-1 | conv_low | extracted | met | A |
+| conversion error at 250 nA, low range, typical | tt | -0.03999 | -0.03999 | -0.03999 | % | +-1 | conv_low | extracted | met | A |
+| conversion error at 1 uA, high range, 20 us window, gain calibrated at 3 uA | tt, ss_cold, ff_hot | 0.03489 | 0.05989 | 0.08688 | % | +-1 | conv_high | extracted | met | A |
+| the whole channel converts 1 uA at typical, high range, gain calibrated at 3 uA | tt | 0.05989 | 0.05989 | 0.05989 | % | +-1 | conv_high | extracted | met | A |
+| conversion error at 9 uA, high range, 20 us window, gain calibrated at 3 uA | tt, ss_cold, ff_hot | -0.2286 | -0.1859 | -0.1501 | % | +-1 | conv_high | extracted | met | A |
+| whole channel, input step from 1 uA to 9 uA: count against the expected value | tt, ss_cold, ff_hot | -0.327 | -0.2737 | -0.2197 | % | +-1 | step | extracted | met | A |
+| charge per injection at 9 uA against that at 1 uA, high range, extracted | tt, ss_cold, ff_hot | 0.2031 | 0.244 | 0.2936 | % | +-0.5 | dynamic | extracted | met | A |
+| high-range over low-range charge per injection, extracted, untrimmed | tt, ss_cold, ff_hot; 30 mismatch samples | 31.88 | 31.97 | 32.04 |  | 31.68 to 32.32 | ratio | extracted | met | A |
+| OVF of the 300 nA window, low range (design review R4) | tt, ss_cold, ff_hot | 0 | 0 | 0 |  | <= 0 | conv_low | extracted | met | A |
+| low-range integral nonlinearity from 1 nA to 300 nA, model, of reading | tt | not measured |  |  | % | <= 0.5 | model_sweep | model | not measured (stretch) |  |
+| model minus transistors, conversion error at 1 uA, high range | tt, ss_cold, ff_hot | not measured |  |  | % | +-0.3 | agree | model and extracted | not measured (open: pending) |  |
+
+### Normal operation: integrator, loop and input
+
+| parameter | conditions | min | typ | max | unit | limit | bench | source | status | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| integrator input offset, untrimmed: \|mean\| + 3 sigma over mismatch at typical | tt; 100 mismatch samples (min, max: mean -+ 3 sigma; typ: mean) | -1.505 | 0.001784 | 1.509 | mV | +-6 | offset | schematic | met | A |
+| integrator loop phase margin, 100 pF at the input, low range | tt, ss_cold, ff_hot | 80.51 | 81.1 | 81.49 | deg | >= 60 | loop | extracted | met | A |
+| integrator loop phase margin, 100 pF at the input, high range | tt, ss_cold, ff_hot | 81.21 | 81.65 | 81.93 | deg | >= 60 | loop | extracted | met | A |
+| integrator loop phase margin, low range, typical at 3.0/3.6 V and -40/85 C | tt, each at -40/85 C and 3.0/3.6 V | 80.45 |  | 81.5 | deg | >= 60 | loop | extracted | met | A |
+| integrator loop phase margin, high range, typical at 3.0/3.6 V and -40/85 C | tt, each at -40/85 C and 3.0/3.6 V | 81.03 |  | 82.04 | deg | >= 60 | loop | extracted | met | A |
+| what a high-range transfer leaves on IN at the end of phi2, 0.3 pF reader on VINT | tt, ss_cold, ff_hot | 0.0053 | 0.1509 | 0.3922 | mV | +-1.5 | ota_step | schematic | met | A |
+| input-node leakage at zero input, the chamber's 1 Tohm left out | ff_hot | 0.1019 |  | 0.1019 | pA | +-20 | leakage | extracted | met | A |
+| input-node leakage at zero input, the chamber's 1 Tohm left out | tt | -0.004527 | -0.004527 | -0.004527 | pA | +-1 | leakage | extracted | met (stretch) | A |
+
+### Normal operation: supply
+
+| parameter | conditions | min | typ | max | unit | limit | bench | source | status | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| power of the transistor channel, converting | tt | 2.177 | 2.177 | 2.177 | mW | <= 2.5 | power | extracted | met | A |
+
+### Normal operation: blocks in the channel
+
+| parameter | conditions | min | typ | max | unit | limit | bench | source | status | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| phase margin of the VREFB follower with 5 pF on its output | tt, ss_cold, ff_hot | 65.27 | 72.39 | 74.29 | deg | >= 60 | vrefbuf_ac | schematic | met | A |
+| phase margin of the VREFB follower with its isolation, the array's decoupling and 0 to 4.5 pF of idle array | tt, ss_cold, ff_hot | 65.79 | 75.52 | 87.31 | deg | >= 60 | vrefbuf_ac | schematic | met | A |
+| loop comparator hysteresis, every one of 30 mismatch samples | tt; 30 mismatch samples | 5.502 | 5.679 | 5.875 | mV | 3 to 8 | cmp_t | schematic | met | A |
+| overload detector hysteresis, every one of 30 mismatch samples | tt; 30 mismatch samples | 5.334 | 5.578 | 5.791 | mV | 3 to 8 | cmp_t | schematic | met | A |
+| loop comparator delay, +-10 mV steps about its trip points' middle | ss_cold, ff_hot, each at -40/85 C | 7.816 |  | 11.11 | ns | <= 20 | cmp_t | schematic | met | A |
+| overload detector delay, +-10 mV steps about its trip points' middle | ss_cold, ff_hot, each at -40/85 C | 7.733 |  | 11.03 | ns | <= 20 | cmp_t | schematic | met | A |
+| swdrv: B gate drive off before A, shortest of both phases (budget 2 ns) | ss_cold, ff_hot, each at -40/85 C | 2.568 |  | 3.765 | ns | >= 2 | swdrv_t | extracted | met | A |
+| swdrv: B gate drive off before A, longest of both phases (budget 5 ns) | ss_cold, ff_hot, each at -40/85 C | 2.576 |  | 3.796 | ns | <= 5 | swdrv_t | extracted | met | A |
+
+### Overload
+
+| parameter | conditions | min | typ | max | unit | limit | bench | source | status | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| windows read more than 1% wrong with OVF clear, after a partial-window overload | tt | 0 | 0 | 0 |  | <= 0 | overload | extracted | met | A |
+| OVF of the first clean window after the overload | tt | 0 | 0 | 0 |  | <= 0 | overload | extracted | met | A |
+
+### Negative input
+
+| parameter | conditions | min | typ | max | unit | limit | bench | source | status | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| transfers counted while the input is -100 nA | tt | 0 | 0 | 0 |  | <= 0 | negative | extracted | met | A |
+| reading of a 250 nA window after 60 us at -100 nA | tt | -0.004177 | -0.004177 | -0.004177 | % | +-1 | negative | extracted | met | A |
+
+### Range change
+
+| parameter | conditions | min | typ | max | unit | limit | bench | source | status | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| windows from a low-to-high range change to the first reading within 1% | tt | not measured |  |  | windows | <= 1 | range_change | extracted | not measured |  |
+| windows from a high-to-low range change to the first reading within 1% | tt | not measured |  |  | windows | <= 1 | range_change | extracted | not measured |  |
+| windows whose latched RANGE_Q is not the range they ran on | tt | not measured |  |  |  | <= 0 | range_change | extracted | not measured |  |
+| transfers on the idle array across two range changes | tt | not measured |  |  |  | <= 0 | range_change | extracted | not measured |  |
+
+### Start-up
+
+| parameter | conditions | min | typ | max | unit | limit | bench | source | status | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| error of the first window after balance, power-up from nothing, 1 uA, high range | tt | not measured |  |  | % | +-1 | power_up | extracted | not measured |  |
+| OTA supply current after a supply ramp from zero, over that of its operating point | tt, ss_cold, ff_hot | 1 | 1 | 1 |  | 0.9 to 1.1 | ota_start | schematic | met | A |
+
+### Controller
+
+| parameter | conditions | min | typ | max | unit | limit | bench | source | status | run |
+|---|---|---|---|---|---|---|---|---|---|---|
+| failed checks of the controller's self-checking bench | tt | 0 | 0 | 0 |  | <= 0 | rtl | RTL | met | A |
+| DRC violations of the controller after detailed routing, sg13g2_stdcell | tt | not measured |  |  |  | <= 0 | flow | routed netlist | not measured (open: pending) |  |
+| worst setup or hold slack of the routed controller, slow library, 5% derate | tt | not measured |  |  | ns | >= 0 | flow | routed netlist | not measured (open: pending) |  |
+| worst setup or hold slack of the routed controller, fast library, 5% derate | tt | not measured |  |  | ns | >= 0 | flow | routed netlist | not measured (open: pending) |  |
+
+<!-- END GENERATED -->
+
+## Normal operation
+
+The loop keeps IN at VREF and the charge balance holds over each window: the chamber's charge
+equals N Q_ref plus the residue's share. Between transfers VINT ramps up at I/C_f; a transfer
+steps it down by dV_step. On the high range at 9 uA a transfer follows about every 0.44 us and
+VINT's overshoot above VTH comes from the loop's latency (comparator, level shift, synchroniser,
+one tick and the phase gap: at most 235 ns, 0.53 V at 9 uA, by the architecture's budget).
+
+![VINT, VREFB, VTH and CMP at 9 uA, high range, ss_cold](wave_9u_ss_cold.png)
+
+The plot above (`make wave`, then `make plots`; the run that made it is named on the plot) shows
+four high-range transfers at 9 uA at ss_cold (2 to 4 us of a 4 us run started settled), the slowest corner: VINT's sawtooth between about
+1.16 V and 2.06 V; VREFB, which dips when the array's A plates (phi2) or B plates (phi1) are
+connected to it and recovers before the phase ends; VTH, the comparator's threshold, which a
+filtered divider holds within about 1 mV; and CMP, the loop comparator's output, with one rising
+edge per transfer and no false trip (R2). Figures of that run (`signoff sim signoff/addcfc.toml
+wave --corner ss_cold` on tree ec6f430, 2 to 4 us): 4 transfers, VINT from 1.164 to 2.061 V,
+VREFB's deepest dip 233 mV below its level 10 ns before phi2, VTH's ripple 1.12 mV, no comparator
+edge beyond the transfers.
+
+![Transfer curve, both ranges](transfer_curve.png)
+
+![Error of reading against current, both ranges](error_vs_current.png)
+
+The transfer curve and the error against current (`make plots`): lines are the model's decade
+sweeps at the three corners (doc/model_sweep_tt.md, _ss_cold.md, _ff_hot.md, each read against
+its range's one-point calibration), points the transistor figures of the conversion rows (20 nA
+and 250 nA low, 1 uA and 9 uA high) at each corner. The sweep records state their parameter set:
+while they run on design values, not on parameters fitted to the transistors, the lines show the
+model's mechanisms (leakage and the chamber's 1 Tohm at the bottom of the low range, the ramp
+offset's share of Q_ref at the top of the high range), not a prediction of the transistor figures.
+
+**A window that holds a current change.** The OTA sources the ramp current C_f dV_INT/dt through
+its own g_m, so IN sits below VREF by the ramp offset I (1 + C_L/C_f)/g_m (C_L = 0.4 pF on VINT,
+g_m about 3.5 mS at tt). When the chamber's current changes by dI, IN moves by
+dI (1 + C_L/C_f)/g_m, and the chamber's own capacitance C_ch takes up or gives back
+C_ch dI (1 + C_L/C_f)/g_m: charge that the chamber drew but the loop does not see. For a step of
+0.26 uA with C_ch = 100 pF that is about 8 fC, almost 1% of the 1 pC that a 50 nA window
+holds (0.4 nA on a 20 us window). A window that holds a step up reads low by that charge; it is
+returned, with the opposite sign, in the window that holds the step back down, so a sum over
+windows is exact. The benches keep their current changes at a window's middle with a transition
+window around them, or at the edge of windows whose change is small, so that each measured window
+starts and ends with IN settled; the step row (1 uA to 9 uA) counts over the windows after the
+step against the charge drawn.
+
+## Overload
+
+The loop balances up to full scale (one transfer every 7-tick cycle: 11.4 uA on the high range at
+tt). Beyond it VINT climbs above VOVR, where the overload detector (a second instance of the
+comparator cell) trips. OVF is set for a window in which no decision slot was idle (the loop could
+not keep up), COUNT saturated, or the overload detector was high at any tick. Near full scale the
+loop runs long bursts without overflow; OVF stays clear there (row "OVF of the 300 nA window",
+84% to 93% of the low range's full scale, R4). The overload bench (high range, tt) puts 20 uA on
+a 1 uA input for 18 us of a window: every window that reads more than 1% wrong must have OVF set,
+and the first clean window after the overload reads right with OVF clear. A reading with OVF set
+is not a measurement: the monitor discards it.
+
+## Negative input
+
+The injector only adds charge, so a net current into IN (a reversed or leaky chamber) cannot be
+balanced: VINT runs down to its bottom rail, and IN then leaves the virtual ground. VINT below
+VTH - 1.1 V means a negative input or a start-up. No transfer is counted while the input is
+negative (the comparator does not trip), and once the current returns the loop brings VINT back up
+without a reset. The negative bench (low range, tt) holds -100 nA for 60 us, then 250 nA: the rows
+count the transfers during the negative input (none allowed) and read the 250 nA window after the
+recovery (within 1%, R12).
+
+## Range change
+
+RANGE is synchronised and takes effect at the next window edge: the window that was running
+finishes on its range, RANGE_Q names the range each window ran on, the routing of phases to the
+arrays changes only at a tick where phi2 is low, and the idle range's array sits in phi1 (it never
+transfers). A transfer under way finishes on the array it started on and counts in its window.
+The first window on the new range reads with that range's calibration. The range_change bench
+(tt) changes low to high and back at 100 nA, each in the middle of a window: its rows count the
+windows from each change to the first reading within 1% (1 = the first window on the new range),
+the windows whose RANGE_Q is wrong, and the transfers on the idle array.
+
+## Start-up
+
+There is no start-up sequence to follow: after the supplies, VREF and IBIAS are up and RST_N is
+released, the loop first puts back the charge that the chamber's capacitance needs to reach VREF
+(some 100 pF x 1 V), with back-to-back transfers, then balances. Windows before balance read the
+recharge, not the input: the monitor discards the windows until one opens after balance (a window
+with no idle slot has OVF set). The power_up bench (high range, 1 uA, tt) powers the board up from
+nothing (rails, VREF and IBIAS ramp from 0 over 5 us, no initial conditions) and reads the first
+window that opens after balance; the same run on the low range (some 600 transfers before balance)
+is the bench power_up_low, run outside CI (`signoff sim signoff/addcfc.toml power_up_low --corner
+tt`). The OTA starts from a supply ramp at every corner (row ota_startup: the OTA's current after
+the ramp over that of its operating point).
+
+## Layout
+
+![The injector's layout](injector_layout.png)
+
+The charge injector is the one drawn leaf (`layout/injector.tcl`, Magic with the kit's device
+generators; picture by `doc/injector_layout.py`, `make doc/injector_layout.png`): 33 unit cells of
+one 125 fF cap_cmim and its four switches, the low-range unit at the centre and the 32 high-range
+units about it, dummies around. Its own checks (DRC, LVS, its charge ratio) are
+`signoff/injector.toml`.
+
+## What is not here yet
+
+- The controller has not been through the sg13g2_stdcell flow: its rows (routed, slack at the slow
+  and fast libraries) are not measured, and its power (budget 0.05 mW) is not in the power row,
+  which holds the transistors alone.
+- The model against the transistors (row model_agreement) and the model's INL (inl_low_model) wait
+  for the model's fitted parameters; the model sweeps shown above run on design values.
+- Rows that a run did not measure are printed as not measured in the tables, with their status.
+
+## Making this page
+
+    make datasheet VALUES=build/signoff/addcfc/spec/values.csv RUN="sign-off run of COMMIT"
+    make wave                               # the wave bench at ss_cold, about a minute
+    make plots VALUES=... RUN="..." WAVE_RUN="signoff sim of bench wave at ss_cold, tree COMMIT"
+
+`make datasheet` rewrites the tables between the markers from the values (doc/datasheet.tcl; a
+second run's values, VALUES2 and RUN2, replace the first's for the rows they hold). `make plots`
+installs gnuplot when it is missing (`make plot-tool`) and draws transfer_curve.png,
+error_vs_current.png and wave_9u_ss_cold.png (doc/plots.tcl).
