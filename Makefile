@@ -153,12 +153,14 @@ build/xschem build/rtl build/layout build/model:
 	mkdir -p $@
 
 # The Tcl library's tests: measurements on synthetic tables made by their committed generator,
-# the bench runner on bad input, and the layout script without its kit.
+# the bench runner on bad input, the layout script without its kit, and the datasheet's readers
+# and generators on synthetic values (tests/tcl/doc.test).
 tcl-test:
 	tclsh tests/tcl/cfc.test
 	tclsh tests/tcl/bench.test
 	tclsh tests/tcl/layout.test
 	tclsh tests/tcl/model.test
+	tclsh tests/tcl/doc.test
 
 # The channel converts 1 uA at typical and prints the reading (about 6 minutes).
 demo: netlist rtl layout

@@ -89,7 +89,7 @@ proc cfcdoc::toml {path {tag ""}} {
             append pending " " $l
             if {[catch {toml_value $pending} r]} {
                 if {[string match "*unterminated array*" $r]} continue
-                fail "$path line $n: $r"
+                fail "$path line $n: [string map {"cfcdoc: " ""} $r]"
             }
             lassign $r v rest
             lappend out [list $sect $pkey $v]
@@ -108,7 +108,7 @@ proc cfcdoc::toml {path {tag ""}} {
         }
         if {[catch {toml_value $vtext} r]} {
             if {[string match "*unterminated array*" $r]} { set pending $vtext; set pkey $key; continue }
-            fail "$path line $n: $r"
+            fail "$path line $n: [string map {"cfcdoc: " ""} $r]"
         }
         lassign $r v rest
         set rest [string trim $rest]
@@ -244,7 +244,7 @@ proc cfcdoc::values {path} {
     foreach line [lrange $lines 1 end] {
         incr n
         set line [string trimright $line "\r"]
-        if {[catch {csv_fields $line} f]} { fail "$path line $n: $f" }
+        if {[catch {csv_fields $line} f]} { fail "$path line $n: [string map {"cfcdoc: " ""} $f]" }
         if {[llength $f] != 5} { fail "$path line $n: [llength $f] fields where the header has 5: $line" }
         lassign $f row where value unit netlist
         if {$row eq "" || $where eq ""} { fail "$path line $n: no row or no place: $line" }
@@ -303,7 +303,7 @@ proc cfcdoc::sweep_record {path} {
         set f [lmap x [lrange [split $line |] 1 end-1] {string trim $x}]
         if {[llength $f] != 8} { fail "$path line $n: [llength $f] cells where the sweep table has 8" }
         lassign $f cur win nn res rd err ovf miss
-        if {[catch {list [si $cur] [si $rd]} ir]} { fail "$path line $n: $ir" }
+        if {[catch {list [si $cur] [si $rd]} ir]} { fail "$path line $n: [string map {"cfcdoc: " ""} $ir]" }
         if {![string is double -strict $err]} { fail "$path line $n: error '$err' is not a number" }
         dict lappend out $sect [list {*}$ir [expr {double($err)}]]
     }
