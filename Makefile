@@ -138,8 +138,8 @@ plot-tool:
 	  $$sudo apt-get update -q && $$sudo apt-get install -y -q --no-install-recommends gnuplot-nox \
 	    || { echo "plot-tool: could not install gnuplot-nox" >&2; exit 1; }; \
 	fi
-	@gnuplot -e "set terminal pngcairo" </dev/null \
-	  || { echo "plot-tool: this gnuplot has no pngcairo terminal" >&2; exit 1; }
+	@out=$$(gnuplot -e "set terminal pngcairo" 2>&1 </dev/null) && [[ -z "$$out" ]] \
+	  || { echo "plot-tool: this gnuplot has no pngcairo terminal: $$out" >&2; exit 1; }
 
 # The datasheet's plots (doc/plots.tcl): transfer curve and error against current (the model's
 # sweep records and the transistor points of VALUES), and the wave run at ss_cold.

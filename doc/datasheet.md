@@ -23,9 +23,9 @@ the selected range, which puts a reference charge Q_ref into IN and steps VINT d
 | low | 0 | 1 unit of 125 fF | 125 fC | about 31 mV | 357 / 393 / 321 nA |
 | high | 1 | 32 units of 125 fF | 4 pC | about 1 V | 11.4 / 12.6 / 10.3 uA |
 
-The specified span is 20 nA to 9 uA: the low range covers 20 nA to 300 nA (it converts from
-10 pA, but below 1 nA its error is set by leakage), the high range 1 uA to 9 uA (it converts from
-10 nA to 10 uA). Full scale is one transfer every 7-tick cycle (350 ns); the figures are the
+The specified span is 20 nA to 9 uA: the low range serves it up to 300 nA (it converts from
+10 pA, but below 1 nA its error is set by leakage), the high range above (it converts from 10 nA
+to 10 uA); the rows hold the low range at 20 nA and 250 nA and the high range at 1 uA and 9 uA. Full scale is one transfer every 7-tick cycle (350 ns); the figures are the
 architecture's, from Q_ref at each corner's capacitor value.
 
 The controller (synthesisable SystemVerilog, `rtl/addcfc_ctrl.sv`) counts the transfers in
@@ -81,7 +81,7 @@ From `spice/addcfc.spice` (subcircuit `addcfc`, ports in this order) and doc/int
 At every corner: VREF 1.0 V, IBIAS 10 uA, CLK 10 MHz with 1 ns edges, the window 200 clocks. The
 chamber of the benches is a current source with 100 pF and 1 Tohm in parallel from IN to ground.
 Every bench feeds the channel as a board would (supplies through regulator, decoupling, bond wire
-and route; VREF from a reference IC through its decoupling; IBIAS from a 50 Mohm source; the
+and route; VREF from a reference IC through its decoupling; IBIAS from a 10 uA source with 50 Mohm across it; the
 logic pins from small drivers): doc/interfaces.md, "Bench sources". Thresholds from the bias cell:
 VTH = VREF + (VDDA - VREF)/3 (1.67, 1.77 and 1.87 V at 3.0, 3.3 and 3.6 V) and
 VOVR = VREF + 0.68 (VDDA - VREF) (2.36, 2.56 and 2.77 V).
@@ -213,15 +213,16 @@ at plain tt. Source: what the figure simulated (section "Sources of the figures"
 
 The loop keeps IN at VREF and the charge balance holds over each window: the chamber's charge
 equals N Q_ref plus the residue's share. Between transfers VINT ramps up at I/C_f; a transfer
-steps it down by dV_step. On the high range at 9 uA a transfer follows about every 0.44 us and
-VINT's overshoot above VTH comes from the loop's latency (comparator, level shift, synchroniser,
-one tick and the phase gap: at most 235 ns, 0.53 V at 9 uA, by the architecture's budget).
+steps it down by dV_step. On the high range at 9 uA a transfer follows every 0.44 to 0.5 us (Q_ref
+is 4 pC times the corner's capacitor value), and VINT's overshoot above VTH comes from the loop's
+latency (comparator, level shift, synchroniser, one tick and the phase gap: at most 235 ns, 0.53 V
+at 9 uA, by the architecture's budget).
 
 ![VINT, VREFB, VTH and CMP at 9 uA, high range, ss_cold](wave_9u_ss_cold.png)
 
 The plot above (`make wave`, then `make plots`; the run that made it is named on the plot) shows
-four high-range transfers at 9 uA at ss_cold (2 to 4 us of a 4 us run started settled), the slowest corner: VINT's sawtooth between about
-1.16 V and 2.06 V; VREFB, which dips when the array's A plates (phi2) or B plates (phi1) are
+four high-range transfers at 9 uA at ss_cold, the slowest corner (2 to 4 us of a 4 us run that
+starts settled): VINT's sawtooth between about 1.16 V and 2.06 V; VREFB, which dips when the array's A plates (phi2) or B plates (phi1) are
 connected to it and recovers before the phase ends; VTH, the comparator's threshold, which a
 filtered divider holds within about 1 mV; and CMP, the loop comparator's output, with one rising
 edge per transfer and no false trip (R2). Figures of that run (`signoff sim signoff/addcfc.toml
