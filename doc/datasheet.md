@@ -222,13 +222,16 @@ at 9 uA, by the architecture's budget).
 
 The plot above (`make wave`, then `make plots`; the run that made it is named on the plot) shows
 four high-range transfers at 9 uA at ss_cold, the slowest corner (2 to 4 us of a 4 us run that
-starts settled): VINT's sawtooth between about 1.16 V and 2.06 V; VREFB, which dips when the array's A plates (phi2) or B plates (phi1) are
-connected to it and recovers before the phase ends; VTH, the comparator's threshold, which a
+starts settled): VINT's sawtooth between about 1.16 V and 2.06 V; VREFB, which dips when the
+array's A plates (phi2) or B plates (phi1) are connected to it and recovers well before the phase
+ends; VTH, the comparator's threshold, which a
 filtered divider holds within about 1 mV; and CMP, the loop comparator's output, with one rising
 edge per transfer and no false trip (R2). Figures of that run (`signoff sim signoff/addcfc.toml
-wave --corner ss_cold` on tree ec6f430, 2 to 4 us): 4 transfers, VINT from 1.164 to 2.061 V,
-VREFB's deepest dip 233 mV below its level 10 ns before phi2, VTH's ripple 1.12 mV, no comparator
-edge beyond the transfers.
+wave --corner ss_cold` on tree 4041529, 2 to 4 us): 4 transfers; VINT from 1.164 to 2.061 V;
+VREFB's deepest dip 244 mV below its quiet level (10 ns before phi2), 0.22 mV from it 100 ns into
+phi2 (the architecture's budget: 0.5 mV), 0.24 mV from it 10 ns before phi2 ends and 0.24 mV 10 ns
+before phi1 ends (at the switches' own gate edges VREFB kicks by a few mV for a few ns, left out of
+these figures); VTH's ripple 1.12 mV; no comparator edge beyond the transfers.
 
 ![Transfer curve, both ranges](transfer_curve.png)
 
