@@ -16,6 +16,8 @@
 #                             over the specified span (20 nA to 9 uA)
 #   doc/wave_9u_ss_cold.png   VINT, VREFB, VTH and the comparator's output around high-range
 #                             transfers at 9 uA, ss_cold, from 2 to 4 us of the wave run
+# and the wave run's figures, the plot's caption, into the block of doc/datasheet.md between
+# "<!-- BEGIN GENERATED wave" and "<!-- END GENERATED wave -->".
 # Its data files go to build/plots/. Any missing or garbled input (a values.csv without one of
 # the four rows at a corner, a sweep record without its tables, a wave table without its columns,
 # a wave run that failed) stops it with a message before any PNG is written.
@@ -190,7 +192,8 @@ if {[catch {
     set log [file join $wdir command.log]
     if {![file readable $log]} { cfcdoc::fail "no command.log in $wdir: the wave bench has not run there" }
     set figs [cfc::figures $log]
-    foreach k {transfers vrefb_dip_mv vth_ripple_mv cmp_extra runtime_s} {
+    foreach k {transfers vint_min_v vint_max_v vrefb_dip_mv vrefb_100ns_mv vrefb_phi2_end_mv
+               vrefb_phi1_end_mv vth_ripple_mv cmp_extra runtime_s} {
         if {![dict exists $figs $k]} { cfcdoc::fail "$log has no figure $k: the wave run did not finish" }
     }
     if {[string first ss_cold [file normalize $wdir]] < 0} { cfcdoc::fail "$wdir is not a run at ss_cold" }
@@ -231,3 +234,25 @@ gnuplot [join [list \
     "plot '$wdat' using 1:5 with lines lw 1.5 lc rgb 'black'" \
     "unset multiplot" \
 ] "\n"] $png
+
+# ---- the wave run's figures, the plot's caption in doc/datasheet.md ---------------------------------
+proc fig {k fmt} { format $fmt [dict get $::figs $k] }
+set block [join [list \
+    "<!-- BEGIN GENERATED wave by doc/plots.tcl (make plots): do not edit by hand, rerun the target -->" \
+    "Figures of the run that drew the plot, generated with it by `make plots`: $wrun" \
+    "(bench wave, ss_cold, from 2 to 4 us)." \
+    "" \
+    "| figure | value |" \
+    "|---|---|" \
+    "| high-range transfers | $n |" \
+    "| VINT, lowest and highest | [fig vint_min_v %.3f] V, [fig vint_max_v %.3f] V |" \
+    "| VREFB's deepest dip below its quiet level (10 ns before phi2) | [fig vrefb_dip_mv %.0f] mV |" \
+    "| VREFB from its quiet level 100 ns into phi2 (the architecture's budget: 0.5 mV) | [fig vrefb_100ns_mv %.2f] mV |" \
+    "| VREFB from its quiet level 10 ns before phi2 ends, and before phi1 ends | [fig vrefb_phi2_end_mv %.2f] mV, [fig vrefb_phi1_end_mv %.2f] mV |" \
+    "| VTH's ripple | [fig vth_ripple_mv %.2f] mV |" \
+    "| comparator rising edges beyond the transfers | [fig cmp_extra %.0f] |" \
+    "| the run's time | [fig runtime_s %.0f] s |" \
+    "<!-- END GENERATED wave -->" \
+] "\n"]
+if {[catch {cfcdoc::splice [file join $root doc datasheet.md] wave $block} msg]} { fail $msg }
+puts "plots: wrote the wave run's figures into doc/datasheet.md"

@@ -7,6 +7,7 @@
 #   cfcdoc::where WHERE CORNERS a values.csv 'where' field taken apart
 #   cfcdoc::sweep_record PATH   a model sweep record (doc/model_sweep_CORNER.md, tcl/sweep.tcl)
 #   cfcdoc::source CONFIG BENCH the source mark of a bench's figures
+#   cfcdoc::splice PATH NAME TEXT  a generated block of a document replaced
 #
 # Every reader refuses what it cannot parse, naming the file and line: a missing file, a line of
 # no known form, a value that is not a number. Nothing is guessed.
@@ -394,4 +395,28 @@ proc cfcdoc::source {cfg bench} {
         return schematic
     }
     return schematic
+}
+
+# ---- generated blocks ------------------------------------------------------------------------
+
+# splice PATH NAME TEXT: replaces the block of PATH from its line "<!-- BEGIN GENERATED NAME ..."
+# to its line "<!-- END GENERATED NAME -->", markers included, by TEXT (which holds both markers).
+# A document without both markers, in order and once each, is refused and left as it was.
+proc cfcdoc::splice {path name text} {
+    set doc [slurp $path]
+    set bm "<!-- BEGIN GENERATED $name"
+    set em "<!-- END GENERATED $name -->"
+    set b [string first $bm $doc]
+    set e [string first $em $doc]
+    if {$b < 0 || $e < $b} { fail "$path has no markers '$bm ...' and '$em' in order" }
+    if {[string first $bm $doc $b+1] >= 0 || [string first $em $doc $e+1] >= 0} {
+        fail "$path has the markers of block '$name' more than once"
+    }
+    if {![string match "$bm*$em" $text]} { fail "the new block '$name' does not hold its own markers" }
+    set e [expr {$e + [string length $em]}]
+    set tmp $path.tmp
+    set f [open $tmp w]
+    puts -nonewline $f "[string range $doc 0 $b-1]$text[string range $doc $e end]"
+    close $f
+    file rename -force $tmp $path
 }
