@@ -306,9 +306,11 @@ the windows whose RANGE_Q is wrong, and the transfers on the idle array.
 
 There is no start-up sequence to follow: after the supplies, VREF and IBIAS are up and RST_N is
 released, the loop first puts back the charge that the chamber's capacitance needs to reach VREF
-(some 100 pF x 1 V), with back-to-back transfers, then balances. Windows before balance read the
-recharge, not the input: the monitor discards the windows until one opens after balance (a window
-with no idle slot has OVF set). The power_up bench (high range, 1 uA, tt) powers the board up from
+(some 100 pF x 1 V), with back-to-back transfers, then balances. Windows that hold any of the
+recharge read it, not the input, and the monitor discards them: a window of back-to-back transfers
+has no idle slot, which sets OVF, but the window in which balance is reached has idle slots and
+OVF clear, so the monitor also drops the window after the last one with OVF set (or the first
+window after RST_N's release, where the recharge ends within it). The power_up bench (high range, 1 uA, tt) powers the board up from
 nothing (rails, VREF and IBIAS ramp from 0 over 5 us, no initial conditions) and reads the first
 window that opens after balance; the same run on the low range (some 600 transfers before balance)
 is the bench power_up_low, run outside CI (`signoff sim signoff/addcfc.toml power_up_low --corner
