@@ -118,13 +118,18 @@ RUN      ?=
 WAVE_RUN ?=
 
 # The electrical-characteristics tables between the markers of doc/datasheet.md (doc/datasheet.tcl).
-# A second run's values (VALUES2, RUN2) replace the first's for the rows it holds.
+# Later runs' values (VALUES2 and RUN2, VALUES3 and RUN3: e.g. a `signoff sim` of one bench)
+# replace the earlier ones' for the rows they hold.
 VALUES2  ?=
 RUN2     ?=
+VALUES3  ?=
+RUN3     ?=
 datasheet:
 	@test -n "$(strip $(RUN))" || { echo "datasheet: RUN must name the run of $(VALUES), e.g. RUN=\"sign-off run of 056525e\"" >&2; exit 1; }
 	@test -z "$(strip $(VALUES2))" || test -n "$(strip $(RUN2))" || { echo "datasheet: RUN2 must name the run of $(VALUES2)" >&2; exit 1; }
-	tclsh doc/datasheet.tcl doc/datasheet.md $(VALUES) "$(RUN)" $(if $(strip $(VALUES2)),$(VALUES2) "$(RUN2)")
+	@test -z "$(strip $(VALUES3))" || test -n "$(strip $(RUN3))" || { echo "datasheet: RUN3 must name the run of $(VALUES3)" >&2; exit 1; }
+	tclsh doc/datasheet.tcl doc/datasheet.md $(VALUES) "$(RUN)" \
+	  $(if $(strip $(VALUES2)),$(VALUES2) "$(RUN2)") $(if $(strip $(VALUES3)),$(VALUES3) "$(RUN3)")
 
 # The waveform run the plot of VINT, VREFB, VTH and CMP reads (no row; about a minute).
 wave: netlist rtl layout

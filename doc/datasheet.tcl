@@ -211,7 +211,7 @@ foreach r $runs key $runkeys {
     lassign $r vpath rname
     set n 0
     dict for {row k} $rowrun { if {$k eq $key} { incr n } }
-    lappend out "- run $key: $rname ($n rows)"
+    lappend out "- run $key: $rname ($n row[expr {$n == 1 ? "" : "s"}])"
 }
 lappend out ""
 lappend out "Rows, limits and corners: signoff/addcfc.toml and signoff/addcfc.limits.toml; open items:"
