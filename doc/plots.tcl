@@ -113,6 +113,7 @@ set common [join [list \
     "set tmargin 5" \
     "set key below maxrows 3 width -2 font ',8'" \
     "set xlabel 'input current'" \
+    "set label 99 'drawn by doc/plots.tcl (make plots)' at screen 0.99,0.015 right font ',7' tc rgb 'gray40'" \
 ] "\n"]
 # model lines: index 2k is corner k's low range, 2k+1 its high range
 set styles {tt {lw 2 dt 1} ss_cold {lw 1.5 dt 2} ff_hot {lw 1.5 dt 4}}
@@ -220,7 +221,9 @@ gnuplot [join [list \
     "set format x ''" \
     "unset key" \
     "set ylabel 'VINT (V)'" \
+    "set label 99 'drawn by doc/plots.tcl (make plots)' at screen 0.99,0.015 right font ',7' tc rgb 'gray40'" \
     "plot '$wdat' using 1:2 with lines lw 1.5 lc rgb '#1f77b4'" \
+    "unset label 99" \
     "set ylabel 'VREFB (V)'" \
     "plot '$wdat' using 1:3 with lines lw 1.5 lc rgb '#d62728'" \
     "set ylabel 'VTH (mV)'" \
