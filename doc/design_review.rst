@@ -37,8 +37,10 @@ injector was drawn. Where a run has not been made, the row says so and why.
      - VTH taken from VREFB dips 0.6 V at each high-range edge; false comparator trips
      - critical
      - VTH and VOVR from a divider between VDDA and the VREF pin, 3 pF filters; no switch on it
-     - conv benches print ``vth_ripple_*_mv`` and ``cmp_extra_*``; vrefbuf_dip
-     - VTH ripple in the measured windows 0.10 to 0.16 mV (low range) and 1.14 to 1.40 mV (9 uA); ``cmp_extra`` 0 in eight of twelve windows, +1 at ss_cold 9 uA, -1 at ff_hot 1 uA and at ff_hot 250 nA (low): a comparator edge counted in the neighbouring window or a false trip, not resolved by these runs and held by no row; those windows read -0.150, +0.087 and -0.041 %; -12 at ff_hot 300 nA, where the transfers come every 7 to 8 ticks (91% of the low range's full scale) and CMP stays high across some of them (42 rising edges for 52 transfers in the run of 1d48c79, -11 there, read off that run's table), no false trip (the run of 70832eb had -12 there too, not reported then) (sign-off run of d006d59, extracted injector)
+     - conv benches print ``vth_ripple_*_mv`` and ``cmp_extra_*``; vrefbuf_dip; bench wave (no
+       row, ``make wave``): VINT, VREFB, VTH and CMP at 9 uA, ss_cold, plotted in
+       doc/wave_9u_ss_cold.png
+     - VTH ripple in the measured windows 0.10 to 0.16 mV (low range) and 1.14 to 1.40 mV (9 uA); ``cmp_extra`` 0 in eight of twelve windows, +1 at ss_cold 9 uA, -1 at ff_hot 1 uA and at ff_hot 250 nA (low): a comparator edge counted in the neighbouring window or a false trip, not resolved by these runs and held by no row; those windows read -0.150, +0.087 and -0.041 %; -12 at ff_hot 300 nA, where the transfers come every 7 to 8 ticks (91% of the low range's full scale) and CMP stays high across some of them (42 rising edges for 52 transfers in the run of 1d48c79, -11 there, read off that run's table), no false trip (the run of 70832eb had -12 there too, not reported then) (sign-off run of d006d59, extracted injector); wave at ss_cold: 4 transfers from 2 to 4 us, no comparator edge beyond them, VTH ripple 1.12 mV, VREFB 0.22 mV from its quiet level 100 ns into phi2 (budget 0.5 mV) after a 244 mV dip (signoff sim of bench wave at ss_cold, tree 4041529)
    * - R3
      - window edge 0 to 100 ns after phi2 falls, or inside phi2: VINT read unsettled
      - major
@@ -106,7 +108,8 @@ injector was drawn. Where a run has not been made, the row says so and why.
    * - R12
      - a net current into IN parks VINT at the bottom rail with no flag
      - major
-     - documented (datasheet, pending); a bench with -100 nA shows no false count and recovery
+     - documented in doc/datasheet.md, "Negative input"; a bench with -100 nA shows no false
+       count and recovery
      - negative bench (rows negative_no_false_count, negative_recovers, tt)
      - rows met at tt: 0 false counts, -0.004 % after recovery, first transfer 24.2 us after the input returned (sign-off run of d006d59, extracted injector)
    * - R13
@@ -144,8 +147,13 @@ injector was drawn. Where a run has not been made, the row says so and why.
      - range changes and power-up never run on transistors; every bench starts from ``.ic``
      - major
      - a range-change bench and a high-range power-up bench at tt; the low range's start-up once
-     - built with the model and flow work (next issue); pending ``range_change_run``
-     - not built
+     - benches range_change (rows range_change_lh_first, range_change_hl_first,
+       range_change_range_q, range_change_false) and power_up (row power_up_first_clean), tt;
+       power_up_low once outside CI (design notes, "Mode changes on transistors")
+     - rows met at tt: the first window on each new range reads within 1% (+0.209 % low to high,
+       -0.052 % high to low), RANGE_Q right at every edge, no transfer on the idle array;
+       power-up balanced 6.99 us after RST_N in 19 transfers, its first clean window +0.060 %
+       (signoff sim at tt, tree 2fe4bce, extracted injector)
    * - R16
      - the extracted injector with whole dummy units adds ~120 MOS to every run; CI grows
        towards 100 minutes
@@ -159,14 +167,22 @@ injector was drawn. Where a run has not been made, the row says so and why.
      - the power row's logic share and the gate-level reset test taken across benches
      - minor
      - the power bench computes the logic's share itself; the reset test runs in the flow bench
-     - built with the flow (next issue); pending ``logic_flow``
-     - not built: the power figure holds the transistors alone
+     - the flow bench's reset test on the routed netlist beside the RTL (rows
+       ``logic_reset_known``, ``logic_routed_matches_rtl``); ``flow/logic_power.sh`` inside the
+       power bench
+     - 0 unknown outputs, 0 mismatches (``signoff sim`` of the flow, 9be96f3); the power bench
+       prints 2.1772 mW analog and 0.0413 mW logic (synthesis, a transfer at every slot),
+       2.2185 mW in all (signoff sim at tt of ad68eef); the routed logic draws 55.9 uW, over its
+       50 uW budget (pending ``logic_power_budget``)
    * - R18
      - the stock flow maps the clock gate to a latch and an AND on the clock
      - minor
      - sg13g2_lgcp_1 instantiated under synthesis and allowed in the flow
-     - built with the flow (next issue)
-     - not built
+     - the flow bench's walk of the clock network (rows ``logic_icg_count``,
+       ``logic_clock_latches``, ``logic_clock_gates``); fault ``discrete_clock_gate.patch``
+     - 4 integrated clock gates, no latch or gate on a clock net, the 24 COUNT latches mapped to
+       sg13g2_dlhq_1 (``signoff sim`` of the flow, 9be96f3); the fault gave 0, 4 and 4 in a trial
+       run before signoff's fault check
    * - N1
      - the ratio bench's ``.meas integ`` of the sampled probe current read 0.1 to 0.5% high, by an
        amount that followed the time steps (31.97 to 32.35 for one circuit)
