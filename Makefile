@@ -9,7 +9,7 @@
 #   make demo      the channel converts 1 uA at typical and prints the reading
 #   make model     the real-number model around the controller (Icarus) into build/model/
 #   make sweep     the model's decade sweeps of both ranges at tt into doc/model_sweep_tt.md
-#   make sweep-corners  the same at ss_cold and ff_hot
+#   make sweep-corners  the same at ss_cold and ff_hot (both on fits of the same run)
 #   make test      the Tcl tests, then every check of each configuration in signoff/
 #   make wave      the datasheet's waveform run (bench wave at ss_cold, about a minute)
 #   make plots     the datasheet's plots into doc/ (gnuplot, installed by make plot-tool)
@@ -31,7 +31,7 @@ LEAVES   := ota comparator vref_buf injector bias swdrv
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl rtl-test layout flow logic-power tcl-test demo test clean model sweep \
-	sweep-corners wave plots plot-tool datasheet
+	sweep-corners sweep-design wave plots plot-tool datasheet
 all: netlist rtl layout model
 
 netlist: $(NETLISTS)
@@ -108,16 +108,22 @@ build/model/addcfc_model.vvp: $(MODEL_SRC) | build/model
 	iverilog -g2012 -Wall -Wno-timescale -o $@ -s addcfc_model_tb $(MODEL_SRC)
 
 # The model's decade sweeps (tcl/sweep.tcl): both ranges, the low from 10 pA to 300 nA and the
-# high from 10 nA to 10 uA, each point against a one-point calibration at 100 nA / 3 uA, with the
-# parameter set SWEEP_PARAMS (design values until the fits are merged). Writes the committed
-# record doc/model_sweep_CORNER.md, misses included.
-SWEEP_PARAMS ?= tests/cases/model_params_design.tcl
-sweep: model
-	tclsh tcl/sweep.tcl tt $(SWEEP_PARAMS) doc/model_sweep_tt.md
+# high from 10 nA to 10 uA, each point against a one-point calibration at 100 nA / 3 uA, on
+# parameters fitted in the same run from block runs of the leaves at that corner (bench sweep,
+# run with signoff sim). Copies the run's record doc/model_sweep_CORNER.md (misses included) and
+# its plot into doc/. sweep-design does the same on the design values of
+# tests/cases/model_params_design.tcl (no simulator run), into build/model/.
+SWEEP_RUN = build/signoff/addcfc.sim.sweep/spec/sweep
+sweep: netlist rtl layout model plot-tool
+	signoff sim signoff/addcfc.toml sweep --corner tt
+	cp $(SWEEP_RUN)/tt/model_sweep_tt.md $(SWEEP_RUN)/tt/model_sweep_tt.png doc/
 
-sweep-corners: model
-	tclsh tcl/sweep.tcl ss_cold $(SWEEP_PARAMS) doc/model_sweep_ss_cold.md
-	tclsh tcl/sweep.tcl ff_hot $(SWEEP_PARAMS) doc/model_sweep_ff_hot.md
+sweep-corners: netlist rtl layout model plot-tool
+	for c in ss_cold ff_hot; do signoff sim signoff/addcfc.toml sweep --corner $$c \
+	  && cp $(SWEEP_RUN)/$$c/model_sweep_$$c.md $(SWEEP_RUN)/$$c/model_sweep_$$c.png doc/ || exit 1; done
+
+sweep-design: model plot-tool
+	tclsh tcl/sweep.tcl tt tests/cases/model_params_design.tcl build/model/model_sweep_design_tt.md
 
 # ---- The datasheet (doc/datasheet.md) and its plots ----------------------------------------------
 # VALUES: a sign-off run's values.csv (build/signoff/addcfc/spec/values.csv after `make test` or
