@@ -796,8 +796,13 @@ Every other channel bench starts settled from `.ic` and holds its range; these t
   gate drives before the rails are good; the charge this moves onto IN is part of what the loop
   puts back. The check of a power-up run starts at RST_N's release, and the bench prints the
   overlap before it (overlap_before_reset_ns).
-- **Power-up, low range** (`tclsh benches/power_up.tcl low`, bench power_up_low, outside CI): see
-  below once run.
+- **Power-up, low range** (bench power_up_low, `tclsh benches/power_up.tcl low`, outside CI;
+  `signoff sim` at tt of the bench as committed in 222f27a, extracted injector): 100 nA, IN at
+  0.369 V at RST_N; balance 216.3 us after RST_N, after 617 back-to-back transfers (R15's
+  estimate: about 800 from 0 V); OVF set in windows 1 and 2, as the loop ran without an idle slot;
+  the first window that opens after balance is window 11, which reads +0.0002%, with IN 0.016 mV
+  above VREF at its opening edge; phi1 and phi2 on together for 145 ns before RST_N, as on the
+  high range. 6 125 s, no rerun.
 
 ## Simulation cost
 
