@@ -87,6 +87,7 @@ build/xschem build/rtl build/layout:
 tcl-test:
 	tclsh tests/tcl/cfc.test
 	tclsh tests/tcl/bench.test
+	tclsh tests/tcl/fit.test
 	tclsh tests/tcl/layout.test
 
 # The channel converts 1 uA at typical and prints the reading (about 6 minutes).

@@ -135,7 +135,7 @@ proc cfc::figures {path} {
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(.*?)\s*$} $line -> name val]} {
             # a .meas result carries its window or instant after the value: "q = 1.2e-13 from= ..."
             regexp {^(\S+)\s+(at|from|targ|trig)\s*=} $val -> val
-            if {![string is double -strict $val]} {
+            if {![string is double -strict $val] || [regexp -nocase {nan|inf} $val]} {
                 fail "$path: figure '$name' has no number ('$val'): a measure that did not run?"
             }
             dict set out $name [expr {double($val)}]

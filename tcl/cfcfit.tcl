@@ -52,14 +52,43 @@ namespace eval cfcfit {
 proc cfcfit::run {name title body need} {
     if {[catch {
         set d [cfcbench::deck $name "$name: $title, at [cfcbench::need SIGNOFF_CORNER]" $body 0]
-        set f [cfc::figures [cfcbench::ngspice $d]]
+        set log [cfcbench::ngspice $d]
     } msg]} {
         cfc::fail "fit run $name failed: $msg"
     }
+    return [figures_of $name $log $need]
+}
+
+# figures_of NAME LOG NEED: the figures of run NAME's LOG; an ngspice error in it, a figure that is
+# not a number or a missing figure of NEED stops the fit, naming the run
+proc cfcfit::figures_of {name log need} {
+    if {[catch {cfc::figures $log} f]} { cfc::fail "fit run $name failed: $f" }
     foreach k $need {
         if {![dict exists $f $k]} { cfc::fail "fit run $name: its log has no figure $k" }
     }
     return $f
+}
+
+# check_params P: every parameter of the contract is in P and is a finite number, else an error
+# naming it; returns P
+proc cfcfit::check_params {p} {
+    variable keys
+    foreach k $keys {
+        if {![dict exists $p $k]} { cfc::fail "fit: parameter $k is missing" }
+        set v [dict get $p $k]
+        if {![string is double -strict $v] || [string tolower $v] in {nan inf -inf}} {
+            cfc::fail "fit: parameter $k is not a number ('$v')"
+        }
+    }
+    return $p
+}
+
+# solve_q I1 Q1 I2 Q2: {q kdyn} of Q(I) = q (1 + kdyn I) through two charges per injection
+proc cfcfit::solve_q {i1 q1 i2 q2} {
+    if {$i2 <= $i1 || $q1 <= 0 || $q2 <= 0} { cfc::fail "solve_q: bad points ($i1 A, $q1 C; $i2 A, $q2 C)" }
+    set r [expr {double($q2) / $q1}]
+    set kdyn [expr {($r - 1.0) / ($i2 - $r * $i1)}]
+    return [list [expr {$q1 / (1.0 + $kdyn * $i1)}] $kdyn]
 }
 
 # board: the board's sources, inlined (spice/bench_sources.spice)
@@ -530,9 +559,7 @@ echo "vint_max = \$&vmax"
         set spread($set) [expr {([tcl::mathfunc::max {*}$qs] - [tcl::mathfunc::min {*}$qs]) / $mean($set)}]
     }
     # Q(I) = q (1 + kdyn I) through both points
-    set r [expr {$mean(m2) / $mean(m1)}]
-    set kdyn [expr {($r - 1.0) / ($i2 - $r * $i1)}]
-    set q [expr {$mean(m1) / (1.0 + $kdyn * $i1)}]
+    lassign [solve_q $i1 $mean(m1) $i2 $mean(m2)] q kdyn
     return [dict create q $q kdyn $kdyn q1 $mean(m1) q2 $mean(m2) i1 $i1 i2 $i2 \
         spread2 $spread(m2) dvin [expr {$vin(m1) - $vin(m2)}] \
         vint_min [dict get $f vint_min] vint_max [dict get $f vint_max]]
@@ -561,12 +588,7 @@ proc cfcfit::fit_all {} {
         ileak [dict get $leak ileak_a] \
         tcmp [dict get $cmp tcmp] vhys [dict get $cmp vhys] vth [dict get $cmp vth] \
         gm [dict get $ota gm_s] a0 [dict get $ota a0] cf $cf]
-    foreach k $keys {
-        set v [dict get $p $k]
-        if {![string is double -strict $v] || [string tolower $v] in {nan inf -inf}} {
-            cfc::fail "fit: parameter $k came out as '$v'"
-        }
-    }
+    check_params $p
     set side [dict create \
         q_ratio [expr {[dict get $qh q] / [dict get $ql q]}] \
         q_h_1u_pc [expr {[dict get $qh q1] * 1e12}] q_h_9u_pc [expr {[dict get $qh q2] * 1e12}] \
@@ -587,6 +609,7 @@ proc cfcfit::fit_all {} {
 # emit_params P: prints each parameter in the unit of its name
 proc cfcfit::emit_params {p} {
     variable side
+    check_params $p
     set units {q_l {q_l_fc 1e15} q_h {q_h_pc 1e12} kdyn_l {kdyn_l_ppm_ua 1} kdyn_h {kdyn_h_ppm_ua 1}
         ileak {ileak_pa 1e12} tcmp {tcmp_ns 1e9} vhys {vhys_mv 1e3} vth {vth_v 1} gm {gm_ms 1e3}
         a0 {a0_db dB} cf {cf_pf 1e12}}
