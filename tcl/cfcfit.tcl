@@ -316,25 +316,30 @@ echo "t_rs = \$&trs"
 
 # fit_leak VIN: the leaves that hang on IN (the OTA's INN, C_f, the injector with both ranges idle
 # in phi1 through swdrv, VREFB from vref_buf, the bias cell and both comparators, the wire
-# estimates) at their operating point with IN held at VIN by a source, VINT at VTH: what the
-# source delivers into IN is the leakage at zero input (positive: out of IN, read as input, as
-# benches/leakage.tcl reads it). The controller is left out: it touches IN only through swdrv,
-# held here at the idle levels.
+# estimates) at their operating point with IN held at VIN by a source: what the source delivers
+# into IN is the leakage at zero input (positive: out of IN, read as input, as benches/leakage.tcl
+# reads it). VINT is held too, 0.5 V below VTH, in the middle of its span: with IN held the OTA is
+# open-loop, and its output left free sat on the loop comparator's balance (VIN is IN's level with
+# VINT at VTH), where the operating point failed. The controller is left out: it touches IN only
+# through swdrv, held here at the idle levels.
 proc cfcfit::fit_leak {vin} {
     set brd [board]
     set blk [bias_block {ib_ota ib_buf ib_cmp ib_ovr}]
     set wires [inc addcfc_wires.spice]
     set iso [inc vrefb_iso.spice]
     set vinf [num $vin]
+    set vintf [num [expr {[vth_nominal] - 0.5}]]
     set vddd [num [cfcbench::need SIGNOFF_VDDD]]
     set body [subst -nocommands {
 $brd
 $wires
 $iso
 $blk
-* IN held at the level the OTA holds it at with VINT at VTH; a 0 V source splits off the injector
+* IN held at the level the OTA holds it at with VINT at VTH; a 0 V source splits off the injector;
+* VINT held in the middle of its span
 vin in 0 $vinf
 vinj in in_inj 0
+vvint vint 0 $vintf
 xota vref in vint ib_ota vdda 0 ota
 xcf in vint cap_cmim w=51.59e-6 l=51.59e-6 m=1
 crd vint 0 0.3p
