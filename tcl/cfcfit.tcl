@@ -18,8 +18,9 @@
 #               at the slope of 1 uA on C_f gives tcmp, from the rising trip point to CMP at VDDD/2
 #   fit_leak    the leaves that hang on IN with IN held at the OTA's own level, both ranges idle
 #               (as the operating-point part of benches/leakage.tcl): ileak
-#   fit_q_h     the integrator as the channel connects it, with the controller's phases as PWL
-#   fit_q_l     sources and a charge meter in the injector's IN lead (as benches/ratio.sp), under
+#   fit_q_h     the integrator as the channel connects it (the comparators as their inputs' load),
+#   fit_q_l     the controller's phases as PWL sources and a charge meter in the injector's IN
+#               lead (as benches/ratio.sp), under
 #               two chamber currents per range (high: 1 and 9 uA; low: 100 and 300 nA), each
 #               transfer placed where the loop places it (phi2 rising when VINT is 200 ns of ramp
 #               above VTH): the charge per injection at each current, Q(I) = q (1 + kdyn I), solved
@@ -443,9 +444,9 @@ proc cfcfit::phase_pwl {times vddd} {
 }
 
 # fit_q RANGE CF: the charge per injection of RANGE at two chamber currents, on the integrator
-# as the channel connects it (as benches/ratio.sp: the leaves, C_f, both comparators and the
-# reader as loads, the wire estimates, VREFB's isolation and decoupling, the chamber's 100 pF
-# and 1 Tohm), the controller's phases as PWL sources. Each transfer's charge is what the
+# as the channel connects it (as benches/ratio.sp: the leaves, C_f, the reader and the two
+# comparators' inputs as loads on VINT, the wire estimates, VREFB's isolation and decoupling, the
+# chamber's 100 pF and 1 Tohm), the controller's phases as PWL sources. Each transfer's charge is what the
 # injector puts into IN over its 350 ns cycle (from 10 ns before phi1 falls to 340 ns after),
 # read on a charge meter in the injector's IN lead (the probe's current into an ideal capacitor,
 # integrated by the simulator). Returns a dict: q, kdyn, q1, q2 (the mean charge measured at each
@@ -469,7 +470,10 @@ proc cfcfit::fit_q {range cf} {
     set i1 [dict get $s i1]
     set i2 [dict get $s i2]
     set ts [dict get $s ts]
-    set ich "ich in 0 pwl(0 [num $i1] [num $ts] [num $i1] [num [expr {$ts + 1e-9}]] [num $i2])"
+    # the chamber current rises from zero over the first 0.2 us, while the start switch still holds
+    # the loop: with I1 already flowing at the operating point it failed at ss_cold (gmin and source
+    # stepping, a singular matrix at a plate of the injector)
+    set ich "ich in 0 pwl(0 0 0.2u [num $i1] [num $ts] [num $i1] [num [expr {$ts + 1e-9}]] [num $i2])"
     # the start switch holds VINT at IN + vst: VINT at v0 with IN near VREF
     set vst [num [expr {[dict get $s v0] - 1.0}]]
     set tstop [num [dict get $s tstop]]
@@ -489,7 +493,7 @@ proc cfcfit::fit_q {range cf} {
     }
     set cqf [num $cq]
     set brd [board]
-    set blk [bias_block {ib_ota ib_buf ib_cmp ib_ovr}]
+    set blk [bias_block {ib_ota ib_buf}]
     set wires [inc addcfc_wires.spice]
     set iso [inc vrefb_iso.spice]
     set body [subst -nocommands {
@@ -510,8 +514,11 @@ rq qm 0 1e18
 xinj inj vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
-xcmp vint vth cmp ib_cmp vdda 0 vddd comparator
-xovr vint vovr ovr ib_ovr vdda 0 vddd comparator
+* The two comparators stand as their inputs' load on VINT (gates of 4 um x 1 um, about 10 fF
+* each): as cells they put two latches into the operating point, which then failed at ff_hot
+* (gmin and source stepping), and their trips at each transfer stopped the transient at ff_hot
+* ("Timestep too small" at the current's step). Their share of C_L moves kdyn by about 0.05%.
+ccmpin vint 0 20f
 * the chamber: the current out of IN steps from i1 to i2; 100 pF and 1 Tohm; the reader on VINT
 $ich
 cch in 0 100p
@@ -530,8 +537,9 @@ vstc stc 0 pwl(0 1 0.3u 1 0.301u 0)
 .control
 set num_threads=1
 save v(qm) v(in) v(vint)
-* 20 ns steps at most in the quiet stretches, as benches/ratio.sp
-tran 0.5n $tstop 0 20n
+* 5 ns steps at most, as benches/dynamic.sp: with benches/ratio.sp's 20 ns the charge at 9 uA read
+* 0.04% high at ff_hot (Q(9 uA)/Q(1 uA) 0.320% against 0.293% at 5 ns and the dynamic bench's 0.294%)
+tran 0.5n $tstop 0 5n
 $meas
 meas tran vmin min v(vint) from=0.35u
 meas tran vmax max v(vint) from=0.35u
