@@ -1016,3 +1016,90 @@ constant current, `rusage`), up to eight side by side on 8 cores, 2026-12-20.
   at ff_hot, 1 kOhm 80.5), its crossover 14.8 to 18.3 MHz. The 4 pC transfer now dips VREFB by
   0.24 V instead of 0.6 V. Result on the extracted injector (injector_ratio, nominal): 32.007 /
   31.974 / 31.992 (tt / ss_cold / ff_hot).
+
+## Model fits (tcl/cfcfit.tcl, benches fit and agree)
+
+The real-number model takes eleven parameters (the contract between tcl/cfcfit.tcl and
+tcl/cfcmodel.tcl: q_l, q_h, kdyn_l, kdyn_h, ileak, tcmp, vhys, vth, gm, a0, cf). `cfcfit::fit_all`
+fits them at the sign-off corner from seven small ngspice runs of the leaves (no channel transient,
+no co-simulated controller, design review R16), each its own deck in the bench's folder:
+
+| run | circuit | parameters |
+|---|---|---|
+| fit_ota | bias cell + OTA in a DC loop (as ota_dc), OUT into an AC short | gm (AC, 1 Hz), a0 (OUT moved from VTH - 1.0 V to VTH + 0.6 V, IN's move), IN's level at VTH |
+| fit_cf | C_f alone, 1 MHz | cf |
+| fit_cmp_trip | bias cell + both comparators, VINT a +-40 mV triangle at 4 mV/us | vth (the trip points' middle), vhys (their difference) |
+| fit_cmp_delay | the same, VINT ramps | tcmp: VINT rising at 1 uA's slope (I/C_f) through the rising trip point to CMP at VDDD/2 |
+| fit_leak | the leaves on IN, operating point, IN held at the OTA's level, VINT held mid-span, both ranges idle | ileak (out of IN positive, as benches/leakage.tcl) |
+| fit_q_h, fit_q_l | the integrator with PWL phases and a charge meter in the injector's IN lead (as ratio.sp) | q, kdyn of each range, from the charge per transfer at 1 and 9 uA (high), 100 and 300 nA (low) |
+
+In the charge runs each transfer stands where the loop puts it (phi2 rising 200 ns of ramp above
+VTH, the next qnom/I later), the current steps when VINT is back at VTH, and the first transfer at
+each current (and the first two after the step) are not measured. Q(I) = q (1 + kdyn I) through
+the two mean charges gives q at zero input and kdyn.
+
+Runs: `signoff sim signoff/addcfc.toml fit --corner C` with tcl/cfcfit.tcl as in commit be96066,
+extracted injector, the other leaves from their schematics:
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| q_l (fC) | 127.34 | 139.46 | 115.26 |
+| q_h (pC) | 4.0710 | 4.4604 | 3.6816 |
+| q_h / q_l | 31.971 | 31.984 | 31.942 |
+| kdyn_h (ppm/uA = 1/A) | 303.1 | 250.6 | 363.7 |
+| Q(9 uA)/Q(1 uA) - 1, this fit / dynamic bench (sign-off run of d006d59) | 0.242% / 0.244% | 0.200% / 0.203% | 0.291% / 0.294% |
+| kdyn_l (ppm/uA) | 229 | 263 | 496 |
+| ileak (pA) | 0.0067 | 0.0019 | 0.0795 |
+| tcmp (ns), 1 uA ramp | 13.29 | 13.32 | 13.79 |
+| (9 uA ramp; +-10 mV step) | 8.33; 9.86 | 8.56; 9.29 | 8.47; 10.99 |
+| vhys (mV) | 5.81 | 4.89 | 6.63 |
+| vth (V), trip middle (VTH node) | 1.7704 (1.7666) | 1.6695 (1.6666) | 1.8715 (1.8666) |
+| gm (mS) | 3.654 | 4.410 | 3.150 |
+| a0 (dB) | 84.4 | 83.5 | 84.5 |
+| cf (pF) | 4.0005 | 4.3987 | 3.6021 |
+| run time of the bench (s) | 208 | 219 | 198 |
+
+- **kdyn_l is at the method's floor.** The low range's charge moves by 66 ppm from 100 to 300 nA
+  (IN's ramp offset, 66 uV at tt, on about 1 V); the 300 nA transfers scatter by 17 to 113 ppm
+  among themselves (time steps against the phase edges), so kdyn_l reads 200 to 500 ppm/uA where
+  the ramp offset alone gives about 330. Its share of any low-range reading is at most
+  500 ppm/uA x 0.357 uA = 0.018%. No row bounds it.
+- **The comparators are loads, not cells, in the charge runs.** With both comparator cells on
+  VINT, the charge runs' operating point failed at ss_cold (a singular plate node of the
+  injector, then gmin and source stepping) and at ff_hot, and at ff_hot the transient stopped
+  ("Timestep too small") at the current's step, where VINT crosses VTH. They now stand as 20 fF
+  on VINT (their two 4 um x 1 um input gates). With the cells and 5 ns steps the ff_hot run that
+  did converge read Q(9 uA)/Q(1 uA) - 1 = 0.288%; without them 0.291 to 0.293%.
+- **5 ns steps in the charge runs.** With ratio.sp's 20 ns the 9 uA charge at ff_hot read 0.04%
+  high (0.320% against 0.293% at 5 ns); at tt the two agreed. 5 ns costs about 20 s a run.
+- **The start.** VINT starts 20 mV below VTH: at VTH itself (the first cut) the loop comparator sat
+  on its balance and the operating point failed at tt; the chamber current ramps in over the
+  first 0.2 us while the start switch holds the loop (with it flowing at the operating point,
+  ss_cold failed). fit_leak holds VINT mid-span for the same reason (IN held, the OTA open-loop,
+  its output on the comparator's balance: the operating point failed with the planted fault
+  below), and takes the Sparse solver (KLU failed its operating point, as the dynamic bench's).
+- **tcmp is read on a ramp.** The model's comparator fires tcmp after VINT crosses its trip point;
+  in the channel VINT ramps at I/C_f, so the delay is read on the ramp of 1 uA (0.25 mV/ns, the
+  agreement row's point). At 9 uA's ramp it is 5 ns shorter; the budget's figure (a +-10 mV step
+  about the trip points' middle) is printed beside it. The row fit_cmp_delay holds tcmp to the
+  budget's 20 ns.
+
+**Rows.** fit_cmp_delay (tcmp <= 20 ns), fit_charge_ratio (31.795 to 32.205: the row budget's
+0.64%), fit_dynamic_coefficient (0 to 525 ppm/uA: 0.42% over 8 uA), fit_ota_gm (>= 3.5 mS),
+fit_ota_gain (>= 70 dB), fit_cmp_hysteresis (3 to 8 mV), at tt (the bench's corner; the locked
+rows hold the same quantities at every corner on their own benches).
+
+**Planted fault (R14).** `tests/faults/cmp_mirror_quarter.patch` draws the comparator's mirror
+reference MB 8 um wide instead of 2 um: the tail M5 and the hysteresis sink MH carry a quarter of
+their current. The fit bench on a scratch copy with the patch applied (`make netlist`, then
+`signoff sim signoff/addcfc.toml fit --corner tt`): tcmp 26.45 ns (row fit_cmp_delay missed),
+the 10 mV step delay 20.04 ns, vhys 3.84 mV, every other row met; without it 13.29 ns. The model
+would take the slower comparator along with the transistors, so the agreement row would not see
+it. Cutting M5 alone to 1 um was tried too: tcmp 22.96 ns, vhys 13.8 mV (both rows missed).
+
+**Agreement bench.** `benches/agree.tcl` runs the fits, then the model (cfcmodel::run_plan, from
+the model's part) with them, then the channel over {settle 3 uA} {cal 3 uA} {t 1 uA} {m 1 uA}, and
+reads both with cfcbench::calibrate and cfcbench::window_reading. Its fits and channel part were
+run at tt and ss_cold with a stand-in for the model that ran the channel again (not committed):
+the channel read +0.0364% at tt (conv_high's +0.060% is a window after a 1 uA settling window,
+here after a 3-to-1 uA transition window). The model's run and diff_1u_pct wait for the model.
