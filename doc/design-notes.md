@@ -1100,6 +1100,10 @@ it. Cutting M5 alone to 1 um was tried too: tcmp 22.96 ns, vhys 13.8 mV (both ro
 **Agreement bench.** `benches/agree.tcl` runs the fits, then the model (cfcmodel::run_plan, from
 the model's part) with them, then the channel over {settle 3 uA} {cal 3 uA} {t 1 uA} {m 1 uA}, and
 reads both with cfcbench::calibrate and cfcbench::window_reading. Its fits and channel part were
-run at tt and ss_cold with a stand-in for the model that ran the channel again (not committed):
-the channel read +0.0364% at tt (conv_high's +0.060% is a window after a 1 uA settling window,
-here after a 3-to-1 uA transition window). The model's run and diff_1u_pct wait for the model.
+run (`signoff sim signoff/addcfc.toml agree --corner C`, code of 83ee77a at ss_cold) with a
+stand-in for the model that ran the channel in its place (not committed), so diff_1u_pct read 0
+by construction: the channel read +0.0364% at tt and +0.0657% at ss_cold (conv_high's +0.060% and
++0.035% are a window after a 1 uA settling window, here after a 3-to-1 uA transition window).
+The bench took 1241 s at ss_cold: the fits 248 s, the channel's four windows the rest, of which
+about half was lost to one stall of the step control at 45.4 us (rerun at trtol 3, sim_reruns 1).
+The model's run and diff_1u_pct wait for the model.
