@@ -5,10 +5,10 @@
 # {t: 3 -> 1 uA at its middle} {m 1 uA}. The run settles at 1 uA, not at 3 uA, for the start check
 # (R6: |V(IN) - VREF| < 1 mV at the first measured window): at 3 uA IN sits the ramp offset
 # 3 uA (1 + C_L/C_f)/g_m below VREF, and at ff_hot a channel run that settled at 3 uA read
-# V(IN) - VREF = -1.016 mV there and was refused. Each is calibrated in its own calibration window as conv_high is (R1: dV_step fitted on
-# VINT there, Q_ref = true charge / (N + dV_INT/dV_step)), and each reads its 1 uA window as
-# I = Q_ref (N + dV_INT/dV_step)/T_w against the true mean current (cfcbench::calibrate and
-# cfcbench::window_reading, for both).
+# V(IN) - VREF = -1.016 mV there and was refused. Each is calibrated in its own calibration window
+# as conv_high is (R1: dV_step fitted on VINT there, Q_ref = true charge / (N + dV_INT/dV_step)),
+# and each reads its 1 uA window as I = Q_ref (N + dV_INT/dV_step)/T_w against the true mean
+# current (cfcbench::calibrate and cfcbench::window_reading, for both).
 #   1. the fits (tcl/cfcfit.tcl): the model's parameters from block runs at this corner, printed
 #      as the fit bench prints them (no channel transient: design review R16)
 #   2. the model (tcl/cfcmodel.tcl, cfcmodel::run_plan) with those parameters; a model that cannot
