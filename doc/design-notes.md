@@ -1098,8 +1098,12 @@ would take the slower comparator along with the transistors, so the agreement ro
 it. Cutting M5 alone to 1 um was tried too: tcmp 22.96 ns, vhys 13.8 mV (both rows missed).
 
 **Agreement bench.** `benches/agree.tcl` runs the fits, then the model (cfcmodel::run_plan, from
-the model's part) with them, then the channel over {settle 3 uA} {cal 3 uA} {t 1 uA} {m 1 uA}, and
-reads both with cfcbench::calibrate and cfcbench::window_reading. Its fits and channel part were
+the model's part) with them, then the channel over {settle 1 uA} {t 3 uA} {cal 3 uA} {t 1 uA}
+{m 1 uA}, and reads both with cfcbench::calibrate and cfcbench::window_reading. It first had four
+windows, {settle 3 uA} {cal 3 uA} {t 1 uA} {m 1 uA}: at ff_hot the channel then failed the start
+check (R6, |V(IN) - VREF| < 1 mV at the first measured window's edge) with -1.016 mV, IN's ramp
+offset at 3 uA (3 uA x 1.1 / 3.15 mS); settling at 1 uA and moving to 3 uA in a transition window
+costs a fifth window. The runs below are of the four-window plan at tt and ss_cold. Its fits and channel part were
 run (`signoff sim signoff/addcfc.toml agree --corner C`, code of 83ee77a at ss_cold) with a
 stand-in for the model that ran the channel in its place (not committed), so diff_1u_pct read 0
 by construction: the channel read +0.0364% at tt and +0.0657% at ss_cold (conv_high's +0.060% and
