@@ -16,12 +16,12 @@
 #   fit_cmp     bias + both comparators on VINT (ideal VINT source): the trip points from a slow
 #               triangle give vth (their middle) and vhys (their difference); then a ramp of VINT
 #               at the slope of 1 uA on C_f gives tcmp, from the rising trip point to CMP at VDDD/2
-#   fit_leak    the leaves that hang on IN with IN held at the OTA's own level, both ranges idle
-#               (as the operating-point part of benches/leakage.tcl): ileak
+#   fit_leak    the leaves that hang on IN with IN held at the OTA's own level and VINT mid-span,
+#               both ranges idle (as the operating-point part of benches/leakage.tcl): ileak
 #   fit_q_h     the integrator as the channel connects it (the comparators as their inputs' load),
 #   fit_q_l     the controller's phases as PWL sources and a charge meter in the injector's IN
-#               lead (as benches/ratio.sp), under
-#               two chamber currents per range (high: 1 and 9 uA; low: 100 and 300 nA), each
+#               lead (as benches/ratio.sp), under two chamber currents per range (high: 1 and
+#               9 uA; low: 100 and 300 nA), each
 #               transfer placed where the loop places it (phi2 rising when VINT is 200 ns of ramp
 #               above VTH): the charge per injection at each current, Q(I) = q (1 + kdyn I), solved
 #               for q and kdyn.
