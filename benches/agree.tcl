@@ -36,10 +36,10 @@ cfcbench::main {
     set plan {{settle 1e-6} {t 3e-6} {cal 3e-6} {t 1e-6} {m 1e-6 1u}}
     set p [cfcfit::fit_all]
     cfcfit::emit_params $p
-    if {[catch {reading [cfcmodel::run_plan agree_model h $plan $p]} rm]} {
+    if {[catch {reading [cfcmodel::run_plan agree_model h $plan $p] $plan} rm]} {
         cfc::fail "the model's run: $rm"
     }
-    if {[catch {reading [cfcbench::run_plan agree_channel h $plan]} rt]} {
+    if {[catch {reading [cfcbench::run_plan agree_channel h $plan] $plan} rt]} {
         cfc::fail "the channel's run: $rt"
     }
     set em [dict get $rm err_pct]
