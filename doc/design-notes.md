@@ -1103,11 +1103,19 @@ the model's part) with them, then the channel over {settle 1 uA} {t 3 uA} {cal 3
 windows, {settle 3 uA} {cal 3 uA} {t 1 uA} {m 1 uA}: at ff_hot the channel then failed the start
 check (R6, |V(IN) - VREF| < 1 mV at the first measured window's edge) with -1.016 mV, IN's ramp
 offset at 3 uA (3 uA x 1.1 / 3.15 mS); settling at 1 uA and moving to 3 uA in a transition window
-costs a fifth window. The runs below are of the four-window plan at tt and ss_cold. Its fits and channel part were
-run (`signoff sim signoff/addcfc.toml agree --corner C`, code of 83ee77a at ss_cold) with a
-stand-in for the model that ran the channel in its place (not committed), so diff_1u_pct read 0
-by construction: the channel read +0.0364% at tt and +0.0657% at ss_cold (conv_high's +0.060% and
-+0.035% are a window after a 1 uA settling window, here after a 3-to-1 uA transition window).
-The bench took 1241 s at ss_cold: the fits 248 s, the channel's four windows the rest, of which
-about half was lost to one stall of the step control at 45.4 us (rerun at trtol 3, sim_reruns 1).
-The model's run and diff_1u_pct wait for the model.
+costs a fifth window. Its fits and channel part were
+run (`signoff sim signoff/addcfc.toml agree --corner C`) with a stand-in for the model that ran
+the channel in its place (not committed), so diff_1u_pct read 0 by construction:
+
+| plan (code) | corner | channel's err at 1 uA | bench time (fits) | reruns |
+|---|---|---|---|---|
+| five windows (0d0fbce) | tt | +0.0620% | 667 s (215 s) | 0 |
+| five windows (0d0fbce) | ff_hot | +0.0838% | 707 s (207 s) | 0 |
+| four windows (83ee77a) | tt | +0.0364% | about 690 s (229 s) | 0 |
+| four windows (83ee77a) | ss_cold | +0.0657% | 1241 s (248 s) | 1 |
+| four windows (83ee77a) | ff_hot | refused by the start check (-1.016 mV) | | |
+
+conv_high reads +0.060% / +0.035% / +0.087% (tt / ss_cold / ff_hot) in a window after a 1 uA
+settling window. At ss_cold about half of the four-window run was lost to one stall of the step
+control at 45.4 us (rerun at trtol 3 by cfcbench). The model's run and diff_1u_pct wait for the
+model.
