@@ -1110,6 +1110,7 @@ the channel in its place (not committed), so diff_1u_pct read 0 by construction:
 | plan (code) | corner | channel's err at 1 uA | bench time (fits) | reruns |
 |---|---|---|---|---|
 | five windows (0d0fbce) | tt | +0.0620% | 667 s (215 s) | 0 |
+| five windows (0d0fbce) | ss_cold | +0.0417% | 645 s (228 s) | 0 |
 | five windows (0d0fbce) | ff_hot | +0.0838% | 707 s (207 s) | 0 |
 | four windows (83ee77a) | tt | +0.0364% | about 690 s (229 s) | 0 |
 | four windows (83ee77a) | ss_cold | +0.0657% | 1241 s (248 s) | 1 |
