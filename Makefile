@@ -182,6 +182,7 @@ build/xschem build/rtl build/layout build/model:
 tcl-test:
 	tclsh tests/tcl/cfc.test
 	tclsh tests/tcl/bench.test
+	tclsh tests/tcl/fit.test
 	tclsh tests/tcl/layout.test
 	tclsh tests/tcl/model.test
 	tclsh tests/tcl/doc.test

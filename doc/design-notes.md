@@ -374,7 +374,7 @@ ports match; the 30 dummies are dropped as shorted. Extraction: 1070 fF of wirin
 only. The fault `tests/faults/low_g2b_on_high_track.patch` (the low unit's M2B gate stub on the
 G2B_H track) is caught by LVS ("port G2B_L lacks 1 sg13_hv_nmos gate") with DRC still clean.
 Run times on the shared machine: the script 0.5 s; DRC 14 to 18 s when the machine was quiet
-(108 s in the cited run, beside other helpers' simulations), LVS 2 s, extraction 2 s; the row's
+(108 s in the cited run, beside other simulations), LVS 2 s, extraction 2 s; the row's
 bench 25 to 30 s a corner at tt and ff_hot, 55 to 100 s at ss_cold.
 
 | injector_charge_ratio (extracted, no mismatch: the locked row has no samples) | tt | ss_cold | ff_hot | limit |
@@ -443,7 +443,7 @@ total in the injector, coupling to other nets included:
 conv_high --corner tt` on commit ab375d3 (the same layout, wiring estimates and benches as
 3d8b9df): conversion error +0.062% at 1 uA and -0.187% at 9 uA (the schematic sign-off run of
 d46b0a5: +0.061% and -0.183%), dV_step 1005.2 mV (999.3), Q_ref 4029 fC, VINT 0.84 to 2.28 V,
-OVF clear, no d_cosim back step; 2101 s of run time beside the other helpers' runs.
+OVF clear, no d_cosim back step; 2101 s of run time beside other runs.
 
 **Not run here:** the injector row with mismatch (the locked row has no samples; the channel's
 `ratio` row with its 30 samples is the lead's sign-off run), `signoff run signoff/addcfc.toml`,
@@ -809,7 +809,7 @@ Every other channel bench starts settled from `.ic` and holds its range; these t
 The first cut's sign-off took 2 h 04 min on a slower machine of this project's kind, its runs
 adding up to 54 000 s (conv_low 9 960, step 9 700, conv_high 9 000, ratio 8 860, dynamic 8 140,
 negative 2 640, overload 2 110, power 1 760, the rest under 1 000 s); single runs there were about
-three times slower than here. The trials below ran on this machine with three helpers' simulations
+three times slower than here. The trials below ran on this machine with three other simulations
 beside them (load 15 to 23 on 8 cores), so their seconds compare only with runs of the same hour;
 every figure was compared with the run of 35a1b63's configuration (`signoff run` on a clone of
 69b2013 with the old options, "baseline" below) at the same corners, and a lever was kept only if
@@ -1142,3 +1142,107 @@ against 30 minutes and about 8 000 to 9 300 s. The list of open items holds it (
   at ff_hot, 1 kOhm 80.5), its crossover 14.8 to 18.3 MHz. The 4 pC transfer now dips VREFB by
   0.24 V instead of 0.6 V. Result on the extracted injector (injector_ratio, nominal): 32.007 /
   31.974 / 31.992 (tt / ss_cold / ff_hot).
+
+## Model fits (tcl/cfcfit.tcl, benches fit and agree)
+
+The real-number model takes eleven parameters (the contract between tcl/cfcfit.tcl and
+tcl/cfcmodel.tcl: q_l, q_h, kdyn_l, kdyn_h, ileak, tcmp, vhys, vth, gm, a0, cf). `cfcfit::fit_all`
+fits them at the sign-off corner from seven small ngspice runs of the leaves (no channel transient,
+no co-simulated controller, design review R16), each its own deck in the bench's folder:
+
+| run | circuit | parameters |
+|---|---|---|
+| fit_ota | bias cell + OTA in a DC loop (as ota_dc), OUT into an AC short | gm (AC, 1 Hz), a0 (OUT moved from VTH - 1.0 V to VTH + 0.6 V, IN's move), IN's level at VTH |
+| fit_cf | C_f alone, 1 MHz | cf |
+| fit_cmp_trip | bias cell + both comparators, VINT a +-40 mV triangle at 4 mV/us | vth (the trip points' middle), vhys (their difference) |
+| fit_cmp_delay | the same, VINT ramps | tcmp: VINT rising at 1 uA's slope (I/C_f) through the rising trip point to CMP at VDDD/2 |
+| fit_leak | the leaves on IN, operating point, IN held at the OTA's level, VINT held mid-span, both ranges idle | ileak (out of IN positive, as benches/leakage.tcl) |
+| fit_q_h, fit_q_l | the integrator with PWL phases and a charge meter in the injector's IN lead (as ratio.sp) | q, kdyn of each range, from the charge per transfer at 1 and 9 uA (high), 100 and 300 nA (low) |
+
+In the charge runs each transfer stands where the loop puts it (phi2 rising 200 ns of ramp above
+VTH, the next qnom/I later), the current steps when VINT is back at VTH, and the first transfer at
+each current (and the first two after the step) are not measured. Q(I) = q (1 + kdyn I) through
+the two mean charges gives q at zero input and kdyn.
+
+Runs: `signoff sim signoff/addcfc.toml fit --corner C` with tcl/cfcfit.tcl as in commit be96066,
+extracted injector, the other leaves from their schematics:
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| q_l (fC) | 127.34 | 139.46 | 115.26 |
+| q_h (pC) | 4.0710 | 4.4604 | 3.6816 |
+| q_h / q_l | 31.971 | 31.984 | 31.942 |
+| kdyn_h (ppm/uA = 1/A) | 303.1 | 250.6 | 363.7 |
+| Q(9 uA)/Q(1 uA) - 1, this fit / dynamic bench (sign-off run of d006d59) | 0.242% / 0.244% | 0.200% / 0.203% | 0.291% / 0.294% |
+| kdyn_l (ppm/uA) | 229 | 263 | 496 |
+| ileak (pA) | 0.0067 | 0.0019 | 0.0795 |
+| tcmp (ns), 1 uA ramp | 13.29 | 13.32 | 13.79 |
+| (9 uA ramp; +-10 mV step) | 8.33; 9.86 | 8.56; 9.29 | 8.47; 10.99 |
+| vhys (mV) | 5.81 | 4.89 | 6.63 |
+| vth (V), trip middle (VTH node) | 1.7704 (1.7666) | 1.6695 (1.6666) | 1.8715 (1.8666) |
+| gm (mS) | 3.654 | 4.410 | 3.150 |
+| a0 (dB) | 84.4 | 83.5 | 84.5 |
+| cf (pF) | 4.0005 | 4.3987 | 3.6021 |
+| run time of the bench (s) | 208 | 219 | 198 |
+
+- **kdyn_l is at the method's floor.** The low range's charge moves by 66 ppm from 100 to 300 nA
+  (IN's ramp offset, 66 uV at tt, on about 1 V); the 300 nA transfers scatter by 17 to 113 ppm
+  among themselves (time steps against the phase edges), so kdyn_l reads 200 to 500 ppm/uA where
+  the ramp offset alone gives about 330. Its share of any low-range reading is at most
+  500 ppm/uA x 0.357 uA = 0.018%. No row bounds it.
+- **The comparators are loads, not cells, in the charge runs.** With both comparator cells on
+  VINT, the charge runs' operating point failed at ss_cold (a singular plate node of the
+  injector, then gmin and source stepping) and at ff_hot, and at ff_hot the transient stopped
+  ("Timestep too small") at the current's step, where VINT crosses VTH. They now stand as 20 fF
+  on VINT (their two 4 um x 1 um input gates). With the cells and 5 ns steps the ff_hot run that
+  did converge read Q(9 uA)/Q(1 uA) - 1 = 0.288%; without them 0.291 to 0.293%.
+- **5 ns steps in the charge runs.** With ratio.sp's 20 ns the 9 uA charge at ff_hot read 0.04%
+  high (0.320% against 0.293% at 5 ns); at tt the two agreed. 5 ns costs about 20 s a run.
+- **The start.** VINT starts 20 mV below VTH: at VTH itself (the first cut) the loop comparator sat
+  on its balance and the operating point failed at tt; the chamber current ramps in over the
+  first 0.2 us while the start switch holds the loop (with it flowing at the operating point,
+  ss_cold failed). fit_leak holds VINT mid-span for the same reason (IN held, the OTA open-loop,
+  its output on the comparator's balance: the operating point failed with the planted fault
+  below), and takes the Sparse solver (KLU failed its operating point, as the dynamic bench's).
+- **tcmp is read on a ramp.** The model's comparator fires tcmp after VINT crosses its trip point;
+  in the channel VINT ramps at I/C_f, so the delay is read on the ramp of 1 uA (0.25 mV/ns, the
+  agreement row's point). At 9 uA's ramp it is 5 ns shorter; the budget's figure (a +-10 mV step
+  about the trip points' middle) is printed beside it. The row fit_cmp_delay holds tcmp to the
+  budget's 20 ns.
+
+**Rows.** fit_cmp_delay (tcmp <= 20 ns), fit_charge_ratio (31.795 to 32.205: the row budget's
+0.64%), fit_dynamic_coefficient (0 to 525 ppm/uA: 0.42% over 8 uA), fit_ota_gm (>= 3.5 mS),
+fit_ota_gain (>= 70 dB), fit_cmp_hysteresis (3 to 8 mV), at tt (the bench's corner; the locked
+rows hold the same quantities at every corner on their own benches).
+
+**Planted fault (R14).** `tests/faults/cmp_mirror_quarter.patch` draws the comparator's mirror
+reference MB 8 um wide instead of 2 um: the tail M5 and the hysteresis sink MH carry a quarter of
+their current. The fit bench on a scratch copy with the patch applied (`make netlist`, then
+`signoff sim signoff/addcfc.toml fit --corner tt`): tcmp 26.45 ns (row fit_cmp_delay missed),
+the 10 mV step delay 20.04 ns, vhys 3.84 mV, every other row met; without it 13.29 ns. The model
+would take the slower comparator along with the transistors, so the agreement row would not see
+it. Cutting M5 alone to 1 um was tried too: tcmp 22.96 ns, vhys 13.8 mV (both rows missed).
+
+**Agreement bench.** `benches/agree.tcl` runs the fits, then the model (cfcmodel::run_plan, from
+the model's part) with them, then the channel over {settle 1 uA} {t 3 uA} {cal 3 uA} {t 1 uA}
+{m 1 uA}, and reads both with cfcbench::calibrate and cfcbench::window_reading. It first had four
+windows, {settle 3 uA} {cal 3 uA} {t 1 uA} {m 1 uA}: at ff_hot the channel then failed the start
+check (R6, |V(IN) - VREF| < 1 mV at the first measured window's edge) with -1.016 mV, IN's ramp
+offset at 3 uA (3 uA x 1.1 / 3.15 mS); settling at 1 uA and moving to 3 uA in a transition window
+costs a fifth window. Its fits and channel part were
+run (`signoff sim signoff/addcfc.toml agree --corner C`) with a stand-in for the model that ran
+the channel in its place (not committed), so diff_1u_pct read 0 by construction:
+
+| plan (code) | corner | channel's err at 1 uA | bench time (fits) | reruns |
+|---|---|---|---|---|
+| five windows (0d0fbce) | tt | +0.0620% | 667 s (215 s) | 0 |
+| five windows (0d0fbce) | ss_cold | +0.0417% | 645 s (228 s) | 0 |
+| five windows (0d0fbce) | ff_hot | +0.0838% | 707 s (207 s) | 0 |
+| four windows (83ee77a) | tt | +0.0364% | about 690 s (229 s) | 0 |
+| four windows (83ee77a) | ss_cold | +0.0657% | 1241 s (248 s) | 1 |
+| four windows (83ee77a) | ff_hot | refused by the start check (-1.016 mV) | | |
+
+conv_high reads +0.060% / +0.035% / +0.087% (tt / ss_cold / ff_hot) in a window after a 1 uA
+settling window. At ss_cold about half of the four-window run was lost to one stall of the step
+control at 45.4 us (rerun at trtol 3 by cfcbench). The model's run and diff_1u_pct wait for the
+model.
