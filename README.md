@@ -15,10 +15,12 @@ the same run.
 
 Every leaf is at transistor level (xschem schematics), the channel is SPICE, and the controller is
 co-simulated in ngspice through d_cosim. The charge injector is drawn (Magic Tcl,
-`layout/injector.tcl`), and every row of the sign-off simulates its extracted netlist; no other leaf
-is drawn yet. The benches feed the channel as a board would (`spice/bench_sources.spice`, stated in
-doc/interfaces.md). The real-number model, the controller's flow and the datasheet are not built yet
-(`signoff/pending`).
+`layout/injector.tcl`), and every bench that holds it simulates its extracted netlist; no other
+leaf is drawn. The benches feed the channel as a board would (`spice/bench_sources.spice`, stated
+in doc/interfaces.md). A real-number SystemVerilog model of the channel runs around the same
+controller in Icarus (`model/`, doc/model.md), its parameters fitted from block runs at each
+corner (`tcl/cfcfit.tcl`); the controller goes through the kit's stock OpenROAD flow (`flow/`).
+The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -115,6 +117,17 @@ cycle with a transfer's phase edges 110 to 290, and every looser tolerance tried
     make demo     # the channel converts 1 uA at typical and prints the reading (a few minutes)
     make test     # what CI runs (.ci/run): the Tcl tests, then `signoff run` on each configuration
 
+Others, not run by CI:
+
+    make sweep            # the model's decade sweeps of both ranges at tt, on parameters fitted in
+                          # the same run, into doc/model_sweep_tt.md (make sweep-corners: ss_cold, ff_hot)
+    make flow             # the controller through the stock OpenROAD flow into build/flow (about 3 minutes)
+    make logic-power      # the controller's power at 10 MHz (synthesis, activity, OpenSTA)
+    make datasheet VALUES=build/signoff/addcfc/spec/values.csv RUN="sign-off run of COMMIT"
+    make wave && make plots RUN="sign-off run of COMMIT" WAVE_RUN="signoff sim of bench wave at ss_cold, tree COMMIT"
+    signoff sim signoff/addcfc.toml fit --corner tt         # the model's parameters from block runs
+    signoff sim signoff/addcfc.toml power_up_low --corner tt  # the low range's start-up (about 100 minutes)
+
 Both build what they need first: the leaf netlists (`make netlist`, xschem into `build/xschem/`),
 the controller for d_cosim (`make rtl`, Icarus into `build/rtl/`) and the injector's layout
 (`make layout`, Magic into `build/layout/`). `make test` runs `signoff run` on every configuration
@@ -125,7 +138,9 @@ under a minute:
     make netlist layout && signoff run signoff/injector.toml   # DRC, LVS, extraction, its row, its fault
 
 They need `PDK_ROOT` to name the folder that holds the ihp-sg13g2 kit, and ngspice 45 with
-d_cosim, Icarus Verilog 13, xschem, Magic 8.3, Netgen, KLayout, Yosys and tclsh on the path. Clone
+d_cosim, Icarus Verilog 13, xschem, Magic 8.3, Netgen, KLayout, Yosys, OpenROAD with its
+flow scripts in `FLOW_HOME`, OpenSTA and tclsh on the path; `make plots` and `make sweep` also need
+gnuplot, which `make plot-tool` installs from Debian when it is missing. Clone
 the project into a folder whose path has no capitals: ngspice lowers the case of d_cosim's path to
 the compiled controller, and the benches refuse such a path with that reason.
 
@@ -142,8 +157,10 @@ SIGNOFF OPEN means that everything that failed is on the pending list; it is not
 | `spice/addcfc.spice` | the channel, by hand: leaves, C_f, the controller and its bridges; `addcfc_wires.spice` (wire-load estimates outside the injector), `vrefb_iso.spice` (VREFB's isolation and decoupling), `bench_sources.spice` (what the board gives the channel) |
 | `rtl/` | the controller (`addcfc_ctrl` and its parts) and its d_cosim top (`addcfc_cosim`) |
 | `tb/rtl/` | the controller's RTL bench and its runner (`make rtl-test`) |
-| `tcl/` | the measurement library (`cfc.tcl`), the bench runner (`cfcbench.tcl`), the run-time sum (`runtimes.tcl`) |
-| `tests/tcl/` | tcltest tests of the library, the bench runner and the layout script, and the generator of their synthetic inputs; `tests/cases/` inputs the project writes; `tests/faults/` the planted faults' patches |
-| `benches/` | one bench per figure group (conv, ratio, dynamic, offset, leakage, loop, power, step, negative, overload, demo, injector_ratio); `benches/blocks/` the leaf benches |
+| `model/` | the real-number model of the channel around the product controller (`addcfc_model.sv`) and its board bench (`addcfc_model_tb.sv`), in Icarus |
+| `flow/` | the controller's OpenROAD flow: `config.mk`, SDC, `run.sh` (`make flow`), `bench.sh` (bench flow), `sta.tcl`, the gate-level reset and activity benches, `logic_power.sh` (the logic's power for the power bench) |
+| `tcl/` | the measurement library (`cfc.tcl`), the bench runner (`cfcbench.tcl`), the model's runner (`cfcmodel.tcl`), its fits (`cfcfit.tcl`) and sweeps (`sweep.tcl`), the datasheet's readers (`cfcdoc.tcl`), the run-time sum (`runtimes.tcl`) |
+| `tests/tcl/` | tcltest tests of the library, the bench runner, the layout script, the model, the fits and the datasheet's generators, and the generator of their synthetic inputs; `tests/cases/` inputs the project writes (among them the model's design-value parameters); `tests/faults/` the planted faults' patches |
+| `benches/` | one bench per figure group (conv, ratio, dynamic, offset, leakage, loop, power, step, negative, overload, range_change, power_up, fit, agree, model_sweep, sweep, demo, wave, injector_ratio); `benches/blocks/` the leaf benches |
 | `signoff/` | `addcfc.toml` (benches, cells, project rows, faults) and `injector.toml` (the drawn injector), the locked `*.limits.toml`, `pending` |
-| `doc/` | `interfaces.md` (ports, levels, bias, bench sources, controller timing), `design-notes.md` (each design failure, its cause and fix; crossed corners; simulation cost), `design_review.rst` (every review finding, its test or run and result), `injector_layout.png` and its generator |
+| `doc/` | `datasheet.md` and its generators (`datasheet.tcl`, `plots.tcl`) and plots, `model.md` and the model's sweep records (`model_sweep_*.md`, generated by `make sweep`), `interfaces.md` (ports, levels, bias, bench sources, controller timing), `design-notes.md` (each design failure, its cause and fix; crossed corners; simulation cost; fits; flow), `design_review.rst` (every review finding, its test or run and result), `injector_layout.png` and its generator |
