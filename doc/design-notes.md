@@ -1244,5 +1244,13 @@ the channel in its place (not committed), so diff_1u_pct read 0 by construction:
 
 conv_high reads +0.060% / +0.035% / +0.087% (tt / ss_cold / ff_hot) in a window after a 1 uA
 settling window. At ss_cold about half of the four-window run was lost to one stall of the step
-control at 45.4 us (rerun at trtol 3 by cfcbench). The model's run and diff_1u_pct wait for the
-model.
+control at 45.4 us (rerun at trtol 3 by cfcbench).
+
+With the model merged (`signoff sim signoff/addcfc.toml agree`, all three corners, tree 03ffab0):
+the model reads +0.0618 / +0.0448 / +0.0804 % at 1 uA and the channel +0.0620 / +0.0417 /
++0.0838 % (tt / ss_cold / ff_hot), so diff_1u_pct is -0.0002 / +0.0031 / -0.0034 %, about a
+hundredth of the row's 0.3%; the fits took 151 / 173 / 145 s of each run. On the same fits the
+model's INL bench (model_sweep, tt, tree f50a083 in its working copy) reads 0.0061% from 1 nA to
+300 nA, and the decade sweeps (`make sweep`, tt) miss only the low range from 10 pA to 100 pA
+(+10.1% to +1.0%: the chamber's 1 Tohm draws 1 pA at 1 V and the fitted leakage adds 0.007 pA),
+every high-range point from 10 nA to 10 uA within 1%.
