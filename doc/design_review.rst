@@ -141,8 +141,11 @@ injector was drawn. Where a run has not been made, the row says so and why.
        the injector is drawn
      - minor
      - plant it in a leaf still simulated from its schematic and measured by a fit
-     - built with the model (next issue); pending row ``fault_model_figure``
-     - not built: there is no model yet
+     - ``tests/faults/cmp_mirror_quarter.patch`` (the comparator's mirror reference drawn 4x
+       wide), a ``[[fault]]`` on row ``fit_cmp_delay`` of the fit bench at tt
+     - caught in the sign-off run of 3ab769d (faults 7 of 7); on a scratch copy the fit read
+       tcmp 26.45 ns with the fault against 13.29 ns without (row <= 20 ns), every other fit row
+       met; model_agreement stays met either way, as R14 foresaw
    * - R15
      - range changes and power-up never run on transistors; every bench starts from ``.ic``
      - major
@@ -162,7 +165,11 @@ injector was drawn. Where a run has not been made, the row says so and why.
        for CI
      - the drawn injector (30 MIM-only dummies, 132 MOS in all); ``tcl/runtimes.tcl``; the
        README's wall time and sum
-     - the drawn injector carries 30 MIM-only dummies and 132 MOS; CI 32 min 48 s with runs adding to 14 304 s (sign-off run of d006d59, extracted injector): over the bound that issue 7 set (N10)
+     - the drawn injector carries 30 MIM-only dummies and 132 MOS; fits from seven block runs
+       (bench fit 182 s at tt, no channel transient); agree's transistor part five 20 us windows
+       (a fourth one was refused by the start check at ff_hot); CI 61 min 45 s with runs adding to
+       23 563 s (sign-off run of 3ab769d; 32 min 48 s and 14 304 s before the model, the flow and
+       the mode-change benches, run of d006d59): over the bound (N10; pending ``ci_cost``)
    * - R17
      - the power row's logic share and the gate-level reset test taken across benches
      - minor

@@ -10,12 +10,15 @@ package require Tcl 8.6
 
 proc fail {msg} { puts stderr "runtimes: $msg"; exit 1 }
 
-# runs DIR: {path seconds} of every run folder below DIR
+# runs DIR: {path seconds} of every run folder below DIR. A run folder that holds run folders
+# of its own (a planted fault's, whose benches run below it) counts only those, so that no
+# second is counted twice.
 proc runs {dir} {
     set out {}
     foreach sub [glob -nocomplain -type d -directory $dir *] {
+        set inner [runs $sub]
         set cmd [glob -nocomplain -type f -directory $sub *.log.cmd]
-        if {[llength $cmd]} {
+        if {[llength $cmd] && [llength $inner] == 0} {
             set t0 [file mtime [lindex $cmd 0]]
             set t1 $t0
             foreach f [glob -nocomplain -type f -directory $sub *] {
@@ -23,7 +26,7 @@ proc runs {dir} {
             }
             lappend out [list $sub [expr {$t1 - $t0}]]
         }
-        lappend out {*}[runs $sub]
+        lappend out {*}$inner
     }
     return $out
 }

@@ -48,69 +48,54 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit d006d59 (2026-12-20, empty HOME), which runs
-`signoff run` on both configurations. Every transistor figure below simulates the **extracted
-injector** (capacitance only) with the other leaves (ota, comparator, vref_buf, bias, swdrv) from
-their schematics; signoff's `values.csv` labels such a run "schematic" because some of its cells
-are. No figure is from a model: there is no model yet. Figures are tt / ss_cold / ff_hot unless
-one corner is named.
+Run: `.ci/run` on a clean clone of commit 3ab769d (2026-12-21, empty HOME), which runs `signoff
+run` on both configurations. Every figure, with its minimum, typical and maximum over the corners,
+its source and its run, is in the datasheet, doc/datasheet.md (tables generated from that run's
+values by `make datasheet`, plots by `make plots`). Source: the channel, ratio, dynamic, loop,
+leakage, power and swdrv_t benches simulate the **extracted injector** (capacitance only) with the
+other leaves from their schematics (signoff's `values.csv` labels such a run "schematic" because
+some of its cells are); the block benches offset, ota_step, vrefbuf_ac, cmp_t and ota_start hold
+no injector and are schematic; model_sweep and the model's side of agree are the real-number
+model; the flow rows are the routed controller.
 
-Verdicts: `signoff/addcfc.toml` **SIGNOFF OPEN**: every row met but the four on the pending list
-with no bench yet (model_agreement, logic_routed, logic_slack_slow, logic_slack_fast);
-`signoff/injector.toml` **SIGNOFF PASS** (DRC 0, LVS match, the row `injector_charge_ratio` met,
-its planted layout fault caught). Neither is a sign-off of the whole specification: the model, its
-sweeps, the controller's flow and the datasheet are not built (`signoff/pending`).
+Verdicts: `signoff/addcfc.toml` **SIGNOFF PASS** (every locked and project row met, the seven
+planted faults caught); `signoff/injector.toml` **SIGNOFF PASS** (DRC 0, LVS match, its row met,
+its layout fault caught). Out of reach: no row. Open, on the project's list (`signoff/pending`,
+which CI prints): the cost bound for CI (`ci_cost`), the routed controller's power against the
+plan's 50 uW logic budget (`logic_power_budget`; the power row itself is met) and the controller's
+RTL bench around the model (`ctrl_bench_on_model`).
 
-| specification row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| conversion error, 20 nA, low range | +-1% | +0.003% | +0.008% | +0.017% | conv_low |
-| conversion error, 250 nA, low range | +-1% | -0.040% | -0.034% | -0.041% | conv_low |
-| conversion error, 1 uA, high range | +-1% | +0.060% | +0.035% | +0.087% | conv_high |
-| conversion error, 9 uA, high range | +-1% | -0.186% | -0.150% | -0.229% | conv_high |
-| high-to-low charge ratio, 30 mismatch samples a corner | 31.68 to 32.32 | 31.905 to 32.023 | 31.913 to 32.036 | 31.876 to 31.996 | ratio |
-| dynamic error, Q(9 uA) against Q(1 uA) | +-0.5% | +0.244% | +0.203% | +0.294% | dynamic |
-| integrator offset, abs(mean) + 3 sigma, 100 samples at tt | 6 mV | 1.51 mV | | | offset |
-| input leakage at zero input, ff_hot | 20 pA | | | +0.102 pA | leakage |
-| phase margin, low range, 100 pF at IN | >= 60 deg | 81.1 | 80.5 | 81.5 | loop |
-| phase margin, high range, 100 pF at IN | >= 60 deg | 81.7 | 81.2 | 81.9 | loop |
-| power, converting 9 uA, tt (transistors; the controller's share waits for its flow) | 2.5 mW | 2.177 mW | | | power |
-| step 1 uA to 9 uA, count against expected | +-1% | -0.274% | -0.220% | -0.327% | step |
-| VREF buffer phase margin, 5 pF | >= 60 deg | 72.4 | 74.3 | 65.3 | vrefbuf_ac |
-| OTA start-up: supply current after a ramp from zero over the live OTA's | 0.9 to 1.1 | 1.00 | 1.00 | 1.00 | ota_start |
-| controller RTL bench failures, tt | 0 | 0 | | | rtl |
-| high-to-low charge ratio of the drawn injector alone (injector.toml) | 31.68 to 32.32 | 31.975 | 31.982 | 31.958 | injector_ratio |
-| input leakage at 27 C (stretch) | 1 pA | -0.005 pA | | | leakage |
-| low-range INL, model (stretch) | 0.5% | not measured: no model yet | | | |
-| model against transistors at 1 uA | +-0.3% | not measured: no model yet | | | |
-| controller routed, slack at slow and fast libraries | | not measured: no flow yet | | | |
+| specification row | limit | worst (corner) | status |
+|---|---|---|---|
+| conversion error, 20 nA / 250 nA, low range | +-1% | +0.017% / -0.041% (ff_hot) | met |
+| conversion error, 1 uA / 9 uA, high range | +-1% | +0.087% / -0.229% (ff_hot) | met |
+| high-to-low charge ratio, 30 mismatch samples a corner | 32 +-1% | 31.876 (ff_hot sample 29); 31.876 to 32.036 | met |
+| dynamic error, Q(9 uA) against Q(1 uA) | +-0.5% | +0.294% (ff_hot) | met |
+| integrator offset, abs(mean) + 3 sigma, 100 samples at tt | 6 mV | 1.51 mV | met |
+| input leakage at zero input, ff_hot | 20 pA | +0.102 pA | met |
+| phase margin, low / high range, 100 pF at IN | >= 60 deg | 80.5 / 81.2 deg (ss_cold) | met |
+| power, tt (transistors 2.177 mW, controller 0.041 mW) | 2.5 mW | 2.218 mW | met |
+| model against transistors at 1 uA, high range | +-0.3% | -0.0034% (ff_hot) | met |
+| step 1 uA to 9 uA, count against expected | +-1% | -0.327% (ff_hot) | met |
+| controller routed: DRC; worst slack slow / fast library | 0; >= 0 ns | 0; 0.235 / 0.067 ns | met |
+| low-range INL 1 nA to 300 nA, model (stretch) | 0.5% | 0.0061% | met |
+| input leakage at 27 C (stretch) | 1 pA | -0.005 pA | met |
 
-| project row or figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| OVF at 300 nA, low range (R4) | clear | clear | clear | clear | conv_low |
-| epsilon left on IN by a high-range transfer, 0.3 pF reader | 1.5 mV | 0.15 mV | 0.005 mV | 0.39 mV | ota_step |
-| VREF buffer phase margin with VREFB's isolation and 0 to 4.5 pF of idle array | >= 60 deg | 75.5 | 87.3 | 65.8 | vrefbuf_ac |
-| comparator hysteresis, 30 mismatch samples at tt (loop / overload instance) | 3 to 8 mV | 5.50 to 5.88 / 5.33 to 5.79 mV | | | cmp_t |
-| comparator delay at 10 mV overdrive, crossings (-40 C / 85 C) | <= 20 ns | | 8.59 / 11.11 ns | 7.82 / 10.60 ns | cmp_t |
-| swdrv B-to-A gap, crossings (-40 C / 85 C) | 2 to 5 ns | | 3.70 to 3.80 ns | 2.57 to 2.63 ns | swdrv_t |
-| phase margin at tt, 3.0/3.6 V and -40/85 C (low / high range) | >= 60 deg | low 80.53 / 80.45 / 81.50 / 81.44, high 81.13 / 81.03 / 82.04 / 81.95 deg (-40 C 3.0 V, -40 C 3.6 V, 85 C 3.0 V, 85 C 3.6 V) | | | loop |
-| -100 nA for 60 us: false counts; reading after recovery (R12) | 0; +-1% | 0; -0.004% | | | negative |
-| partial-window overload: windows wrong with OVF clear; clean window's OVF | 0; clear | 0; clear | | | overload |
+The project's own rows (range change, power-up, overload, negative input, the fits, the clock
+gates, the reset test and the blocks' budgets) are in the datasheet's tables, all met.
 
-What is not met yet, and what is not built yet, stands in `signoff/pending` with its reason and
-its best figure; CI prints it.
-
-**Cost.** The same run: 32 min 48 s of wall time on this machine (8 cores), its runs adding up to
-14 304 s (`tcl/runtimes.tcl`: conv_low 3447, conv_high 2605, step 2420, ratio 1720 (90 runs),
-dynamic 887, negative 713, overload 683, cmp_t 601 (34 runs), power 361, leakage 293, loop 160,
-the rest under 100 s); no run stopped. The sign-off run of 70832eb had taken 47 min 57 s and
-19 516 s. A single run's sum on this machine scatters by up to a third: the runs of 3234843 and
-1d48c79, nearly the same, added up to 15 458 s and 18 070 s (34 min 33 s and 41 min 36 s). The
-first cut's sign-off added up to 54 000 s on a machine of this kind about three times slower
-(about 16 000 to 18 600 s here); this issue asked for at most half of that and for CI under
-30 minutes here: **neither is met.** Every channel run simulates each 100 ns clock cycle of five
-to eight 20 us windows with the co-simulated controller: a quiet cycle costs 28 time points, a
-cycle with a transfer's phase edges 110 to 290, and every looser tolerance tried stopped the runs
-(doc/design-notes.md, "Simulation cost", which records each lever tried and its figures).
+**Cost.** The same run: 61 min 45 s of wall time on this machine (8 cores), its runs adding up to
+23 563 s (`tcl/runtimes.tcl`; the run printed 24 098 s, counting each planted fault's runs twice,
+mended after it): step 4157 (one stall and rerun at ss_cold), conv_low 4056, conv_high 3117,
+agree 2353, ratio 2029 (90 runs), range_change 1175, negative 1110, dynamic 1064, overload 850,
+cmp_t 639 (34 runs), power_up 531, power 474, leakage 369, model_sweep 249, loop 240, fit 182,
+flow 174, the planted faults 529, the rest under 110 s. The sign-off run of d006d59, before the
+model, the flow and the mode-change benches, took 32 min 48 s and 14 304 s. Neither the 30 minutes
+and half the first cut's sum that the corners and layout work asked for, nor the 35 minutes that
+the model and flow work asked for, is met: every channel run simulates each 100 ns clock cycle of
+its 20 us windows with the co-simulated controller, and the four rounds of levers tried are in
+doc/design-notes.md, "Simulation cost". CI's limit is 120 minutes; a machine of this kind three
+times slower than this one would not finish within it.
 
 ## Commands
 

@@ -1117,6 +1117,17 @@ After four rounds the cost targets of part 1 of the work on corners and the draw
 not met: the best sign-off run is that of d006d59, 32 min 48 s with runs adding up to 14 304 s,
 against 30 minutes and about 8 000 to 9 300 s. The list of open items holds it (`ci_cost`).
 
+**The sign-off run of 3ab769d** (`.ci/run` on a clean clone, empty HOME, 2026-12-21), the first
+with the model, its fits, the flow and the mode-change benches: 61 min 45 s, runs adding up to
+23 563 s (step 4157 with one stall and rerun at ss_cold, conv_low 4056, conv_high 3117, agree 2353,
+ratio 2029, range_change 1175, negative 1110, dynamic 1064, overload 850, cmp_t 639, power_up 531,
+power 474, leakage 369, model_sweep 249, loop 240, fit 182, flow 174, the faults 529), both
+configurations SIGNOFF PASS. For its first 25 minutes two model sweeps and the wave bench ran beside
+it on the same cores. tcl/runtimes.tcl printed 24 098 s: it counted a planted fault's runs twice
+(the fault's own folder and the bench runs below it); mended after the run, it reads 23 563 s from
+that run's folders. The earlier runs' sums were over by the same kind of count (about 140 s with
+their five faults). The 35 minutes that the model and flow work asked for is not met either.
+
 ## The charge ratio and VREFB
 
 - **The high range gave 0.3 to 0.5 % less charge per unit than the low range.** Read with the
