@@ -119,7 +119,7 @@ off 2 to 5 ns before the A drive of the same phase; the phases themselves are ke
 
 ### Thresholds from the bias cell
 
-- VTH = VREF + (VDDA - VREF)/3 (1.65 V at 3.0 V, 1.77 V at 3.3 V, 1.87 V at 3.6 V): the loop
+- VTH = VREF + (VDDA - VREF)/3 (1.67 V at 3.0 V, 1.77 V at 3.3 V, 1.87 V at 3.6 V): the loop
   comparator's threshold, a divider from VDDA to the VREF pin, filtered to tau >= 2 us.
 - VOVR = VREF + 0.68 (VDDA - VREF) (2.36 V at 3.0 V, 2.56 V at 3.3 V, 2.77 V at 3.6 V): the
   overload detector's threshold, on the same divider. It lies above VINT's normal maximum
