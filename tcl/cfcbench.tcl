@@ -508,7 +508,11 @@ proc cfcbench::run_plan {name range plan {opts {}}} {
         }
     }
     # a power-up run's gate drives follow the phase order from RST_N's release on
-    set t0 [expr {[dict exists $opts start] && [dict get $opts start] eq "ramp" ? [dict get $opts trst] : "-Inf"}]
+    variable t_rst
+    set t0 -Inf
+    if {[dict exists $opts start] && [dict get $opts start] eq "ramp"} {
+        set t0 [expr {[dict exists $opts trst] ? [dict get $opts trst] : $t_rst}]
+    }
     set bad [cfc::check_phases $tbl $vdd {l h} $t0]
     if {[llength $bad]} { cfc::fail "$name: phase order: [lindex $bad 0] ([llength $bad] in all)" }
     return [dict create tbl $tbl wins $wins pwl $pwl]

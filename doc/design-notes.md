@@ -796,6 +796,12 @@ Every other channel bench starts settled from `.ic` and holds its range; these t
   gate drives before the rails are good; the charge this moves onto IN is part of what the loop
   puts back. The check of a power-up run starts at RST_N's release, and the bench prints the
   overlap before it (overlap_before_reset_ns).
+- **Failures of the benches' code, found in these runs and mended:** (1) a power-up run refused
+  itself ("a power-up run holds its range") because the list of RANGE times was built as a blank
+  string when there was none; it is now built only from the times given (test bench-17 holds the
+  refusal where times are given). (2) The model's INL bench (model_sweep) first listed the OTA
+  alone as its cell, so its fits' block runs found no bias cell ("unknown subckt ... bias",
+  `signoff sim` at tt of 03ffab0); it now holds the six leaves its fits simulate.
 - **Power-up, low range** (bench power_up_low, `tclsh benches/power_up.tcl low`, outside CI;
   `signoff sim` at tt of the bench as committed in 222f27a, extracted injector): 100 nA, IN at
   0.369 V at RST_N; balance 216.3 us after RST_N, after 617 back-to-back transfers (R15's
