@@ -1,39 +1,60 @@
-# conv: conversion error of the whole channel, 20 us windows, after a one-point gain calibration
-# in the same run (conv_low: 100 nA; conv_high: 3 uA). Usage: tclsh benches/conv.tcl low|high
-#
-# One transient of the channel (transistor leaves, d_cosim controller) with the chamber model.
-# Window 0 settles and is checked (R6); a transition window, where the current moves at the
-# window's middle, stands between two windows at different currents, so that each measured
-# window starts and ends with IN at its settled level. Calibration (R1): dV_step is fitted on
-# the calibration window's VINT, and Q_ref = (true charge)/(N + dV_INT/dV_step) there. Each
-# measured window then reads I = Q_ref (N + dV_INT/dV_step)/T_w against its true mean current.
-# Prints the error of each point, dV_step, each point's residue share, VINT's extremes over the
-# measured windows (R9, R13), OVF of each measured window (R4), the comparator's rising edges
-# beyond the transfers and VTH's ripple in each (R2), and the run time.
+# conv: conversion error of the whole channel after a one-point calibration in the same run
+# Usage: tclsh benches/conv.tcl low|high
+# Method, windows and the model's comparison: doc/design-notes.md, "The conversion runs".
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require cfcbench
 
+# agreement RUN PLAN TWS: the model on the transistors' plan, on parameters fitted in this run
+# (the high range's charge at 2 and 6 uA, currents that the comparison does not read)
+proc agreement {run plan tws} {
+    if {[catch {package require cfcfit} msg] || [catch {package require cfcmodel} msg]} {
+        cfc::fail "the model's fits or runner (tcl/cfcfit.tcl, tcl/cfcmodel.tcl) cannot be loaded: $msg"
+    }
+    set p [cfcfit::fit_all [dict create currents_h {2e-6 6e-6}]]
+    cfcfit::emit_params $p fit_
+    if {[catch {cfcmodel::run_plan conv_high_model h $plan $p [dict create tws $tws]} model]} {
+        cfc::fail "the model's run: $model"
+    }
+    set kcal [lsearch -index 0 $plan cal]
+    set ct [cfcbench::calibrate $run h $kcal]
+    set cm [cfcbench::calibrate $model h $kcal]
+    for {set k 1} {$k < [llength $plan]} {incr k} {
+        lassign [lindex $plan $k] kind i tag
+        if {$kind ne "m"} continue
+        set rt [cfcbench::window_reading $run $k [dict get $ct qref] [dict get $ct dvstep]]
+        set rm [cfcbench::window_reading $model $k [dict get $cm qref] [dict get $cm dvstep]]
+        if {[dict get $rm ovf]} { cfc::fail "the model's $tag window has OVF set" }
+        cfcbench::emit agree_err_model_${tag}_pct [dict get $rm err_pct]
+        cfcbench::emit agree_diff_${tag}_pct [expr {[dict get $rm err_pct] - [dict get $rt err_pct]}]
+    }
+    # what the calibration takes out: each side's own Q_ref and dV_step
+    cfcbench::emit agree_qref_ratio_pct [expr {([dict get $cm qref] / [dict get $ct qref] - 1.0) * 100.0}]
+    cfcbench::emit agree_dvstep_ratio_pct [expr {([dict get $cm dvstep] / [dict get $ct dvstep] - 1.0) * 100.0}]
+    cfcbench::emit agree_dvstep_model_mv [expr {[dict get $cm dvstep] * 1e3}]
+    cfcbench::emit agree_qref_model_fc [expr {[dict get $cm qref] * 1e15}]
+}
+
 cfcbench::main {
+    # window lengths in clocks (R29): read and calibration windows 200, settling 40, unread
+    # transitions 70; conv_high's 1 -> 9 uA window is spanned by the step figure and stays 200
     switch -- [lindex $argv 0] {
         low {
             set range l
-            # 20 nA first, right after the start check; 300 nA (R4: 84% to 93% of full scale)
-            # follows 250 nA at an edge: the 50 nA difference moves IN by ~16 uV (1.6 fC).
             set plan {{settle 20e-9} {m 20e-9 20n} {t 100e-9} {cal 100e-9} {t 250e-9} {m 250e-9 250n} {m 300e-9 300n}}
+            set tws  {200 200 200 200 200 200 200}
         }
         high {
             set range h
             set plan {{settle 1e-6} {m 1e-6 1u} {t 9e-6} {m 9e-6 9u} {t 3e-6} {cal 3e-6}}
+            set tws  {200 200 200 200 200 200}
         }
         default { cfc::fail "usage: conv.tcl low|high" }
     }
-    # conv_low runs at trtol 3 from the start: at the configuration's 7 its deck stalled ("Timestep
-    # too small ... cause unrecorded") at tt and ss_cold in every run, at the same instants (94.2
-    # and 92.5 us in the runs of 3234843 and 1d48c79), and ran through on its rerun at 3; the
-    # stalled first run cost 60 to 70% of a run each time (doc/design-notes.md, "Simulation cost")
-    set opts {}
-    if {$range eq "l"} { set opts {trtol 3} }
+    # conv_low runs at trtol 3 from the start: at 7 its deck stalled at the same instants in every
+    # run (doc/design-notes.md, "Simulation cost")
+    set opts [dict create tws $tws]
+    if {$range eq "l"} { dict set opts trtol 3 }
     set run [cfcbench::run_plan conv_$range $range $plan $opts]
     set kcal [lsearch -index 0 $plan cal]
     set cal [cfcbench::calibrate $run $range $kcal]
@@ -54,7 +75,7 @@ cfcbench::main {
         set t1 [dict get [lindex $wins $k] t]
         lassign [cfc::min_max $tbl vint $t0 $t1] lo hi
         cfcbench::emit vint_max_${tag}_v $hi
-        # R2: comparator rising edges beyond the transfers (a false trip from a VTH dip)
+        # comparator rises beyond the transfers: a false trip from a VTH dip (R2)
         set rises 0
         foreach t [cfc::crossings $tbl cmp [expr {[cfcbench::need SIGNOFF_VDDD] / 2.0}] rise] {
             if {$t >= $t0 && $t < $t1} { incr rises }
@@ -70,5 +91,21 @@ cfcbench::main {
     cfcbench::emit fit_rms_uv [expr {[dict get $cal fit_rms] * 1e6}]
     cfcbench::emit vint_min_v $vmin
     cfcbench::emit vint_max_v $vmax
+    if {$range eq "h"} {
+        # the step (R8): N + dV_INT/dV_step from the edge before the 1 -> 9 uA window to the end
+        # of the 9 uA window, against the true charge over the same interval over Q_ref
+        set ks [lsearch -index 0 $plan t]
+        set w0 [lindex $wins $ks-1]
+        set w2 [lindex $wins $ks+1]
+        set n [expr {[dict get [lindex $wins $ks] count] + [dict get $w2 count]}]
+        set counted [expr {$n + ([dict get $w2 vint] - [dict get $w0 vint]) / $dv}]
+        set expected [expr {[cfc::charge_pwl [dict get $run pwl] [dict get $w0 t] [dict get $w2 t]] / $qref}]
+        cfcbench::emit step_count_err_pct [expr {($counted / $expected - 1.0) * 100.0}]
+        cfcbench::emit step_counted $counted
+        cfcbench::emit step_expected $expected
+        cfcbench::emit ovf_step [dict get [lindex $wins $ks] ovf]
+        # the model on the same plan (R19); a fit or model run that fails fails the bench
+        agreement $run $plan $tws
+    }
     cfcbench::runtime
 }

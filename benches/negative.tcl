@@ -12,12 +12,13 @@ package require cfcbench
 
 cfcbench::main {
     set plan {{settle 100e-9} {cal 100e-9} {t -100e-9} {x -100e-9} {x -100e-9} {t 250e-9} {x 250e-9} {m 250e-9 250n}}
-    set run [cfcbench::run_plan negative l $plan]
+    set tws [cfcbench::plan_tws $plan]
+    set run [cfcbench::run_plan negative l $plan [dict create tws $tws]]
     set tbl [dict get $run tbl]
     set vdd [cfcbench::need SIGNOFF_VDD]
     set cal [cfcbench::calibrate $run l 1]
-    set tneg [expr {[cfcbench::edge_nominal 2] + 10e-6}]
-    set tpos [expr {[cfcbench::edge_nominal 5] + 10e-6}]
+    set tneg [expr {[cfcbench::edge_nominal 2 $tws] + [cfcbench::window_nominal 2 $tws] / 2.0}]
+    set tpos [expr {[cfcbench::edge_nominal 5 $tws] + [cfcbench::window_nominal 5 $tws] / 2.0}]
     # a transfer already decided when the input turned may still run: allow 1 us
     set false [cfc::transfers $tbl l [expr {$tneg + 1e-6}] $tpos $vdd]
     set first ""

@@ -12,12 +12,13 @@ package require cfcbench
 
 cfcbench::main {
     set plan {{settle 1e-6} {x 1e-6} {x 1e-6} {x 1e-6} {t 3e-6} {cal 3e-6}}
-    set e1 [cfcbench::edge_nominal 1]
-    set e2 [cfcbench::edge_nominal 2]
-    set tc [expr {[cfcbench::edge_nominal 4] + 10e-6}]
+    set tws [cfcbench::plan_tws $plan]
+    set e1 [cfcbench::edge_nominal 1 $tws]
+    set e2 [cfcbench::edge_nominal 2 $tws]
+    set tc [expr {[cfcbench::edge_nominal 4 $tws] + [cfcbench::window_nominal 4 $tws] / 2.0}]
     set pwl [list 0 1e-6 [expr {$e1 + 2e-6}] 1e-6 [expr {$e1 + 2.001e-6}] 20e-6 \
         $e2 20e-6 [expr {$e2 + 1e-9}] 1e-6 $tc 1e-6 [expr {$tc + 1e-9}] 3e-6]
-    set run [cfcbench::run_plan overload h $plan [dict create pwl $pwl]]
+    set run [cfcbench::run_plan overload h $plan [dict create pwl $pwl tws $tws]]
     set cal [cfcbench::calibrate $run h 5]
     set missed 0
     foreach k {1 2 3} {

@@ -35,7 +35,8 @@ cfcbench::main {
         default { cfc::fail "usage: power_up.tcl ?high|low?" }
     }
     set kcal [expr {[llength $plan] - 1}]
-    set run [cfcbench::run_plan power_up $range $plan [dict merge $opts [dict create start ramp trst $trst]]]
+    set tws [cfcbench::plan_tws $plan]
+    set run [cfcbench::run_plan power_up $range $plan [dict merge $opts [dict create start ramp tws $tws]]]
     set tbl [dict get $run tbl]
     set wins [dict get $run wins]
     set vdd [cfcbench::need SIGNOFF_VDD]

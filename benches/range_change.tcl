@@ -21,10 +21,12 @@ cfcbench::main {
     # the range each window runs on, and the windows read after each change
     set ranges {l l l h h h h h h l l}
     set changes {{lh 3 {3 4}} {hl 9 {9 10}}}
-    set trng [list [expr {[cfcbench::edge_nominal 2] + 10e-6}] [expr {[cfcbench::edge_nominal 8] + 10e-6}]]
+    set tws [cfcbench::plan_tws $plan]
+    set trng {}
+    foreach k {2 8} { lappend trng [expr {[cfcbench::edge_nominal $k $tws] + [cfcbench::window_nominal $k $tws] / 2.0}] }
     # trtol 3 from the start, as conv_low: at 7 this deck stopped at tt ("Timestep too small ...
     # cause unrecorded" at 16.2 us, in the low range's first window) and ran through on its rerun
-    set run [cfcbench::run_plan range_change l $plan [dict create trng $trng trtol 3]]
+    set run [cfcbench::run_plan range_change l $plan [dict create trng $trng trtol 3 tws $tws]]
     set tbl [dict get $run tbl]
     set wins [dict get $run wins]
     set vdd [cfcbench::need SIGNOFF_VDD]

@@ -51,11 +51,22 @@ proc cfcbench::inline {path} {
     return [string map [list {$ROOT} $root] $out]
 }
 
-# the channel (spice/addcfc.spice with its includes inlined); the controller must be compiled
-proc cfcbench::channel {} {
+# channel ?TWS?: the channel (spice/addcfc.spice with its includes inlined); the controller must
+# be compiled. TWS, a list of window lengths in clocks, goes to the controller's d_cosim top as
+# its +tws plusarg (rtl/addcfc_cosim.sv); without it the top runs 200-clock windows.
+proc cfcbench::channel {{tws {}}} {
     variable root
     need_controller
-    return [inline [file join $root spice addcfc.spice]]
+    set text [inline [file join $root spice addcfc.spice]]
+    if {[llength $tws]} {
+        set vvp [file join $root build rtl addcfc_cosim.vvp]
+        set old "sim_args=\[\"$vvp\"\]"
+        if {[string first $old $text] < 0} {
+            cfc::fail "spice/addcfc.spice has no d_cosim line $old to take the window list"
+        }
+        set text [string map [list $old "sim_args=\[\"$vvp\" \"+tws=[join $tws ,]\"\]"] $text]
+    }
+    return $text
 }
 
 # need_controller: the controller must be compiled for d_cosim before a deck names it
@@ -83,9 +94,9 @@ proc cfcbench::spiceinit {dir} {
     }
 }
 
-# deck NAME TITLE BODY ?WITH_CHANNEL?: write SIGNOFF_DIR/NAME.sp from the header, the cells,
-# the channel (unless 0) and BODY; returns its path
-proc cfcbench::deck {name title body {with_channel 1}} {
+# deck NAME TITLE BODY ?WITH_CHANNEL? ?TWS?: write SIGNOFF_DIR/NAME.sp from the header, the
+# cells, the channel (unless 0; its windows' lengths TWS) and BODY; returns its path
+proc cfcbench::deck {name title body {with_channel 1} {tws {}}} {
     set dir [need SIGNOFF_DIR]
     set hdr [need SIGNOFF_HEADER]
     set net [need SIGNOFF_NETLIST]
@@ -94,7 +105,7 @@ proc cfcbench::deck {name title body {with_channel 1}} {
     }
     if {![file isdirectory $dir]} { cfc::fail "the run's folder is missing: $dir" }
     set text "* $title\n.include $hdr\n.include $net\n"
-    if {$with_channel} { append text [channel] }
+    if {$with_channel} { append text [channel $tws] }
     append text $body "\n.end\n"
     set path [file join $dir $name.sp]
     set f [open $path w]
@@ -276,12 +287,13 @@ proc cfcbench::plate_ics {netlist} {
 # extra (deck lines), save (extra vectors for the table, as {name expr ...}), trtol (the run's
 # truncation-error tolerance, 1 to 7, where it is not the configuration's 7), trng (one or two
 # times at which the RANGE pin goes to the other range and back), start (ic: the run starts
-# settled from .ic, with RST_N released at 290 ns; ramp: the board powers up from nothing over
-# 5 us with no .ic, and RST_N is released at trst).
+# settled from .ic; ramp: the board powers up from nothing over 5 us with no .ic), trst (RST_N's
+# release, the bench's set_reset time by default), tws (the windows' lengths in clocks, for the
+# controller; 200 each where empty).
 proc cfcbench::channel_run {name opts} {
     variable t_rst
     set o [dict merge [dict create range h rpar 1 extra {} save {} dvstep0 1.0 tmax 20e-9 trtol {} \
-        trng {} start ic trst $t_rst] $opts]
+        trng {} start ic trst $t_rst tws {}] $opts]
     foreach k {pwl tstop} { if {![dict exists $o $k]} { cfc::fail "channel_run: no $k" } }
     set trng [dict get $o trng]
     if {[llength $trng] > 2 || ([llength $trng] == 2 && [lindex $trng 1] <= [lindex $trng 0])} {
@@ -391,7 +403,7 @@ wrdata $name.txt vin vint vth cmp vrefb win ovf range_q count ticks ia id g1a_l 
 echo "tran_done = 1"
 .endc
 }]
-    set d [deck $name "$name: the channel at [need SIGNOFF_CORNER] under a chamber current" $body]
+    set d [deck $name "$name: the channel at [need SIGNOFF_CORNER] under a chamber current" $body 1 [dict get $o tws]]
     set log [ngspice $d]
     if {![dict exists [cfc::figures $log] tran_done]} { cfc::fail "the transient of $name did not finish" }
     return [cfc::read_table [file join [need SIGNOFF_DIR] $name.txt] -tstop [dict get $o tstop] \
@@ -401,10 +413,11 @@ echo "tran_done = 1"
 # ---- a plan of windows ---------------------------------------------------------------------------
 
 namespace eval cfcbench {
-    variable t_w 20e-6       ;# 200 clocks: the channel's window
+    variable clock 100e-9    ;# one clock: 10 MHz
     variable t_rst 0.29e-6   ;# RST_N released (its 1 ns edge starts here)
     variable t_grid 0.45e-6  ;# where the window grid starts: reset released at 0.29 us,
-                             ;# synchronised on the second rising clock edge after it
+                             ;# synchronised on the second rising clock edge after it (0.425 us),
+                             ;# plus half a tick
 }
 
 # set_reset T: RST_N is released at T (from 0.29 us on, on the same 100 ns clock phase) for
@@ -419,16 +432,50 @@ proc cfcbench::set_reset {t} {
     set t_grid [expr {$t + 0.16e-6}]
 }
 
-# plan_pwl PLAN: the chamber current for a plan, {t i ...}. PLAN is a list of one item per
+# plan_tws PLAN ?TWS?: the run's list of window lengths in clocks, one per window of PLAN (window 0
+# is the settling window, from reset to the first edge); 200 clocks (20 us) each where TWS is
+# empty. A list that does not match the plan, or a length that is not a whole number of clocks
+# from 8 to 2^24 - 1 (doc/interfaces.md), stops the bench.
+proc cfcbench::plan_tws {plan {tws {}}} {
+    if {![llength $tws]} { return [lrepeat [llength $plan] 200] }
+    if {[llength $tws] != [llength $plan]} {
+        cfc::fail "the window-length list has [llength $tws] entries where the plan has [llength $plan] windows"
+    }
+    set k 0
+    foreach n $tws {
+        if {![string is integer -strict $n] || $n < 8 || $n > 16777215} {
+            cfc::fail "window $k's length '$n' is not a whole number of clocks from 8 to 2^24-1"
+        }
+        incr k
+    }
+    return $tws
+}
+
+# edge_nominal K TWS: the nominal time of window edge K (the edge that opens window K)
+proc cfcbench::edge_nominal {k tws} {
+    variable clock
+    variable t_grid
+    if {$k < 0 || $k > [llength $tws]} { cfc::fail "edge_nominal: the list of [llength $tws] windows has no edge $k" }
+    set n 0
+    foreach l [lrange $tws 0 $k-1] { incr n $l }
+    return [expr {$t_grid + $n * $clock}]
+}
+
+# window_nominal K TWS: the nominal length of window K in seconds
+proc cfcbench::window_nominal {k tws} {
+    variable clock
+    return [expr {[lindex $tws $k] * $clock}]
+}
+
+# plan_pwl PLAN TWS: the chamber current for a plan, {t i ...}. PLAN is a list of one item per
 # window, from window 0 (reset to the first edge): {settle I}, {m I TAG} (measured at I),
 # {cal I} (the calibration window), {t I} (a transition: the current moves to I at the
 # window's middle, so that the windows either side are steady), {x I} (a window at I that is
-# not measured). A window whose current differs from the last one with no transition
-# before it gets its current 1 us before its nominal start. Returns {pwl changes}, changes
-# being {k t kind} for each change, to be checked against the real edges.
-proc cfcbench::plan_pwl {plan} {
-    variable t_w
-    variable t_grid
+# not measured). TWS: the windows' lengths (plan_tws). A window whose current differs from the
+# last one with no transition before it gets its current 1 us before its nominal start. Returns
+# {pwl changes}, changes being {k t kind} for each change, to be checked against the real edges.
+proc cfcbench::plan_pwl {plan tws} {
+    set tws [plan_tws $plan $tws]
     lassign [lindex $plan 0] kind i
     if {$kind ne "settle"} { cfc::fail "a plan starts with its settling window" }
     set pwl [list 0 $i]
@@ -436,9 +483,9 @@ proc cfcbench::plan_pwl {plan} {
     for {set k 1} {$k < [llength $plan]} {incr k} {
         lassign [lindex $plan $k] kind inext
         if {$inext == $i} continue
-        set e [expr {$t_grid + $k * $t_w}]
+        set e [edge_nominal $k $tws]
         if {$kind eq "t"} {
-            set tc [expr {$e + $t_w / 2.0}]
+            set tc [expr {$e + [window_nominal $k $tws] / 2.0}]
             lappend changes [list $k $tc mid]
         } else {
             set tc [expr {$e - 1e-6}]
@@ -450,10 +497,11 @@ proc cfcbench::plan_pwl {plan} {
     return [list $pwl $changes]
 }
 
-# plan_check WINS CHANGES: each current change lies where the plan put it: a mid-window change
-# at least 3 us from both edges of its window (window k runs from edge k to edge k+1; edge k
-# is element k-1 of WINS), an edge change within 2 us before the edge that opens window k.
-proc cfcbench::plan_check {wins changes} {
+# plan_check WINS CHANGES TWS: each current change lies where the plan put it: a mid-window
+# change at least 3 us from both edges of its window (window k runs from edge k to edge k+1; edge
+# k is element k-1 of WINS), an edge change within 2 us before the edge that opens window k; and
+# each window's TICKS is its list entry with the edges' lateness (check_ticks).
+proc cfcbench::plan_check {wins changes tws} {
     foreach c $changes {
         lassign $c k tc kind
         if {$k >= [llength $wins]} { cfc::fail "the run ended before window $k (only [llength $wins] WIN edges)" }
@@ -467,33 +515,65 @@ proc cfcbench::plan_check {wins changes} {
             cfc::fail "the current change at $tc s is not just before the edge of window $k ($e0 s)"
         }
     }
+    check_ticks $wins $tws
 }
 
-# plan_tstop PLAN: a run long enough for the last window's closing edge (7 ticks late at most)
-proc cfcbench::plan_tstop {plan} {
-    variable t_w
-    variable t_grid
-    return [expr {$t_grid + [llength $plan] * $t_w + 1.0e-6}]
+# lateness W K TWS: how many ticks edge W (the edge that closes window K) came after its nominal
+# time, 0 to 6; an edge off the tick grid or outside that range stops the bench. The real
+# nominal edge is half a tick before edge_nominal's (see t_grid).
+proc cfcbench::lateness {w k tws} {
+    set x [expr {([dict get $w t] - [edge_nominal [expr {$k + 1}] $tws]) / $cfc::tick + 0.5}]
+    set n [expr {round($x)}]
+    if {abs($x - $n) > 0.2 || $n < 0 || $n > 6} {
+        cfc::fail "the edge that closes window $k lies [format %.3f [expr {$x - 0.5}]] ticks from its nominal time: the controller's windows are not those of the list"
+    }
+    return $n
+}
+
+# check_ticks WINS TWS: the TICKS latched at each edge is its window's list entry, 2 L ticks, plus
+# that edge's lateness less the previous one's (doc/interfaces.md); the first window counts from
+# release. A TICKS that disagrees stops the bench.
+proc cfcbench::check_ticks {wins tws} {
+    set prev 0
+    set n [expr {min([llength $wins], [llength $tws])}]
+    for {set k 0} {$k < $n} {incr k} {
+        set w [lindex $wins $k]
+        set late [lateness $w $k $tws]
+        set want [expr {2 * [lindex $tws $k] + $late - $prev}]
+        if {[dict get $w ticks] != $want} {
+            cfc::fail "window $k: TICKS is [dict get $w ticks] where its length of [lindex $tws $k] clocks and the edges' lateness give $want"
+        }
+        set prev $late
+    }
+}
+
+# plan_tstop PLAN TWS: a run long enough for the last window's closing edge (7 ticks late at most)
+proc cfcbench::plan_tstop {plan tws} {
+    set tws [plan_tws $plan $tws]
+    return [expr {[edge_nominal [llength $tws] $tws] + 1.0e-6}]
 }
 
 # run_plan NAME RANGE PLAN ?OPTS?: runs the channel under the plan's current and checks the run:
-# the plan's changes against the edges, COUNT against the gate drives, the phase order, and the
-# start (R6) at the edge that closes the settling window. Returns a dict: tbl, wins (one per
-# edge; window k is wins k-1 to k), pwl.
+# the plan's changes against the edges, TICKS against the list, COUNT against the gate drives,
+# the phase order, and the start (R6) at the edge that closes the settling window. OPTS: tws (the
+# windows' lengths in clocks, one per window: plan_tws), pwl (a current of the bench's own on the
+# plan's windows), and channel_run's options. Returns a dict: tbl, wins (one per edge; window k
+# is wins k-1 to k), pwl, tws.
 proc cfcbench::run_plan {name range plan {opts {}}} {
-    lassign [plan_pwl $plan] pwl changes
+    set tws [plan_tws $plan [expr {[dict exists $opts tws] ? [dict get $opts tws] : {}}]]
+    lassign [plan_pwl $plan $tws] pwl changes
     # a bench may bring its own current (opts pwl) on the plan's windows
     if {[dict exists $opts pwl]} { set pwl [dict get $opts pwl] }
     set dv0 [expr {$range eq "h" ? 1.0 : 0.03125}]
     set tbl [channel_run $name [dict merge [dict create range $range pwl $pwl \
-        tstop [plan_tstop $plan] dvstep0 $dv0] $opts]]
+        tstop [plan_tstop $plan $tws] dvstep0 $dv0] $opts [dict create tws $tws]]]
     set vdd [need SIGNOFF_VDD]
     set vddd [need SIGNOFF_VDDD]
     set wins [cfc::windows $tbl $vddd]
     if {[llength $wins] < [llength $plan]} {
         cfc::fail "$name: [llength $wins] window edges where the plan needs [llength $plan]"
     }
-    plan_check $wins $changes
+    plan_check $wins $changes $tws
     # a run that starts settled from .ic is checked at the edge that closes its settling window
     # (R6); a power-up run (start ramp) has no such start, and its bench reads the start itself
     if {![dict exists $opts start] || [dict get $opts start] eq "ic"} {
@@ -515,14 +595,7 @@ proc cfcbench::run_plan {name range plan {opts {}}} {
     }
     set bad [cfc::check_phases $tbl $vdd {l h} $t0]
     if {[llength $bad]} { cfc::fail "$name: phase order: [lindex $bad 0] ([llength $bad] in all)" }
-    return [dict create tbl $tbl wins $wins pwl $pwl]
-}
-
-# the nominal time of window edge K (the edge that opens window K)
-proc cfcbench::edge_nominal {k} {
-    variable t_w
-    variable t_grid
-    return [expr {$t_grid + $k * $t_w}]
+    return [dict create tbl $tbl wins $wins pwl $pwl tws $tws]
 }
 
 # window_reading RUN K QREF DVSTEP: the reading of window K (edges K-1 and K of wins) against the

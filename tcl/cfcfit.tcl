@@ -385,7 +385,8 @@ echo "g2b_h_v = \$&tmp"
 
 # ---- charge per injection: q and kdyn of a range ---------------------------------------------------
 
-# schedule RANGE CF: the charge run's plan: a dict of i1 i2 (the two chamber currents), times
+# schedule RANGE CF ?CURRENTS?: the charge run's plan: a dict of i1 i2 (the two chamber currents:
+# CURRENTS, or the range's own two), times
 # (phi1's falling edge of each transfer), ts (the current's step), m1 m2 (the transfers measured
 # at each current, 1-based), qnom (the range's nominal charge at the corner's C_f), v0 (VINT when
 # the start switch opens at 0.3 us: 20 mV below VTH), tstop.
@@ -396,7 +397,7 @@ echo "g2b_h_v = \$&tmp"
 # is back at VTH, so that the first transfer at the second current rises `latency` of its ramp
 # above VTH, as in the channel. The first two transfers at the second current are not measured:
 # VREFB's recovery between transfers reaches its pattern by the third.
-proc cfcfit::schedule {range cf} {
+proc cfcfit::schedule {range cf {currents {}}} {
     variable latency
     if {$range eq "h"} {
         # 1 and 9 uA: the ends of the dynamic row (benches/dynamic.sp), about the calibration's 3 uA
@@ -404,6 +405,17 @@ proc cfcfit::schedule {range cf} {
     } else {
         # 100 and 300 nA: the low range's calibration current and 84% of its full scale
         set i1 100e-9; set i2 300e-9; set n1 3; set n2 5; set qn 125e-15
+    }
+    if {[llength $currents]} {
+        set fs [expr {$range eq "h" ? 10e-6 : 300e-9}]
+        if {[llength $currents] != 2} { cfc::fail "schedule: the fit takes two currents, not '$currents'" }
+        lassign $currents i1 i2
+        foreach i [list $i1 $i2] {
+            if {![string is double -strict $i] || $i <= 0 || $i > $fs} {
+                cfc::fail "schedule: the fit's current '$i' is not a current from 0 to [expr {$fs * 1e6}] uA"
+            }
+        }
+        if {$i2 <= $i1} { cfc::fail "schedule: the fit's second current must exceed its first ($i1, $i2)" }
     }
     set qnom [expr {$qn * $cf / 4e-12}]
     # the start: VINT 20 mV below VTH when the start switch opens at 0.3 us (at VTH itself the
@@ -443,7 +455,8 @@ proc cfcfit::phase_pwl {times vddd} {
     return [list [apply $fmt $p1] [apply $fmt $p2]]
 }
 
-# fit_q RANGE CF: the charge per injection of RANGE at two chamber currents, on the integrator
+# fit_q RANGE CF ?CURRENTS?: the charge per injection of RANGE at two chamber currents (CURRENTS,
+# or the schedule's own), on the integrator
 # as the channel connects it (as benches/ratio.sp: the leaves, C_f, the reader and the two
 # comparators' inputs as loads on VINT, the wire estimates, VREFB's isolation and decoupling, the
 # chamber's 100 pF and 1 Tohm), the controller's phases as PWL sources. Each transfer's charge is what the
@@ -453,8 +466,8 @@ proc cfcfit::phase_pwl {times vddd} {
 # current), spread2 (largest less smallest of the charges at the second current, over their
 # mean), dvin (V(IN) at the first current less that at the second, before each measured
 # transfer: the ramp offset's change), vint_min, vint_max (VINT over the run after the start).
-proc cfcfit::fit_q {range cf} {
-    set s [schedule $range $cf]
+proc cfcfit::fit_q {range cf {currents {}}} {
+    set s [schedule $range $cf $currents]
     set vdd [cfcbench::need SIGNOFF_VDD]
     set vddd [cfcbench::need SIGNOFF_VDDD]
     lassign [phase_pwl [dict get $s times] $vddd] p1 p2
@@ -580,9 +593,11 @@ echo "vint_max = \$&vmax"
 
 # ---- all of them -------------------------------------------------------------------------------------
 
-# fit_all: the parameter dict of the contract (tcl/cfcmodel.tcl), SI units, every key a number.
-# What the runs saw beside the parameters stands in cfcfit::side for the benches to print.
-proc cfcfit::fit_all {} {
+# fit_all ?OPTS?: the parameter dict of the contract (tcl/cfcmodel.tcl), SI units, every key a
+# number. OPTS: currents_h, currents_l (the two chamber currents of a range's charge fit, where
+# they are not the schedule's own). What the runs saw beside the parameters stands in
+# cfcfit::side for the benches to print.
+proc cfcfit::fit_all {{opts {}}} {
     variable keys
     variable side
     foreach v {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD} {
@@ -593,8 +608,11 @@ proc cfcfit::fit_all {} {
     set cf [fit_cf]
     set cmp [fit_cmp $cf]
     set leak [fit_leak [dict get $ota in_at_vth_v]]
-    set qh [fit_q h $cf]
-    set ql [fit_q l $cf]
+    dict for {k v} $opts {
+        if {$k ni {currents_h currents_l}} { cfc::fail "fit_all: no option '$k' (currents_h, currents_l)" }
+    }
+    set qh [fit_q h $cf [expr {[dict exists $opts currents_h] ? [dict get $opts currents_h] : {}}]]
+    set ql [fit_q l $cf [expr {[dict exists $opts currents_l] ? [dict get $opts currents_l] : {}}]]
     set p [dict create \
         q_l [dict get $ql q] q_h [dict get $qh q] \
         kdyn_l [dict get $ql kdyn] kdyn_h [dict get $qh kdyn] \
@@ -602,13 +620,17 @@ proc cfcfit::fit_all {} {
         tcmp [dict get $cmp tcmp] vhys [dict get $cmp vhys] vth [dict get $cmp vth] \
         gm [dict get $ota gm_s] a0 [dict get $ota a0] cf $cf]
     check_params $p
+    # the charge figures are named by their currents (1u, 9u; 100n, 300n by default)
+    foreach r {h l} f [list $qh $ql] scale {1e6 1e9} unit {u n} {
+        foreach k {1 2} { set tag($r$k) [format %g%s [expr {[dict get $f i$k] * $scale}] $unit] }
+    }
     set side [dict create \
         q_ratio [expr {[dict get $qh q] / [dict get $ql q]}] \
-        q_h_1u_pc [expr {[dict get $qh q1] * 1e12}] q_h_9u_pc [expr {[dict get $qh q2] * 1e12}] \
-        q9u_vs_q1u_pct [expr {([dict get $qh q2] / [dict get $qh q1] - 1.0) * 100.0}] \
-        q_l_100n_fc [expr {[dict get $ql q1] * 1e15}] q_l_300n_fc [expr {[dict get $ql q2] * 1e15}] \
-        q_h_9u_spread_pct [expr {[dict get $qh spread2] * 100.0}] \
-        q_l_300n_spread_pct [expr {[dict get $ql spread2] * 100.0}] \
+        q_h_$tag(h1)_pc [expr {[dict get $qh q1] * 1e12}] q_h_$tag(h2)_pc [expr {[dict get $qh q2] * 1e12}] \
+        q$tag(h2)_vs_q$tag(h1)_pct [expr {([dict get $qh q2] / [dict get $qh q1] - 1.0) * 100.0}] \
+        q_l_$tag(l1)_fc [expr {[dict get $ql q1] * 1e15}] q_l_$tag(l2)_fc [expr {[dict get $ql q2] * 1e15}] \
+        q_h_$tag(h2)_spread_pct [expr {[dict get $qh spread2] * 100.0}] \
+        q_l_$tag(l2)_spread_pct [expr {[dict get $ql spread2] * 100.0}] \
         dvin_h_mv [expr {[dict get $qh dvin] * 1e3}] dvin_l_mv [expr {[dict get $ql dvin] * 1e3}] \
         ileak_inj_pa [expr {[dict get $leak ileak_inj_a] * 1e12}] \
         vos_mv [expr {[dict get $ota vos_at_vth_v] * 1e3}] \
@@ -619,8 +641,8 @@ proc cfcfit::fit_all {} {
     return $p
 }
 
-# emit_params P: prints each parameter in the unit of its name
-proc cfcfit::emit_params {p} {
+# emit_params P ?PREFIX?: prints each parameter in the unit of its name, and what the fits saw
+proc cfcfit::emit_params {p {prefix ""}} {
     variable side
     check_params $p
     set units {q_l {q_l_fc 1e15} q_h {q_h_pc 1e12} kdyn_l {kdyn_l_ppm_ua 1} kdyn_h {kdyn_h_ppm_ua 1}
@@ -630,7 +652,7 @@ proc cfcfit::emit_params {p} {
         lassign [dict get $units $k] name scale
         set v [dict get $p $k]
         if {$scale eq "dB"} { set v [expr {20.0 * log10($v)}] } else { set v [expr {$v * $scale}] }
-        cfcbench::emit $name $v
+        cfcbench::emit $prefix$name $v
     }
-    dict for {k v} $side { cfcbench::emit $k $v }
+    dict for {k v} $side { cfcbench::emit $prefix$k $v }
 }

@@ -7,7 +7,8 @@
 #
 # PARAMS is the parameter dict of the contract (doc/model.md): q_l q_h kdyn_l kdyn_h ileak tcmp
 # vhys vth gm a0 cf, SI units, each required and numeric. PLAN is cfcbench's plan ({settle I},
-# {m I TAG}, {cal I}, {t I}, {x I}). OPTS: tw (the window in clocks, default 200), pwl (a current
+# {m I TAG}, {cal I}, {t I}, {x I}). OPTS: tws (the windows' lengths in clocks, one per window, as
+# cfcbench::plan_tws takes them) or tw (one length for every window; default 200), pwl (a current
 # of the bench's own on the plan's windows), vvp (another compiled image, for the tests).
 # The run's folder is $SIGNOFF_DIR when set, else build/model/run/NAME. Levels come from
 # SIGNOFF_VDD and SIGNOFF_VDDD (cfcmodel::use_corner sets them outside signoff). Every failure
@@ -104,18 +105,9 @@ proc cfcmodel::folder {name} {
     return $dir
 }
 
-# with_window TW BODY: run BODY with cfcbench's window length set to TW seconds, so that its plan
-# readers (plan_pwl, plan_check, plan_tstop) place the plan on the model's windows
-proc cfcmodel::with_window {tw body} {
-    set saved $cfcbench::t_w
-    set cfcbench::t_w $tw
-    set rc [catch {uplevel 1 $body} res opts]
-    set cfcbench::t_w $saved
-    return -options $opts $res
-}
-
-# run NAME RANGE PWL TSTOP PARAMS TW VINT0 ?VVP?: one run of the model; returns the table
-proc cfcmodel::run {name range pwl tstop params tw vint0 {vvp ""}} {
+# run NAME RANGE PWL TSTOP PARAMS TWS VINT0 ?VVP?: one run of the model on windows of TWS clocks
+# (one per window, as the d_cosim top takes them); returns the table
+proc cfcmodel::run {name range pwl tstop params tws vint0 {vvp ""}} {
     set pargs [check_params $params]
     if {$vvp eq ""} { set vvp [image] }
     if {![file exists $vvp]} { cfc::fail "no compiled model at $vvp" }
@@ -130,7 +122,7 @@ proc cfcmodel::run {name range pwl tstop params tw vint0 {vvp ""}} {
     file delete -force $out
     set log [file join $dir $name.log]
     set rc [catch {exec vvp -n $vvp {*}$pargs +vint0=[format %.17g $vint0] +pwl=$pf +out=$out \
-        +tstop=[format %.17g $tstop] +range=[expr {$range eq "h"}] +tw=$tw +vdda=$vdd +vddd=$vddd \
+        +tstop=[format %.17g $tstop] +range=[expr {$range eq "h"}] +tws=[join $tws ,] +vdda=$vdd +vddd=$vddd \
         > $log 2>@1} msg]
     set text [cfcbench::slurp $log]
     foreach line [split $text "\n"] {
@@ -148,31 +140,29 @@ proc cfcmodel::run {name range pwl tstop params tw vint0 {vvp ""}} {
 # checks the channel: the plan's changes against the edges, the start (R6), COUNT against the
 # gate drives, TICKS against the edges, the phase order. Returns a dict: tbl, wins, pwl.
 proc cfcmodel::run_plan {name range plan params {opts {}}} {
-    variable clock
     if {$range ni {l h}} { cfc::fail "run_plan: range must be l or h, not '$range'" }
-    set tw [expr {[dict exists $opts tw] ? [dict get $opts tw] : 200}]
-    if {![string is integer -strict $tw] || $tw < 4 || $tw > 16777215} {
-        cfc::fail "run_plan: tw must be a whole number of clocks from 4 to 2^24-1, not '$tw'"
-    }
-    set tws [expr {$tw * $clock}]
-    with_window $tws {
-        lassign [cfcbench::plan_pwl $plan] pwl changes
-        set tstop [cfcbench::plan_tstop $plan]
-    }
+    # the windows' lengths: a list (tws, one per window), or one length for all (tw), or 200
+    if {[dict exists $opts tws] && [dict exists $opts tw]} { cfc::fail "run_plan: give tws or tw, not both" }
+    set tws {}
+    if {[dict exists $opts tw]} { set tws [lrepeat [llength $plan] [dict get $opts tw]] }
+    if {[dict exists $opts tws]} { set tws [dict get $opts tws] }
+    set tws [cfcbench::plan_tws $plan $tws]
+    lassign [cfcbench::plan_pwl $plan $tws] pwl changes
+    set tstop [cfcbench::plan_tstop $plan $tws]
     if {[dict exists $opts pwl]} { set pwl [dict get $opts pwl] }
     # start (R6): VINT half a step below VTH on the range in use
     set dv0 [expr {$range eq "h" ? 1.0 : 0.03125}]
     check_params $params
     set vint0 [expr {[dict get $params vth] - $dv0 / 2.0}]
     set vvp [expr {[dict exists $opts vvp] ? [dict get $opts vvp] : ""}]
-    set tbl [run $name $range $pwl $tstop $params $tw $vint0 $vvp]
+    set tbl [run $name $range $pwl $tstop $params $tws $vint0 $vvp]
     set vdd [cfcbench::need SIGNOFF_VDD]
     set vddd [cfcbench::need SIGNOFF_VDDD]
     set wins [cfc::windows $tbl $vddd]
     if {[llength $wins] < [llength $plan]} {
         cfc::fail "$name: [llength $wins] window edges where the plan needs [llength $plan]"
     }
-    with_window $tws { cfcbench::plan_check $wins $changes }
+    cfcbench::plan_check $wins $changes $tws
     # the start (R6), at the edge that opens the first window the plan reads (for cfcbench's
     # plans, the edge that closes the settling window; a long settling may take x windows)
     set kfirst 1
@@ -187,7 +177,7 @@ proc cfcmodel::run_plan {name range plan params {opts {}}} {
     }
     set bad [cfc::check_phases $tbl $vdd]
     if {[llength $bad]} { cfc::fail "$name: phase order: [lindex $bad 0] ([llength $bad] in all)" }
-    return [dict create tbl $tbl wins $wins pwl $pwl]
+    return [dict create tbl $tbl wins $wins pwl $pwl tws $tws]
 }
 
 # load_params FILE CORNER: the parameter dict of CORNER from a parameter file (a Tcl file that

@@ -126,10 +126,65 @@ test bench-18 {RST_N is released on the clock phase the window grid assumes} -bo
 
 test bench-19 {the window grid moves with the reset} -body {
     cfcbench::set_reset 10.29e-6
-    set e [cfcbench::edge_nominal 1]
+    set e [cfcbench::edge_nominal 1 {200 200}]
     cfcbench::set_reset 0.29e-6
-    list [format %.4g $e] [format %.4g [cfcbench::edge_nominal 1]]
+    list [format %.4g $e] [format %.4g [cfcbench::edge_nominal 1 {200 200}]]
 } -result {3.045e-05 2.045e-05}
+
+# ---- the windows' lengths (R28, R29) ----
+
+test bench-20 {a window-length list that does not match the plan is refused} -body {
+    cfcbench::plan_pwl {{settle 1e-6} {m 1e-6 a} {cal 3e-6}} {40 200}
+} -returnCodes error -result {cfc: the window-length list has 2 entries where the plan has 3 windows}
+
+test bench-21 {a window shorter than 8 clocks is refused} -body {
+    cfcbench::plan_tstop {{settle 1e-6} {t 3e-6} {cal 3e-6}} {40 7 200}
+} -returnCodes error -result {cfc: window 1's length '7' is not a whole number of clocks from 8 to 2^24-1}
+
+test bench-22 {a length that is not a whole number of clocks is refused} -body {
+    cfcbench::plan_tws {{settle 1e-6} {m 1e-6 a}} {40 200.5}
+} -returnCodes error -result {cfc: window 1's length '200.5' is not a whole number of clocks from 8 to 2^24-1}
+
+test bench-23 {edges and mid-window changes follow the list} -body {
+    set plan {{settle 1e-6} {m 1e-6 a} {t 9e-6} {cal 9e-6}}
+    set tws {40 200 70 200}
+    lassign [cfcbench::plan_pwl $plan $tws] pwl changes
+    list [format %.4g [cfcbench::edge_nominal 3 $tws]] [format %.4g [cfcbench::plan_tstop $plan $tws]] \
+        [lmap c $changes {format "%d %.4g %s" {*}$c}]
+} -result {3.145e-05 5.245e-05 {{2 2.795e-05 mid}}}
+
+test bench-24 {an empty list is 200 clocks a window} -body {
+    cfcbench::plan_tws {{settle 1e-6} {m 1e-6 a} {cal 3e-6}}
+} -result {200 200 200}
+
+# wins_of TWS LATE: the edges a controller gives for windows TWS with each edge LATE ticks late,
+# TICKS as doc/interfaces.md states it (or TICKS0 where given)
+proc wins_of {tws late {ticks0 {}}} {
+    set out {}
+    set prev 0
+    set k 0
+    foreach l $tws d $late {
+        set t [expr {[cfcbench::edge_nominal [expr {$k + 1}] $tws] - 25e-9 + $d * 50e-9 + 0.6e-9}]
+        set tk [expr {2 * $l + $d - $prev}]
+        if {$k == 1 && $ticks0 ne ""} { set tk $ticks0 }
+        lappend out [dict create t $t ticks $tk]
+        set prev $d
+        incr k
+    }
+    return $out
+}
+
+test bench-25 {TICKS that follows the list and the lateness passes} -body {
+    cfcbench::check_ticks [wins_of {40 200 70 200} {3 0 6 1}] {40 200 70 200}
+} -result {}
+
+test bench-26 {a TICKS that is not its window's list entry stops the bench} -body {
+    cfcbench::check_ticks [wins_of {40 200 70 200} {3 0 6 1} 398] {40 200 70 200}
+} -returnCodes error -result {cfc: window 1: TICKS is 398 where its length of 200 clocks and the edges' lateness give 397}
+
+test bench-27 {an edge that the list does not place stops the bench} -body {
+    cfcbench::check_ticks [wins_of {40 200 70 200} {3 0 6 1}] {40 200 80 200}
+} -returnCodes error -match glob -result {cfc: the edge that closes window 2 lies -14.* ticks from its nominal time: the controller's windows are not those of the list}
 
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }
