@@ -128,8 +128,8 @@ proc row_line {name} {
     set s [dict get $specs $name]
     set unit [expr {[dict exists $s unit] ? [dict get $s unit] : ""}]
     set about [expr {[dict exists $s about] ? [dict get $s about] : $name}]
-    set bench [lindex [split [dict get $s figure] .] 0]
-    set src [cfcdoc::source $cfg $bench]
+    lassign [split [dict get $s figure] .] bench fig
+    set src [cfcdoc::source $cfg $bench $fig]
     set at [expr {[dict exists $s at] ? [dict get $s at] : {}}]
     set ns [expr {[dict exists $s samples] ? [dict get $s samples] : 0}]
     # a row runs at its corners, else at every corner; a mismatch row at typical alone

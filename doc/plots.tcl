@@ -136,7 +136,7 @@ proc tr_plots {col} {
     set out {}
     set k 0
     foreach c $corners {
-        lappend out "'$tdat' index $k using 1:$col with points pt [dict get $ptsty $c] ps 1.2 lc rgb 'black' title 'transistors, $c'"
+        lappend out "'$tdat' index $k using 1:$col with points pt [dict get $ptsty $c] ps 1.2 lc rgb 'black' title 'extracted, $c'"
         incr k
     }
     return $out
@@ -150,7 +150,7 @@ gnuplot [join [list $common \
     "set format y '%.0s%cA'" \
     "set yrange \[5e-12:2e-5\]" \
     "set ylabel 'reading  Q_ref (N + dV_INT/dV_step) / T_w'" \
-    "set title \"Transfer curve, low range (cal. 100 nA) and high range (cal. 3 uA)\\nlines: $model_words\\npoints: transistors, $run\"" \
+    "set title \"Transfer curve, low range (cal. 100 nA) and high range (cal. 3 uA)\\nlines: $model_words\\npoints: extracted (transistor channel, injector extracted), $run\"" \
     "plot [join [concat [model_plots 2] [tr_plots 2]] {, }]" \
 ] "\n"] $png
 
@@ -184,7 +184,7 @@ gnuplot [join [list $common \
     "set object 1 rect from 20e-9,-1 to 9e-6,1 fc rgb '#e8f4e8' fs solid 1.0 noborder behind" \
     "set label 1 'specified: +-1 % from 20 nA to 9 uA' at 25e-9,1.15 font ',8'" \
     $offlabel \
-    "set title \"Error of reading against current, both ranges\\nlines: $model_words\\npoints: transistors, $run\"" \
+    "set title \"Error of reading against current, both ranges\\nlines: $model_words\\npoints: extracted (transistor channel, injector extracted), $run\"" \
     "plot [join [concat [model_plots 3] [tr_plots 3]] {, }]" \
 ] "\n"] $png
 
@@ -215,7 +215,7 @@ set n [expr {round([dict get $figs transfers])}]
 gnuplot [join [list \
     "set terminal pngcairo noenhanced size 640,560 font 'Sans,9'" \
     "set output '$png'" \
-    "set multiplot layout 4,1 margins 0.12,0.97,0.08,0.90 spacing 0,0.02 title \"High range at 9 uA, ss_cold (3.0 V, -40 C): $n transfers from 2 to 4 us\\ntransistors, extracted injector; $wrun\"" \
+    "set multiplot layout 4,1 margins 0.12,0.97,0.08,0.90 spacing 0,0.02 title \"High range at 9 uA, ss_cold (3.0 V, -40 C): $n transfers from 2 to 4 us\\nextracted: transistor channel, injector extracted; $wrun\"" \
     "set grid" \
     "set xrange \[[expr {$t0 * 1e6}]:[expr {$t1 * 1e6}]\]" \
     "set format x ''" \

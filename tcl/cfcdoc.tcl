@@ -365,19 +365,38 @@ proc cfcdoc::holds {text cells subs {depth 0}} {
     return 0
 }
 
-# source CONFIG BENCH: how the figures of BENCH were made:
+# the source of figures that their bench's cell list does not tell (R25): the fits of the OTA,
+# C_f and the comparators run decks that hold no drawn cell; conv_high's comparison sets the model
+# beside the transistors. FIGURE is the figure's name without its bench, with or without conv_high's
+# fit_ prefix.
+namespace eval cfcdoc {
+    variable figure_sources {
+        gm_ms schematic a0_db schematic vos_mv schematic cf_pf schematic tcmp_ns schematic
+        tcmp_9u_ns schematic tcmp_step_ns schematic vhys_mv schematic vth_v schematic
+        vth_node_v schematic agree_err_model_* model agree_dvstep_model_mv model
+        agree_qref_model_fc model agree_* "model and extracted"
+    }
+}
+
+# source CONFIG BENCH ?FIGURE?: how the figures of BENCH (or its one FIGURE) were made:
 #   model            the real-number model (benches model_*)
-#   model and extracted  the model against the transistors (bench agree)
+#   model and extracted  the model against the transistors (conv_high's agree_ figures)
 #   routed netlist   the controller's flow (bench flow)
 #   RTL              the controller's RTL bench (bench rtl)
 #   extracted        a transistor bench that holds a drawn cell: its cell list names one, or its
 #                    deck instantiates one (directly or through spice/*.spice, e.g. the channel)
 #   schematic        any other transistor bench
 #   no bench         the configuration has no bench of that name
-proc cfcdoc::source {cfg bench} {
+proc cfcdoc::source {cfg bench {figure ""}} {
     variable root
+    variable figure_sources
     if {[string match model* $bench]} { return model }
-    if {$bench eq "agree"} { return "model and extracted" }
+    if {$figure ne "" && $bench in {fit conv_high}} {
+        set f [expr {$bench eq "conv_high" && [string match fit_* $figure] ? [string range $figure 4 end] : $figure}]
+        if {$bench eq "fit" || $f ne $figure || [string match agree_* $f]} {
+            foreach {pat src} $figure_sources { if {[string match $pat $f]} { return $src } }
+        }
+    }
     if {$bench eq "flow"} { return "routed netlist" }
     if {![dict exists $cfg benches $bench]} { return "no bench" }
     if {$bench eq "rtl"} { return RTL }

@@ -135,7 +135,7 @@ proc cfcsweep::plot {corner res png} {
         }
     }
     set gp [join [list {*}$labels \
-        "set terminal pngcairo size 640,400 font 'Sans,9'" \
+        "set terminal pngcairo noenhanced size 640,400 font 'Sans,9'" \
         "set output '$png'" \
         "set logscale x" \
         "set format x '%.0s%cA'" \

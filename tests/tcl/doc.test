@@ -43,7 +43,6 @@ proc run {script args} {
 }
 proc gen {sheet args} { run datasheet.tcl $sheet {*}$args }
 
-testConstraint gnuplot [expr {![catch {exec gnuplot --version}]}]
 
 test doc-1 {a good values.csv is read, quoted places included} -body {
     set v [cfcdoc::values [put good.csv $good]]
@@ -86,10 +85,18 @@ test doc-9 {places are taken apart; an unknown corner or form is refused} -body 
 
 test doc-10 {source marks: extracted where a bench holds the drawn injector} -body {
     set cfg [cfcdoc::config signoff/addcfc.toml]
-    lmap b {conv_low ratio loop dynamic offset swdrv_t cmp_t ota_step model_sweep agree flow rtl nosuch} {
+    lmap b {conv_low ratio loop dynamic offset swdrv_t cmp_t ota_step model_sweep flow rtl nosuch} {
         cfcdoc::source $cfg $b
     }
-} -result {extracted extracted extracted extracted schematic extracted schematic schematic model {model and extracted} {routed netlist} RTL {no bench}}
+} -result {extracted extracted extracted extracted schematic extracted schematic schematic model {routed netlist} RTL {no bench}}
+
+test doc-10a {a figure carries its own source: the fits of blocks that hold no drawn cell, the model's comparison (R25)} -body {
+    set cfg [cfcdoc::config signoff/addcfc.toml]
+    lmap bf {fit.tcmp_ns fit.gm_ms fit.kdyn_h_ppm_ua fit.q_ratio conv_high.err_1u_pct conv_high.agree_diff_1u_pct
+             conv_high.agree_err_model_9u_pct conv_high.fit_vhys_mv conv_high.fit_q_h_pc conv_high.step_count_err_pct} {
+        cfcdoc::source $cfg {*}[split $bf .]
+    }
+} -result {schematic schematic extracted extracted extracted {model and extracted} model schematic extracted extracted}
 
 test doc-11 {the generator prints each row's min, typ, max and status; an unmeasured row as not measured} -body {
     set s [put sheet.md $sheet_text]
@@ -141,7 +148,7 @@ test doc-18 {the plots name their runs: an empty RUN stops doc/plots.tcl before 
     run plots.tcl [put good.csv $good] "" x "w"
 } -result {1 {plots: RUN is empty: each plot names the run that made it}}
 
-test doc-19 {the plots need the four conversion rows at every corner} -constraints gnuplot -body {
+test doc-19 {the plots need the four conversion rows at every corner (gnuplot must be on PATH: make plot-tool)} -body {
     run plots.tcl [put good.csv $good] "r" $data "w"
 } -match glob -result {1 {plots: cfcdoc: *good.csv holds no value of row conv_low_250n at tt}}
 
