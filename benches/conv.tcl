@@ -42,12 +42,12 @@ cfcbench::main {
         low {
             set range l
             set plan {{settle 20e-9} {m 20e-9 20n} {t 100e-9} {cal 100e-9} {t 250e-9} {m 250e-9 250n} {m 300e-9 300n}}
-            set tws  {200 200 200 200 200 200 200}
+            set tws  {40 200 70 200 70 200 200}
         }
         high {
             set range h
             set plan {{settle 1e-6} {m 1e-6 1u} {t 9e-6} {m 9e-6 9u} {t 3e-6} {cal 3e-6}}
-            set tws  {200 200 200 200 200 200}
+            set tws  {40 200 200 200 70 200}
         }
         default { cfc::fail "usage: conv.tcl low|high" }
     }

@@ -12,7 +12,9 @@ package require cfcbench
 
 cfcbench::main {
     set plan {{settle 100e-9} {cal 100e-9} {t -100e-9} {x -100e-9} {x -100e-9} {t 250e-9} {x 250e-9} {m 250e-9 250n}}
-    set tws [cfcbench::plan_tws $plan]
+    # the reversed input's windows stay 20 us (VINT reaches its floor and IN leaves the virtual
+    # ground); the settling window is short (R29)
+    set tws {40 200 200 200 200 200 200 200}
     set run [cfcbench::run_plan negative l $plan [dict create tws $tws]]
     set tbl [dict get $run tbl]
     set vdd [cfcbench::need SIGNOFF_VDD]

@@ -12,7 +12,8 @@ package require cfcbench
 
 cfcbench::main {
     set plan {{settle 1e-6} {x 1e-6} {x 1e-6} {x 1e-6} {t 3e-6} {cal 3e-6}}
-    set tws [cfcbench::plan_tws $plan]
+    # read windows 20 us; settling and the unread transition short (R29)
+    set tws {40 200 200 200 70 200}
     set e1 [cfcbench::edge_nominal 1 $tws]
     set e2 [cfcbench::edge_nominal 2 $tws]
     set tc [expr {[cfcbench::edge_nominal 4 $tws] + [cfcbench::window_nominal 4 $tws] / 2.0}]

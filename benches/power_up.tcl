@@ -35,7 +35,9 @@ cfcbench::main {
         default { cfc::fail "usage: power_up.tcl ?high|low?" }
     }
     set kcal [expr {[llength $plan] - 1}]
+    # the transition to the calibration current short (R29); window 0 holds the power-up itself
     set tws [cfcbench::plan_tws $plan]
+    if {$range eq "h"} { set tws {200 200 200 70 200} }
     set run [cfcbench::run_plan power_up $range $plan [dict merge $opts [dict create start ramp tws $tws]]]
     set tbl [dict get $run tbl]
     set wins [dict get $run wins]

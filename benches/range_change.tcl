@@ -21,7 +21,9 @@ cfcbench::main {
     # the range each window runs on, and the windows read after each change
     set ranges {l l l h h h h h h l l}
     set changes {{lh 3 {3 4}} {hl 9 {9 10}}}
-    set tws [cfcbench::plan_tws $plan]
+    # read and calibration windows 20 us; settling, the current's transitions and the windows in
+    # which the RANGE pin moves short (R29)
+    set tws {40 200 70 200 200 70 200 70 70 200 200}
     set trng {}
     foreach k {2 8} { lappend trng [expr {[cfcbench::edge_nominal $k $tws] + [cfcbench::window_nominal $k $tws] / 2.0}] }
     # trtol 3 from the start, as conv_low: at 7 this deck stopped at tt ("Timestep too small ...
