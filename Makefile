@@ -55,8 +55,8 @@ RTL_SRC := rtl/addcfc_cg.sv rtl/addcfc_detff.sv rtl/addcfc_sync.sv rtl/addcfc_ct
 
 rtl: build/rtl/addcfc_cosim.vvp build/rtl/addcfc_cosim.inc
 
-build/rtl/addcfc_cosim.vvp: $(RTL_SRC) rtl/addcfc_cosim.sv | build/rtl
-	iverilog -g2012 -Wall -o $@ -s addcfc_cosim $(RTL_SRC) rtl/addcfc_cosim.sv
+build/rtl/addcfc_cosim.vvp: $(RTL_SRC) rtl/addcfc_tws.sv rtl/addcfc_cosim.sv | build/rtl
+	iverilog -g2012 -Wall -o $@ -s addcfc_cosim $(RTL_SRC) rtl/addcfc_tws.sv rtl/addcfc_cosim.sv
 
 # The d_cosim model line with the image's absolute path. A deck that includes it (relative to
 # the deck) runs from any directory and stops at once if 'make rtl' has not been run; a
@@ -101,7 +101,7 @@ doc/injector_layout.png: doc/injector_layout.py build/layout/injector.gds
 
 # The real-number model (model/addcfc_model.sv, doc/model.md) around the product controller,
 # with the board's bench (model/addcfc_model_tb.sv); tcl/cfcmodel.tcl runs it.
-MODEL_SRC := $(RTL_SRC) model/addcfc_model.sv model/addcfc_model_tb.sv
+MODEL_SRC := $(RTL_SRC) rtl/addcfc_tws.sv model/addcfc_model.sv model/addcfc_model_tb.sv
 model: build/model/addcfc_model.vvp
 
 build/model/addcfc_model.vvp: $(MODEL_SRC) | build/model

@@ -9,7 +9,9 @@
 // Plusargs (SI units): the model's parameters (model/addcfc_model.sv), and
 //   +pwl=FILE   the chamber current, lines "t i" (s, A), times increasing
 //   +out=FILE   the table          +tstop=T   the run's end (s)
-//   +range=0|1  the RANGE pin      +tw=N      the window in clocks
+//   +range=0|1  the RANGE pin
+//   +tws=L0,L1,...  the window lengths in clocks, window k from the k-th WIN's fall, or +tw=N
+//               for every window (rtl/addcfc_tws.sv); one of them is required
 //   +vdda=V +vddd=V                the levels of the table's gate-drive and logic columns
 module addcfc_model_tb;
     logic        clk = 1'b0, rst_n, range;
@@ -21,6 +23,7 @@ module addcfc_model_tb;
     logic [25:0] ticks;
 
     addcfc_model u (.*);
+    addcfc_tws u_tws (.win(win), .tw(tw));
 
     localparam real DT = 0.001;   // ns: the row just before an event
 
@@ -38,16 +41,13 @@ module addcfc_model_tb;
     real tstop, vdda, vddd;
     int  fo;
     initial begin
-        int r, n;
+        int r;
         tstop = rarg("tstop");
         vdda = rarg("vdda");
         vddd = rarg("vddd");
         r = int'(rarg("range"));
-        n = int'(rarg("tw"));
         if (r != 0 && r != 1) $fatal(1, "model bench: +range must be 0 or 1");
-        if (n < 4 || n > 24'hFFFFFF) $fatal(1, "model bench: +tw=%0d is outside 4 to 2^24-1", n);
         range = r[0];
-        tw = 24'(n);
         fo = $fopen(sarg("out"), "w");
         if (fo == 0) $fatal(1, "model bench: cannot write %s", sarg("out"));
         $fwrite(fo, "time vin vint vth cmp ovr win ovf range_q count ticks g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h ich\n");

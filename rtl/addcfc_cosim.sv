@@ -9,8 +9,10 @@
 // vout is carried by two ports, vout_h = vout[56:26] and vout_l = vout[25:0]: ngspice 45's
 // Icarus shim (ivlng) keeps each port in one 32-bit word, and a 57-bit port lost its upper
 // bits and hung the simulation (doc/design-notes.md). The node list is unchanged.
-// TW sets the window in clocks (200 = 20 us at 10 MHz); a run may override it without a
-// recompile through d_cosim's sim_args, e.g. sim_args=["build/rtl/addcfc_cosim.vvp" "+tw=100"].
+// The window lengths come from addcfc_tws: TW clocks (200 = 20 us at 10 MHz) unless a run
+// gives its list through d_cosim's sim_args without a recompile, e.g.
+// sim_args=["build/rtl/addcfc_cosim.vvp" "+tws=200,150,200"] (window k from the k-th WIN's
+// fall) or "+tw=100" (every window). A bad list stops the run; ngspice's log shows why.
 module addcfc_cosim #(
     parameter int TW = 200
 ) (
@@ -22,12 +24,9 @@ module addcfc_cosim #(
     logic [23:0] count;
     logic [25:0] ticks;
     wire  [56:0] vout;
-    logic [23:0] tw = 24'(TW);
+    logic [23:0] tw;
 
-    initial begin : plusarg_tw
-        int v;
-        if ($value$plusargs("tw=%d", v)) tw = 24'(v);
-    end
+    addcfc_tws #(.TW(TW)) u_tws (.win(win), .tw(tw));
 
     addcfc_ctrl u_ctrl (
         .clk    (vin[4]),

@@ -11,7 +11,8 @@ module addcfc_ctrl (
     input  logic        range,    // 0 = low range (1 unit), 1 = high range (32 units)
     input  logic        cmp,      // VINT above VTH (comparator, asynchronous)
     input  logic        ovr,      // VINT above VOVR (overload detector, asynchronous)
-    input  logic [23:0] tw,       // window in clocks, 200 = 20 us; 24 bits reach 1.67 s
+    input  logic [23:0] tw,       // window in clocks, 200 = 20 us; 8 to 2^24-1; read once a
+                                  // window, just after its WIN (doc/interfaces.md)
     output logic        phi1_l,   // low-range recharge phase
     output logic        phi2_l,   // low-range transfer phase
     output logic        phi1_h,   // high-range recharge phase
@@ -80,14 +81,14 @@ module addcfc_ctrl (
     addcfc_detff #(.W(1)) u_par (.clk(clk), .rst_n(rst_s_n), .en(1'b1), .d(~par), .q(par));
 
     // ---------------------------------------------------------------- window grid
-    // Nominal edges fall on rising edges, tw clocks apart, counted from release by a
+    // Nominal edges fall on rising edges, tw_q clocks apart, counted from release by a
     // rising-edge counter of clocks (24 bits: tw is 24 bits). A nominal edge is due at the
     // rising edge that wraps the counter; it stays pending until a decision tick. The upper
     // 20 bits are clocked only when the lower 4 carry (or the counter wraps): a sixteenth
-    // of the clock power.
-    logic [23:0] grid, grid_nx;
+    // of the clock power. tw_q, the length of the window in progress, is loaded below.
+    logic [23:0] grid, grid_nx, tw_q;
     logic        grid_end, grid_hi_en, clk_grid_hi, due, pend, win_nx, pend_nx;
-    assign grid_end   = (grid == tw - 24'd1);
+    assign grid_end   = (grid == tw_q - 24'd1);
     assign grid_nx    = grid_end ? '0 : grid + 24'd1;
     assign grid_hi_en = grid_end | (&grid[3:0]);
     always_ff @(posedge clk or negedge rst_s_n)
@@ -105,16 +106,17 @@ module addcfc_ctrl (
 
     // Lateness of this edge, in ticks after its nominal time (0 to 6): from the grid
     // counter, which has counted the clocks since the nominal edge, and the tick parity.
-    // It is held, with the lateness of the previous edge, in the window registers below.
-    logic [2:0] late_now, late_q, late_prev;
+    // It is held in the window registers below, for the next window's TICKS.
+    logic [2:0] late_now, late_q;
     assign late_now = due ? 3'd0
                     : par ? {grid[1:0] + 2'd1, 1'b0}   // rising edge: 2, 4, 6
                           : {grid[1:0], 1'b1};         // falling edge: 1, 3, 5
 
-    // TICKS = 2*tw + (lateness of this edge) - (lateness of the previous one): on a fixed
-    // grid that is the distance between the two WINs, exactly (26 bits: 2*tw + 6 < 2^26).
-    // Until the first WIN it reads 2*tw.
-    assign ticks = {1'b0, tw, 1'b0} + {23'd0, late_q} - {23'd0, late_prev};
+    // TICKS latched at the WIN: 2*tw_q + (lateness of this edge) - (lateness of the previous
+    // one), the distance between the two WINs, exactly (26 bits: 2*tw + 6 < 2^26). tw_q
+    // still holds the closing window's length here: it reloads after the WIN tick.
+    logic [25:0] ticks_nx;
+    assign ticks_nx = {1'b0, tw_q, 1'b0} + {23'd0, late_now} - {23'd0, late_q};
 
     // ---------------------------------------------------------------- routing (R5)
     // The array in use changes only at a window edge, a decision tick: phi2 has been low
@@ -147,16 +149,24 @@ module addcfc_ctrl (
     // The count restarts at the first rising edge after the WIN tick has ended, so that
     // it holds still while the COUNT latches are open. No transfer of the new window is
     // counted before then: its phi2 rises at the tick after WIN at the earliest. The
-    // counter is clocked only at the edges where it counts or restarts.
+    // counter is clocked only at the edges where it counts or restarts, and in reset.
     logic clk_cnt;
     always_ff @(posedge clk or negedge rst_s_n)
         if (!rst_s_n) clr <= 1'b0;
         else          clr <= win_nx | win;
-    addcfc_cg u_cg_cnt (.clk(clk), .en(inc | clr), .gclk(clk_cnt));
+    addcfc_cg u_cg_cnt (.clk(clk), .en(inc | clr | ~rst_s_n), .gclk(clk_cnt));
     always_ff @(posedge clk_cnt or negedge rst_s_n)
         if (!rst_s_n)          cnt <= '0;
         else if (clr)          cnt <= CW'(inc);
         else if (!(&cnt))      cnt <= cnt + 1'b1;       // saturates at all ones
+
+    // Window length (R28): tw_q follows the pin in reset, so that the first window has the
+    // pin's value at release, then loads it once a window, at the counter's restart. The grid
+    // has counted at most 4 clocks of the new window by then (WIN 5 or 6 ticks late), so a
+    // length of 8 or more is still ahead of it; a pin change during a window takes effect
+    // for the next one. It shares the counter's clock gate, open in reset.
+    always_ff @(posedge clk_cnt)
+        if (!rst_s_n || clr) tw_q <= tw;
 
     // COUNT is held in latches open during the WIN tick: a both-edge register would clock
     // 48 flops (about 26 uW) for a value that changes once a window. cnt holds still from
@@ -178,9 +188,10 @@ module addcfc_ctrl (
         .q({idle_acc, ovr_acc}));
 
     // ---------------------------------------------------------------- window registers
-    // Loaded only at a WIN (gated clocks): the lateness of this edge and of the previous
-    // one (for TICKS), OVF, and RANGE_Q, the range the window just ended ran on.
-    addcfc_detff #(.W(8), .GATED(1'b1)) u_winreg (.clk(clk), .rst_n(rst_s_n), .en(win_nx),
-        .d({late_q, late_now, ~idle_acc | (&cnt) | ovr_acc | ovr_s, route}),
-        .q({late_prev, late_q, ovf, range_q}));
+    // Loaded only at a WIN (gated clocks): TICKS, the lateness of this edge (for the next
+    // TICKS), OVF, and RANGE_Q, the range the window just ended ran on. All read 0 until
+    // the first WIN.
+    addcfc_detff #(.W(31), .GATED(1'b1)) u_winreg (.clk(clk), .rst_n(rst_s_n), .en(win_nx),
+        .d({ticks_nx, late_now, ~idle_acc | (&cnt) | ovr_acc | ovr_s, route}),
+        .q({ticks, late_q, ovf, range_q}));
 endmodule
