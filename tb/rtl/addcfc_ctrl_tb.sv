@@ -6,7 +6,11 @@
 // at phi2's fall); cmp = VINT > VTH with 5 mV of hysteresis and 20 ns of delay (the
 // comparator's budget); ovr = VINT > VOVR with the same delay. Both arrays' steps are
 // normalised to 1 V, so an input is given as a fraction of the active range's full
-// scale, one transfer every 7 ticks (350 ns). Some tests drive cmp or ovr directly.
+// scale, one transfer every 7 ticks (350 ns). Some tests drive cmp or ovr directly, with
+// no input. With ADDCFC_TB_MODEL defined the real-number model (model/addcfc_model.sv,
+// its parameters as plusargs) stands in for the integrator and holds the controller: the
+// input is the same fraction of the active array's q_r every 350 ns, and the tests that
+// drive cmp or ovr force the controller's inputs inside the model.
 //
 // Checkers run through every test:
 //   phases   per array, at each phase edge: phi2 rises one tick after phi1 fell, stays
@@ -16,9 +20,11 @@
 //   ticks    at every tick: outputs known; never both arrays out of phi1 at once; in reset
 //            all phases low and COUNT, WIN, OVF, RANGE_Q clear; COUNT, TICKS, OVF, RANGE_Q
 //            unchanged between WINs; WIN one tick wide and never missing.
-//   windows  at every WIN: at the first tick at or after the nominal edge (release + k*2*tw
-//            ticks) at which phi2 has been low 3 ticks and does not rise, at most 7 ticks
-//            late; TICKS = distance between WINs; COUNT = phi2 rises the bench counted in
+//   windows  at every WIN: at the first tick at or after the nominal edge at which phi2 has
+//            been low 3 ticks and does not rise, at most 7 ticks late. The nominal edges
+//            are 2*tw ticks apart from release, tw read at release and then at the first
+//            rising edge after each WIN tick, for the window that WIN opens (R28). TICKS =
+//            distance between WINs (0 until the first); COUNT = phi2 rises the bench counted in
 //            the window; all on one array, the one RANGE_Q names; OVF against the bench's
 //            own reading of idle decision slots and of ovr.
 // Each test prints one line (its checks and failures, and its figures); each failed check
@@ -69,22 +75,66 @@ module addcfc_ctrl_tb;
     logic [23:0] count;
     logic [25:0] ticks;
 
+`ifdef ADDCFC_TB_MODEL
+    real  i_ch = 0.0;
+    logic cmp_m, ovr_m;                    // the model's comparator and overload detector
+    addcfc_model u (
+        .clk(clk), .rst_n(rst_n), .range(range_pin), .tw(tw), .i_ch(i_ch),
+        .win(win), .ovf(ovf), .range_q(range_q), .count(count), .ticks(ticks),
+        .phi1_l(phi1_l), .phi2_l(phi2_l), .phi1_h(phi1_h), .phi2_h(phi2_h),
+        .g1a_l(), .g1b_l(), .g2a_l(), .g2b_l(), .g1a_h(), .g1b_h(), .g2a_h(), .g2b_h(),
+        .cmp(cmp_m), .ovr(ovr_m));
+`else
     addcfc_ctrl dut (
         .clk(clk), .rst_n(rst_n), .range(range_pin), .cmp(cmp), .ovr(ovr), .tw(tw),
         .phi1_l(phi1_l), .phi2_l(phi2_l), .phi1_h(phi1_h), .phi2_h(phi2_h),
         .win(win), .ovf(ovf), .range_q(range_q), .count(count), .ticks(ticks));
+`endif
 
     // ================================================================ integrator
-    localparam real VTH = 1.77, VOVR = 2.56, HYS = 0.005, STEP = 1.0;
     localparam real T_FS = 350.0;          // ns per transfer at full scale
-    localparam real K_SETTLE = 0.0328;     // 1 - exp(-1 ns / 30 ns)
-    real  vint = VTH - 0.5, q_rem = 0.0;
     real  frac = 0.0, frac_extra = 0.0;    // input, as a fraction of full scale
-    logic cmp_int = 1'b0, ovr_int = 1'b0, cmp_dly = 1'b0, ovr_dly = 1'b0;
-    logic p2l_seen = 1'b0, p2h_seen = 1'b0;
     bit   cmp_forced = 1, cmp_force = 0;   // 1: cmp driven by the test
     bit   ovr_forced = 1, ovr_force = 0;   // 1: ovr driven by the test
     logic ovr_pulse = 1'b0;                // added to the integrator's ovr
+
+`ifdef ADDCFC_TB_MODEL
+    // The controller's comparator inputs inside the model, forced onto these nets: the model's
+    // own outputs, or the test's levels (Icarus forces a net continuously, an expression once).
+    wire cmp_sel = cmp_forced ? cmp_force : cmp_m;
+    wire ovr_sel = ovr_forced ? ovr_force : (ovr_m | ovr_pulse);
+    initial begin
+        force u.cmp_c = cmp_sel;
+        force u.ovr_c = ovr_sel;
+    end
+    assign cmp = u.cmp_c;
+    assign ovr = u.ovr_c;
+
+    // the input: the fraction of the routed array's full scale, q_r per 350 ns
+    always @(frac, frac_extra, u.u_ctrl.route)
+        i_ch = (frac + frac_extra) * ((u.u_ctrl.route === 1'b1) ? u.q_h : u.q_l) / (T_FS * 1e-9);
+
+    // VINT's extremes over the run (at the model's events): its limits are reached
+    real vint_min = 1e9, vint_max = -1e9;
+    always @(u.ev) begin : vint_span
+        real v;
+        v = u.vint_at(u.now_s());
+        if (v < vint_min) vint_min = v;
+        if (v > vint_max) vint_max = v;
+    end
+
+    // VINT half a step below VTH on the pin's range, as the channel starts (R6)
+    task automatic integ_start(input real f);
+        frac = f; frac_extra = 0.0;
+        #0 u.set_vint(u.vth - ((range_pin === 1'b1) ? u.q_h : u.q_l) / u.k_eff / 2.0);
+        cmp_forced = 0; ovr_forced = 0;
+    endtask
+`else
+    localparam real VTH = 1.77, VOVR = 2.56, HYS = 0.005, STEP = 1.0;
+    localparam real K_SETTLE = 0.0328;     // 1 - exp(-1 ns / 30 ns)
+    real  vint = VTH - 0.5, q_rem = 0.0;
+    logic cmp_int = 1'b0, ovr_int = 1'b0, cmp_dly = 1'b0, ovr_dly = 1'b0;
+    logic p2l_seen = 1'b0, p2h_seen = 1'b0;
     assign cmp = cmp_forced ? cmp_force : cmp_dly;
     assign ovr = ovr_forced ? ovr_force : (ovr_dly | ovr_pulse);
 
@@ -119,10 +169,18 @@ module addcfc_ctrl_tb;
         frac = f; frac_extra = 0.0;
         cmp_forced = 0; ovr_forced = 0;
     endtask
+`endif
+
+    // cmp driven by the test (ovr held low), with no input
+    task automatic drive_cmp(input bit c);
+        cmp_forced = 1; cmp_force = c; ovr_forced = 1; ovr_force = 0;
+        frac = 0.0; frac_extra = 0.0;
+    endtask
 
     // ================================================================ reset and ticks
     localparam int RB = 4096, RM = RB - 1;     // ring of per-tick samples (> 2 windows of tw = 200)
-    bit     s_p1l[RB], s_p2l[RB], s_p1h[RB], s_p2h[RB], s_win[RB], s_rst[RB], ovr_e[RB];
+    bit     s_p1l[RB], s_p2l[RB], s_p1h[RB], s_p2h[RB], s_win[RB], s_rst[RB], ovr_e[RB], rise_e[RB];
+    int     tw_e[RB];                          // tw at each edge
     bit     running = 0;                       // window tracking valid (release tick known)
     longint r0 = 0;                            // release tick: the rising edge rst_s_n rises on
     int     rst_gen = 0;
@@ -146,13 +204,20 @@ module addcfc_ctrl_tb;
         end
     end
     always @(range_pin) t_pin = $realtime;
-    always @(clk) ovr_e[tick_at($realtime) & RM] = (ovr === 1'b1);   // ovr at each edge
+    always @(clk) begin                        // ovr and tw at each edge, and its direction
+        ovr_e[tick_at($realtime) & RM] = (ovr === 1'b1);
+        tw_e[tick_at($realtime) & RM] = int'(tw);
+        rise_e[tick_at($realtime) & RM] = (clk === 1'b1);
+    end
     always @(clk) begin
         #1 sample_tick(tick_at($realtime - 1.0));
     end
 
     // ================================================================ window tracking
-    longint w_prev, n_next;                    // last WIN tick; next nominal edge
+    longint w_prev, n_next, n_nom;             // last WIN tick; next nominal edge; the last one
+    int     tw_cur;                            // tw of the window in progress, as the bench reads it
+    bit     reload_due;                        // tw not read yet for the window in progress
+    longint reload_after;                      // read at the first rising edge from this tick
     int     kwin, rises_l, rises_h;            // windows since release; phi2 rises in this window
     bit     idle_seen, missing, route_known, route_exp;
     int     ambiguous = 0, late_max = 0, sat_windows = 0;
@@ -162,7 +227,7 @@ module addcfc_ctrl_tb;
     localparam int NREC = 4096;
     int     nwin = 0;
     bit     rec_ovf[NREC], rec_noidle[NREC], rec_ovr_must[NREC], rec_ovr_may[NREC], rec_rq[NREC];
-    int     rec_count[NREC], rec_late[NREC], rec_align[NREC];
+    int     rec_count[NREC], rec_late[NREC], rec_align[NREC], rec_tw[NREC];
     real    rec_t[NREC];
 
     function automatic bit p1a(input longint n);    // active array in phi1 (both arrays high)
@@ -176,10 +241,12 @@ module addcfc_ctrl_tb;
         return !p2a(n - 3) && !p2a(n - 2) && !p2a(n - 1) && !p2a(n);
     endfunction
 
+    // tw at release is the first window's (the controller follows the pin in reset)
     task automatic start_tracking();
-        running = 1; kwin = 0; w_prev = r0; n_next = r0 + 2 * longint'(tw);
+        running = 1; kwin = 0; w_prev = r0;
+        tw_cur = int'(tw); n_nom = r0; n_next = r0 + 2 * longint'(tw_cur); reload_due = 0;
         rises_l = 0; rises_h = 0; idle_seen = 0; missing = 0;
-        h_count = '0; h_ticks = {1'b0, tw, 1'b0}; h_ovf = 1'b0; h_rq = 1'b0;
+        h_count = '0; h_ticks = '0; h_ovf = 1'b0; h_rq = 1'b0;
         // The first window runs on the pin as synchronised at release.
         route_known = ($realtime - t_pin > 350.0); route_exp = range_pin;
     endtask
@@ -224,13 +291,17 @@ module addcfc_ctrl_tb;
             rec_ovf[nwin] = ovf; rec_noidle[nwin] = noidle; rec_ovr_must[nwin] = must;
             rec_ovr_may[nwin] = may; rec_rq[nwin] = range_q; rec_count[nwin] = count;
             rec_late[nwin] = late; rec_align[nwin] = a; rec_t[nwin] = n * 50.0;
+            rec_tw[nwin] = tw_cur;
         end
         nwin++;
         // The range of the next window: the pin, if it held still over the synchroniser.
         route_known = (n * 50.0 - t_pin > 250.0);
         route_exp   = range_pin;
         h_count = count; h_ticks = ticks; h_ovf = ovf; h_rq = range_q;
-        kwin++; w_prev = n; n_next = r0 + longint'(kwin + 1) * 2 * longint'(tw);
+        // The next window's length is read at the first rising edge after the WIN tick;
+        // until then the next nominal edge assumes tw as it stands.
+        kwin++; w_prev = n; n_nom = n_next;
+        reload_due = 1; reload_after = n + 2; n_next = n_nom + 2 * longint'(tw);
         rises_l = 0; rises_h = 0; idle_seen = 0; missing = 0;
     endtask
 
@@ -246,9 +317,12 @@ module addcfc_ctrl_tb;
         if (n >= 2) chk(outs_known, $sformatf("an output is unknown: %b%b%b%b %b%b%b %h %h", phi1_l, phi2_l, phi1_h, phi2_h, win, ovf, range_q, count, ticks));
         in_reset = !running || n <= r0;
         if (in_reset) begin
-            if (n >= 2) chk({phi1_l, phi2_l, phi1_h, phi2_h, win, ovf, range_q} === 7'b0 && count === '0,
-                            "in reset: a phase, WIN, OVF, RANGE_Q or COUNT not clear");
+            if (n >= 2) chk({phi1_l, phi2_l, phi1_h, phi2_h, win, ovf, range_q} === 7'b0 && count === '0
+                            && ticks === '0, "in reset: a phase, WIN, OVF, RANGE_Q, COUNT or TICKS not clear");
             return;
+        end
+        if (reload_due && n >= reload_after && rise_e[i]) begin
+            reload_due = 0; tw_cur = tw_e[i]; n_next = n_nom + 2 * longint'(tw_cur);
         end
         // Never both arrays out of their idle phase.
         chk(p1a(n) || (s_p1l[i] && !s_p2l[i]) || (s_p1h[i] && !s_p2h[i]),
@@ -332,11 +406,14 @@ module addcfc_ctrl_tb;
     endtask
     // Waits for k WINs; a WIN that does not come within two window lengths is a miss, and
     // the test goes on (a controller that stops making WINs must not hang the bench).
+    function automatic real tw_wait();         // the longest window in play, in clocks
+        return (real'(tw) > real'(tw_cur)) ? real'(tw) : real'(tw_cur);
+    endfunction
     task automatic wait_wins(input int k);
         repeat (k) begin
             fork
                 @(posedge win);
-                #(2.0 * (2.0 * tw + 14.0) * 50.0);
+                #(2.0 * (2.0 * tw_wait() + 14.0) * 50.0);
             join_any
             disable fork;
             if (win !== 1'b1) chk(0, "no WIN within two window lengths");
@@ -358,7 +435,7 @@ module addcfc_ctrl_tb;
     task automatic t_powerup();
         real t_known;
         test_begin("powerup");
-        cmp_forced = 1; cmp_force = 0; ovr_forced = 1; ovr_force = 0;
+        drive_cmp(0);
         t_known = -1.0;
         while ($realtime < 1000.0) begin
             if (t_known < 0 && ((^{phi1_l, phi2_l, phi1_h, phi2_h, win, ovf, range_q, count, ticks}) !== 1'bx))
@@ -398,7 +475,7 @@ module addcfc_ctrl_tb;
         int  n;
         test_begin("latency");
         restart(200, 0);
-        cmp_forced = 1; cmp_force = 0; ovr_forced = 1; ovr_force = 0;
+        drive_cmp(0);
         worst = 0.0; best = 1.0e9; n = 0;
         for (int r = 0; r < 2; r++) begin
             range_pin = r[0];
@@ -437,7 +514,7 @@ module addcfc_ctrl_tb;
         // Every slot taken: 2*tw = 400 = 1 (mod 7), so each window's nominal edge falls one
         // tick further into the cycle: all seven alignments in seven windows.
         restart(200, 0);
-        cmp_forced = 1; cmp_force = 1; ovr_forced = 1; ovr_force = 0;
+        drive_cmp(1);
         wait_wins(9);
         // Idle: every tick legal, no lateness.
         cmp_force = 0;
@@ -496,7 +573,8 @@ module addcfc_ctrl_tb;
         bit  clear_after;
         string after;
         test_begin("ovr");
-        restart(200, 0); integ_start(0.5);
+        // the high range: with the model, the low range's 31 mV steps take VINT to VOVR too slowly
+        restart(200, 1); integ_start(0.5);
         wait_wins(2);
         // A 200 ns pulse in mid window.
         kp = nwin;
@@ -544,12 +622,12 @@ module addcfc_ctrl_tb;
         // Every slot taken; the pin toggles at 20 ticks before the nominal edge to 1 after,
         // one tick later each window, so the toggle lands on every tick of the cycle.
         restart(200, 0);
-        cmp_forced = 1; cmp_force = 1; ovr_forced = 1; ovr_force = 0;
+        drive_cmp(1);
         wait_wins(1);
         for (int j = 0; j < 22; j++) begin
             nt = n_next;
             t_to = (nt - 20 + j) * 50.0 + 10.0 - $realtime;
-            if (t_to > 2.0 * (2.0 * tw + 14.0) * 50.0)
+            if (t_to > 2.0 * (2.0 * tw_wait() + 14.0) * 50.0)
                 chk(0, "the next nominal edge is out of reach: WINs come too often");
             else if (t_to > 0.0)
                 #(t_to);
@@ -589,7 +667,7 @@ module addcfc_ctrl_tb;
         test_begin("reset");
         foreach (cov[j]) cov[j] = 0;
         restart(20, 0);
-        cmp_forced = 1; cmp_force = 1; ovr_forced = 1; ovr_force = 0;
+        drive_cmp(1);
         wait_wins(1);
         for (int h = 0; h < 2; h++) begin
             for (int j = 0; j < 14; j++) begin
@@ -618,6 +696,92 @@ module addcfc_ctrl_tb;
         test_end($sformatf("28 resets (300 ns and 12 ns) at cycle tick 0..6:%s", s));
     endtask
 
+    // Window lengths changed at every window (R28). Each case restarts the controller with the
+    // first length of its list, then loads the next at each WIN: at WIN's rise, at WIN's fall
+    // (as the d_cosim top does) or in mid-window. The checkers above place each edge and check
+    // each TICKS on the lengths as the controller must read them; here the bench checks that
+    // reading against the list: the window a WIN opens has the length loaded at that WIN, and
+    // one loaded in mid-window goes to the window after.
+    localparam int TWS_RISE = 0, TWS_FALL = 1, TWS_MID = 2;
+    int tws_late[8], tws_windows = 0, tws_mid_moves = 0;
+    int lens[$], m[$];                            // the case's list; the record each WIN closes
+    // (module-level queues: Icarus 13 crashes on a queue local to or passed to an automatic task)
+
+    task automatic tws_case(input int mode, input bit rng);
+        int  k;
+        real dt;
+        restart(lens[0], rng);
+        m = {};
+        for (int j = 0; j < lens.size(); j++) begin
+            fork
+                @(posedge win);
+                #(2.0 * (2.0 * tw_wait() + 14.0) * 50.0);
+            join_any
+            disable fork;
+            if (win !== 1'b1) begin chk(0, "no WIN within two window lengths"); return; end
+            m.push_back(nwin);                    // the record this WIN closes
+            if (j + 1 < lens.size()) begin
+                if (mode == TWS_RISE) tw = 24'(lens[j + 1]);
+                else if (mode == TWS_FALL) begin @(negedge win); tw = 24'(lens[j + 1]); end
+                else begin
+                    #210;                         // past the reload (3 ticks after WIN at most), off the edges
+                    dt = tw_cur * 50.0 - 210.0;   // to the middle of the window
+                    if (dt > 0.0) #(dt);
+                    tw = 24'(lens[j + 1]);
+                    if (j > 0 && lens[j + 1] != lens[j]) tws_mid_moves++;
+                end
+            end
+        end
+        #2;
+        // record m[0] is the first window, lens[0]; record m[j] + 1 the window WIN j opens:
+        // lens[j + 1], loaded at that WIN (in mid-window mode lens[j], loaded during the window
+        // before), the list's last after its end
+        chk(m.size() > 0 && rec_tw[m[0]] == lens[0], "the first window did not run the length set in reset");
+        for (int j = 0; j < m.size(); j++) begin
+            k = (mode == TWS_MID) ? j : (j + 1 < lens.size()) ? j + 1 : lens.size() - 1;
+            if (m[j] + 1 < nwin) begin
+                chk(rec_tw[m[j] + 1] == lens[k], $sformatf("window opened by WIN %0d of the list ran %0d clocks, not %0d",
+                                                           j, rec_tw[m[j] + 1], lens[k]));
+                tws_late[rec_late[m[j] + 1]]++;
+                tws_windows++;
+            end
+        end
+    endtask
+
+    task automatic t_tws();
+        int ncov;
+        string cov;
+        test_begin("tws");
+        foreach (tws_late[j]) tws_late[j] = 0;
+        // every slot taken: lengths 8 to 14 clocks (2*tw = 2, 4, 6, 1, 3, 5, 0 mod 7) and longer
+        drive_cmp(1);
+        lens = '{200, 8, 9, 10, 11, 12, 13, 14, 8, 8, 15, 16, 17, 18, 19, 20, 21, 8, 37, 8, 101, 9, 200, 8, 12};
+        tws_case(TWS_FALL, 0);
+        lens = '{13, 8, 200, 10, 9, 14, 12, 11, 8, 8, 30, 8};
+        tws_case(TWS_RISE, 1);
+        // in mid-window, among them 8 while 100 clocks run past their 8th and 9 in an 8-clock window
+        lens = '{8, 100, 8, 9, 14, 8, 200, 11, 8, 13, 13};
+        tws_case(TWS_MID, 0);
+        // idle: every tick legal
+        drive_cmp(0);
+        lens = '{9, 8, 10, 8, 11};
+        tws_case(TWS_FALL, 0);
+        // the loop at 0.7 of full scale, both ranges
+        integ_start(0.7);
+        lens = '{200, 100, 8, 37, 9, 150, 200, 8, 60, 14, 200};
+        tws_case(TWS_FALL, 0);
+        lens = '{120, 8, 200, 9, 60, 8, 200};
+        tws_case(TWS_MID, 1);
+        ncov = 0; cov = "";
+        for (int j = 0; j < 7; j++) begin
+            cov = {cov, $sformatf(" %0d", tws_late[j])};
+            if (tws_late[j] > 0) ncov++;
+        end
+        chk(ncov == 7, "the changing windows' WINs did not cover every lateness 0 to 6 ticks");
+        test_end($sformatf("%0d windows of changing length (8 to 200 clocks); WIN 0..6 ticks late:%s; %0d mid-window changes",
+                           tws_windows, cov, tws_mid_moves));
+    endtask
+
     // ================================================================ main
     initial begin
         #20_000_000;                            // the product's run ends near 3.4 ms
@@ -634,11 +798,17 @@ module addcfc_ctrl_tb;
         t_ovr();
         t_range();
         t_reset();
+        t_tws();
         $display("windows = %0d", nwin);
         $display("windows_saturated = %0d", sat_windows);
         $display("latency_worst_ns = %0.2f", lat_worst_ns100 / 100.0);
         $display("latency_best_ns = %0.2f", lat_best_ns100 / 100.0);
         $display("win_late_max_ticks = %0d", late_max);
+`ifdef ADDCFC_TB_MODEL
+        $display("model_transfers = %0d", u.n_inj_l + u.n_inj_h);
+        $display("model_vint_min_v = %0.4f", vint_min);
+        $display("model_vint_max_v = %0.4f", vint_max);
+`endif
         $display("failures = %0d", fails);
         $display("checks = %0d", checks);
         $finish;

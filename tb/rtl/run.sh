@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
-# rtl-test: the controller's RTL bench (Icarus) on the product RTL and on a copy with a 5-bit
-# COUNT (so that saturation and its OVF are exercised); then the Yosys synthesis check and the
-# d_cosim deck benches/blocks/ctrl_cosim.sp (after 'make rtl'). The planted bugs that the bench
-# must catch are signoff's [[fault]] entries (tests/faults/*.patch), not run here.
+# rtl-test: the controller's RTL bench (Icarus) on the product RTL, on a copy with a 5-bit
+# COUNT (so that saturation and its OVF are exercised), and around the real-number model
+# (model/addcfc_model.sv at its design values for tt, tests/cases/model_params_design.tcl); then
+# the Yosys synthesis check and the d_cosim deck benches/blocks/ctrl_cosim.sp (after 'make rtl').
+# The planted bugs that the bench must catch are signoff's [[fault]] entries
+# (tests/faults/*.patch), not run here.
 # Prints the product's test lines, one line per copy, and at the end
 # 'failures = N' and 'checks = M'. Exits non-zero if a bench, the synthesis or the deck
 # cannot run to its end; a check that runs and fails is counted in 'failures'.
@@ -15,14 +17,16 @@ rm -rf "$OUT"; mkdir -p "$OUT"
 
 die() { echo "rtl-test: $*" >&2; exit 1; }
 
-# run_bench DIR DEFINE SOURCES...: compile and run; the log must end with its summary.
+# run_bench DIR DEFINE SOURCES...: compile and run (with the plusargs in PLUSARGS); the log must
+# end with its summary.
+PLUSARGS=()
 run_bench() {
     local dir=$1 def=$2; shift 2
     mkdir -p "$dir"
-    iverilog -g2012 $def -o "$dir/tb.vvp" -s addcfc_ctrl_tb "$@" "$TB" > "$dir/compile.log" 2>&1 \
+    iverilog -g2012 -Wno-timescale $def -o "$dir/tb.vvp" -s addcfc_ctrl_tb "$@" "$TB" > "$dir/compile.log" 2>&1 \
         || { cat "$dir/compile.log" >&2; return 1; }
     # the bench bounds itself in simulated time (every wait has a tick count); no clock limit
-    vvp -n "$dir/tb.vvp" > "$dir/tb.log" 2>&1 || return 1
+    vvp -n "$dir/tb.vvp" "${PLUSARGS[@]}" > "$dir/tb.log" 2>&1 || return 1
     grep -q '^failures = [0-9]\+$' "$dir/tb.log" && grep -q '^checks = [0-9]\+$' "$dir/tb.log" \
         && grep -q '\$finish called' "$dir/tb.log"
 }
@@ -34,6 +38,7 @@ ivl=$(iverilog -V 2>&1 | sed -n 's/^Icarus Verilog version \([0-9]\+\)\..*/\1/p'
 [[ -n "$ivl" && "$ivl" -ge 13 ]] || die "needs Icarus Verilog 13 or later on PATH (found: ${ivl:-none})"
 command -v yosys > /dev/null || die "yosys is not on PATH"
 command -v ngspice > /dev/null || die "ngspice is not on PATH"
+command -v tclsh > /dev/null || die "tclsh is not on PATH"
 echo "tools: $(iverilog -V 2>&1 | head -1); $(yosys -V); $(ngspice -v 2>&1 | grep -o 'ngspice-[0-9]\+' | head -1)"
 
 fails=0; checks=0
@@ -56,7 +61,27 @@ echo "bench cw5      checks $c, failures $f; a 5-bit COUNT: $(figure windows_sat
 grep '^    miss' "$OUT/cw5/tb.log" | sed 's/^/  cw5/' | head -10 || true
 fails=$((fails + f)); checks=$((checks + c))
 
-# 3. Synthesis: Yosys must map the controller to single-edge flops, latches and gates. read_slang
+# 3. Around the model: the model's integrator, comparators and injector in place of the bench's
+# integrator, the product RTL inside it. Its parameters: the design values at tt, checked as the
+# model's runner checks them (cfcmodel::check_params); VINT starts half a step below VTH.
+params=$(tclsh <<'EOF'
+lappend auto_path tcl
+package require cfcmodel
+set p [cfcmodel::load_params tests/cases/model_params_design.tcl tt]
+puts [join [cfcmodel::check_params $p] "\n"]
+puts [format "+vint0=%.6g" [expr {[dict get $p vth] - 0.5}]]
+EOF
+) || die "the model's design values could not be read (tests/cases/model_params_design.tcl)"
+mapfile -t PLUSARGS <<< "$params"
+run_bench "$OUT/model" "-DADDCFC_TB_MODEL" "${RTL[@]}" model/addcfc_model.sv \
+    || die "the bench around the model did not compile or run to its end (see $OUT/model)"
+PLUSARGS=()
+grep '^test ' "$OUT/model/tb.log" | sed 's/^/  model /'
+f=$(figure failures "$OUT/model/tb.log"); c=$(figure checks "$OUT/model/tb.log")
+echo "bench model    checks $c, failures $f; $(figure model_transfers "$OUT/model/tb.log") transfers of the model, VINT $(sed -n 's/^model_vint_min_v = //p' "$OUT/model/tb.log") to $(sed -n 's/^model_vint_max_v = //p' "$OUT/model/tb.log") V"
+fails=$((fails + f)); checks=$((checks + c))
+
+# 4. Synthesis: Yosys must map the controller to single-edge flops, latches and gates. read_slang
 # defines SYNTHESIS, under which each clock gate is the kit's sg13g2_lgcp_1 (rtl/addcfc_cg.sv),
 # read here as a black box from the kit's typical Liberty.
 KITLIB=${PDK_ROOT:-}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -76,7 +101,7 @@ echo "synth_latches = $latches"
 echo "synth_icgs = $icgs"
 checks=$((checks + 1))
 
-# 4. The compiled controller in ngspice through d_cosim: the vector order.
+# 5. The compiled controller in ngspice through d_cosim: the vector order.
 for f in build/rtl/addcfc_cosim.vvp build/rtl/addcfc_cosim.inc; do
     [[ -r "$f" ]] || die "$f is missing: run 'make rtl'"
 done
