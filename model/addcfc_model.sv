@@ -17,6 +17,10 @@
 //     V_INT = ((C_f + C_ch) (VREF + vth/a0 - s (C_f + C_L)/g_m) - q) / K
 // A change of J changes s, moves V_IN by the ramp offset and, q being conserved, leaves
 // C_ch dI (1 + C_L/C_f)/g_m on the chamber's capacitance: V_INT steps with it.
+// The OTA's output cannot leave [vint_lo, vint_hi]: V_INT is that line clipped to the limits,
+// and while it is clipped the OTA no longer holds IN, which moves with the charge:
+//     V_IN  = (q + C_f V_INT) / (C_f + C_ch)                 (the definition of q)
+// Entering and leaving a limit are events of their own.
 // The comparator trips at vth + vhys/2 rising and vth - vhys/2 falling, and its output follows
 // tcmp later; the overload detector does the same at VOVR. swdrv's gate drives follow the phases
 // with its level shift and its opening order; a transfer moves its charge when its phi2 drives
@@ -57,6 +61,7 @@ module addcfc_model (
 
     // ------------------------------------------------------------------ parameters (plusargs)
     real q_l, q_h, kdyn_l, kdyn_h, ileak, tcmp, vhys, vth, gm, a0, cf;
+    real vint_lo, vint_hi;   // V, the OTA's output limits
     real vdda;   // VDDA, from the VTH divider: VTH = VREF + (VDDA - VREF)/3
     real vovr;   // VOVR = VREF + 0.68 (VDDA - VREF), on the same divider
     real vint0;  // VINT at the start (R6: half a step below VTH), from the bench
@@ -78,16 +83,22 @@ module addcfc_model (
         vhys = param("vhys");     vth = param("vth");
         gm = param("gm");         a0 = param("a0");
         cf = param("cf");
+        vint_lo = param("vint_lo"); vint_hi = param("vint_hi");
         vint0 = param("vint0");
         if (q_l <= 0 || q_h <= 0 || cf <= 0 || gm <= 0 || a0 <= 0 || tcmp < 0 || vhys < 0)
             $fatal(1, "model: q_l, q_h, cf, gm, a0 must be positive and tcmp, vhys not negative");
+        if (vint_lo >= vint_hi)
+            $fatal(1, "model: vint_lo (%g V) must lie below vint_hi (%g V)", vint_lo, vint_hi);
         vdda = VREF + 3.0 * (vth - VREF);
         vovr = VREF + 0.68 * (vdda - VREF);
     end
 
     // ------------------------------------------------------------------ the product controller
+    // the controller's comparator inputs: the comparators' outputs (tb/rtl forces them where a
+    // case drives the controller's comparator directly)
+    wire cmp_c = cmp, ovr_c = ovr;
     addcfc_ctrl u_ctrl (
-        .clk(clk), .rst_n(rst_n), .range(range), .cmp(cmp), .ovr(ovr), .tw(tw),
+        .clk(clk), .rst_n(rst_n), .range(range), .cmp(cmp_c), .ovr(ovr_c), .tw(tw),
         .phi1_l(phi1_l), .phi2_l(phi2_l), .phi1_h(phi1_h), .phi2_h(phi2_h),
         .win(win), .ovf(ovf), .range_q(range_q), .count(count), .ticks(ticks));
 
@@ -105,17 +116,25 @@ module addcfc_model (
         return $realtime * 1e-9;
     endfunction
 
-    // VINT and V_IN for a charge Q on the node and a slope S
+    // VINT and V_IN for a charge Q on the node and a slope S: the OTA's line (vlin_of), clipped
     function automatic real a_in(input real sl);
         return VREF + vth / a0 - sl * (cf + C_L) / gm;
     endfunction
-    function automatic real vint_of(input real q, input real sl);
+    function automatic real vlin_of(input real q, input real sl);
         return ((cf + C_CH) * a_in(sl) - q) / k_eff;
     endfunction
+    function automatic real vint_of(input real q, input real sl);
+        real v;
+        v = vlin_of(q, sl);
+        return (v > vint_hi) ? vint_hi : (v < vint_lo) ? vint_lo : v;
+    endfunction
     function automatic real vin_of(input real q, input real sl);
-        return a_in(sl) - vint_of(q, sl) / a0;
+        return (q + cf * vint_of(q, sl)) / (cf + C_CH);
     endfunction
     // on the present line at time T (s)
+    function automatic real vlin_at(input real t);
+        return vlin_of(q0 - j * (t - t0), s);
+    endfunction
     function automatic real vint_at(input real t);
         return vint_of(q0 - j * (t - t0), s);
     endfunction
@@ -140,22 +159,40 @@ module addcfc_model (
 
     // ------------------------------------------------------------------ comparator and detector
     logic cmp_d = 1'b0, ovr_d = 1'b0;   // the decisions, before the delay
-    int   gen_c = 0, gen_o = 0;         // schedule generations: a stale trip is ignored
-    int   tok_c, tok_o;
+    int   gen_c = 0, gen_o = 0, gen_k = 0;  // schedule generations: a stale event is ignored
+    int   tok_c, tok_o, tok_k;
 
-    // time (ns) until VINT, on the present line, crosses LEVEL going up (UP) or down; -1: never
+    // time (ns) until VINT, on the present line, crosses LEVEL going up (UP) or down; -1: never.
+    // Between the limits VINT is the OTA's line, so the line's crossing is VINT's.
     function automatic real t_cross(input real level, input bit up);
-        real v;
+        real v, vl;
+        vl = vlin_at(now_s());
         v = vint_at(now_s());
         if (up) begin
             if (v >= level) return 0.0;
-            if (s <= 0.0) return -1.0;
-            return (level - v) / s * 1e9;
+            if (s <= 0.0 || level >= vint_hi) return -1.0;
+            return (level - vl) / s * 1e9;
         end else begin
             if (v <= level) return 0.0;
-            if (s >= 0.0) return -1.0;
-            return (v - level) / (-s) * 1e9;
+            if (s >= 0.0 || level <= vint_lo) return -1.0;
+            return (vl - level) / (-s) * 1e9;
         end
+    endfunction
+
+    // time (ns) until the line next reaches a limit (VINT enters or leaves one); -1: never.
+    // A limit less than 1 ps ahead counts as reached: the event's time is rounded to 1 fs, and
+    // a nearer one would be scheduled again at the same instant.
+    function automatic real t_limit();
+        real vl, dt;
+        vl = vlin_at(now_s());
+        if (s > 0.0) begin
+            dt = (vint_lo - vl) / s * 1e9;    if (dt > 1e-3) return dt;
+            dt = (vint_hi - vl) / s * 1e9;    if (dt > 1e-3) return dt;
+        end else if (s < 0.0) begin
+            dt = (vl - vint_hi) / (-s) * 1e9; if (dt > 1e-3) return dt;
+            dt = (vl - vint_lo) / (-s) * 1e9; if (dt > 1e-3) return dt;
+        end
+        return -1.0;
     endfunction
 
     task automatic schedule();
@@ -166,17 +203,22 @@ module addcfc_model (
         gen_o = gen_o + 1;
         dt = ovr_d ? t_cross(vovr - vhys / 2.0, 1'b0) : t_cross(vovr + vhys / 2.0, 1'b1);
         if (dt >= 0.0 && dt < T_FAR) tok_o <= #(dt) gen_o;
+        gen_k = gen_k + 1;
+        dt = t_limit();
+        if (dt >= 0.0 && dt < T_FAR) tok_k <= #(dt) gen_k;
     endtask
 
-    // a new line: rail check, the row, the trips
+    // a new line: the row, the trips, the limits
     task automatic replan();
-        real v;
-        v = vint_at(now_s());
-        if (v < 0.0 || v > vdda)
-            $fatal(1, "model: VINT = %g V at %g s: outside the supply (0 to %g V); the model does not cover a saturated OTA", v, now_s(), vdda);
         ev = ev + 1;
         schedule();
     endtask
+
+    // VINT reaches or leaves a limit: the line goes on, VINT and V_IN bend (a row of the table)
+    always @(tok_k) if (tok_k == gen_k) begin
+        advance();
+        replan();
+    end
 
     always @(tok_c) if (tok_c == gen_c) begin
         cmp_d = ~cmp_d;
@@ -208,6 +250,15 @@ module addcfc_model (
         started = 1'b1;
         replan();
     end
+
+    // a bench's restart of the integrator (tb/rtl): VINT at V on the present current
+    task automatic set_vint(input real v);
+        advance();
+        new_slope();
+        q0 = (cf + C_CH) * a_in(s) - k_eff * v;
+        new_slope();
+        replan();
+    endtask
 
     // the chamber current moves (the bench holds it constant between its changes)
     always @(i_ch) if (started) begin

@@ -196,6 +196,48 @@ echo "a0 = \$&tmp"
     return $f
 }
 
+# ---- OTA: the output swing, vint_lo and vint_hi -----------------------------------------------------
+
+# fit_swing: the OTA open loop (as benches/blocks/ota_dc.sp, copy 3), biased by the bias cell,
+# INN swept about INP = VREF: OUT at 10 mV of input past the balance point (OUT at VTH), either
+# way. The model clips VINT there (doc/model.md): up to it the OTA holds IN within 10 mV, past it
+# OUT creeps some 40 mV further to its rails. Returns a dict: vint_lo, vint_hi, vd_bal (the
+# balance point's input, V).
+proc cfcfit::fit_swing {} {
+    set brd [board]
+    set blk [bias_block ib_ota]
+    set vth [vth_nominal]
+    set vthf [num $vth]
+    set body [subst -nocommands {
+$brd
+$blk
+* the OTA open loop: INP at VREF, INN = VREF + vd; VINT's 0.4 pF on OUT
+vd inn vref dc 0
+xota vref inn out ib_ota vdda 0 ota
+cl out 0 0.4p
+.control
+set num_threads=1
+dc vd -0.1 0.1 0.2m
+meas dc vdbal when v(out)=$vthf
+let vp = vdbal + 0.01
+let vn = vdbal - 0.01
+meas dc olo find v(out) at=\$&vp
+meas dc ohi find v(out) at=\$&vn
+echo "swing_lo_v = \$&olo"
+echo "swing_hi_v = \$&ohi"
+echo "vd_bal_v = \$&vdbal"
+.endc
+}]
+    set f [run fit_swing "the OTA's output swing, open loop, biased by the bias cell" $body \
+        {swing_lo_v swing_hi_v vd_bal_v}]
+    set lo [dict get $f swing_lo_v]
+    set hi [dict get $f swing_hi_v]
+    if {!($lo < $vth - 0.5 && $hi > $vth + 0.5)} {
+        cfc::fail "fit run fit_swing: the swing reads $lo to $hi V, not about VTH ($vth V)"
+    }
+    return [dict create vint_lo $lo vint_hi $hi vd_bal [dict get $f vd_bal_v]]
+}
+
 # ---- C_f at the corner ---------------------------------------------------------------------------
 
 proc cfcfit::fit_cf {} {
@@ -590,6 +632,7 @@ proc cfcfit::fit_all {} {
     }
     set t0 [clock milliseconds]
     set ota [fit_ota]
+    set swing [fit_swing]
     set cf [fit_cf]
     set cmp [fit_cmp $cf]
     set leak [fit_leak [dict get $ota in_at_vth_v]]
@@ -600,7 +643,8 @@ proc cfcfit::fit_all {} {
         kdyn_l [dict get $ql kdyn] kdyn_h [dict get $qh kdyn] \
         ileak [dict get $leak ileak_a] \
         tcmp [dict get $cmp tcmp] vhys [dict get $cmp vhys] vth [dict get $cmp vth] \
-        gm [dict get $ota gm_s] a0 [dict get $ota a0] cf $cf]
+        gm [dict get $ota gm_s] a0 [dict get $ota a0] cf $cf \
+        vint_lo [dict get $swing vint_lo] vint_hi [dict get $swing vint_hi]]
     check_params $p
     set side [dict create \
         q_ratio [expr {[dict get $qh q] / [dict get $ql q]}] \
@@ -615,6 +659,7 @@ proc cfcfit::fit_all {} {
         vth_node_v [dict get $cmp vth_node] \
         tcmp_9u_ns [expr {[dict get $cmp tcmp_9u] * 1e9}] \
         tcmp_step_ns [expr {[dict get $cmp tcmp_step] * 1e9}] \
+        vint_lo_v [dict get $swing vint_lo] vint_hi_v [dict get $swing vint_hi] \
         fit_s [expr {([clock milliseconds] - $t0) / 1000.0}]]
     return $p
 }

@@ -21,7 +21,7 @@ package provide cfcmodel 1.0
 namespace eval cfcmodel {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # the parameters of the contract, in its order
-    variable keys {q_l q_h kdyn_l kdyn_h ileak tcmp vhys vth gm a0 cf}
+    variable keys {q_l q_h kdyn_l kdyn_h ileak tcmp vhys vth gm a0 cf vint_lo vint_hi}
     # the corners' supplies (doc/interfaces.md), for runs outside signoff
     variable corners {
         tt      {vdd 3.3 vddd 1.2  temp 27}
@@ -69,6 +69,9 @@ proc cfcmodel::check_params {params} {
     }
     foreach k {tcmp vhys} {
         if {[dict get $params $k] < 0} { cfc::fail "model parameter $k must not be negative ([dict get $params $k])" }
+    }
+    if {[dict get $params vint_lo] >= [dict get $params vint_hi]} {
+        cfc::fail "model parameter vint_lo ([dict get $params vint_lo]) must lie below vint_hi ([dict get $params vint_hi])"
     }
     return $args
 }

@@ -1,4 +1,4 @@
-* ota_dc: integrator OTA at DC: g_m, lowest DC gain over OUT 0.55 V to VDDA-0.55 V, supply current, IB pin
+* ota_dc: integrator OTA at DC: g_m, lowest DC gain over OUT 0.55 V to VDDA-0.55 V, output swing, supply current, IB pin
 *
 * Method. Two copies of the OTA, each held in a DC loop while INP = VREF = 1.0 V: a B source
 * fb = 1.0 V + V(OUT) - V(set) drives INN through 1 GH, and 1 F holds INN, so the loop sets OUT to
@@ -12,6 +12,9 @@
 *          at the input pair's operating point, folding losses included. A second .ac drives INN
 *          alone (1 V AC behind its 1 F) and gives the input capacitance at 1 MHz with OUT at AC
 *          ground, the load that the OTA adds to IN; its DC gate current is printed in pA.
+*   copy 3 (open loop, INN swept about INP, OUT loaded by 0.4 pF): the output swing, OUT at 10 mV
+*          of input past the balance point (OUT at VTH) either way, where the model clips VINT
+*          (doc/model.md); and OUT at 100 mV, the rails it creeps to.
 * Each operating point is checked: the loop must hold OUT within 1 mV of V(set).
 * Sources: each copy's VDDA from its own board rail (spice/bench_sources.spice). INP is the
 * measurement's input (DC 1.0 V and the 1 V AC) and stays ideal; IB stands for the bias cell's
@@ -30,6 +33,14 @@ lfb1 fb1 inn1 1e9
 cfb1 inn1 0 1
 xdut1 inp1 inn1 out1 ib1 vdda1 0 ota
 cl1 out1 0 0.4p
+
+* copy 3: output swing, open loop
+xvdd3 vdda3 0 board_supply vset={vdd}
+iib3 vdda3 ib3 10u
+vinp3 inp3 0 dc 1.0
+vd3 inn3 inp3 dc 0
+xdut3 inp3 inn3 out3 ib3 vdda3 0 ota
+cl3 out3 0 0.4p
 
 * copy 2: transconductance into an AC short at VDDA/2
 xvdd2 vdda2 0 board_supply vset={vdd}
@@ -64,6 +75,23 @@ let tmp = (v(inn1) - v(inp1)) * 1e3
 set vos_sys_mv = "$&tmp"
 let tmp = v(vdda1) - 0.55
 set hi = "$&tmp"
+let tmp = 1 + (v(vdda3) - 1) / 3
+set vthn = "$&tmp"
+* output swing: INN swept 0.2 mV a step; the balance where OUT crosses VTH = 1 + (VDDA - 1)/3
+dc vd3 -0.1 0.1 0.2m
+meas dc vdbal when v(out3)=$vthn
+let vp = vdbal + 0.01
+let vn = vdbal - 0.01
+meas dc olo find v(out3) at=$&vp
+meas dc ohi find v(out3) at=$&vn
+let rlo = v(out3)[length(v(out3)) - 1]
+let rhi = v(out3)[0]
+set swing_lo_v = "$&olo"
+set swing_hi_v = "$&ohi"
+set rail_lo_v = "$&rlo"
+set rail_hi_v = "$&rhi"
+let tmp = vdbal * 1e3
+set vd_bal_mv = "$&tmp"
 ac lin 1 1 1
 let tmp = mag(i(vsh2)) / mag(v(inp2) - v(inn2)) * 1e3
 set gm_ms = "$&tmp"
@@ -108,6 +136,11 @@ echo "i_ua = $i_ua"
 echo "vib_v = $vib_v"
 echo "vos_sys_mv = $vos_sys_mv"
 echo "cin_pf = $cin_pf"
+echo "swing_lo_v = $swing_lo_v"
+echo "swing_hi_v = $swing_hi_v"
+echo "rail_lo_v = $rail_lo_v"
+echo "rail_hi_v = $rail_hi_v"
+echo "vd_bal_mv = $vd_bal_mv"
 echo "iin_pa = $iin_pa"
 .endc
 .end

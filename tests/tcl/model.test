@@ -21,7 +21,7 @@ cfcmodel::use_corner tt
 # an ideal channel around the controller: no dynamic error, no leakage, (nearly) infinite gain
 # and transconductance, so that each case turns on one mechanism at a time
 set ideal {q_l 125e-15 q_h 4e-12 kdyn_l 0 kdyn_h 0 ileak 0 tcmp 20e-9 vhys 5e-3
-           vth 1.766667 gm 1e3 a0 1e12 cf 4e-12}
+           vth 1.766667 gm 1e3 a0 1e12 cf 4e-12 vint_lo 0.1 vint_hi 3.25}
 proc with {args} { return [dict merge $::ideal $args] }
 proc near {x want tol} { expr {abs($x - $want) <= $tol} }
 
@@ -131,6 +131,37 @@ test model-11 {the comparator trips at vth + vhys/2 and its output follows tcmp 
     set res
 } -result {1 1 1 1}
 
+# ---- the OTA's output limits ---------------------------------------------------------------------
+
+test model-13 {a parameter set with vint_lo not below vint_hi is refused, naming both} -body {
+    cfcmodel::run_plan m13 h {{settle 1e-6} {m 1e-6 a}} [with vint_lo 3.25]
+} -returnCodes error -result {cfc: model parameter vint_lo (3.25) must lie below vint_hi (3.25)}
+
+test model-14 {a negative input parks VINT at vint_lo; IN then moves with the charge and comes back before VINT leaves} -body {
+    # -100 nA from 1.27 V: VINT reaches 0.1 V after 47 us, then IN rises 0.96 mV/us (C_f + C_ch
+    # = 104 pF); at 100 us the input turns to +1 uA, which takes IN's charge back first
+    set pwl {0 -100e-9 100e-6 -100e-9 100.001e-6 1e-6 140e-6 1e-6}
+    set tbl [cfcmodel::run m14 h $pwl 140e-6 $ideal 2000 1.27]
+    set tc [lindex [cfc::crossings $tbl vint 0.1000001 fall] 0]
+    set flat [expr {max(abs([cfc::at $tbl vint 60e-6] - 0.1), abs([cfc::at $tbl vint 99e-6] - 0.1))}]
+    set rise [expr {([cfc::at $tbl vin 99e-6] - [cfc::at $tbl vin 60e-6]) / 39e-6}]
+    set tl [lindex [cfc::crossings $tbl vint 0.1000001 rise] 0]
+    set dvin [expr {[cfc::at $tbl vin 100e-6] - 1.0}]
+    list [near [expr {$tc * 1e6}] [expr {1.17 * 4e-12 / 100e-9 * 1e6}] 0.1] [expr {$flat < 1e-9}] \
+        [near $rise [expr {100e-9 / 104e-12}] 1.0] \
+        [near [expr {($tl - 100.001e-6) * 1e6}] [expr {$dvin * 104e-12 / 1e-6 * 1e6}] 0.01] \
+        [expr {abs([cfc::at $tbl vin [expr {$tl + 1e-6}]] - 1.0) < 1e-6}]
+} -result {1 1 1 1 1}
+
+test model-15 {above full scale VINT stops at vint_hi and IN falls with the charge the transfers leave} -body {
+    # 20 uA on the high range (full scale 4 pC / 350 ns = 11.4 uA): IN falls by the excess,
+    # (20 uA - 4 pC / 350 ns) / 104 pF = 82.4 mV/us on average, once VINT sits at 3.25 V
+    set tbl [cfcmodel::run m15 h {0 20e-6 20e-6 20e-6} 20e-6 $ideal 2000 1.27]
+    set top [lindex [lsort -real [cfc::col $tbl vint]] end]
+    set fall [expr {([cfc::at $tbl vin 5.025e-6] - [cfc::at $tbl vin 19.025e-6]) / 14e-6}]
+    list [near $top 3.25 1e-9] [near [expr {$fall / 1e3}] [expr {(20e-6 - 4e-12 / 350e-9) / 104e-12 / 1e3}] 0.5]
+} -result {1 1}
+
 # ---- phase order -----------------------------------------------------------------------------------
 
 test model-12 {a controller with its phases swapped is stopped by the model's phase-order check} -setup {
@@ -138,7 +169,7 @@ test model-12 {a controller with its phases swapped is stopped by the model's ph
     file mkdir [file join $sw rtl]
     foreach f [glob -directory [file join $root rtl] *.sv] { file copy -force $f [file join $sw rtl] }
     exec patch -s -d $sw -p1 < [file join $root tests faults phases_swapped.patch]
-    set src [lmap f {addcfc_cg addcfc_detff addcfc_sync addcfc_ctrl} { file join $sw rtl $f.sv }]
+    set src [lmap f {addcfc_cg addcfc_detff addcfc_sync addcfc_ctrl addcfc_tws} { file join $sw rtl $f.sv }]
     exec iverilog -g2012 -Wno-timescale -o [file join $sw model.vvp] -s addcfc_model_tb {*}$src \
         [file join $root model addcfc_model.sv] [file join $root model addcfc_model_tb.sv]
 } -body {
