@@ -5,8 +5,10 @@
 // rtl/ (behavioural clock gates) and this bench, and prints what it prints.
 //
 // The clock runs at 10 MHz from the start; RANGE, CMP, OVR and TW are driven, RST_N is low
-// for 8 clocks, then high for 500 clocks (two and a half 200-clock windows), while CMP follows
-// a plain comparator model: high for 3 clocks in every 5 (one transfer decision in most slots).
+// for 8 clocks, then high for 500 clocks, while CMP follows a plain comparator model: high for
+// 3 clocks in every 5 (one transfer decision in most slots). TW is 200 through reset, 120 from
+// 100 clocks after release and 8 from 250 (each set in mid-window, for the window after: R28),
+// so the run holds windows of 200, 120 and 8 clocks.
 // From the fourth clock of reset on, every output bit is sampled a quarter clock after each
 // edge. Prints:
 //   reset_x_outputs = N   output bits that were ever X or Z from the fourth clock of reset on
@@ -80,7 +82,11 @@ module reset_tb;
             if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n_in_reset++;
         @(negedge clk);
         rst_n = 1'b1;
-        repeat (500) @(posedge clk);
+        repeat (100) @(posedge clk);
+        #(T/3) tw = 24'd120;
+        repeat (150) @(posedge clk);
+        #(T/3) tw = 24'd8;
+        repeat (250) @(posedge clk);
         #(T/2);
         $display("reset_x_outputs = %0d", ones(ever_x));
         $display("reset_x_in_reset = %0d", n_in_reset);
