@@ -85,12 +85,14 @@ module addcfc_ctrl (
     // rising-edge counter of clocks (24 bits: tw is 24 bits). A nominal edge is due at the
     // rising edge that wraps the counter; it stays pending until a decision tick. The upper
     // 20 bits are clocked only when the lower 4 carry (or the counter wraps): a sixteenth
-    // of the clock power. tw_q, the length of the window in progress, is loaded below.
+    // of the clock power. The same gate clocks tw_q, the length of the window in progress
+    // (below), and so also opens in reset and at the count's restart (clr), where the upper
+    // bits load the zeros they hold.
     logic [23:0] grid, grid_nx, tw_q;
-    logic        grid_end, grid_hi_en, clk_grid_hi, due, pend, win_nx, pend_nx;
+    logic        grid_end, grid_hi_en, clk_grid_hi, due, pend, win_nx, pend_nx, clr;
     assign grid_end   = (grid == tw_q - 24'd1);
     assign grid_nx    = grid_end ? '0 : grid + 24'd1;
-    assign grid_hi_en = grid_end | (&grid[3:0]);
+    assign grid_hi_en = grid_end | (&grid[3:0]) | clr | ~rst_s_n;
     always_ff @(posedge clk or negedge rst_s_n)
         if (!rst_s_n) grid[3:0] <= '0;
         else          grid[3:0] <= grid_nx[3:0];
@@ -106,9 +108,11 @@ module addcfc_ctrl (
 
     // Lateness of this edge, in ticks after its nominal time (0 to 6): from the grid
     // counter, which has counted the clocks since the nominal edge, and the tick parity.
-    // It is held in the window registers below, for the next window's TICKS.
+    // It is held in the window registers below, for the next window's TICKS. Held at 0 away
+    // from a WIN: it follows the parity at every tick, and its toggles on the window
+    // registers' D pins drew about 1 uW with those registers stopped.
     logic [2:0] late_now, late_q;
-    assign late_now = due ? 3'd0
+    assign late_now = (due | ~win_nx) ? 3'd0
                     : par ? {grid[1:0] + 2'd1, 1'b0}   // rising edge: 2, 4, 6
                           : {grid[1:0], 1'b1};         // falling edge: 1, 3, 5
 
@@ -144,28 +148,29 @@ module addcfc_ctrl (
     // its phi2 rise and at least four ticks before the next window edge. A rising-edge
     // counter needs half the flops of a both-edge one.
     logic [CW-1:0] cnt;
-    logic          inc, clr;
+    logic          inc;
     assign inc = (st == S_X1) | (st == S_X2);
     // The count restarts at the first rising edge after the WIN tick has ended, so that
     // it holds still while the COUNT latches are open. No transfer of the new window is
     // counted before then: its phi2 rises at the tick after WIN at the earliest. The
-    // counter is clocked only at the edges where it counts or restarts, and in reset.
+    // counter is clocked only at the edges where it counts or restarts.
     logic clk_cnt;
     always_ff @(posedge clk or negedge rst_s_n)
         if (!rst_s_n) clr <= 1'b0;
         else          clr <= win_nx | win;
-    addcfc_cg u_cg_cnt (.clk(clk), .en(inc | clr | ~rst_s_n), .gclk(clk_cnt));
+    addcfc_cg u_cg_cnt (.clk(clk), .en(inc | clr), .gclk(clk_cnt));
     always_ff @(posedge clk_cnt or negedge rst_s_n)
         if (!rst_s_n)          cnt <= '0;
         else if (clr)          cnt <= CW'(inc);
         else if (!(&cnt))      cnt <= cnt + 1'b1;       // saturates at all ones
 
     // Window length (R28): tw_q follows the pin in reset, so that the first window has the
-    // pin's value at release, then loads it once a window, at the counter's restart. The grid
+    // pin's value at release, then loads it once a window, at the count's restart. The grid
     // has counted at most 4 clocks of the new window by then (WIN 5 or 6 ticks late), so a
     // length of 8 or more is still ahead of it; a pin change during a window takes effect
-    // for the next one. It shares the counter's clock gate, open in reset.
-    always_ff @(posedge clk_cnt)
+    // for the next one. On the grid's gate: on the count's, open at every count, its 24
+    // flops and their clock tree drew about 4 uW at full scale.
+    always_ff @(posedge clk_grid_hi)
         if (!rst_s_n || clr) tw_q <= tw;
 
     // COUNT is held in latches open during the WIN tick: a both-edge register would clock

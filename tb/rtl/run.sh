@@ -73,12 +73,19 @@ puts [format "+vint0=%.6g" [expr {[dict get $p vth] - 0.5}]]
 EOF
 ) || die "the model's design values could not be read (tests/cases/model_params_design.tcl)"
 mapfile -t PLUSARGS <<< "$params"
-run_bench "$OUT/model" "-DADDCFC_TB_MODEL" "${RTL[@]}" model/addcfc_model.sv \
-    || die "the bench around the model did not compile or run to its end (see $OUT/model)"
+if run_bench "$OUT/model" "-DADDCFC_TB_MODEL" "${RTL[@]}" model/addcfc_model.sv; then
+    grep '^test ' "$OUT/model/tb.log" | sed 's/^/  model /'
+    f=$(figure failures "$OUT/model/tb.log"); c=$(figure checks "$OUT/model/tb.log")
+    echo "bench model    checks $c, failures $f; $(figure model_transfers "$OUT/model/tb.log") transfers of the model, VINT $(sed -n 's/^model_vint_min_v = //p' "$OUT/model/tb.log") to $(sed -n 's/^model_vint_max_v = //p' "$OUT/model/tb.log") V"
+elif grep -q 'model: phase order: ' "$OUT/model/tb.log"; then
+    # the model's own check of the phases it is given stopped the run: one failed check
+    grep '^test ' "$OUT/model/tb.log" | sed 's/^/  model /'
+    echo "bench model    stopped by the model's phase-order check: $(grep -m1 -o 'model: phase order: .*' "$OUT/model/tb.log")"
+    f=1; c=1
+else
+    die "the bench around the model did not compile or run to its end (see $OUT/model)"
+fi
 PLUSARGS=()
-grep '^test ' "$OUT/model/tb.log" | sed 's/^/  model /'
-f=$(figure failures "$OUT/model/tb.log"); c=$(figure checks "$OUT/model/tb.log")
-echo "bench model    checks $c, failures $f; $(figure model_transfers "$OUT/model/tb.log") transfers of the model, VINT $(sed -n 's/^model_vint_min_v = //p' "$OUT/model/tb.log") to $(sed -n 's/^model_vint_max_v = //p' "$OUT/model/tb.log") V"
 fails=$((fails + f)); checks=$((checks + c))
 
 # 4. Synthesis: Yosys must map the controller to single-edge flops, latches and gates. read_slang
