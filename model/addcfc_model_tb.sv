@@ -10,7 +10,7 @@
 //   +pwl=FILE   the chamber current, lines "t i" (s, A), times increasing
 //   +out=FILE   the table          +tstop=T   the run's end (s)
 //   +range=0|1  the RANGE pin
-//   +tws=L0,L1,...  the window lengths in clocks, window k from the k-th WIN's fall, or +tw=N
+//   +tws=L0:L1:...  the window lengths in clocks, window k from the k-th WIN's fall, or +tw=N
 //               for every window (rtl/addcfc_tws.sv); one of them is required
 //   +vdda=V +vddd=V                the levels of the table's gate-drive and logic columns
 module addcfc_model_tb;

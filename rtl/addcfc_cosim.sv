@@ -11,7 +11,7 @@
 // bits and hung the simulation (doc/design-notes.md). The node list is unchanged.
 // The window lengths come from addcfc_tws: TW clocks (200 = 20 us at 10 MHz) unless a run
 // gives its list through d_cosim's sim_args without a recompile, e.g.
-// sim_args=["build/rtl/addcfc_cosim.vvp" "+tws=200,150,200"] (window k from the k-th WIN's
+// sim_args=["build/rtl/addcfc_cosim.vvp" "+tws=200:150:200"] (window k from the k-th WIN's
 // fall) or "+tw=100" (every window). A bad list stops the run; ngspice's log shows why.
 module addcfc_cosim #(
     parameter int TW = 200

@@ -2,7 +2,8 @@
 # rtl-test: the controller's RTL bench (Icarus) on the product RTL, on a copy with a 5-bit
 # COUNT (so that saturation and its OVF are exercised), and around the real-number model
 # (model/addcfc_model.sv at its design values for tt, tests/cases/model_params_design.tcl); then
-# the Yosys synthesis check and the d_cosim deck benches/blocks/ctrl_cosim.sp (after 'make rtl').
+# the Yosys synthesis check and the d_cosim deck benches/blocks/ctrl_cosim.sp (after 'make rtl'),
+# once as it stands and once with window lengths given through d_cosim.
 # The planted bugs that the bench must catch are signoff's [[fault]] entries
 # (tests/faults/*.patch), not run here.
 # Prints the product's test lines, one line per copy, and at the end
@@ -118,6 +119,22 @@ ok=$(sed -n 's/^cosim_ok = \([0-9]\+\)$/\1/p' "$OUT/ctrl_cosim.log")
 [[ -n "$ok" ]] || die "benches/blocks/ctrl_cosim.sp printed no cosim_ok"
 echo "ctrl_cosim: $(grep -E '^(phi2h_pulses_window2|count_win2|ticks_win2) = ' "$OUT/ctrl_cosim.log" | tr '\n' ';' | sed 's/;$//'); cosim_ok $ok"
 [[ "$ok" == 1 ]] || fails=$((fails + 1))
+checks=$((checks + 1))
+
+# 6. The same deck with the window lengths given through d_cosim's sim_args (+tws=200:150:200,
+# rtl/addcfc_tws.sv): the second window, opened by the first WIN, must last 150 clocks.
+sed 's|sim_args=\["\([^"]*\)"\]|sim_args=["\1" "+tws=200:150:200"]|' build/rtl/addcfc_cosim.inc > "$OUT/cosim_tws.inc"
+grep -q '+tws=200:150:200' "$OUT/cosim_tws.inc" || die "the model line of build/rtl/addcfc_cosim.inc took no +tws"
+sed 's|^\.include ../../build/rtl/addcfc_cosim.inc$|.include cosim_tws.inc|' benches/blocks/ctrl_cosim.sp > "$OUT/ctrl_cosim_tws.sp"
+grep -q '^\.include cosim_tws.inc$' "$OUT/ctrl_cosim_tws.sp" || die "benches/blocks/ctrl_cosim.sp has no include line to replace"
+( cd "$OUT" && ngspice -b ctrl_cosim_tws.sp > ctrl_cosim_tws.log 2>&1 ) \
+    || { tail -20 "$OUT/ctrl_cosim_tws.log" >&2; die "ngspice did not run the +tws copy of ctrl_cosim.sp to its end"; }
+! grep -q '^FATAL' "$OUT/ctrl_cosim_tws.log" || die "the controller stopped in the +tws run: $(grep -m1 '^FATAL' "$OUT/ctrl_cosim_tws.log")"
+ok=$(sed -n 's/^cosim_ok = \([0-9]\+\)$/\1/p' "$OUT/ctrl_cosim_tws.log")
+sp=$(sed -n 's/^win_spacing_ticks = \([0-9.]\+\)$/\1/p' "$OUT/ctrl_cosim_tws.log")
+[[ -n "$ok" && -n "$sp" ]] || die "the +tws copy of ctrl_cosim.sp printed no cosim_ok or win_spacing_ticks"
+echo "ctrl_cosim +tws=200:150:200: second window $sp ticks (300 +- 6 expected); cosim_ok $ok"
+awk -v s="$sp" -v ok="$ok" 'BEGIN {exit !(ok == 1 && s >= 293.95 && s <= 306.05)}' || fails=$((fails + 1))
 checks=$((checks + 1))
 
 echo "failures = $fails"

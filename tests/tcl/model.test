@@ -162,6 +162,41 @@ test model-15 {above full scale VINT stops at vint_hi and IN falls with the char
     list [near $top 3.25 1e-9] [near [expr {$fall / 1e3}] [expr {(20e-6 - 4e-12 / 350e-9) / 104e-12 / 1e3}] 0.5]
 } -result {1 1}
 
+# ---- window lengths (+tws, rtl/addcfc_tws.sv) ---------------------------------------------------------
+
+# the model's bench with a window list of its own: 1 uA on the high range, 20 us
+proc tws_run {name tws} {
+    set dir [file join $::data $name]
+    file mkdir $dir
+    set f [open [file join $dir i.pwl] w]; puts $f "0 1e-6\n1e-3 1e-6"; close $f
+    set args [cfcmodel::check_params $::ideal]
+    set out [file join $dir t.txt]
+    catch {exec vvp -n [cfcmodel::image] {*}$args +vint0=1.27 +pwl=[file join $dir i.pwl] +out=$out \
+        +tstop=20e-6 +range=1 +tws=$tws +vdda=3.3 +vddd=1.2 2>@1} log
+    return [list $log $out]
+}
+
+test model-16 {the model's bench follows a +tws list: window k from the k-th WIN's fall, the last length after the list} -body {
+    lassign [tws_run m16 20:50:8:30] log out
+    set wins [cfc::windows [cfc::read_table $out -tstop 20e-6 -need {win count ticks range_q ovf vint vin}] 1.2]
+    # each window's ticks are 2 tw + (this edge's lateness, 0 to 6) - (the last edge's)
+    set ok 1
+    foreach w [lrange $wins 0 5] want {20 50 8 30 30 30} {
+        if {abs([dict get $w ticks] - 2 * $want) > 6} { set ok 0 }
+    }
+    list $ok [expr {[llength $wins] >= 6}]
+} -result {1 1}
+
+test model-17 {a +tws list with commas stops the model's bench, naming the entry and the separator} -body {
+    lassign [tws_run m17 200,50] log out
+    regexp -inline {addcfc_tws: \+tws=200,50: entry 0 \('200,50'\) holds a comma: separate the entries with ':'} $log
+} -result {{addcfc_tws: +tws=200,50: entry 0 ('200,50') holds a comma: separate the entries with ':'}}
+
+test model-18 {a +tws entry under 8 clocks stops the model's bench, naming it} -body {
+    lassign [tws_run m18 200:7] log out
+    regexp -inline {addcfc_tws: \+tws=200:7: entry 1 \(7\) is under 8 clocks} $log
+} -result {{addcfc_tws: +tws=200:7: entry 1 (7) is under 8 clocks}}
+
 # ---- phase order -----------------------------------------------------------------------------------
 
 test model-12 {a controller with its phases swapped is stopped by the model's phase-order check} -setup {

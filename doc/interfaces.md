@@ -144,6 +144,19 @@ onto the ports in their order, each MSB first: the first node of the list is the
 
 The channel's node list is therefore {phi1_l ... count[0], ticks[25] ... ticks[0]}, 57 nodes.
 
+The window lengths of a run reach the controller's `tw` inside the top (rtl/addcfc_tws.sv),
+given through d_cosim's sim_args with no recompile, e.g.
+`sim_args=["build/rtl/addcfc_cosim.vvp" "+tws=200:150:200"]`: `+tws=L0:L1:L2:...` (clocks,
+decimal, two entries or more, separated by colons), L0 from time 0 (window 0, from reset to
+the first edge) and Lk from the fall of the k-th WIN, which opens window k, the last entry
+after the list's end; `+tw=N` for one length; with neither, 200. Not commas: ngspice splits a
+sim_args string at its commas and passes on only the text before the first, which is why a
+list of one entry is refused. Each entry must be 8 to 2^24 - 1 clocks. A malformed list or an
+entry out of range stops the controller's simulation with a message naming the entry
+("FATAL: ... addcfc_tws: ..."), which ngspice's log shows; ngspice itself runs on, with the
+controller's outputs held, so a runner must look for that line. The model's bench
+(model/addcfc_model_tb.sv) takes the same plusargs, and there the message stops the run.
+
 Times: one tick is half a clock (50 ns); the controller acts on both clock edges.
 
 ### Controller timing and rules
@@ -164,12 +177,33 @@ Transfer (7 ticks, decision tick d):
 An idle slot leaves phi1 high and checks again at the next tick. The idle range's array sits in
 phi1 (phi1 high, phi2 low).
 
-- Window (design review R3): nominal edges every 2 tw ticks from reset release, on a fixed grid.
-  Each edge moves to the first tick at or after its nominal time at which phi2 has been low for 3
-  ticks and no phi2 rises: exactly the decision ticks. WIN is high for that tick; COUNT, TICKS,
-  RANGE_Q and OVF then describe the window that has just ended and hold until the next WIN.
-  RANGE_Q is the range that window ran on (the range of its COUNT); a new RANGE takes effect from
-  that same tick, the only ticks at which the routing of phases to arrays changes (R5).
+- Window (design review R3): nominal edges on a fixed grid from reset release, each window's
+  closing edge 2 tw ticks after its opening one, tw being that window's length (below). Each
+  edge moves to the first tick at or after its nominal time at which phi2 has been low for 3
+  ticks and no phi2 rises: exactly the decision ticks, 0 to 6 ticks late. WIN is high for that
+  tick; COUNT, TICKS, RANGE_Q and OVF then describe the window that has just ended and hold until
+  the next WIN. Before the first WIN all four read 0. RANGE_Q is the range that window ran on
+  (the range of its COUNT); a new RANGE takes effect from that same tick, the only ticks at which
+  the routing of phases to arrays changes (R5).
+- TICKS (R28) is latched at the WIN with the other window registers: 2 tw + (this edge's
+  lateness) - (the previous edge's), the distance in ticks between the two WINs, exactly.
+- Window length (R28): the controller reads `tw` once a window, into a register of its own.
+  Throughout reset it follows the pin, so the first window has the pin's value at release; then
+  it loads it at the first rising clock edge after the WIN tick has ended, the edge at which the
+  count restarts:
+
+  | WIN on | tw read at | after WIN's fall |
+  |---|---|---|
+  | a rising clock edge (tick n) | tick n + 2, a rising edge | 50 ns |
+  | a falling clock edge (tick n) | tick n + 3, a rising edge | 100 ns |
+
+  That value is the length of the window the WIN has just opened; a change of `tw` at any other
+  time takes effect for the next window. `tw` must meet setup and hold at that edge; a new value
+  set at WIN's fall, as the d_cosim top sets it, has 50 ns or more.
+- Window lengths: 8 to 2^24 - 1 clocks (the port's comment says so too). When `tw` is read the
+  grid has counted up to 4 clocks of the new window (WIN 5 or 6 ticks late), and its end is an
+  equality compare: a length at or below that count would miss its end, and the window would run
+  2^24 clocks. 8 keeps a margin over 5.
 - OVF (R4, second review case 1) is set for a window in which no decision slot was idle, or COUNT
   saturated, or the synchronised overload detector (VINT above VOVR) was high at any tick.
 - Reset (R5): RST_N clears phi2 (and phi1) at once, asynchronously; release is synchronised, and
@@ -179,8 +213,6 @@ phi1 (phi1 high, phi2 low).
   both flops of every both-edge register is what defines it at power-up.) The grid restarts at the
   release tick; the range in force for the first window is the RANGE pin at release.
 - Clock power: a flop clocked at 10 MHz draws about 0.55 uW (OpenSTA, typical 1.2 V library), so
-  the counters and the window registers are clock-gated (`addcfc_cg`) and COUNT is held in
-  latches: 103 flops, 43 uW estimated before layout (budget 50 uW; a pre-layout estimate whose
-  scripts were not kept, doc/design-notes.md).
-- Inputs: tw >= 4 (nominal edges more than 7 ticks apart) and tw held constant while running
-  (change it in reset): the grid compares against it for equality, and TICKS is computed from it.
+  the counters, the window length and the window registers are clock-gated (`addcfc_cg`) and
+  COUNT is held in latches: 173 flops and 24 latches after synthesis (`make rtl-test`); the
+  routed power is in doc/design-notes.md, "Controller flow".

@@ -39,6 +39,19 @@ of architecture.md, times C_f),
     s     = J / K
     V_INT = ((C_f + C_ch)(VREF + vth/a0 - s (C_f + C_L)/g_m) - q) / K
 
+The OTA's output cannot leave [vint_lo, vint_hi]. V_INT is the line above, V_lin, clipped to
+those limits, and IN follows from the charge and V_INT, which is the definition of q:
+
+    V_lin = ((C_f + C_ch)(VREF + vth/a0 - s (C_f + C_L)/g_m) - q) / K
+    V_INT = min(vint_hi, max(vint_lo, V_lin))
+    V_IN  = (q + C_f V_INT) / (C_f + C_ch)
+
+Between the limits V_IN reduces to the OTA's expression above. At a limit V_INT holds, the OTA
+no longer holds IN, and IN moves with the charge, dV_IN/dt = -J/(C_f + C_ch); a transfer moves it
+by Q_r/(C_f + C_ch). The OTA takes IN back when the charge brings V_lin inside the limits again,
+so after an excursion IN returns to its level before V_INT leaves the limit, and no charge is
+lost. Entering and leaving a limit are events of their own (a row of the table each).
+
 - Ramp offset: IN sits J (C_f + C_L)/(K g_m) ~ I (1 + C_L/C_f)/g_m below VREF.
 - A change dI of the current changes s; q is conserved, so IN moves by the ramp offset's change
   and C_ch dI (1 + C_L/C_f)/g_m stays on the chamber's capacitance: V_INT steps with it (in
@@ -51,7 +64,8 @@ of architecture.md, times C_f),
   the OTA's offset V_os and what the transfer leaves on IN at the end of phi2 (eps). kdyn_r holds
   the ramp offset's share (I (1 + C_L/C_f)/g_m over V_ref) and VREFB's recovery at high current.
 - Comparator: the decision rises when V_INT reaches vth + vhys/2 and falls when it reaches
-  vth - vhys/2; the output `cmp` follows tcmp later (a transport delay: every edge is kept). The
+  vth - vhys/2 (a level outside the limits is never reached); the output `cmp` follows tcmp
+  later (a transport delay: every edge is kept). The
   overload detector is the same cell at VOVR = VREF + 0.68 (VDDA - VREF), on the divider that
   gives VTH = VREF + (VDDA - VREF)/3 (doc/interfaces.md): VOVR = VREF + 2.04 (vth - VREF).
 - swdrv: each gate drive closes 8 ns after its phase rises; at a phase's fall the switch on the
@@ -63,8 +77,18 @@ of architecture.md, times C_f),
   stops the run ("model: phase order: ...").
 - The start (R6): IN at its level for the first current, V_INT half a step below VTH (0.5 V on the
   high range, 15.6 mV on the low), as the transistor benches' `.ic`.
-- Validity: V_INT must stay between 0 and VDDA (= VREF + 3 (vth - VREF)); a run that leaves it
-  (a negative input parking VINT, R12) stops, since the model has no saturated OTA.
+- Limits: a negative input parks V_INT at vint_lo (R12) and an overload holds it at vint_hi,
+  IN moving meanwhile; the controller's bench forces transfers with no input and walks V_INT
+  down to vint_lo (below). IN has no limit of its own in the model.
+- The limits' fit: vint_lo and vint_hi are the OTA's output, open loop, at 10 mV of input past
+  its balance point (OUT at VTH), either way (cfcfit::fit_swing; ota_dc prints the same as
+  swing_lo_v and swing_hi_v). Up to them the OTA holds IN within 10 mV, the model exactly; past
+  them OUT creeps on towards its rails, 0.072 V and 3.299 V at 100 mV of input (ota_dc at tt),
+  some 40 mV further. A hard limit at the 10 mV levels therefore puts about 4 pF x 40 mV =
+  0.16 pC on IN that the transistors keep on C_f, 4% of a high-range transfer, once an
+  excursion. The levels where the DC gain has fallen by 20 dB, the other reading considered, lie
+  some 0.3 V inside (a trial sweep at tt, not kept): there the OTA still holds IN within a
+  fraction of a millivolt, and a limit there would park V_INT early and move about 1.3 pC.
 
 ## Parameters
 
@@ -85,6 +109,7 @@ design values, not fits, for development.
 | gm | g_m | S | OTA transconductance | 3.5 mS |
 | a0 | A_0 | V/V | OTA DC gain | 3162 (70 dB) |
 | cf | C_f | F | integrating capacitor at the corner | 4 pF |
+| vint_lo, vint_hi | V_INT,lo, V_INT,hi | V | the OTA's output limits: OUT at 10 mV of input past its balance, open loop | 0.55 V, 2.75 V (the plan's linear range, narrower than the fit's) |
 
 Fixed in the model (the specification's bench, and what the benches load VINT with):
 
@@ -97,8 +122,11 @@ Fixed in the model (the specification's bench, and what the benches load VINT wi
 
 Not modelled: noise; VREFB's waveform (its dip and recovery act only through q_r and kdyn_r);
 the transfer's settling shape (V_INT steps at the instant the drives close); the comparator's
-delay against overdrive (one tcmp); the OTA's slew and saturation; mismatch (one parameter set
-is one die).
+delay against overdrive (one tcmp); the OTA's slew, and its gain's fall near the limits (a0
+holds up to them); IN's own limits (the switches' junctions) and the charge per transfer with
+IN away from its level (q_r holds while V_INT sits at a limit), so runs that park IN far from
+VREF, such as many forced transfers with no input, say nothing of IN; mismatch (one parameter
+set is one die).
 
 ## The runner and the reading
 
@@ -117,6 +145,32 @@ the edges, and the phase order on the gate drives (cfc::check_phases). `cfcbench
 I = Q_ref (N + dV_INT/dV_step)/T_w, dV_step fitted on the calibration window, Q_ref from its
 true charge. Outside signoff, `cfcmodel::use_corner CORNER` sets SIGNOFF_VDD and SIGNOFF_VDDD,
 which those readers take from the environment.
+
+The model's bench takes the run's window lengths as the d_cosim top does (rtl/addcfc_tws.sv,
+doc/interfaces.md): `+tws=L0:L1:...` in clocks (two entries or more, colons between), L0 from
+the start and Lk from the fall of the k-th WIN, the last after the list's end, or `+tw=N` for
+every window; each 8 to 2^24 - 1 clocks, and a bad list stops the run naming the entry.
+
+## The controller's bench around the model (make rtl-test)
+
+The controller's self-checking RTL bench (tb/rtl/addcfc_ctrl_tb.sv) runs a third time with the
+model in place of its behavioural integrator (`-DADDCFC_TB_MODEL`), on the design values at tt
+(tests/cases/model_params_design.tcl, checked by cfcmodel::check_params), and its failures count
+in `rtl.failures`. The product controller inside the model is the one checked; the bench gives
+the input as a fraction of the routed array's full scale (q_r per 350 ns) and restarts VINT half
+a step below VTH at each loop case (the model's `set_vint`).
+
+| case | drives the controller's comparator | what runs around the model |
+|---|---|---|
+| powerup, latency, reset | forced (cmp edges, every slot taken) | transfers with no input: VINT walks down to vint_lo and stays |
+| phase | the model's | the loop at 0.1 to 1.1 of full scale, both ranges; at 1.1 VINT climbs to vint_hi |
+| edge | forced, then the model's | every slot taken, idle, then the loop at 0.3 to 0.85 of full scale |
+| ovf, ovr | the model's (ovr forced low in one part; ovr pulses added to the model's) | 95% and 105% of full scale; overloads of 5x and 1.3x on the high range |
+| range | forced, then the model's | range changes at every tick of the cycle; the loop at 0.8 with the pin toggled |
+| tws | forced, then the model's | window lengths changed at every window (8 to 200 clocks), then the loop at 0.7 |
+
+The figures of the run are printed by `make rtl-test` ("model" lines), and the run reaches both
+limits of the design values (VINT 0.55 V to 2.75 V).
 
 ## Sweeps (make sweep)
 
@@ -154,7 +208,11 @@ the low range's q_l; the dynamic coefficient read back as Q(9 uA)/q_h - 1 = kdyn
 sign; a 100 pA leakage at zero input read as 101 pA (with the chamber's 1 pA at 1 V); the finite
 gain as VINT's slope (C_f + (C_f + C_ch)/a0 = 5.04 pF at a0 = 100); the ramp offset on IN (2.83 mV at
 9 uA and 3.5 mS); the comparator's trip at vth + vhys/2 and its delay tcmp (at two delays); and
-a controller with its phases swapped (tests/faults/phases_swapped.patch) stopped by the model.
+a controller with its phases swapped (tests/faults/phases_swapped.patch) stopped by the model;
+limits not in order refused, naming both; a negative input (-100 nA) parking VINT at vint_lo
+after 47 us, IN then rising at I/(C_f + C_ch) and back at its level when VINT leaves the limit
+after +1 uA; 20 uA on the high range holding VINT at vint_hi while IN falls by the excess over
+full scale, (20 uA - 4 pC/350 ns)/104 pF.
 
 ## Cost
 
