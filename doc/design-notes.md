@@ -212,6 +212,72 @@ Failures met on the way:
   waits now give up after two window lengths and count a miss.
 - **ngspice control language:** `>` in a `let` expression is read as output redirection; the
   deck compares with `gt` and `lt`.
+- **R28: `tw` changed while the controller runs.** The review changed `tw` at window edges: at
+  WIN's rise 13 of 16 windows read a wrong TICKS (a 20.2 us window read 5 200 ns); at WIN's fall
+  TICKS still changed after the WIN tick; a new length at or below the clocks the grid had
+  already counted missed its equality compare, and the window ran 2^24 clocks. Cause: TICKS was
+  computed from the live `tw`, and the grid ended on `grid == tw - 1`, also live. Fix: `tw_q`,
+  the length of the window in progress, follows the pin in reset and loads it once a window at
+  the count's restart (the first rising edge after the WIN tick, when the grid has counted at
+  most 4 clocks); the grid ends on `tw_q`; TICKS is latched at the WIN with the window registers
+  (2 tw_q + the lateness terms) and reads 0 until the first WIN; lengths of 8 clocks or more.
+  The bench's new case `tws` (65 windows of 8 to 200 clocks, lengths loaded at WIN's rise, at
+  its fall and in mid-window, WIN 0 to 6 ticks late, every slot taken, idle and the loop) fails
+  the old controller in 5 128 checks (WINs up to 188 ticks from their nominal edges) and passes
+  the new one; `make rtl-test` at tree 6ac0b27: failures 0. Cost: 70 more flops (103 to 173 in
+  synthesis: 24 for `tw_q`, 52 for TICKS on both edges, less 6 of the old lateness register),
+  cells 914 to 1 263 and 13 795 to 20 802 um2 routed, and routed power 55.9 to 58.7 uW (full
+  scale, `signoff sim signoff/addcfc.toml flow` at tree 0376779; 0376779 and 6ac0b27 hold the
+  same controller and flow), clock gates still four.
+- **R28, first cut: `tw_q` on the count's clock gate drew 12 uW.** With `tw_q` on the count's
+  gate (opened also in reset) the routed power read 67.8 uW (`signoff sim signoff/addcfc.toml
+  flow` at tree 9c646b8). Cause, from OpenSTA's power by instance on
+  that run: that gate opens at every count (a transfer every 7 ticks at full scale), so `tw_q`'s
+  24 flops drew 3.7 uW and the gate's tree doubled (2.2 uW); and the lateness, which follows the
+  tick parity at every tick, toggled the D pins of the stopped window registers, 0.23 uW a flop
+  for the four it reached. Fix: `tw_q` on the grid's gate (open every 16 clocks, and now also in
+  reset and at the count's restart, where the grid's upper bits reload the zeros they hold):
+  0.9 uW; the lateness held at 0 away from a WIN: the window registers 0.5 uW against 2.3.
+- **Bench: Icarus 13 crashed on a queue in an automatic task.** The first `tws` case passed its
+  list to an automatic task as a queue; vvp stopped with a segmentation fault, as a ten-line
+  module passing a queue or a dynamic array to an automatic task did. Fix: the list and the WIN
+  records are queues of the module.
+- **Bench: the case's own schedule check off by one.** The first `tws` run missed 61 checks
+  ("window opened by WIN 5 of the list ran 13 clocks, not 12"): the bench compared the window a
+  WIN opens with the length loaded at the WIN before. Fix: the window WIN j opens has the length
+  loaded at WIN j (in mid-window mode the one loaded during the window before).
+- **Bench around the model: a forced expression is evaluated once.** Icarus 13 warns
+  "procedural continuous assignments are not yet fully supported" and evaluates
+  `force u.cmp_c = cmp_forced ? cmp_force : cmp_m` once: the controller inside the model saw a
+  constant comparator (500 latency misses, 7 alignments not covered). Fix: the selection is a net
+  of the bench, and the force names that net, which Icarus follows.
+- **Bench around the model: the overload case on the low range.** The partial-window overload
+  case ran on the low range, where the behavioural integrator's steps are normalised to 1 V;
+  with the model's 31 mV steps the 1.3x overload for 50 us reached VOVR in 3 windows against the
+  case's 4. Fix: the case runs on the high range in both copies (the behavioural integrator
+  reads the same on either range).
+- **Planted faults stopped the run around the model.** no_phase_gap, win_any_tick and
+  route_at_once give the model phases out of order, and its phase-order check stops the run
+  (`$fatal`): rtl-test then stopped with "did not run to its end", a failure to run rather than
+  a catch. Fix: rtl-test counts a stop by the model's phase-order check as one failed check (and
+  prints it); any other stop still stops rtl-test. The four logic faults, each on a scratch copy
+  of tree 6ac0b27 with `patch -p1` (the patches apply unchanged) and `make rtl` then rtl-test:
+
+  | fault | product | 5-bit copy | around the model | failures |
+  |---|---|---|---|---|
+  | sync_rise_only | 248 | 248 | 248 | 744 |
+  | no_phase_gap | 8 116 | 8 060 | stopped (phi2 0 ns after phi1) | 16 177 |
+  | win_any_tick | 40 910 | 40 891 | stopped (phi2 0 ns after phi1) | 81 802 |
+  | route_at_once | 149 | 138 | stopped (a 50 ns phi2) | 288 |
+- **d_cosim cuts a sim_args string at its first comma.** A d_cosim model line with
+  `sim_args=["...vvp" "+tws=200,150,8"]` gave the Icarus top `+tws=200` and nothing of the rest
+  (a test top printing its plusargs; `"+x,+y"` stopped ngspice with "Cannot compute
+  substitute"), so every window ran 200 clocks with no message. Colons, semicolons and slashes
+  pass. Fix: the list is separated by colons, and a list of one entry is refused, which is what
+  a comma-separated list arrives as. A bad list stops the controller's Icarus run with a FATAL
+  line in ngspice's log, but ngspice runs on with the controller's outputs held (exit 0):
+  runners must look for the line. rtl-test runs ctrl_cosim.sp a second time with
+  `+tws=200:150:200` through sim_args: its second window lasts 300 ticks.
 
 For the flow and the channel:
 - RANGE_Q is the range of the window that has just ended (the range its COUNT was taken on),
@@ -1162,14 +1228,16 @@ their five faults). The 35 minutes that the model and flow work asked for is not
 
 ## Model fits (tcl/cfcfit.tcl, benches fit and agree)
 
-The real-number model takes eleven parameters (the contract between tcl/cfcfit.tcl and
-tcl/cfcmodel.tcl: q_l, q_h, kdyn_l, kdyn_h, ileak, tcmp, vhys, vth, gm, a0, cf). `cfcfit::fit_all`
-fits them at the sign-off corner from seven small ngspice runs of the leaves (no channel transient,
-no co-simulated controller, design review R16), each its own deck in the bench's folder:
+The real-number model takes thirteen parameters (the contract between tcl/cfcfit.tcl and
+tcl/cfcmodel.tcl: q_l, q_h, kdyn_l, kdyn_h, ileak, tcmp, vhys, vth, gm, a0, cf, vint_lo,
+vint_hi). `cfcfit::fit_all` fits them at the sign-off corner from eight small ngspice runs of the
+leaves (no channel transient, no co-simulated controller, design review R16), each its own deck
+in the bench's folder:
 
 | run | circuit | parameters |
 |---|---|---|
 | fit_ota | bias cell + OTA in a DC loop (as ota_dc), OUT into an AC short | gm (AC, 1 Hz), a0 (OUT moved from VTH - 1.0 V to VTH + 0.6 V, IN's move), IN's level at VTH |
+| fit_swing | bias cell + OTA open loop (as ota_dc's copy 3), INN swept +-100 mV about INP | vint_lo, vint_hi: OUT at 10 mV of input past the balance (OUT at VTH), either way |
 | fit_cf | C_f alone, 1 MHz | cf |
 | fit_cmp_trip | bias cell + both comparators, VINT a +-40 mV triangle at 4 mV/us | vth (the trip points' middle), vhys (their difference) |
 | fit_cmp_delay | the same, VINT ramps | tcmp: VINT rising at 1 uA's slope (I/C_f) through the rising trip point to CMP at VDDD/2 |
@@ -1202,6 +1270,19 @@ extracted injector, the other leaves from their schematics:
 | cf (pF) | 4.0005 | 4.3987 | 3.6021 |
 | run time of the bench (s) | 208 | 219 | 198 |
 
+- **The OTA's swing** (fit_swing, added after the runs above): vint_lo 0.1111 V and vint_hi
+  3.2713 V at tt (`signoff sim signoff/addcfc.toml fit --corner tt` on the working copy
+  committed as f169e6b; the other parameters of that run equal the table's tt column, and the
+  bench took 327 s). ota_dc at tt in the same tree reads 0.1110 V and 3.2714 V with an ideal
+  10 uA bias, and 0.072 V and 3.299 V at 100 mV of input. Not run at ss_cold and ff_hot. Why
+  these levels and not where the gain falls: doc/model.md, "Equations".
+- **The controller's bench could not run around the model** (pending, ctrl_bench_on_model): its
+  cases that force the comparator make transfers with no input, which walk VINT down by a step
+  each, and the model stopped once VINT left 0 to VDDA, having no saturated OTA. Fix: the OTA's
+  output limits in the model (VINT clipped to vint_lo and vint_hi, IN moving with the charge
+  while it is clipped) and their fit; the bench now runs all nine cases around the model on the
+  design values at tt (limits 0.55 and 2.75 V, both reached), failures 0 (`make rtl-test`, tree
+  6ac0b27).
 - **kdyn_l is at the method's floor.** The low range's charge moves by 66 ppm from 100 to 300 nA
   (IN's ramp offset, 66 uV at tt, on about 1 V); the 300 nA transfers scatter by 17 to 113 ppm
   among themselves (time steps against the phase edges), so kdyn_l reads 200 to 500 ppm/uA where

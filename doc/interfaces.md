@@ -214,5 +214,6 @@ phi1 (phi1 high, phi2 low).
   release tick; the range in force for the first window is the RANGE pin at release.
 - Clock power: a flop clocked at 10 MHz draws about 0.55 uW (OpenSTA, typical 1.2 V library), so
   the counters, the window length and the window registers are clock-gated (`addcfc_cg`) and
-  COUNT is held in latches: 173 flops and 24 latches after synthesis (`make rtl-test`); the
-  routed power is in doc/design-notes.md, "Controller flow".
+  COUNT is held in latches: 173 flops and 24 latches after synthesis (`make rtl-test`), 58.7 uW
+  routed at 10 MHz with a transfer at every slot (`signoff sim signoff/addcfc.toml flow`, tree
+  0376779; doc/design-notes.md, "Controller").

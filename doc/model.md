@@ -19,8 +19,9 @@ checks it as the transistor benches are checked.
 ## Equations
 
 Event-driven: between two events every current is constant, so VINT and IN are straight lines
-in time. An event is a change of the chamber current, a transfer, or a comparator trip; the
-instant of a trip is solved from the line and scheduled, not searched on a time grid.
+in time. An event is a change of the chamber current, a transfer, a comparator trip, or VINT
+reaching or leaving one of its limits; the instant of a trip or a limit is solved from the line
+and scheduled, not searched on a time grid.
 
 The state is the charge on IN's node, the one quantity that only the currents at IN and the
 injector change:
@@ -80,11 +81,11 @@ lost. Entering and leaving a limit are events of their own (a row of the table e
 - Limits: a negative input parks V_INT at vint_lo (R12) and an overload holds it at vint_hi,
   IN moving meanwhile; the controller's bench forces transfers with no input and walks V_INT
   down to vint_lo (below). IN has no limit of its own in the model.
-- The limits' fit: vint_lo and vint_hi are the OTA's output, open loop, at 10 mV of input past
+- The limits' fit (doc/design-notes.md, "Model fits", has the figures): vint_lo and vint_hi are the OTA's output, open loop, at 10 mV of input past
   its balance point (OUT at VTH), either way (cfcfit::fit_swing; ota_dc prints the same as
   swing_lo_v and swing_hi_v). Up to them the OTA holds IN within 10 mV, the model exactly; past
-  them OUT creeps on towards its rails, 0.072 V and 3.299 V at 100 mV of input (ota_dc at tt),
-  some 40 mV further. A hard limit at the 10 mV levels therefore puts about 4 pF x 40 mV =
+  them OUT creeps on towards its rails, 0.072 V and 3.299 V at 100 mV of input, some 40 mV
+  further (signoff sim of ota_dc at tt, tree f169e6b: swing 0.111 V and 3.271 V). A hard limit at the 10 mV levels therefore puts about 4 pF x 40 mV =
   0.16 pC on IN that the transistors keep on C_f, 4% of a high-range transfer, once an
   excursion. The levels where the DC gain has fallen by 20 dB, the other reading considered, lie
   some 0.3 V inside (a trial sweep at tt, not kept): there the OTA still holds IN within a
@@ -212,7 +213,9 @@ a controller with its phases swapped (tests/faults/phases_swapped.patch) stopped
 limits not in order refused, naming both; a negative input (-100 nA) parking VINT at vint_lo
 after 47 us, IN then rising at I/(C_f + C_ch) and back at its level when VINT leaves the limit
 after +1 uA; 20 uA on the high range holding VINT at vint_hi while IN falls by the excess over
-full scale, (20 uA - 4 pC/350 ns)/104 pF.
+full scale, (20 uA - 4 pC/350 ns)/104 pF; the bench following a window list (+tws=20:50:8:30,
+each window's TICKS within 6 of twice its length) and refusing one with commas or with an entry
+under 8 clocks, naming it.
 
 ## Cost
 
