@@ -111,11 +111,13 @@ proc cfc::note_backstep {line source {count 1}} {
 }
 
 # ngspice_error LINE: 1 when LINE is an error that ngspice reports without failing its exit
-# status: an Error line, a step too small, aborted analyses, a missing model or subcircuit, or a
+# status: an Error line, a FATAL line of the co-simulated controller (its simulation stops and
+# ngspice runs on with its outputs frozen), a step too small, aborted analyses, a missing model or
+# subcircuit, or a
 # failed operating point that ngspice replaced by a transient one (it leaves latches and
 # integrators wherever its ramp left them: known traps). One list, for every reader of a log.
 proc cfc::ngspice_error {line} {
-    return [regexp {^\s*(Error|ERROR)\y|[Tt]imestep too small|simulation\(s\) aborted|doAnalyses: |[Cc]ould not find|[Uu]nknown (model|subckt)|source stepping failed} $line]
+    return [regexp {^\s*(Error|ERROR|FATAL)\y|[Tt]imestep too small|simulation\(s\) aborted|doAnalyses: |[Cc]ould not find|[Uu]nknown (model|subckt)|source stepping failed} $line]
 }
 
 # figures PATH: the `name = number` lines of an ngspice log, as a dict. A line that starts

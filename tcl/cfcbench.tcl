@@ -53,7 +53,8 @@ proc cfcbench::inline {path} {
 
 # channel ?TWS?: the channel (spice/addcfc.spice with its includes inlined); the controller must
 # be compiled. TWS, a list of window lengths in clocks, goes to the controller's d_cosim top as
-# its +tws plusarg (rtl/addcfc_cosim.sv); without it the top runs 200-clock windows.
+# its +tws plusarg, separated by ':' (ngspice cuts a sim_args string at a comma); without it the
+# top runs 200-clock windows.
 proc cfcbench::channel {{tws {}}} {
     variable root
     need_controller
@@ -64,7 +65,7 @@ proc cfcbench::channel {{tws {}}} {
         if {[string first $old $text] < 0} {
             cfc::fail "spice/addcfc.spice has no d_cosim line $old to take the window list"
         }
-        set text [string map [list $old "sim_args=\[\"$vvp\" \"+tws=[join $tws ,]\"\]"] $text]
+        set text [string map [list $old "sim_args=\[\"$vvp\" \"+tws=[join $tws :]\"\]"] $text]
     }
     return $text
 }

@@ -1,6 +1,6 @@
 # cfcfit: the real-number model's parameters, fitted from block runs at the sign-off corner.
 #
-#     cfcfit::fit_all      -> dict q_l q_h kdyn_l kdyn_h ileak tcmp vhys vth gm a0 cf (SI units)
+#     cfcfit::fit_all ?OPTS? -> the dict of the contract's parameters (cfcmodel::keys, SI units)
 #
 # Each fit is a small ngspice deck of its own, written from $SIGNOFF_HEADER and $SIGNOFF_NETLIST
 # (the corner's models and the leaf cells, the injector extracted once drawn) into $SIGNOFF_DIR
@@ -12,6 +12,7 @@
 #   fit_ota     bias + ota, the OTA held by a DC loop (as benches/blocks/ota_dc.sp):
 #               gm (AC current into a short at OUT), a0 (large-signal: OUT moved over VINT's span,
 #               IN's move read from the loop), IN's level with VINT at VTH
+#   fit_swing   bias + ota open loop (as ota_dc's third copy): vint_lo, vint_hi
 #   fit_cf      C_f alone (cap_cmim 51.59 um square) at 1 MHz: cf
 #   fit_cmp     bias + both comparators on VINT (ideal VINT source): the trip points from a slow
 #               triangle give vth (their middle) and vhys (their difference); then a ramp of VINT
@@ -32,11 +33,10 @@
 package require Tcl 8.6
 package require cfc
 package require cfcbench
+package require cfcmodel
 package provide cfcfit 1.0
 
 namespace eval cfcfit {
-    # the contract's parameters (tcl/cfcmodel.tcl reads every one of them)
-    variable keys {q_l q_h kdyn_l kdyn_h ileak tcmp vhys vth gm a0 cf}
     # what the last fit_all saw beside the parameters (name -> value, in the units of the name):
     # the benches print it with the parameters
     variable side {}
@@ -70,17 +70,10 @@ proc cfcfit::figures_of {name log need} {
     return $f
 }
 
-# check_params P: every parameter of the contract is in P and is a finite number, else an error
-# naming it; returns P
+# check_params P: P holds the contract's parameters (cfcmodel::check_params, the model's own
+# list and checks), else an error naming the first that is missing or wrong; returns P
 proc cfcfit::check_params {p} {
-    variable keys
-    foreach k $keys {
-        if {![dict exists $p $k]} { cfc::fail "fit: parameter $k is missing" }
-        set v [dict get $p $k]
-        if {![string is double -strict $v] || [string tolower $v] in {nan inf -inf}} {
-            cfc::fail "fit: parameter $k is not a number ('$v')"
-        }
-    }
+    cfcmodel::check_params $p
     return $p
 }
 
@@ -640,7 +633,6 @@ echo "vint_max = \$&vmax"
 # they are not the schedule's own). What the runs saw beside the parameters stands in
 # cfcfit::side for the benches to print.
 proc cfcfit::fit_all {{opts {}}} {
-    variable keys
     variable side
     foreach v {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VDDD} {
         cfcbench::need $v

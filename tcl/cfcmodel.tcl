@@ -5,8 +5,8 @@
 #
 #   cfcmodel::run_plan NAME RANGE PLAN PARAMS ?OPTS?
 #
-# PARAMS is the parameter dict of the contract (doc/model.md): q_l q_h kdyn_l kdyn_h ileak tcmp
-# vhys vth gm a0 cf, SI units, each required and numeric. PLAN is cfcbench's plan ({settle I},
+# PARAMS is the parameter dict of the contract (doc/model.md, cfcmodel::keys), SI units, each
+# required and numeric. PLAN is cfcbench's plan ({settle I},
 # {m I TAG}, {cal I}, {t I}, {x I}). OPTS: tws (the windows' lengths in clocks, one per window, as
 # cfcbench::plan_tws takes them) or tw (one length for every window; default 200), pwl (a current
 # of the bench's own on the plan's windows), vvp (another compiled image, for the tests).
@@ -125,7 +125,7 @@ proc cfcmodel::run {name range pwl tstop params tws vint0 {vvp ""}} {
     file delete -force $out
     set log [file join $dir $name.log]
     set rc [catch {exec vvp -n $vvp {*}$pargs +vint0=[format %.17g $vint0] +pwl=$pf +out=$out \
-        +tstop=[format %.17g $tstop] +range=[expr {$range eq "h"}] +tws=[join $tws ,] +vdda=$vdd +vddd=$vddd \
+        +tstop=[format %.17g $tstop] +range=[expr {$range eq "h"}] [expr {[llength $tws] > 1 ? "+tws=[join $tws :]" : "+tw=$tws"}] +vdda=$vdd +vddd=$vddd \
         > $log 2>@1} msg]
     set text [cfcbench::slurp $log]
     foreach line [split $text "\n"] {

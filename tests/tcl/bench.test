@@ -153,6 +153,17 @@ test bench-23 {edges and mid-window changes follow the list} -body {
         [lmap c $changes {format "%d %.4g %s" {*}$c}]
 } -result {3.145e-05 5.245e-05 {{2 2.795e-05 mid}}}
 
+test bench-23a {the controller's own stop in an ngspice log is an error: its outputs freeze and ngspice runs on} -body {
+    cfc::ngspice_error "FATAL: rtl/addcfc_tws.sv:44: addcfc_tws: +tws=200:7: entry 1 (7) is under 8 clocks"
+} -result 1
+
+test bench-23b {the channel's d_cosim line takes the list with ':' between its entries} -body {
+    with_env [list SIGNOFF_DIR $data] {
+        set t [cfcbench::channel {40 200 70}]
+    }
+    regexp -inline {sim_args=\[[^]]*\]} $t
+} -match glob -result {{sim_args=\["*/build/rtl/addcfc_cosim.vvp" "+tws=40:200:70"\]}}
+
 test bench-24 {an empty list is 200 clocks a window} -body {
     cfcbench::plan_tws {{settle 1e-6} {m 1e-6 a} {cal 3e-6}}
 } -result {200 200 200}

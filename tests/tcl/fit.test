@@ -51,11 +51,11 @@ test fit-4 {a figure that is not a number stops the fit, naming the run} -body {
 
 test fit-5 {a parameter dict without one of the contract's keys is refused, naming it} -body {
     cfcfit::check_params {q_l 1.27e-13 q_h 4.07e-12 kdyn_l 200 kdyn_h 300 ileak 0 tcmp 1.3e-8 vhys 5.8e-3 vth 1.77 gm 3.65e-3 a0 16000}
-} -returnCodes error -result {cfc: fit: parameter cf is missing}
+} -returnCodes error -result {cfc: model parameter cf is missing}
 
 test fit-6 {a parameter that is not a number is refused, naming it} -body {
     cfcfit::check_params {q_l 1.27e-13 q_h 4.07e-12 kdyn_l 200 kdyn_h 300 ileak 0 tcmp 1.3e-8 vhys 5.8e-3 vth 1.77 gm nan a0 16000 cf 4e-12}
-} -returnCodes error -result {cfc: fit: parameter gm is not a number ('nan')}
+} -returnCodes error -result {cfc: model parameter gm is not a number ('nan')}
 
 test fit-7 {the charge fit recovers q and kdyn from two points of Q(I) = q (1 + kdyn I)} -body {
     set q 4.0711e-12
