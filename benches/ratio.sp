@@ -30,9 +30,15 @@ rq qm 0 1e18
 xinj inj vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
-* the comparators' loads on VINT and VTH are two comparator inputs; their outputs are unused here
-xcmp vint vth cmp ib_cmp vdda 0 vddd comparator
-xovr vint vovr ovr ib_ovr vdda 0 vddd comparator
+* the comparators as their inputs' loads (two 4 um x 1 um gates on VINT, one on each threshold)
+* and their bias diodes: as cells their two latches left the operating point to the transient
+* fallback in 7 of 90 mismatch samples, a different 7 with any change of the start or solver
+* (design notes, "The ratio bench's start"); architecture R11 runs this row without them
+ccmpin vint 0 20f
+cvthin vth 0 10f
+covrin vovr 0 10f
+xmbc ib_cmp ib_cmp 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
+xmbo ib_ovr ib_ovr 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
 * the chamber with no current (100 pF, 1 Tohm) and the reader's 0.3 pF on VINT
 cch in 0 100p
@@ -66,9 +72,7 @@ vst vint vst1 {vdd - 1.8}
 sst vst1 in stc 0 swstart
 vstc stc 0 pwl(0 1 0.3u 1 0.301u 0)
 .model swstart sw(vt=0.5 vh=0.1 ron=1k roff=1e16)
-* The comparators' hysteresis and the bias cell give the operating point more than one solution:
-* Newton from the start point left one mismatch sample in 30 unsolved, and the simulator's
-* transient fallback left VTH still charging at t = 0. Gmin stepping from the outset finds it.
+* gmin stepping from the outset: Newton from the start point left one sample in 30 unsolved
 .option noopiter itl1=300
 * the meter starts at zero (its 1e18 Ohm would otherwise hold the probe's DC current times 1e18)
 .ic v(qm)=0
