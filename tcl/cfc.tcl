@@ -494,3 +494,169 @@ proc cfc::charge_pwl {pts t0 t1} {
     }
     return $q
 }
+
+# ---- the monitor's reader on VINT (design review R20) ------------------------------------------
+
+namespace eval cfc {
+    # the reader's hold instant, from WIN's rise: after WIN's own edge and its phi1 edge have
+    # passed, and before phi2 can rise one tick (50 ns) after WIN
+    variable hold_after 5e-9
+    variable hold_before 45e-9
+    variable track_min 0.3e-6   ;# tracking before each hold: the loop's recovery from the
+                                ;# reader's own reconnection, 7.5 of its 40 ns time constants
+}
+
+# reader_delay_check DELAY RELEASE: refuse a hold strobe whose delay from WIN's rise (DELAY) would
+# put the hold instant outside the window edge, or that holds past RELEASE from WIN's rise with
+# no time to convert. The sampler's own gates add up to 5 ns to DELAY.
+proc cfc::reader_delay_check {delay release} {
+    variable hold_after
+    variable hold_before
+    foreach {name v} [list delay $delay release $release] {
+        if {![string is double -strict $v] || [string tolower $v] in {nan inf -inf}} {
+            fail "the reader's $name '$v' is not a time"
+        }
+    }
+    if {$delay < $hold_after} {
+        fail [format "the reader's hold strobe comes %.3g ns after WIN rises: the hold instant must fall after WIN's rise (%.3g ns at the earliest)" [expr {$delay * 1e9}] [expr {$hold_after * 1e9}]]
+    }
+    if {$delay > $hold_before - 5e-9} {
+        fail [format "the reader's hold strobe comes %.3g ns after WIN rises: with the sampler's own 5 ns the hold instant must fall before phi2 can rise, 50 ns after WIN (%.3g ns at the latest)" [expr {$delay * 1e9}] [expr {($hold_before - 5e-9) * 1e9}]]
+    }
+    if {$release < $delay + 100e-9} {
+        fail [format "the reader's hold ends %.3g ns after WIN rises, under 100 ns after its hold instant" [expr {$release * 1e9}]]
+    }
+    return 1
+}
+
+# held_samples TBL WINS VDDA: the monitor's sample at each WIN edge, read off the reader. Columns
+# trk and trkn (the NMOS and PMOS switch gates) and vh (the held node). The hold instant of an
+# edge is where the later of the two switches opens (its gate crossing VDDA/2); it must fall
+# hold_after to hold_before after WIN's rise, and the reader must have tracked for track_min
+# before it. The sample is vh 10 ns before the reader returns to tracking (the end of the
+# monitor's conversion). Returns one dict per edge: t_hold, t_release, vh.
+proc cfc::held_samples {tbl wins vdda} {
+    variable hold_after
+    variable hold_before
+    variable track_min
+    set th [expr {$vdda / 2.0}]
+    set offn [crossings $tbl trk $th fall]
+    set offp [crossings $tbl trkn $th rise]
+    set onn [crossings $tbl trk $th rise]
+    set tend [lindex [col $tbl time] end]
+    set out {}
+    set prev_release -Inf
+    foreach w $wins {
+        set t [dict get $w t]
+        # the first opening of each switch from one tick before WIN on
+        set a ""
+        foreach x $offn { if {$x >= $t - 50e-9} { set a $x; break } }
+        set b ""
+        foreach x $offp { if {$x >= $t - 50e-9} { set b $x; break } }
+        if {$a eq "" || $b eq "" || $a > $t + 200e-9 || $b > $t + 200e-9} {
+            fail [format "the reader does not hold at the WIN edge at %.9g s: no switch opens within 200 ns of it" $t]
+        }
+        set th_k [expr {max($a, $b)}]
+        set d [expr {$th_k - $t}]
+        if {$d < $hold_after} {
+            fail [format "the reader holds %.3g ns after WIN's rise at %.9g s: the hold instant must fall after WIN's rise, %.3g ns at the earliest" [expr {$d * 1e9}] $t [expr {$hold_after * 1e9}]]
+        }
+        if {$d > $hold_before} {
+            fail [format "the reader holds %.3g ns after WIN's rise at %.9g s: the hold instant must fall before phi2 can rise 50 ns after WIN, %.3g ns at the latest" [expr {$d * 1e9}] $t [expr {$hold_before * 1e9}]]
+        }
+        if {$th_k - $prev_release < $track_min} {
+            fail [format "the reader tracked only %.3g us before its hold at %.9g s, under %.3g us" [expr {($th_k - $prev_release) * 1e6}] $th_k [expr {$track_min * 1e6}]]
+        }
+        set r ""
+        foreach x $onn { if {$x > $th_k} { set r $x; break } }
+        if {$r eq ""} {
+            fail [format "the reader's hold from %.9g s does not end before the run does (%.9g s)" $th_k $tend]
+        }
+        if {$r - $th_k < 50e-9} {
+            fail [format "the reader's hold at %.9g s lasts %.3g ns, too short to read" $th_k [expr {($r - $th_k) * 1e9}]]
+        }
+        lappend out [dict create t_hold $th_k t_release $r vh [at $tbl vh [expr {$r - 10e-9}]]]
+        set prev_release $r
+    }
+    return $out
+}
+
+# step_by_pins WINDOWS I_CAL SIGMA_V LIMIT: Q_ref and dV_step from calibration windows alone, as
+# the monitor obtains them: each window, a dict of n (COUNT), t_w (TICKS x 50 ns) and dv (the
+# change of the held VINT samples over it), ran at the known current I_CAL, so that
+#     Q_ref N + C dV = I_CAL T_w,      C = Q_ref / dV_step,
+# solved for Q_ref and C by least squares. The windows must hold different fractions of a
+# transfer, else the system is degenerate: SIGMA_V (the reader's error in one sample, V) must
+# move dV_step by no more than LIMIT (relative, one sigma; each window's dv taken to carry
+# sqrt 2 SIGMA_V). Returns a dict: qref, dvstep, c, rel_sigma (dV_step's), rms_units (the fit's
+# residual in transfers), m (windows).
+proc cfc::step_by_pins {windows i_cal sigma_v limit} {
+    foreach {name v} [list "calibration current" $i_cal "reader error" $sigma_v limit $limit] {
+        if {![string is double -strict $v] || [string tolower $v] in {nan inf -inf} || $v <= 0} {
+            fail "step_by_pins: the $name '$v' is not a positive number"
+        }
+    }
+    set m [llength $windows]
+    if {$m < 2} { fail "step_by_pins: $m calibration window: too few windows, it takes two or more of different fractions of a transfer" }
+    set rows {}
+    foreach w $windows {
+        foreach k {n t_w dv} {
+            if {![dict exists $w $k]} { fail "step_by_pins: a window has no $k" }
+            set v [dict get $w $k]
+            if {![string is double -strict $v] || [string tolower $v] in {nan inf -inf}} {
+                fail "step_by_pins: a window's $k is '$v', not a number"
+            }
+        }
+        if {[dict get $w t_w] <= 0 || [dict get $w n] < 0} {
+            fail "step_by_pins: a window of [dict get $w t_w] s with COUNT [dict get $w n]"
+        }
+        lappend rows [list [expr {double([dict get $w n])}] [dict get $w dv] [expr {$i_cal * [dict get $w t_w]}]]
+    }
+    set sol [pins_solve $rows]
+    if {$sol eq ""} {
+        fail "step_by_pins: degenerate system: the $m windows hold the same fraction of a transfer (same COUNT and residue), so dV_step is not determined; use windows of different lengths"
+    }
+    lassign $sol a c
+    if {$a <= 0 || $c <= 0} {
+        fail [format "step_by_pins: the windows give Q_ref %.4g C and C %.4g F: not a calibration at the current given" $a $c]
+    }
+    set s [expr {$a / $c}]
+    # dV_step's sensitivity to each window's dv
+    set h [expr {1e-4 * $s}]
+    set var 0.0
+    for {set k 0} {$k < $m} {incr k} {
+        set r2 $rows
+        lset r2 $k 1 [expr {[lindex $rows $k 1] + $h}]
+        set sol2 [pins_solve $r2]
+        if {$sol2 eq ""} { set var Inf; break }
+        lassign $sol2 a2 c2
+        set var [expr {$var + (($a2 / $c2 - $s) / $h) ** 2}]
+    }
+    set rel [expr {sqrt($var) * sqrt(2.0) * $sigma_v / $s}]
+    if {$rel > $limit} {
+        fail [format "step_by_pins: degenerate system: the %d windows' residues differ too little; %.3g mV of reader error in a sample would move dV_step by %.3g%%, more than %.3g%%; use windows of different lengths" $m [expr {$sigma_v * 1e3}] [expr {$rel * 100}] [expr {$limit * 100}]]
+    }
+    set ss 0.0
+    foreach r $rows {
+        lassign $r n dv q
+        set ss [expr {$ss + (($a * $n + $c * $dv - $q) / $a) ** 2}]
+    }
+    return [dict create qref $a dvstep $s c $c rel_sigma $rel rms_units [expr {sqrt($ss / $m)}] m $m]
+}
+
+# pins_solve ROWS: the least-squares {a c} of a n + c dv = q over ROWS ({n dv q} each), or ""
+# when the two columns are parallel to within rounding
+proc cfc::pins_solve {rows} {
+    lassign {0.0 0.0 0.0 0.0 0.0} snn sndv sdvdv snq sdvq
+    foreach r $rows {
+        lassign $r n dv q
+        set snn [expr {$snn + $n * $n}]
+        set sndv [expr {$sndv + $n * $dv}]
+        set sdvdv [expr {$sdvdv + $dv * $dv}]
+        set snq [expr {$snq + $n * $q}]
+        set sdvq [expr {$sdvq + $dv * $q}]
+    }
+    set det [expr {$snn * $sdvdv - $sndv * $sndv}]
+    if {$snn == 0 || $sdvdv == 0 || $det <= 1e-9 * $snn * $sdvdv} { return "" }
+    return [list [expr {($snq * $sdvdv - $sdvq * $sndv) / $det}] [expr {($sdvq * $snn - $snq * $sndv) / $det}]]
+}

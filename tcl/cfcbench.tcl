@@ -277,11 +277,15 @@ proc cfcbench::plate_ics {netlist} {
 # truncation-error tolerance, 1 to 7, where it is not the configuration's 7), trng (one or two
 # times at which the RANGE pin goes to the other range and back), start (ic: the run starts
 # settled from .ic, with RST_N released at 290 ns; ramp: the board powers up from nothing over
-# 5 us with no .ic, and RST_N is released at trst).
+# 5 us with no .ic, and RST_N is released at trst), reader (the monitor's track-and-hold on
+# VINT in place of the 0.3 pF: reader_lines), tw (the controller's window in clocks for the
+# whole run, where it is not 200: controller_window).
 proc cfcbench::channel_run {name opts} {
     variable t_rst
     set o [dict merge [dict create range h rpar 1 extra {} save {} dvstep0 1.0 tmax 20e-9 trtol {} \
-        trng {} start ic trst $t_rst] $opts]
+        trng {} start ic trst $t_rst reader {} tw {}] $opts]
+    # what reads VINT: the interface's 0.3 pF, or the monitor's track-and-hold
+    lassign [reader_lines [dict get $o reader]] rddeck rdsave rdlet rdcols
     foreach k {pwl tstop} { if {![dict exists $o $k]} { cfc::fail "channel_run: no $k" } }
     set trng [dict get $o trng]
     if {[llength $trng] > 2 || ([llength $trng] == 2 && [lindex $trng 1] <= [lindex $trng 0])} {
@@ -341,8 +345,7 @@ $plates}]
 ich in 0 pwl($pwl)
 cch in 0 100p
 $rpar
-* what reads VINT: at most 0.3 pF (doc/interfaces.md)
-crd vint 0 0.3p
+$rddeck
 * the board: supplies, VREF, IBIAS and the logic drive as doc/interfaces.md states them
 * (spice/bench_sources.spice): the clock's first rising edge at 25 ns, RST_N released at $trst s
 $board
@@ -358,7 +361,7 @@ $trline
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(in) v(vint) v(xcfc.vth) v(xcfc.cmp) v(xcfc.vrefb) v(win) v(ovf) v(range_q) v(vdda) v(vddd) i(v.xboard.xva.vsrc) i(v.xboard.xvd.vsrc)
+save v(in) v(vint) v(xcfc.vth) v(xcfc.cmp) v(xcfc.vrefb) v(win) v(ovf) v(range_q) v(vdda) v(vddd) i(v.xboard.xva.vsrc) i(v.xboard.xvd.vsrc) $rdsave
 + v(xcfc.g1a_l) v(xcfc.g1b_l) v(xcfc.g2a_l) v(xcfc.g2b_l)
 + v(xcfc.g1a_h) v(xcfc.g1b_h) v(xcfc.g2a_h) v(xcfc.g2b_h)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
@@ -387,15 +390,17 @@ let g1a_h = v(xcfc.g1a_h)
 let g1b_h = v(xcfc.g1b_h)
 let g2a_h = v(xcfc.g2a_h)
 let g2b_h = v(xcfc.g2b_h)
-wrdata $name.txt vin vint vth cmp vrefb win ovf range_q count ticks ia id g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h $save
+$rdlet
+wrdata $name.txt vin vint vth cmp vrefb win ovf range_q count ticks ia id g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h $save $rdcols
 echo "tran_done = 1"
 .endc
 }]
     set d [deck $name "$name: the channel at [need SIGNOFF_CORNER] under a chamber current" $body]
+    if {[dict get $o tw] ne ""} { controller_window $d [dict get $o tw] }
     set log [ngspice $d]
     if {![dict exists [cfc::figures $log] tran_done]} { cfc::fail "the transient of $name did not finish" }
     return [cfc::read_table [file join [need SIGNOFF_DIR] $name.txt] -tstop [dict get $o tstop] \
-        -need {vin vint vth win ovf range_q count ticks ia id g2b_l g2b_h}]
+        -need [concat {vin vint vth win ovf range_q count ticks ia id g2b_l g2b_h} $rdcols]]
 }
 
 # ---- a plan of windows ---------------------------------------------------------------------------
@@ -552,4 +557,110 @@ proc cfcbench::calibrate {run range k} {
     set u [cfc::window_units [lindex $wins $k-1] [lindex $wins $k] $dv]
     set q [cfc::charge_pwl [dict get $run pwl] $t0 $t1]
     return [dict create dvstep $dv qref [expr {$q / [dict get $u units]}] fit_rms [dict get $fit rms]]
+}
+
+# ---- the monitor's reader on VINT (design review R20) ------------------------------------------
+
+# reader_lines READER: {deck save let cols} for what reads VINT. READER empty: the interface's
+# 0.3 pF. Else a dict of delay (WIN's rise to the hold strobe) and release (WIN's rise to the
+# strobe's end), in seconds: the monitor's track-and-hold (spice/vint_reader.spice) on a strobe
+# derived from WIN, its held node rd_vh and its switch gates in the table as vh, trk and trkn.
+proc cfcbench::reader_lines {reader} {
+    variable root
+    if {$reader eq ""} {
+        return [list "* what reads VINT: at most 0.3 pF (doc/interfaces.md)\ncrd vint 0 0.3p" "" "" ""]
+    }
+    if {[catch {dict size $reader}] || [lsort [dict keys $reader]] ne {delay release}} {
+        cfc::fail "channel_run: reader must be a dict of delay and release, not '$reader'"
+    }
+    set delay [dict get $reader delay]
+    set release [dict get $reader release]
+    cfc::reader_delay_check $delay $release
+    set sampler [inline [file join $root spice vint_reader.spice]]
+    set fall [format %.9g [expr {$release - 50e-9}]]
+    set deck [string map [list @DELAY@ [format %.9g $delay] @FALL@ $fall @RELEASE@ [format %.9g $release] @SAMPLER@ $sampler] {* what reads VINT: the monitor's track-and-hold (doc/interfaces.md, "The VINT pin")
+@SAMPLER@
+xrd vint rd_vh rd_hold vdda 0 vint_reader
+* the monitor's strobe HOLD: WIN (one tick) delayed by @DELAY@ s and held until @RELEASE@ s after
+* WIN's rise, at VDDA level with 1 ns edges
+ardi [win] [drd_win] rd_in
+ardd drd_win drd_hold rd_delay
+ardo [drd_hold] [rd_hold] rd_out
+.model rd_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model rd_delay d_buffer(rise_delay=@DELAY@ fall_delay=@FALL@)
+.model rd_out dac_bridge(out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9)}]
+    set save "v(rd_vh) v(xrd.trk) v(xrd.trkn)"
+    set let "let vh = v(rd_vh)\nlet trk = v(xrd.trk)\nlet trkn = v(xrd.trkn)"
+    return [list $deck $save $let "vh trk trkn"]
+}
+
+# controller_window DECK TW: the written deck's controller runs TW-clock windows (its +tw
+# plusarg); the deck must name the compiled controller once
+proc cfcbench::controller_window {deck tw} {
+    if {![string is integer -strict $tw] || $tw < 8} {
+        cfc::fail "channel_run: tw must be a whole number of clocks from 8 on, not '$tw'"
+    }
+    set text [slurp $deck]
+    set n [regsub -all {addcfc_cosim\.vvp"\]} $text "addcfc_cosim.vvp\" \"+tw=$tw\"\]" text]
+    if {$n != 1} { cfc::fail "$deck names the compiled controller $n times where its window is to be set" }
+    set f [open $deck w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# held_windows RUN: the run's windows with VINT at each edge replaced by the monitor's held
+# sample (cfc::held_samples, which checks each hold instant)
+proc cfcbench::held_windows {run} {
+    set held [cfc::held_samples [dict get $run tbl] [dict get $run wins] [need SIGNOFF_VDD]]
+    set out {}
+    foreach w [dict get $run wins] h $held {
+        lappend out [dict replace $w vint [dict get $h vh] t_hold [dict get $h t_hold]]
+    }
+    return $out
+}
+
+# pins_windows WINS KS: the calibration windows KS of WINS (edges K-1 to K, held samples) as
+# step_by_pins takes them
+proc cfcbench::pins_windows {wins ks} {
+    set out {}
+    foreach k $ks {
+        set w0 [lindex $wins $k-1]
+        set w1 [lindex $wins $k]
+        lappend out [dict create n [dict get $w1 count] t_w [expr {[dict get $w1 ticks] * 50e-9}] \
+            dv [expr {[dict get $w1 vint] - [dict get $w0 vint]}]]
+    }
+    return $out
+}
+
+# cal_session NAME RANGE I TW NSETTLE NCAL OPTS: the monitor's calibration windows of TW clocks
+# at the calibration current I, in a run of their own: NSETTLE windows to settle, then NCAL read
+# through the reader. Checked as run_plan checks its runs: the start (R6) at the edge that
+# closes the settling windows, COUNT against the gate drives, TICKS against the edges, the phase
+# order. Returns a dict: tbl, wins (held samples in vint), ks (the calibration windows).
+proc cfcbench::cal_session {name range i tw nsettle ncal opts} {
+    variable t_grid
+    if {![dict exists $opts reader]} { cfc::fail "cal_session: the calibration reads through the reader (opts reader)" }
+    set nw [expr {$nsettle + $ncal}]
+    set tstop [expr {$t_grid + $nw * $tw * 100e-9 + 1.0e-6}]
+    set dv0 [expr {$range eq "h" ? 1.0 : 0.03125}]
+    set tbl [channel_run $name [dict merge $opts [dict create range $range pwl [list 0 $i] \
+        tstop $tstop dvstep0 $dv0 tw $tw]]]
+    set vdd [need SIGNOFF_VDD]
+    set wins [cfc::windows $tbl [need SIGNOFF_VDDD]]
+    if {[llength $wins] < $nw} { cfc::fail "$name: [llength $wins] window edges where the session needs $nw" }
+    set wins [lrange $wins 0 $nw-1]
+    cfc::start_check $tbl $wins [expr {$nsettle - 1}] 1.0
+    cfc::check_counts $tbl $wins $vdd
+    for {set k 1} {$k < [llength $wins]} {incr k} {
+        set d [expr {[dict get [lindex $wins $k] t] - [dict get [lindex $wins $k-1] t]}]
+        if {abs($d - [dict get [lindex $wins $k] ticks] * 50e-9) > 2e-9} {
+            cfc::fail "$name: window $k lasts $d s but TICKS is [dict get [lindex $wins $k] ticks]"
+        }
+    }
+    set bad [cfc::check_phases $tbl $vdd {l h}]
+    if {[llength $bad]} { cfc::fail "$name: phase order: [lindex $bad 0] ([llength $bad] in all)" }
+    set run [dict create tbl $tbl wins $wins]
+    set ks {}
+    for {set k $nsettle} {$k < $nw} {incr k} { lappend ks $k }
+    return [dict create tbl $tbl wins [held_windows $run] ks $ks]
 }

@@ -131,5 +131,32 @@ test bench-19 {the window grid moves with the reset} -body {
     list [format %.4g $e] [format %.4g [cfcbench::edge_nominal 1]]
 } -result {3.045e-05 2.045e-05}
 
+test bench-20 {a reader whose hold strobe comes too late for the window edge stops the channel bench before ngspice} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 reader {delay 48e-9 release 150e-9}}
+} -returnCodes error -match glob -result {cfc: the reader's hold strobe comes 48 ns after WIN rises: with the sampler's own 5 ns the hold instant must fall before phi2 can rise, 50 ns after WIN*}
+
+test bench-21 {a reader strobe at WIN's rise itself is refused} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 reader {delay 0 release 150e-9}}
+} -returnCodes error -match glob -result {cfc: the reader's hold strobe comes 0 ns after WIN rises: the hold instant must fall after WIN's rise*}
+
+test bench-22 {a reader option that is not a delay and a release is refused} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 reader {hold 20e-9}}
+} -returnCodes error -result {cfc: channel_run: reader must be a dict of delay and release, not 'hold 20e-9'}
+
+test bench-23 {the controller's window is set in a deck that names it once, and refused in one that does not} -setup {
+    set f [open [file join $data ctrl.sp] w]
+    puts $f {.model addcfc_ctrl d_cosim(simulation="ivlng" sim_args=["/p/build/rtl/addcfc_cosim.vvp"] delay=1e-10)}
+    close $f
+    set f [open [file join $data noctrl.sp] w]; puts $f "* no controller"; close $f
+} -body {
+    cfcbench::controller_window [file join $data ctrl.sp] 8
+    list [string match {*addcfc_cosim.vvp" "+tw=8"]*} [cfcbench::slurp [file join $data ctrl.sp]]] \
+        [catch {cfcbench::controller_window [file join $data noctrl.sp] 8} m] $m
+} -match glob -result {1 1 {cfc: *noctrl.sp names the compiled controller 0 times where its window is to be set}}
+
+test bench-24 {a controller window under 8 clocks is refused} -body {
+    cfcbench::controller_window x 4
+} -returnCodes error -result {cfc: channel_run: tw must be a whole number of clocks from 8 on, not '4'}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }

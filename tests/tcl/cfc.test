@@ -167,5 +167,112 @@ test charge-1 {the charge of a piecewise-linear current} -body {
     format %.6g [cfc::charge_pwl {0 1e-6 10e-6 1e-6 20e-6 3e-6} 5e-6 20e-6]
 } -result 2.5e-11
 
+# ---- the monitor's reader and dV_step through the pins (R20) -----------------------------------
+
+# pins_run Q CF I LENS V0 GAIN OFF: windows of LENS ticks at a constant current I on an ideal
+# integrator C_f = CF whose transfers of Q fall at the first tick with VINT at VTH (1.77 V),
+# read through a reader of gain 1 + GAIN and offset OFF; one dict a window (n, t_w, dv)
+proc pins_run {q cf i lens v0 gain off} {
+    set s [expr {$q / $cf}]
+    set v $v0
+    set prev [expr {$v + $off + $gain * ($v - 1.77)}]
+    set out {}
+    foreach len $lens {
+        set n 0
+        for {set j 0} {$j < $len} {incr j} {
+            set v [expr {$v + $i * 50e-9 / $cf}]
+            if {$v >= 1.77} { set v [expr {$v - $s}]; incr n }
+        }
+        set held [expr {$v + $off + $gain * ($v - 1.77)}]
+        lappend out [dict create n $n t_w [expr {$len * 50e-9}] dv [expr {$held - $prev}]]
+        set prev $held
+    }
+    return $out
+}
+
+test pins-1 {Q_ref and dV_step from a 20 us window and eight of 8 clocks, the reader's gain in dV_step} -body {
+    set w [pins_run 127e-15 4.01e-12 100e-9 {400 16 16 16 16 16 16 16 16} 1.76 0.004 0.0012]
+    set p [cfc::step_by_pins $w 100e-9 50e-6 0.003]
+    set s [expr {127e-15 / 4.01e-12 * 1.004}]
+    list [expr {abs([dict get $p qref] / 127e-15 - 1) < 1e-9}] [expr {abs([dict get $p dvstep] / $s - 1) < 1e-9}] \
+        [expr {[dict get $p rel_sigma] < 0.003}] [expr {[dict get $p rms_units] < 1e-9}] [dict get $p m]
+} -result {1 1 1 1 9}
+
+test pins-2 {a 20 nA window read through the same reader with dV_step by pins is exact; with the true dV_step it carries the reader's gain} -body {
+    set cal [pins_run 127e-15 4.01e-12 100e-9 {400 16 16 16 16 16 16 16 16} 1.76 0.02 0.0012]
+    set p [cfc::step_by_pins $cal 100e-9 50e-6 0.003]
+    set w [lindex [pins_run 127e-15 4.01e-12 20e-9 {400} 1.769 0.02 0.0012] 0]
+    set units [expr {[dict get $w n] + [dict get $w dv] / [dict get $p dvstep]}]
+    set err [expr {[dict get $p qref] * $units / [dict get $w t_w] / 20e-9 - 1}]
+    set true [expr {[dict get $w n] + [dict get $w dv] / (127e-15 / 4.01e-12)}]
+    set err_true [expr {127e-15 * $true / [dict get $w t_w] / 20e-9 - 1}]
+    list [expr {abs($err) < 1e-9}] [expr {abs($err_true) > 1e-3}]
+} -result {1 1}
+
+test pins-3 {one calibration window is too few} -body {
+    cfc::step_by_pins [pins_run 127e-15 4e-12 100e-9 {400} 1.76 0 0] 100e-9 50e-6 0.003
+} -returnCodes error -match glob -result {cfc: step_by_pins: 1 calibration window: too few windows*}
+
+test pins-4 {two equal windows holding a whole number of transfers are a degenerate system} -body {
+    cfc::step_by_pins [pins_run 125e-15 4e-12 100e-9 {400 400} 1.76 0 0] 100e-9 50e-6 0.003
+} -returnCodes error -match glob -result {cfc: step_by_pins: degenerate system: the 2 windows hold the same fraction of a transfer*}
+
+test pins-5 {20 us windows a tick apart in length, holding the same COUNT, are refused} -body {
+    cfc::step_by_pins [pins_run 124.6e-15 4e-12 100e-9 {400 401 399} 1.76 0 0] 100e-9 50e-6 0.003
+} -returnCodes error -match glob -result {cfc: step_by_pins: degenerate system: the 3 windows' residues differ too little; 0.05 mV of reader error in a sample would move dV_step by *%, more than 0.3%; use windows of different lengths}
+
+test pins-6 {a calibration current that is not a positive number is refused} -body {
+    cfc::step_by_pins [pins_run 127e-15 4e-12 100e-9 {400 16 16} 1.76 0 0] -1e-7 50e-6 0.003
+} -returnCodes error -result {cfc: step_by_pins: the calibration current '-1e-7' is not a positive number}
+
+test pins-7 {a window with no residue is refused} -body {
+    cfc::step_by_pins [list {n 16 t_w 2e-5} {n 0 t_w 8e-7 dv 0.02}] 1e-7 50e-6 0.003
+} -returnCodes error -result {cfc: step_by_pins: a window has no dv}
+
+# hold_table NAME HOLDS: a synthetic table of the reader: WIN edges at 1, 2 and 3 us, the NMOS
+# switch's gate (trk) falling and the PMOS's (trkn) rising at each hold time of HOLDS (one a
+# WIN, "" for none), released 150 ns after WIN; vh at 1.8 V plus 1 mV a window
+proc hold_table {name holds} {
+    global data
+    set f [open [file join $data $name] w]
+    puts $f "time trk trkn vh"
+    for {set j 0} {$j <= 4000} {incr j} {
+        set t [expr {$j * 1e-9}]
+        set held 0
+        set k 0
+        foreach w {1e-6 2e-6 3e-6} h $holds {
+            incr k
+            if {$h ne "" && $t >= $w + $h - 0.5e-9 && $t < $w + 150e-9} { set held $k }
+        }
+        set trk [expr {$held ? 0.0 : 3.3}]
+        set vh [expr {1.8 + 1e-3 * int($t / 1e-6)}]
+        puts $f [format "%.9g %g %g %.9g" $t $trk [expr {3.3 - $trk}] $vh]
+    }
+    close $f
+    return [cfc::read_table [file join $data $name]]
+}
+set hold_wins [list {t 1e-6} {t 2e-6} {t 3e-6}]
+
+test hold-1 {the reader holds 20 ns after each WIN; the sample is the held node before the release} -body {
+    set h [cfc::held_samples [hold_table hold_ok.txt {20e-9 20e-9 20e-9}] $hold_wins 3.3]
+    lmap x $h { format "%.4g %.4g" [expr {([dict get $x t_hold] - 1e-6 * (1 + [lsearch $h $x])) * 1e9}] [dict get $x vh] }
+} -result {{19.5 1.801} {19.5 1.802} {19.5 1.803}}
+
+test hold-2 {a hold before WIN's rise is named} -body {
+    cfc::held_samples [hold_table hold_early.txt {20e-9 -10e-9 20e-9}] $hold_wins 3.3
+} -returnCodes error -match glob -result {cfc: the reader holds -10.5 ns after WIN's rise at 2e-06 s: the hold instant must fall after WIN's rise*}
+
+test hold-3 {a hold after phi2 can rise is named} -body {
+    cfc::held_samples [hold_table hold_late.txt {20e-9 20e-9 60e-9}] $hold_wins 3.3
+} -returnCodes error -match glob -result {cfc: the reader holds 59.5 ns after WIN's rise at 3e-06 s: the hold instant must fall before phi2 can rise 50 ns after WIN*}
+
+test hold-4 {a WIN edge with no hold is named} -body {
+    cfc::held_samples [hold_table hold_none.txt {20e-9 "" 20e-9}] $hold_wins 3.3
+} -returnCodes error -match glob -result {cfc: the reader does not hold at the WIN edge at 2e-06 s*}
+
+test hold-5 {a hold strobe outside the window edge is refused before any simulation} -body {
+    list [catch {cfc::reader_delay_check 0 150e-9} a] $a [catch {cfc::reader_delay_check 45e-9 150e-9} b] $b
+} -match glob -result {1 {cfc: the reader's hold strobe comes 0 ns after WIN rises: the hold instant must fall after WIN's rise*} 1 {cfc: the reader's hold strobe comes 45 ns after WIN rises: *before phi2 can rise, 50 ns after WIN*}}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }
