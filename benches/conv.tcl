@@ -9,7 +9,9 @@
 # measured window then reads I = Q_ref (N + dV_INT/dV_step)/T_w against its true mean current.
 # Prints the error of each point, dV_step, each point's residue share, VINT's extremes over the
 # measured windows (R9, R13), OVF of each measured window (R4), the comparator's rising edges
-# beyond the transfers and VTH's ripple in each (R2), and the run time.
+# beyond the transfers and VTH's ripple in each (R2), and the run time. conv_low reads VINT
+# through the monitor's track-and-hold (R20) and also prints each point's error as the monitor
+# reads it: held samples, with Q_ref and dV_step from its calibration windows alone.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require cfcbench
@@ -33,7 +35,10 @@ cfcbench::main {
     # and 92.5 us in the runs of 3234843 and 1d48c79), and ran through on its rerun at 3; the
     # stalled first run cost 60 to 70% of a run each time (doc/design-notes.md, "Simulation cost")
     set opts {}
-    if {$range eq "l"} { set opts {trtol 3} }
+    if {$range eq "l"} {
+        # the monitor's track-and-hold on VINT (R20): holds 20 ns after WIN rises, until 150 ns
+        set opts {trtol 3 reader {delay 20e-9 release 150e-9}}
+    }
     set run [cfcbench::run_plan conv_$range $range $plan $opts]
     set kcal [lsearch -index 0 $plan cal]
     set cal [cfcbench::calibrate $run $range $kcal]
@@ -70,5 +75,49 @@ cfcbench::main {
     cfcbench::emit fit_rms_uv [expr {[dict get $cal fit_rms] * 1e6}]
     cfcbench::emit vint_min_v $vmin
     cfcbench::emit vint_max_v $vmax
+    if {$range eq "l"} {
+        # through the pins (R20): the held samples, and Q_ref and dV_step from the calibration
+        # windows alone (doc/interfaces.md, "The VINT pin"): the 20 us window and ten of 8 clocks
+        # at 100 nA, these in a run of their own after five to settle
+        set held [cfcbench::held_windows $run]
+        set sess [cfcbench::cal_session conv_lcal l 100e-9 8 5 10 $opts]
+        set cw [concat [cfcbench::pins_windows $held [list $kcal]] \
+            [cfcbench::pins_windows [dict get $sess wins] [dict get $sess ks]]]
+        # 50 uV: the low range's reader error in a sample; 0.3%: dV_step's share of the budget
+        set pins [cfc::step_by_pins $cw 100e-9 50e-6 0.003]
+        set hrun [dict replace $run wins $held]
+        for {set k 1} {$k < [llength $plan]} {incr k} {
+            lassign [lindex $plan $k] kind i tag
+            if {$kind ne "m"} continue
+            set r [cfcbench::window_reading $hrun $k [dict get $pins qref] [dict get $pins dvstep]]
+            cfcbench::emit err_${tag}_pins_pct [dict get $r err_pct]
+        }
+        cfcbench::emit dvstep_pins_mv [expr {[dict get $pins dvstep] * 1e3}]
+        cfcbench::emit dvstep_pins_vs_fit_pct [expr {([dict get $pins dvstep] / $dv - 1.0) * 100.0}]
+        cfcbench::emit qref_pins_vs_cal_pct [expr {([dict get $pins qref] / $qref - 1.0) * 100.0}]
+        cfcbench::emit dvstep_pins_sigma_pct [expr {[dict get $pins rel_sigma] * 100.0}]
+        cfcbench::emit pins_fit_rms_units [dict get $pins rms_units]
+        set ns {}
+        foreach w [lrange $cw 1 end] { lappend ns [dict get $w n] }
+        cfcbench::emit pins_short_n_min [tcl::mathfunc::min {*}$ns]
+        cfcbench::emit pins_short_n_max [tcl::mathfunc::max {*}$ns]
+        # the reader: hold instants after WIN, and the held residue against VINT's at WIN
+        set dmin Inf
+        set dmax -Inf
+        set emax 0.0
+        foreach w [dict get $run wins] h $held {
+            set d [expr {[dict get $h t_hold] - [dict get $w t]}]
+            set dmin [expr {min($dmin, $d)}]
+            set dmax [expr {max($dmax, $d)}]
+        }
+        for {set k 1} {$k < [llength $plan]} {incr k} {
+            set e [expr {([dict get [lindex $held $k] vint] - [dict get [lindex $held $k-1] vint]) -
+                ([dict get [lindex $wins $k] vint] - [dict get [lindex $wins $k-1] vint])}]
+            set emax [expr {max($emax, abs($e))}]
+        }
+        cfcbench::emit hold_after_win_min_ns [expr {$dmin * 1e9}]
+        cfcbench::emit hold_after_win_max_ns [expr {$dmax * 1e9}]
+        cfcbench::emit held_residue_err_max_uv [expr {$emax * 1e6}]
+    }
     cfcbench::runtime
 }
