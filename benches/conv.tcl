@@ -85,11 +85,10 @@ cfcbench::main {
             [cfcbench::pins_windows [dict get $sess wins] [dict get $sess ks]]]
         # 50 uV: the low range's reader error in a sample; 0.3%: dV_step's share of the budget
         set pins [cfc::step_by_pins $cw 100e-9 50e-6 0.003]
-        set hrun [dict replace $run wins $held]
         for {set k 1} {$k < [llength $plan]} {incr k} {
             lassign [lindex $plan $k] kind i tag
             if {$kind ne "m"} continue
-            set r [cfcbench::window_reading $hrun $k [dict get $pins qref] [dict get $pins dvstep]]
+            set r [cfcbench::pins_reading $run $held $k [dict get $pins qref] [dict get $pins dvstep]]
             cfcbench::emit err_${tag}_pins_pct [dict get $r err_pct]
         }
         cfcbench::emit dvstep_pins_mv [expr {[dict get $pins dvstep] * 1e3}]
@@ -101,23 +100,24 @@ cfcbench::main {
         foreach w [lrange $cw 1 end] { lappend ns [dict get $w n] }
         cfcbench::emit pins_short_n_min [tcl::mathfunc::min {*}$ns]
         cfcbench::emit pins_short_n_max [tcl::mathfunc::max {*}$ns]
-        # the reader: hold instants after WIN, and the held residue against VINT's at WIN
+        # the reader: its hold instants after WIN, and the held sample over VINT at the hold
+        # instant (its pedestal), over every edge of the run
         set dmin Inf
         set dmax -Inf
-        set emax 0.0
+        set pmin Inf
+        set pmax -Inf
         foreach w [dict get $run wins] h $held {
             set d [expr {[dict get $h t_hold] - [dict get $w t]}]
+            set p [expr {[dict get $h vint] - [cfc::at $tbl vint [dict get $h t_hold]]}]
             set dmin [expr {min($dmin, $d)}]
             set dmax [expr {max($dmax, $d)}]
-        }
-        for {set k 1} {$k < [llength $plan]} {incr k} {
-            set e [expr {([dict get [lindex $held $k] vint] - [dict get [lindex $held $k-1] vint]) -
-                ([dict get [lindex $wins $k] vint] - [dict get [lindex $wins $k-1] vint])}]
-            set emax [expr {max($emax, abs($e))}]
+            set pmin [expr {min($pmin, $p)}]
+            set pmax [expr {max($pmax, $p)}]
         }
         cfcbench::emit hold_after_win_min_ns [expr {$dmin * 1e9}]
         cfcbench::emit hold_after_win_max_ns [expr {$dmax * 1e9}]
-        cfcbench::emit held_residue_err_max_uv [expr {$emax * 1e6}]
+        cfcbench::emit reader_pedestal_min_uv [expr {$pmin * 1e6}]
+        cfcbench::emit reader_pedestal_max_uv [expr {$pmax * 1e6}]
     }
     cfcbench::runtime
 }

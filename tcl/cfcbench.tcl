@@ -632,6 +632,23 @@ proc cfcbench::pins_windows {wins ks} {
     return $out
 }
 
+# pins_reading RUN HELD K QREF DVSTEP: the monitor's reading of window K from what it has (held
+# samples in HELD, COUNT, TICKS) against the true charge between the two hold instants that bound
+# its residue; a dict as window_reading's: i_read, i_true, err_pct, residue_pct, n
+proc cfcbench::pins_reading {run held k qref dvstep} {
+    set w0 [lindex $held $k-1]
+    set w1 [lindex $held $k]
+    set n [dict get $w1 count]
+    set tw [expr {[dict get $w1 ticks] * 50e-9}]
+    set res [expr {([dict get $w1 vint] - [dict get $w0 vint]) / $dvstep}]
+    set iread [expr {$qref * ($n + $res) / $tw}]
+    set t0 [dict get $w0 t_hold]
+    set t1 [dict get $w1 t_hold]
+    set itrue [expr {[cfc::charge_pwl [dict get $run pwl] $t0 $t1] / ($t1 - $t0)}]
+    return [dict create i_read $iread i_true $itrue err_pct [expr {($iread / $itrue - 1.0) * 100.0}] \
+        residue_pct [expr {$res / ($n + $res) * 100.0}] n $n]
+}
+
 # cal_session NAME RANGE I TW NSETTLE NCAL OPTS: the monitor's calibration windows of TW clocks
 # at the calibration current I, in a run of their own: NSETTLE windows to settle, then NCAL read
 # through the reader. Checked as run_plan checks its runs: the start (R6) at the edge that

@@ -158,5 +158,17 @@ test bench-24 {a controller window under 8 clocks is refused} -body {
     cfcbench::controller_window x 4
 } -returnCodes error -result {cfc: channel_run: tw must be a whole number of clocks from 8 on, not '4'}
 
+test bench-25 {the monitor's reading takes T from TICKS and is judged on the charge between its hold instants} -body {
+    set s 0.0318
+    set q 127e-15
+    set dv [expr {(400e-15 / $q - 3) * $s}]
+    set held [list [dict create t 1e-6 t_hold 1.02e-6 vint 1.76 count 0 ticks 0] \
+        [dict create t 21e-6 t_hold 21.02e-6 vint [expr {1.76 + $dv}] count 3 ticks 400]]
+    set a [cfcbench::pins_reading [dict create pwl {0 20e-9}] $held 1 $q $s]
+    # a current that moves between WIN and the hold instant counts with the window it is read in
+    set b [cfcbench::pins_reading [dict create pwl {0 20e-9 1.005e-6 20e-9 1.006e-6 40e-9}] $held 1 $q $s]
+    list [expr {abs([dict get $a err_pct]) < 1e-9}] [format %.6g [dict get $b i_true]]
+} -result {1 4e-08}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }
