@@ -45,7 +45,39 @@ samples (the residue), and dV_step the VINT step of one transfer with the ramp r
 monitor calibrates each range once at one current (100 nA on the low range, 3 uA on the high
 range, as the benches do) to fix Q_ref, and measures dV_step in the same calibration. The
 capacitor corner, the finite-gain factor of the integrator and every term that scales Q_ref alone
-cancel in the ratio; what is left is what the tables below show.
+cancel in the ratio; what is left is what the tables below show. How the monitor reads VINT and
+obtains dV_step through the pins is the next section.
+
+## Reading the residue
+
+The monitor reads VINT with a track-and-hold of its own, built to these rules (doc/interfaces.md,
+"The VINT pin and its reader", has the reasons and the arithmetic):
+
+- **Kind.** It tracks VINT through a switch onto a hold capacitor and opens the switch once at
+  each window edge. It never precharges, resets or reconnects a stored sample at the sampling
+  instant.
+- **Instant.** The switch opens 5 to 45 ns after WIN rises (20 ns nominal): after WIN's edge and
+  before phi2 can rise, one tick (50 ns) after WIN. The monitor drives the reader's HOLD at VDDA
+  level from WIN, high for at least 100 ns, and low again at least 0.3 us before the next WIN.
+- **Load and kick.** At most 0.3 pF on VINT while tracking, route included; at most 10 fC into
+  VINT when it opens; its hold capacitor at most 0.25 pF, so that its return to tracking kicks
+  VINT by at most about 95 mV (high range) or 3 mV (low range).
+- **Accuracy.** Apart from an offset and a gain common to all samples, each sample within
+  +-50 uV on the low range (0.1% of a 20 nA reading) and +-0.75 mV on the high range (0.1% of a
+  300 nA reading); about 13 and 12 bits over each range's span of VINT. Its kT/C noise (0.14 mV
+  rms a sample with 0.2 pF) averages out over consecutive windows, whose residues telescope.
+- **dV_step through the pins.** At the calibration current, read one window of 200 clocks and ten
+  of 8 clocks through the reader; solve Q_ref N + C dV = I_cal T over them by least squares
+  (N = COUNT, T = TICKS x 50 ns, dV the change of the held samples); dV_step = Q_ref/C. Refuse the
+  calibration when 50 uV (low range) or 0.75 mV (high range) of reader error would move dV_step
+  by more than 0.3%: windows of one length at one current are degenerate (100 nA x 20 us is 16.0
+  transfers of 125 fC). The reader's own offset and gain then cancel in every reading. The short
+  windows need the controller's window length at 8 clocks for the calibration (set in reset in
+  the present controller).
+
+`spice/vint_reader.spice` is a reader built to these rules in kit devices (a transmission gate
+onto a 0.2 pF MIM with charge-injection dummies); the low range's conversion bench reads its
+windows through it, with dV_step and Q_ref obtained as above.
 
 ## Pins
 
@@ -56,7 +88,7 @@ From `spice/addcfc.spice` (subcircuit `addcfc`, ports in this order) and doc/int
 | IN | input | VREF (virtual ground) | the chamber's collecting electrode; its current flows out of the pin |
 | VREF | input | 1.0 V | reference from the board; gate loads and the VTH divider only (at most 1 uA) |
 | IBIAS | input | 10 uA into the pin | the one bias current (the pin sits near 2.0 V at tt) |
-| VINT | output | linear from 0.55 V to VDDA - 0.55 V | the integrator's output, sampled at WIN for the residue; at most 0.3 pF of reader |
+| VINT | output | linear from 0.55 V to VDDA - 0.55 V | the integrator's output; a track-and-hold of at most 0.3 pF holds it 5 to 45 ns after WIN rises for the residue ("Reading the residue") |
 | CLK | input | VDDD | 10 MHz, 1 ns edges; the controller acts on both edges (50 ns ticks) |
 | RST_N | input | VDDD | active low; clears both phases at once, release synchronised |
 | RANGE | input | VDDD | 1 = high range; taken at the next window edge |

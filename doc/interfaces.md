@@ -125,11 +125,82 @@ off 2 to 5 ns before the A drive of the same phase; the phases themselves are ke
   overload detector's threshold, on the same divider. It lies above VINT's normal maximum
   (VTH + 0.63 V) and below the OTA's linear limit (VDDA - 0.55 V) at every supply.
 
-## The VINT pin
+## The VINT pin and its reader
 
-The OTA drives the VINT pin directly. Whatever reads VINT (the monitor's sampler at WIN) may
-load the pin with at most 0.3 pF; every transistor bench that holds the channel puts that
-0.3 pF on VINT.
+The OTA drives the VINT pin directly. The monitor reads the residue on it with a track-and-hold
+of its own; `spice/vint_reader.spice` is a reference design of one in kit devices, and the low
+range's conversion bench (conv_low) carries it. Every other transistor bench that holds the
+channel puts a fixed 0.3 pF on VINT in its place.
+
+### What the reader must do
+
+| item | rule | why |
+|---|---|---|
+| kind | tracks VINT through a switch onto its hold capacitor and opens the switch once at each window edge; no precharge, reset or reconnection at the sample | a reader that resets its 0.3 pF kicks VINT by about 117 mV, 33 mV of it left 50 ns later (about 30% of a 20 nA window); one that reconnects its last sample at WIN leaves about 0.55% (design review R20) |
+| hold instant | the switch opens (its gate crosses VDDA/2) 5 to 45 ns after WIN rises (WIN at VDDD/2); 20 ns nominal | WIN's tick is a decision tick: phi1 falls with it and phi2 may rise one tick (50 ns) later; G2B then rises after swdrv's up-shift and VINT steps by about 31 mV (low range) or 1 V (high). A reader that acts on WIN's fall samples inside that step |
+| tracking | at least 0.3 us of tracking before each hold instant | the reader's own return to tracking kicks VINT (below); the loop takes it back with its 36 to 43 ns time constant, to under 0.1% of it in 0.3 us |
+| capacitance | at most 0.3 pF on VINT while tracking, the route from the pin included | the loop's phase margin and the OTA's settling are held with 0.3 pF on VINT (0.4 pF with the channel's wire) |
+| kick at the hold edge | at most 10 fC into VINT (about 2 mV on the pin) | it comes after the sample and is gone long before the next one; 10 fC moves IN by about 80 uV for some 40 ns, and at the end of a phi2 that begins 50 ns later, under 1 uV is left (under 0.2 aC of a transfer's charge) |
+| kick at the return to tracking | at most C_H (V_held - V_INT) with C_H at most 0.25 pF: 0.44 pC (about 95 mV on VINT) when the high range has stepped 1.75 V during the hold, under 12 fC on the low range | settled by the next hold instant (tracking rule above); when a high-range transfer ends within 200 ns of it, that transfer's charge moves by up to about 10 fC, 0.05% of a 1 uA window |
+| strobe | the monitor gives the reader HOLD at VDDA level with edges of 1 to 2 ns: high from 20 ns after WIN rises for at least 100 ns (the time its converter takes the held value), low again at least 0.3 us before the next WIN | the reference reader's gates open its switch within 1 ns of HOLD's rise |
+
+The reference reader (`spice/vint_reader.spice`): a transmission gate (NMOS 1/0.45 um, PMOS
+2/0.45 um) onto a 0.2 pF cap_cmim, with half-size dummies on the held node that take back the
+switches' channel charge, and two inverters that make the gate drives from HOLD. On an ideal
+source it loads VINT with 0.19 to 0.23 pF (the cap corners), tracks with a time constant under
+1.2 ns, gives at most 3 fC into VINT when it opens, and holds VINT plus 0.9 to 1.0 mV over the low
+range's span (1.6 to 2.0 V) at ss_cold, tt and ff_hot: a gain of 0.03% and an offset, which the
+reading cancels when dV_step is taken through the same reader (below). Its kT/C noise is 0.14 mV
+rms a sample.
+
+### The accuracy the residue needs
+
+The reading is I = Q_ref (N + dV_INT/dV_step)/T_w, with dV_INT the difference of two held
+samples. An offset and a gain common to all samples cancel when dV_step is measured through the
+same reader (below), so what the reader must hold is the rest: its nonlinearity over the span of
+the samples, differences of droop and kick from sample to sample, and its converter's resolution.
+Its share of the +-1% is 0.1% of the reading at the lowest current each range serves:
+
+| range | Q_ref, dV_step | lowest reading | charge of a 20 us window | 0.1% of it, on dV_INT | each sample |
+|---|---|---|---|---|---|
+| low | 125 fC, about 31.7 mV | 20 nA | 400 fC: 3.2 transfers | 0.0032 x 31.7 mV = 0.10 mV | +-50 uV over VTH - 50 mV to VTH + 10 mV (1.6 to 1.9 V at every supply) |
+| high | 4 pC, about 1.0 V | 300 nA (where the low range stops) | 6 pC: 1.5 transfers | 0.0015 x 1.0 V = 1.5 mV | +-0.75 mV over 0.55 V to VDDA - 0.55 V |
+
+A converter with a 50 uV step over the low range's 0.3 V is 13 bits; 0.75 mV over the high
+range's 2.5 V is 12 bits. A 10-bit reader over 2.2 V (2.15 mV a step) takes the whole 1% at
+20 nA (R20). Noise is apart from this budget: kT/C of a 0.2 pF hold capacitor is 0.14 mV rms a
+sample, 0.2 mV rms on dV_INT, 0.2% rms of a single 20 nA window; the residues of consecutive
+windows telescope, so a sum over M windows carries the noise of its two end samples only.
+
+### dV_step through the pins
+
+The monitor obtains Q_ref and dV_step of each range from its calibration alone, with what it
+has: the held samples at each WIN, COUNT, TICKS and the known calibration current I_cal (100 nA
+on the low range, 3 uA on the high range).
+
+1. Apply I_cal and let the loop settle (OVF clear; at least 4 us).
+2. Read calibration windows at I_cal through the reader: one of 200 clocks and ten of 8 clocks.
+   For each, N = COUNT, T = TICKS x 50 ns, and dV = the held sample at its closing WIN minus the
+   one at its opening WIN.
+3. Solve Q_ref N_k + C dV_k = I_cal T_k for Q_ref and C by least squares over the windows;
+   dV_step = Q_ref / C.
+4. Check that the windows determine dV_step: a reader error of 50 uV (low range; 0.75 mV high)
+   in each sample must move dV_step by no more than 0.3%. dV_step's error weighs on a reading by
+   its residue share, at most 31% at 20 nA, so 0.3% of dV_step is 0.1% of the reading.
+5. Read every window with the same reader: I = Q_ref (N + dV/dV_step)/T.
+
+The short windows are what carries dV_step. Windows of one length at one current hold the same
+charge, and at 100 nA a 200-clock window holds 2 pC, 16.0 transfers of 125 fC: every window then
+counts 16 with the same residue, and the system has no solution. An 8-clock window at 100 nA
+holds 80 fC, 0.57 to 0.73 of a transfer over Q_ref of 110 to 140 fC (0.53 to 0.69 at 3 uA on the
+high range, Q_ref 3.5 to 4.5 pC): some count 0 and some 1, their residues differ by a whole
+step, and among any four consecutive ones of equal length both occur; window edges that wait for a settled tick (R3)
+vary their lengths by up to 7 ticks besides. The 200-clock window fixes Q_ref.
+
+The controller's window length (`tw`) is set in reset in the present controller; a calibration
+then runs with tw = 8 and the measurement with tw = 200. Once the controller takes a new length
+at a window edge (design review R28), the short windows follow the 200-clock calibration window
+directly; ten of them cost 8 us of conversion.
 
 ## Controller (SystemVerilog, run in ngspice through d_cosim)
 
