@@ -77,7 +77,12 @@ The monitor reads VINT with a track-and-hold of its own, built to these rules (d
 
 `spice/vint_reader.spice` is a reader built to these rules in kit devices (a transmission gate
 onto a 0.2 pF MIM with charge-injection dummies); the low range's conversion bench reads its
-windows through it, with dV_step and Q_ref obtained as above.
+windows through it, with dV_step and Q_ref obtained as above. Read that way, the 20 nA window is
++0.0014 / +0.0095 / +0.0088 % off (tt / ss_cold / ff_hot), against +0.0021 / +0.0082 / +0.0176 %
+read on the dense waveform with the fitted dV_step (the row conv_low_20n, which keeps that
+reading), and dV_step through the pins lies +0.046 / +0.061 / -0.032 % from the dense fit
+(extracted injector; signoff sim of conv_low at tt and ss_cold, tree d133813, and at ff_hot, tree
+d8c4832, the same bench).
 
 ## Pins
 

@@ -1271,3 +1271,88 @@ model's INL bench (model_sweep, tt, tree f50a083 in its working copy) reads 0.00
 300 nA, and the decade sweeps (`make sweep`, tt) miss only the low range from 10 pA to 100 pA
 (+10.1% to +1.0%: the chamber's 1 Tohm draws 1 pA at 1 V and the fitted leakage adds 0.007 pA),
 every high-range point from 10 nA to 10 uA within 1%.
+
+## The VINT reader and dV_step through the pins (R20)
+
+The review of the built channel (R20) found that the reading's residue term rested on a reader
+and a calibration the interface did not describe: the benches hung a fixed 0.3 pF on VINT and
+fitted dV_step on the dense VINT waveform, which the monitor never sees. doc/interfaces.md ("The
+VINT pin and its reader") now states what the reader must do and how the monitor obtains dV_step;
+this section records how the reference reader and the procedure came about and what they gave.
+
+**The reader** (`spice/vint_reader.spice`): a transmission gate (NMOS 1/0.45 um, PMOS 2/0.45 um)
+onto a 0.2 pF cap_cmim, with half-size dummies on the held node and two inverters for the gate
+drives from the strobe HOLD (VDDA level). In conv_low the bench derives HOLD from WIN (an XSPICE
+delay of 20 ns, held until 150 ns after WIN) and reads the held node 10 ns before the release.
+Hand-run decks on the kit's models with an ideal VINT (build only, not a datasheet figure) gave:
+0.19 / 0.21 / 0.23 pF seen by VINT (ff_hot, tt, ss_cold; the cap corners), a tracking time
+constant of 0.4 to 1.2 ns, at most 3 fC into VINT at the hold edge.
+
+**The procedure.** Q_ref N + C dV = I_cal T over the calibration windows by least squares,
+dV_step = Q_ref/C (`cfc::step_by_pins`, tcltest pins-1 to pins-7). Windows of one length at one
+current are degenerate: at 100 nA a 20 us window holds 2 pC, 16.0 transfers of 125 fC, and every
+window counts the same with the same residue (pins-4); 20 us windows a tick apart in length leave
+dV_step 4% uncertain per 50 uV of reader error (pins-5). Ten windows of 8 clocks hold 0.57 to 0.73
+of a transfer each, so they count 0 or 1 and their residues differ by a whole step; the 20 us
+calibration window fixes Q_ref. The present controller keeps one window length a run, so conv_low
+runs the 8-clock windows as a session of their own (`cfcbench::cal_session`: five windows to
+settle, ten read, tw = 8 through the controller's plusarg), after its main run.
+
+**Failures and fixes.**
+
+- **The switches' charge made a gain of the reader.** The first cut had no dummies: with an ideal
+  VINT at tt the held value stood 0.2 mV above VINT at 1.6 V and 6.6 mV above at 2.0 V, 16 mV per
+  volt (a gain of 1.6%, 2 mV of bow over the high range's span). Cause: the NMOS's channel charge
+  falls and the PMOS's rises as VINT rises, and both land on the hold capacitor. A gain common to
+  all samples cancels once dV_step is taken through the same reader, but a residue read with the
+  dense dV_step would have carried 1.6% of the residue (0.5% at 20 nA at ff_hot). Fix: half-size
+  dummies on the held node, on while holding: 0.3 mV per volt over 1.6 to 2.0 V, 0.9 to 1.5 mV
+  over 0.6 to 2.75 V (tt, ideal VINT).
+- **The reading through the pins was judged on the wrong interval.** The first version (tree
+  10f1c33) compared the held reading with the charge between the WIN edges; the held samples
+  bound the interval 20.8 ns later. The 250 nA window ends after the 300 nA current has come in,
+  1 us before its closing edge, so the two intervals differ by 50 nA x 20.8 ns = 1.0 fC, 0.021%
+  of its 5 pC: err_250n_pins_pct read -0.020% (tt) and -0.013% (ss_cold) against -0.039% and
+  -0.034% by the dense reading. Fix (d8c4832): `cfcbench::pins_reading` takes T from TICKS, as
+  the monitor does, and judges the reading on the charge between the two hold instants; at tt the
+  same window then reads -0.040%. The 20 nA and 300 nA windows, steady at both edges, did not move.
+- **A figure that mixed the ramp with the reader.** The first runs printed the held residue
+  against VINT's at the WIN edges (held_residue_err_max_uv: 752 uV at tt): most of it is VINT's
+  ramp over the 20.8 ns between WIN and the hold instant, which differs where a window's edges
+  sit at different currents. It now prints the pedestal over every edge (the held value over VINT
+  at the hold instant): 415 to 481 uV at tt. It falls as VINT's ramp steepens (481 uV at 5 uV/ns,
+  415 uV at 75 uV/ns): the reader holds VINT as it was about 0.9 ns before its gate's mid-crossing,
+  which moves no steady window's residue.
+
+**Runs** (`signoff sim signoff/addcfc.toml conv_low --corner C`; the baseline is the tree before
+this work, with the 0.3 pF):
+
+| tree | corner | err_20n_pct | err_20n_pins_pct | err_250n (pins) | err_300n (pins) | dV_step fit / pins, pins against fit | sigma of dV_step by pins | pedestal | hold after WIN | run time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 4202f69 (0.3 pF) | tt | +0.0029% | | -0.0400% | -0.0082% | 31.773 mV | | | | 2275 s |
+| 10f1c33 | tt | +0.0021% | +0.0014% | -0.0395% (-0.0201%, old interval) | -0.0083% (-0.0085%) | 31.777 / 31.792 mV, +0.046% | 0.16% | | 20.80 ns | 2185 s |
+| 10f1c33 | ss_cold | +0.0082% | +0.0095% | -0.0337% (-0.0130%, old interval) | -0.0075% (-0.0073%) | 31.645 / 31.664 mV, +0.061% | 0.15% | | 20.77 to 20.81 ns | 2285 s |
+| d8c4832 | ff_hot | +0.0176% | +0.0088% | -0.0399% (-0.0423%) | -0.0016% (-0.0016%) | 31.936 / 31.926 mV, -0.032% | 0.18% | 0.94 to 1.01 mV | 20.71 to 20.79 ns | 2658 s |
+| d133813 | tt | +0.0021% | +0.0014% | -0.0395% (-0.0405%) | -0.0083% (-0.0085%) | 31.777 / 31.792 mV, +0.046% | 0.16% | 0.41 to 0.48 mV | 20.80 ns | 2307 s |
+| d133813 | ss_cold | +0.0082% | +0.0095% | -0.0337% (-0.0335%) | -0.0075% (-0.0073%) | 31.645 / 31.664 mV, +0.061% | 0.15% | 0.10 to 0.17 mV | 20.77 to 20.81 ns | 2038 s |
+
+d133813 differs from d8c4832 in the docs only, so the last three rows are the bench as it stands.
+Against the sign-off run of 3ab769d (20 nA +0.003 / +0.008 / +0.017 % at tt / ss_cold / ff_hot
+with the 0.3 pF), err_20n_pct moves by under 0.001% with the reader in its place; through the
+pins the 20 nA window reads +0.0014 / +0.0095 / +0.0088 %, and dV_step by pins lies within 0.061%
+of the dense fit at every corner (R20's concern: the design value 2.2% off at ff_hot, about 0.65%
+at 20 nA). In every run the 8-clock windows counted 0 and 1 (pins_short_n_min and _max), the
+fit's residual was 0.0003 to 0.0006 of a transfer, and 50 uV of reader error would move dV_step
+by 0.15 to 0.18%, inside the 0.3% the procedure allows. The hold-edge kick read off the runs'
+tables is 60 to 160 uV on VINT (under 1 fC), gone within 50 ns; the return to tracking, with no
+transfer during the hold, 75 to 240 uV, under 1 uV 150 ns later.
+
+**Cost.** The session of 8-clock windows is 13.45 us of co-simulated channel: 152 to 215 s of each
+run above (its deck's start to its table), 7 to 10% of conv_low. Folded into the main run once
+the plan takes a length per window, its ten read windows are 8 us after the 20 us calibration
+window, and the .ic start and the five settling windows go.
+
+**Open.** The high range is not read through the reader in any bench (conv_high keeps the 0.3 pF
+and the dense fit); the reader's noise (kT/C, 0.14 mV rms a sample) is stated, not simulated; the
+controller takes a window length only in reset, so the bench runs its 8-clock windows in a
+transient of their own.

@@ -140,18 +140,26 @@ channel puts a fixed 0.3 pF on VINT in its place.
 | hold instant | the switch opens (its gate crosses VDDA/2) 5 to 45 ns after WIN rises (WIN at VDDD/2); 20 ns nominal | WIN's tick is a decision tick: phi1 falls with it and phi2 may rise one tick (50 ns) later; G2B then rises after swdrv's up-shift and VINT steps by about 31 mV (low range) or 1 V (high). A reader that acts on WIN's fall samples inside that step |
 | tracking | at least 0.3 us of tracking before each hold instant | the reader's own return to tracking kicks VINT (below); the loop takes it back with its 36 to 43 ns time constant, to under 0.1% of it in 0.3 us |
 | capacitance | at most 0.3 pF on VINT while tracking, the route from the pin included | the loop's phase margin and the OTA's settling are held with 0.3 pF on VINT (0.4 pF with the channel's wire) |
-| kick at the hold edge | at most 10 fC into VINT (about 2 mV on the pin) | it comes after the sample and is gone long before the next one; 10 fC moves IN by about 80 uV for some 40 ns, and at the end of a phi2 that begins 50 ns later, under 1 uV is left (under 0.2 aC of a transfer's charge) |
-| kick at the return to tracking | at most C_H (V_held - V_INT) with C_H at most 0.25 pF: 0.44 pC (about 95 mV on VINT) when the high range has stepped 1.75 V during the hold, under 12 fC on the low range | settled by the next hold instant (tracking rule above); when a high-range transfer ends within 200 ns of it, that transfer's charge moves by up to about 10 fC, 0.05% of a 1 uA window |
+| kick at the hold edge | at most 10 fC into VINT (about 2 mV on the pin) | it comes after the sample and is gone long before the next one; 10 fC moves IN by about 80 uV for some 40 ns, and at the end of a phi2 that begins 50 ns later, under 1 uV is left (under 4 aC of a high-range transfer's charge) |
+| kick at the return to tracking | at most C_H (V_held - V_INT) with C_H at most 0.25 pF: 0.44 pC (about 95 mV on VINT) when the high range has stepped 1.75 V during the hold, under 12 fC on the low range | settled by the next hold instant (tracking rule above). It moves IN by up to 3.6 mV, back within about 200 ns: a high-range transfer whose phi2 ends in that time gains or loses up to about 15 fC, under 0.1% of a 1 uA window (20 pC); on the low range up to about 12 aC, 0.003% of a 20 nA window |
 | strobe | the monitor gives the reader HOLD at VDDA level with edges of 1 to 2 ns: high from 20 ns after WIN rises for at least 100 ns (the time its converter takes the held value), low again at least 0.3 us before the next WIN | the reference reader's gates open its switch within 1 ns of HOLD's rise |
 
 The reference reader (`spice/vint_reader.spice`): a transmission gate (NMOS 1/0.45 um, PMOS
 2/0.45 um) onto a 0.2 pF cap_cmim, with half-size dummies on the held node that take back the
-switches' channel charge, and two inverters that make the gate drives from HOLD. On an ideal
-source it loads VINT with 0.19 to 0.23 pF (the cap corners), tracks with a time constant under
-1.2 ns, gives at most 3 fC into VINT when it opens, and holds VINT plus 0.9 to 1.0 mV over the low
-range's span (1.6 to 2.0 V) at ss_cold, tt and ff_hot: a gain of 0.03% and an offset, which the
-reading cancels when dV_step is taken through the same reader (below). Its kT/C noise is 0.14 mV
-rms a sample.
+switches' channel charge, and two inverters that make the gate drives from HOLD. Alone on an
+ideal VINT (benches/blocks/vint_reader.sp, run by hand at ff_hot, tt and ss_cold with the kit's
+MOS, capacitor and resistor corners, tree b42a6f5) it loads VINT with 0.19 / 0.21 / 0.23 pF,
+tracks a 2.25 V/us ramp with a time constant of 0.42 to 1.22 ns, puts at most 3.0 fC into VINT
+when it opens, and holds VINT plus 0.90 to 1.02 / 0.40 to 0.53 / 0.12 to 0.32 mV over the low
+range's span (1.6 to 2.0 V): at most 0.5 mV per volt, a gain of 0.05% and an offset, which the
+reading cancels when dV_step is taken through the same reader (below). Over the high range's span
+at 3.3 V (0.8 to 2.4 V) its pedestal bows by about 0.3 mV from a straight line, within that
+range's 0.75 mV. In the channel (conv_low, signoff sim at tt, ss_cold and ff_hot, design notes,
+"The VINT reader") it holds 20.7 to 20.8 ns after WIN rises on a strobe 20 ns after WIN, and
+its pedestal spans 0.10 to 0.17 / 0.41 to 0.48 / 0.94 to 1.01 mV (ss_cold / tt / ff_hot) over
+the run's edges,
+falling as VINT's ramp steepens (it holds VINT as it was about 0.9 ns before its gate's
+mid-crossing). Its kT/C noise is 0.14 mV rms a sample.
 
 ### The accuracy the residue needs
 
