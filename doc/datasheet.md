@@ -70,8 +70,8 @@ The monitor reads VINT with a track-and-hold of its own, built to these rules (d
   of 8 clocks through the reader; solve Q_ref N + C dV = I_cal T over them by least squares
   (N = COUNT, T = TICKS x 50 ns, dV the change of the held samples); dV_step = Q_ref/C. Refuse the
   calibration when 50 uV (low range) or 0.75 mV (high range) of reader error would move dV_step
-  by more than 0.3%: windows of one length at one current are degenerate (100 nA x 20 us is 16.0
-  transfers of 125 fC). The reader's own offset and gain then cancel in every reading. The short
+  by more than 0.3% (low) or 0.15% (high): windows of one length at one current are degenerate
+  (100 nA x 20 us is 16.0 transfers of 125 fC). The reader's own offset and gain then cancel in every reading. The short
   windows need the controller's window length at 8 clocks for the calibration (set in reset in
   the present controller).
 

@@ -1284,9 +1284,10 @@ this section records how the reference reader and the procedure came about and w
 onto a 0.2 pF cap_cmim, with half-size dummies on the held node and two inverters for the gate
 drives from the strobe HOLD (VDDA level). In conv_low the bench derives HOLD from WIN (an XSPICE
 delay of 20 ns, held until 150 ns after WIN) and reads the held node 10 ns before the release.
-Hand-run decks on the kit's models with an ideal VINT (build only, not a datasheet figure) gave:
-0.19 / 0.21 / 0.23 pF seen by VINT (ff_hot, tt, ss_cold; the cap corners), a tracking time
-constant of 0.4 to 1.2 ns, at most 3 fC into VINT at the hold edge.
+The reader alone on an ideal VINT (benches/blocks/vint_reader.sp, run by hand with the kit's MOS,
+capacitor and resistor corners, tree b42a6f5; it has no [[bench]] entry) gives 0.19 / 0.21 /
+0.23 pF seen by VINT (ff_hot, tt, ss_cold; the cap corners), a tracking time constant of 0.42 to
+1.22 ns and at most 3.0 fC into VINT at the hold edge.
 
 **The procedure.** Q_ref N + C dV = I_cal T over the calibration windows by least squares,
 dV_step = Q_ref/C (`cfc::step_by_pins`, tcltest pins-1 to pins-7). Windows of one length at one
@@ -1300,12 +1301,13 @@ settle, ten read, tw = 8 through the controller's plusarg), after its main run.
 
 **Failures and fixes.**
 
-- **The switches' charge made a gain of the reader.** The first cut had no dummies: with an ideal
-  VINT at tt the held value stood 0.2 mV above VINT at 1.6 V and 6.6 mV above at 2.0 V, 16 mV per
+- **The switches' charge made a gain of the reader.** The first cut had no dummies: on an ideal
+  VINT at tt (hand-run decks of the reader alone, as benches/blocks/vint_reader.sp) the held value stood 0.2 mV above VINT at 1.6 V and 6.6 mV above at 2.0 V, 16 mV per
   volt (a gain of 1.6%, 2 mV of bow over the high range's span). Cause: the NMOS's channel charge
   falls and the PMOS's rises as VINT rises, and both land on the hold capacitor. A gain common to
   all samples cancels once dV_step is taken through the same reader, but a residue read with the
-  dense dV_step would have carried 1.6% of the residue (0.5% at 20 nA at ff_hot). Fix: half-size
+  dense dV_step would have carried 1.6% of the residue (0.25% of the 20 nA reading at ff_hot, 0.5%
+  where the residue is largest). Fix: half-size
   dummies on the held node, on while holding: 0.3 mV per volt over 1.6 to 2.0 V, 0.9 to 1.5 mV
   over 0.6 to 2.75 V (tt, ideal VINT).
 - **The reading through the pins was judged on the wrong interval.** The first version (tree
@@ -1344,7 +1346,7 @@ of the dense fit at every corner (R20's concern: the design value 2.2% off at ff
 at 20 nA). In every run the 8-clock windows counted 0 and 1 (pins_short_n_min and _max), the
 fit's residual was 0.0003 to 0.0006 of a transfer, and 50 uV of reader error would move dV_step
 by 0.15 to 0.18%, inside the 0.3% the procedure allows. The hold-edge kick read off the runs'
-tables is 60 to 160 uV on VINT (under 1 fC), gone within 50 ns; the return to tracking, with no
+tables is 55 to 160 uV on VINT (under 1 fC), gone within 50 ns; the return to tracking, with no
 transfer during the hold, 75 to 240 uV, under 1 uV 150 ns later.
 
 **Cost.** The session of 8-clock windows is 13.45 us of co-simulated channel: 152 to 215 s of each

@@ -157,9 +157,8 @@ at 3.3 V (0.8 to 2.4 V) its pedestal bows by about 0.3 mV from a straight line, 
 range's 0.75 mV. In the channel (conv_low, signoff sim at tt, ss_cold and ff_hot, design notes,
 "The VINT reader") it holds 20.7 to 20.8 ns after WIN rises on a strobe 20 ns after WIN, and
 its pedestal spans 0.10 to 0.17 / 0.41 to 0.48 / 0.94 to 1.01 mV (ss_cold / tt / ff_hot) over
-the run's edges,
-falling as VINT's ramp steepens (it holds VINT as it was about 0.9 ns before its gate's
-mid-crossing). Its kT/C noise is 0.14 mV rms a sample.
+the run's edges, falling as VINT's ramp steepens (it holds VINT as it was about 0.9 ns before
+its gate's mid-crossing). Its kT/C noise is 0.14 mV rms a sample.
 
 ### The accuracy the residue needs
 
@@ -192,9 +191,10 @@ on the low range, 3 uA on the high range).
    one at its opening WIN.
 3. Solve Q_ref N_k + C dV_k = I_cal T_k for Q_ref and C by least squares over the windows;
    dV_step = Q_ref / C.
-4. Check that the windows determine dV_step: a reader error of 50 uV (low range; 0.75 mV high)
-   in each sample must move dV_step by no more than 0.3%. dV_step's error weighs on a reading by
-   its residue share, at most 31% at 20 nA, so 0.3% of dV_step is 0.1% of the reading.
+4. Check that the windows determine dV_step: the reader's error in a sample (50 uV on the low
+   range, 0.75 mV on the high) must move dV_step by no more than 0.3% on the low range and 0.15%
+   on the high. dV_step's error weighs on a reading by its residue share, at most 31% at 20 nA
+   and 67% at 300 nA on the high range, so either limit is 0.1% of the reading.
 5. Read every window with the same reader: I = Q_ref (N + dV/dV_step)/T.
 
 The short windows are what carries dV_step. Windows of one length at one current hold the same
@@ -202,11 +202,13 @@ charge, and at 100 nA a 200-clock window holds 2 pC, 16.0 transfers of 125 fC: e
 counts 16 with the same residue, and the system has no solution. An 8-clock window at 100 nA
 holds 80 fC, 0.57 to 0.73 of a transfer over Q_ref of 110 to 140 fC (0.53 to 0.69 at 3 uA on the
 high range, Q_ref 3.5 to 4.5 pC): some count 0 and some 1, their residues differ by a whole
-step, and among any four consecutive ones of equal length both occur; window edges that wait for a settled tick (R3)
-vary their lengths by up to 7 ticks besides. The 200-clock window fixes Q_ref.
+step, and among any four consecutive ones of equal length both occur; window edges that wait
+for a settled tick (R3) vary their lengths by up to 7 ticks besides. The 200-clock window fixes
+Q_ref.
 
-The controller's window length (`tw`) is set in reset in the present controller; a calibration
-then runs with tw = 8 and the measurement with tw = 200. Once the controller takes a new length
+The controller's window length (`tw`, an input of addcfc_ctrl, which the channel's d_cosim top
+takes as a plusarg) changes only in reset in the present controller; a calibration then runs
+with tw = 8 and the measurement with tw = 200. Once the controller takes a new length
 at a window edge (design review R28), the short windows follow the 200-clock calibration window
 directly; ten of them cost 8 us of conversion.
 
