@@ -1,6 +1,7 @@
 # conv: conversion error of the whole channel after a one-point calibration in the same run
 # Usage: tclsh benches/conv.tcl low|high
-# Method, windows and the model's comparison: doc/design-notes.md, "The conversion runs".
+# Method, windows, the reading through the pins and the model's comparison: doc/design-notes.md,
+# "The conversion runs".
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require cfcbench
@@ -41,8 +42,10 @@ cfcbench::main {
     switch -- [lindex $argv 0] {
         low {
             set range l
-            set plan {{settle 20e-9} {m 20e-9 20n} {t 100e-9} {cal 100e-9} {t 250e-9} {m 250e-9 250n} {m 300e-9 300n}}
-            set tws  {40 200 70 200 70 200 200}
+            # the calibration window is followed by ten of 8 clocks at 100 nA: the monitor's dV_step
+            set plan [concat {{settle 20e-9} {m 20e-9 20n} {t 100e-9} {cal 100e-9}} [lrepeat 10 {x 100e-9}] \
+                {{t 250e-9} {m 250e-9 250n} {m 300e-9 300n}}]
+            set tws  [concat {40 200 70 200} [lrepeat 10 8] {70 200 200}]
         }
         high {
             set range h
@@ -54,7 +57,11 @@ cfcbench::main {
     # conv_low runs at trtol 3 from the start: at 7 its deck stalled at the same instants in every
     # run (doc/design-notes.md, "Simulation cost")
     set opts [dict create tws $tws]
-    if {$range eq "l"} { dict set opts trtol 3 }
+    if {$range eq "l"} {
+        dict set opts trtol 3
+        # the monitor's track-and-hold on VINT (R20): holds 20 ns after WIN rises, until 150 ns
+        dict set opts reader {delay 20e-9 release 150e-9}
+    }
     set run [cfcbench::run_plan conv_$range $range $plan $opts]
     set kcal [lsearch -index 0 $plan cal]
     set cal [cfcbench::calibrate $run $range $kcal]
@@ -91,6 +98,50 @@ cfcbench::main {
     cfcbench::emit fit_rms_uv [expr {[dict get $cal fit_rms] * 1e6}]
     cfcbench::emit vint_min_v $vmin
     cfcbench::emit vint_max_v $vmax
+    if {$range eq "l"} {
+        # through the pins (R20): the held samples, and Q_ref and dV_step from the calibration
+        # windows alone (doc/interfaces.md, "The VINT pin"): the 20 us window and the ten of 8
+        # clocks after it, at 100 nA
+        set held [cfcbench::held_windows $run]
+        set kshort {}
+        for {set k [expr {$kcal + 1}]} {[lindex $tws $k] == 8} {incr k} { lappend kshort $k }
+        set cw [cfcbench::pins_windows $held [concat [list $kcal] $kshort]]
+        # 50 uV: the low range's reader error in a sample; 0.3%: dV_step's share of the budget
+        set pins [cfc::step_by_pins $cw 100e-9 50e-6 0.003]
+        for {set k 1} {$k < [llength $plan]} {incr k} {
+            lassign [lindex $plan $k] kind i tag
+            if {$kind ne "m"} continue
+            set r [cfcbench::pins_reading $run $held $k [dict get $pins qref] [dict get $pins dvstep]]
+            cfcbench::emit err_${tag}_pins_pct [dict get $r err_pct]
+        }
+        cfcbench::emit dvstep_pins_mv [expr {[dict get $pins dvstep] * 1e3}]
+        cfcbench::emit dvstep_pins_vs_fit_pct [expr {([dict get $pins dvstep] / $dv - 1.0) * 100.0}]
+        cfcbench::emit qref_pins_vs_cal_pct [expr {([dict get $pins qref] / $qref - 1.0) * 100.0}]
+        cfcbench::emit dvstep_pins_sigma_pct [expr {[dict get $pins rel_sigma] * 100.0}]
+        cfcbench::emit pins_fit_rms_units [dict get $pins rms_units]
+        set ns {}
+        foreach w [lrange $cw 1 end] { lappend ns [dict get $w n] }
+        cfcbench::emit pins_short_n_min [tcl::mathfunc::min {*}$ns]
+        cfcbench::emit pins_short_n_max [tcl::mathfunc::max {*}$ns]
+        # the reader's hold instants after WIN, and its pedestal (the held sample over VINT at the
+        # hold instant), over every edge of the run
+        set dmin Inf
+        set dmax -Inf
+        set pmin Inf
+        set pmax -Inf
+        foreach w [dict get $run wins] h $held {
+            set d [expr {[dict get $h t_hold] - [dict get $w t]}]
+            set p [expr {[dict get $h vint] - [cfc::at $tbl vint [dict get $h t_hold]]}]
+            set dmin [expr {min($dmin, $d)}]
+            set dmax [expr {max($dmax, $d)}]
+            set pmin [expr {min($pmin, $p)}]
+            set pmax [expr {max($pmax, $p)}]
+        }
+        cfcbench::emit hold_after_win_min_ns [expr {$dmin * 1e9}]
+        cfcbench::emit hold_after_win_max_ns [expr {$dmax * 1e9}]
+        cfcbench::emit reader_pedestal_min_uv [expr {$pmin * 1e6}]
+        cfcbench::emit reader_pedestal_max_uv [expr {$pmax * 1e6}]
+    }
     if {$range eq "h"} {
         # the step (R8): N + dV_INT/dV_step from the edge before the 1 -> 9 uA window to the end
         # of the 9 uA window, against the true charge over the same interval over Q_ref

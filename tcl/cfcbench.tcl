@@ -290,11 +290,14 @@ proc cfcbench::plate_ics {netlist} {
 # times at which the RANGE pin goes to the other range and back), start (ic: the run starts
 # settled from .ic; ramp: the board powers up from nothing over 5 us with no .ic), trst (RST_N's
 # release, the bench's set_reset time by default), tws (the windows' lengths in clocks, for the
-# controller; 200 each where empty).
+# controller; 200 each where empty), reader (the monitor's track-and-hold on VINT in place of the
+# 0.3 pF: reader_lines).
 proc cfcbench::channel_run {name opts} {
     variable t_rst
     set o [dict merge [dict create range h rpar 1 extra {} save {} dvstep0 1.0 tmax 20e-9 trtol {} \
-        trng {} start ic trst $t_rst tws {}] $opts]
+        trng {} start ic trst $t_rst tws {} reader {}] $opts]
+    # what reads VINT: the interface's 0.3 pF, or the monitor's track-and-hold
+    lassign [reader_lines [dict get $o reader]] rddeck rdsave rdlet rdcols
     foreach k {pwl tstop} { if {![dict exists $o $k]} { cfc::fail "channel_run: no $k" } }
     set trng [dict get $o trng]
     if {[llength $trng] > 2 || ([llength $trng] == 2 && [lindex $trng 1] <= [lindex $trng 0])} {
@@ -354,8 +357,7 @@ $plates}]
 ich in 0 pwl($pwl)
 cch in 0 100p
 $rpar
-* what reads VINT: at most 0.3 pF (doc/interfaces.md)
-crd vint 0 0.3p
+$rddeck
 * the board: supplies, VREF, IBIAS and the logic drive as doc/interfaces.md states them
 * (spice/bench_sources.spice): the clock's first rising edge at 25 ns, RST_N released at $trst s
 $board
@@ -371,7 +373,7 @@ $trline
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(in) v(vint) v(xcfc.vth) v(xcfc.cmp) v(xcfc.vrefb) v(win) v(ovf) v(range_q) v(vdda) v(vddd) i(v.xboard.xva.vsrc) i(v.xboard.xvd.vsrc)
+save v(in) v(vint) v(xcfc.vth) v(xcfc.cmp) v(xcfc.vrefb) v(win) v(ovf) v(range_q) v(vdda) v(vddd) i(v.xboard.xva.vsrc) i(v.xboard.xvd.vsrc) $rdsave
 + v(xcfc.g1a_l) v(xcfc.g1b_l) v(xcfc.g2a_l) v(xcfc.g2b_l)
 + v(xcfc.g1a_h) v(xcfc.g1b_h) v(xcfc.g2a_h) v(xcfc.g2b_h)
 + v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11)
@@ -400,7 +402,8 @@ let g1a_h = v(xcfc.g1a_h)
 let g1b_h = v(xcfc.g1b_h)
 let g2a_h = v(xcfc.g2a_h)
 let g2b_h = v(xcfc.g2b_h)
-wrdata $name.txt vin vint vth cmp vrefb win ovf range_q count ticks ia id g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h $save
+$rdlet
+wrdata $name.txt vin vint vth cmp vrefb win ovf range_q count ticks ia id g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h $save $rdcols
 echo "tran_done = 1"
 .endc
 }]
@@ -408,7 +411,7 @@ echo "tran_done = 1"
     set log [ngspice $d]
     if {![dict exists [cfc::figures $log] tran_done]} { cfc::fail "the transient of $name did not finish" }
     return [cfc::read_table [file join [need SIGNOFF_DIR] $name.txt] -tstop [dict get $o tstop] \
-        -need {vin vint vth win ovf range_q count ticks ia id g2b_l g2b_h}]
+        -need [concat {vin vint vth win ovf range_q count ticks ia id g2b_l g2b_h} $rdcols]]
 }
 
 # ---- a plan of windows ---------------------------------------------------------------------------
@@ -626,4 +629,80 @@ proc cfcbench::calibrate {run range k} {
     set u [cfc::window_units [lindex $wins $k-1] [lindex $wins $k] $dv]
     set q [cfc::charge_pwl [dict get $run pwl] $t0 $t1]
     return [dict create dvstep $dv qref [expr {$q / [dict get $u units]}] fit_rms [dict get $fit rms]]
+}
+
+# ---- the monitor's reader on VINT (design review R20) ------------------------------------------
+
+# reader_lines READER: {deck save let cols} for what reads VINT. READER empty: the interface's
+# 0.3 pF. Else a dict of delay (WIN's rise to the hold strobe) and release (WIN's rise to the
+# strobe's end), in seconds: the monitor's track-and-hold (spice/vint_reader.spice) on a strobe
+# derived from WIN, its held node rd_vh and its switch gates in the table as vh, trk and trkn.
+proc cfcbench::reader_lines {reader} {
+    variable root
+    if {$reader eq ""} {
+        return [list "* what reads VINT: at most 0.3 pF (doc/interfaces.md)\ncrd vint 0 0.3p" "" "" ""]
+    }
+    if {[catch {dict size $reader}] || [lsort [dict keys $reader]] ne {delay release}} {
+        cfc::fail "channel_run: reader must be a dict of delay and release, not '$reader'"
+    }
+    set delay [dict get $reader delay]
+    set release [dict get $reader release]
+    cfc::reader_delay_check $delay $release
+    set sampler [inline [file join $root spice vint_reader.spice]]
+    set fall [format %.9g [expr {$release - 50e-9}]]
+    set deck [string map [list @DELAY@ [format %.9g $delay] @FALL@ $fall @RELEASE@ [format %.9g $release] @SAMPLER@ $sampler] {* what reads VINT: the monitor's track-and-hold (doc/interfaces.md, "The VINT pin")
+@SAMPLER@
+xrd vint rd_vh rd_hold vdda 0 vint_reader
+* the monitor's strobe HOLD: WIN (one tick) delayed by @DELAY@ s and held until @RELEASE@ s after
+* WIN's rise, at VDDA level with 1 ns edges
+ardi [win] [drd_win] rd_in
+ardd drd_win drd_hold rd_delay
+ardo [drd_hold] [rd_hold] rd_out
+.model rd_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model rd_delay d_buffer(rise_delay=@DELAY@ fall_delay=@FALL@)
+.model rd_out dac_bridge(out_low=0 out_high={vdd} t_rise=1e-9 t_fall=1e-9)}]
+    set save "v(rd_vh) v(xrd.trk) v(xrd.trkn)"
+    set let "let vh = v(rd_vh)\nlet trk = v(xrd.trk)\nlet trkn = v(xrd.trkn)"
+    return [list $deck $save $let "vh trk trkn"]
+}
+
+# held_windows RUN: the run's windows with VINT at each edge replaced by the monitor's held
+# sample (cfc::held_samples, which checks each hold instant)
+proc cfcbench::held_windows {run} {
+    set held [cfc::held_samples [dict get $run tbl] [dict get $run wins] [need SIGNOFF_VDD]]
+    set out {}
+    foreach w [dict get $run wins] h $held {
+        lappend out [dict replace $w vint [dict get $h vh] t_hold [dict get $h t_hold]]
+    }
+    return $out
+}
+
+# pins_windows WINS KS: the calibration windows KS of WINS (edges K-1 to K, held samples) as
+# step_by_pins takes them
+proc cfcbench::pins_windows {wins ks} {
+    set out {}
+    foreach k $ks {
+        set w0 [lindex $wins $k-1]
+        set w1 [lindex $wins $k]
+        lappend out [dict create n [dict get $w1 count] t_w [expr {[dict get $w1 ticks] * 50e-9}] \
+            dv [expr {[dict get $w1 vint] - [dict get $w0 vint]}]]
+    }
+    return $out
+}
+
+# pins_reading RUN HELD K QREF DVSTEP: the monitor's reading of window K from what it has (held
+# samples in HELD, COUNT, TICKS) against the true charge between the two hold instants that bound
+# its residue; a dict as window_reading's: i_read, i_true, err_pct, residue_pct, n
+proc cfcbench::pins_reading {run held k qref dvstep} {
+    set w0 [lindex $held $k-1]
+    set w1 [lindex $held $k]
+    set n [dict get $w1 count]
+    set tw [expr {[dict get $w1 ticks] * 50e-9}]
+    set res [expr {([dict get $w1 vint] - [dict get $w0 vint]) / $dvstep}]
+    set iread [expr {$qref * ($n + $res) / $tw}]
+    set t0 [dict get $w0 t_hold]
+    set t1 [dict get $w1 t_hold]
+    set itrue [expr {[cfc::charge_pwl [dict get $run pwl] $t0 $t1] / ($t1 - $t0)}]
+    return [dict create i_read $iread i_true $itrue err_pct [expr {($iread / $itrue - 1.0) * 100.0}] \
+        residue_pct [expr {$res / ($n + $res) * 100.0}] n $n]
 }

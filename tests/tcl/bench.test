@@ -197,5 +197,31 @@ test bench-27 {an edge that the list does not place stops the bench} -body {
     cfcbench::check_ticks [wins_of {40 200 70 200} {3 0 6 1}] {40 200 80 200}
 } -returnCodes error -match glob -result {cfc: the edge that closes window 2 lies -14.* ticks from its nominal time: the controller's windows are not those of the list}
 
+# ---- the reader on VINT (R20) ----
+
+test bench-28 {a reader whose hold strobe comes too late for the window edge stops the channel bench before ngspice} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 reader {delay 48e-9 release 150e-9}}
+} -returnCodes error -match glob -result {cfc: the reader's hold strobe comes 48 ns after WIN rises: with the sampler's own 5 ns the hold instant must fall before phi2 can rise, 50 ns after WIN*}
+
+test bench-29 {a reader strobe at WIN's rise itself is refused} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 reader {delay 0 release 150e-9}}
+} -returnCodes error -match glob -result {cfc: the reader's hold strobe comes 0 ns after WIN rises: the hold instant must fall after WIN's rise*}
+
+test bench-30 {a reader option that is not a delay and a release is refused} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 reader {hold 20e-9}}
+} -returnCodes error -result {cfc: channel_run: reader must be a dict of delay and release, not 'hold 20e-9'}
+
+test bench-31 {the monitor's reading takes T from TICKS and is judged on the charge between its hold instants} -body {
+    set s 0.0318
+    set q 127e-15
+    set dv [expr {(400e-15 / $q - 3) * $s}]
+    set held [list [dict create t 1e-6 t_hold 1.02e-6 vint 1.76 count 0 ticks 0] \
+        [dict create t 21e-6 t_hold 21.02e-6 vint [expr {1.76 + $dv}] count 3 ticks 400]]
+    set a [cfcbench::pins_reading [dict create pwl {0 20e-9}] $held 1 $q $s]
+    # a current that moves between WIN and the hold instant counts with the window it is read in
+    set b [cfcbench::pins_reading [dict create pwl {0 20e-9 1.005e-6 20e-9 1.006e-6 40e-9}] $held 1 $q $s]
+    list [expr {abs([dict get $a err_pct]) < 1e-9}] [format %.6g [dict get $b i_true]]
+} -result {1 4e-08}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }
