@@ -38,9 +38,9 @@ proc agreement {run plan tws} {
 
 cfcbench::main {
     # window lengths in clocks (R29): read and calibration windows 200, settling 40, unread
-    # transitions 70; conv_high's 1 -> 9 uA window is spanned by the step figure and stays 200,
-    # and its transition to 3 uA too: after 7 us there the calibration read Q_ref 22 ppm off
-    # (design notes, "Fifth round")
+    # transitions 70. conv_high keeps 200 throughout: its short settling moved model_agreement by
+    # up to 0.0085% and its short transition the calibrated Q_ref by 22 ppm, more than a fiftieth
+    # of those rows' limits (design notes, "Fifth round")
     switch -- [lindex $argv 0] {
         low {
             set range l
@@ -52,7 +52,7 @@ cfcbench::main {
         high {
             set range h
             set plan {{settle 1e-6} {m 1e-6 1u} {t 9e-6} {m 9e-6 9u} {t 3e-6} {cal 3e-6}}
-            set tws  {40 200 200 200 200 200}
+            set tws  {200 200 200 200 200 200}
         }
         default { cfc::fail "usage: conv.tcl low|high" }
     }
