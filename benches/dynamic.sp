@@ -50,11 +50,11 @@ xcf in vint cap_cmim w=51.59e-6 l=51.59e-6 m=1
 xbuf vref vrefbo ib_buf vdda 0 vref_buf
 xiso vrefbo vrefb 0 vrefb_iso
 xinj in vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
-xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
+xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd 0 swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
 * the comparators' loads on VINT, VTH and VOVR; their outputs are unused here
-xcmp vint vth cmp ib_cmp vdda 0 vddd comparator
-xovr vint vovr ovr ib_ovr vdda 0 vddd comparator
+xcmp vint vth cmp ib_cmp vdda 0 vddd 0 comparator
+xovr vint vovr ovr ib_ovr vdda 0 vddd 0 comparator
 
 * the chamber: 1 uA, then 9 uA from ts, out of IN; 100 pF and 1 Tohm; the reader's 0.3 pF on VINT
 ich in 0 pwl(0 1u {ts} 1u {ts + 1n} 9u)

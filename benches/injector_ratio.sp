@@ -18,7 +18,7 @@
 .include $ROOT/spice/bench_sources.spice
 
 xinj in vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
-xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
+xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd 0 swdrv
 xbuf vref vrefbo ib_buf vdda 0 vref_buf
 xiso vrefbo vrefb 0 vrefb_iso
 * the channel's wiring outside the injector (VINT, VTH and the comparator outputs are not here)

@@ -90,11 +90,11 @@ xcf in vint cap_cmim w=51.59e-6 l=51.59e-6 m=1
 crd vint 0 0.3p
 cch in 0 100p
 cwin in 0 150f
-xcmp vint vth cmp ib_cmp vdda 0 vddd comparator
-xovr vint vovr ovr ib_ovr vdda 0 vddd comparator
+xcmp vint vth cmp ib_cmp vdda 0 vddd 0 comparator
+xovr vint vovr ovr ib_ovr vdda 0 vddd 0 comparator
 xbuf vref vrefb ib_buf vdda 0 vref_buf
 xinj in_inj vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
-xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
+xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd 0 swdrv
 * both ranges idle: phi1 high, phi2 low
 vp1l phi1_l 0 {vddd}
 vp2l phi2_l 0 0

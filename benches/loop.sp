@@ -53,8 +53,8 @@ xvrefl vrefl 0 board_vref
 xibl vddal ibiasl 0 board_ibias
 xbl ibiasl vrefl iotal ibufl icmpl iovrl vthl vovrl vddal 0 bias
 xol vrefl inl xl iotal vddal 0 ota
-xcl kl vthl cl icmpl vddal 0 vdddl comparator
-xvl kl vovrl ovl iovrl vddal 0 vdddl comparator
+xcl kl vthl cl icmpl vddal 0 vdddl 0 comparator
+xvl kl vovrl ovl iovrl vddal 0 vdddl 0 comparator
 ckl xl kl 1u
 lkl kl kdc 1e9
 crl xl 0 0.3p
@@ -77,8 +77,8 @@ xvrefh vrefh 0 board_vref
 xibh vddah ibiash 0 board_ibias
 xbh ibiash vrefh iotah ibufh icmph iovrh vthh vovrh vddah 0 bias
 xoh vrefh inh xh iotah vddah 0 ota
-xch kh vthh ch icmph vddah 0 vdddh comparator
-xvh kh vovrh ovh iovrh vddah 0 vdddh comparator
+xch kh vthh ch icmph vddah 0 vdddh 0 comparator
+xvh kh vovrh ovh iovrh vddah 0 vdddh 0 comparator
 ckh xh kh 1u
 lkh kh kdc 1e9
 crh xh 0 0.3p

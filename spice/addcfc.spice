@@ -6,8 +6,9 @@
 * the 10 uA bias current IBIAS (flows into the pin), the residue pin VINT (at most 0.3 pF of
 * reader), the 10 MHz clock CLK, RST_N and RANGE (1 = high range) at VDDD level, and the
 * controller's outputs at VDDD level: COUNT[23:0], TICKS[25:0], RANGE_Q, WIN, OVF.
-* VSSD is the logic's ground; the bridges' outputs are referred to node 0, which the benches
-* join to VSSD and VSSA.
+* VSSA is the analog ground: every body and every substrate tie. VSSD returns only the VDDD-level
+* stages (the comparators' output inverters, swdrv's input inverters). The controller's bridges
+* are referred to node 0, the board's ground (doc/interfaces.md).
 
 .subckt addcfc IN VREF IBIAS VINT CLK RST_N RANGE
 + COUNT23 COUNT22 COUNT21 COUNT20 COUNT19 COUNT18 COUNT17 COUNT16 COUNT15 COUNT14 COUNT13 COUNT12
@@ -26,8 +27,8 @@ xota VREF IN VINT IB_OTA VDDA VSSA ota
 xcf IN VINT cap_cmim w=51.59e-6 l=51.59e-6 m=1
 
 * the loop comparator (VINT against VTH) and the overload detector (VINT against VOVR)
-xcmp VINT VTH CMP IB_CMP VDDA VSSA VDDD comparator
-xovr VINT VOVR OVR IB_OVR VDDA VSSA VDDD comparator
+xcmp VINT VTH CMP IB_CMP VDDA VSSA VDDD VSSD comparator
+xovr VINT VOVR OVR IB_OVR VDDA VSSA VDDD VSSD comparator
 
 * the reference buffer: VREFB feeds only the injector, through the buffer's isolation resistor,
 * with the array's local decoupling (spice/vrefb_iso.spice)
@@ -36,7 +37,7 @@ xiso VREFBO VREFB VSSA vrefb_iso
 
 * the charge injector and its gate drives
 xinj IN VREFB VSSA G1A_L G1B_L G2A_L G2B_L G1A_H G1B_H G2A_H G2B_H injector
-xdrv PHI1_L PHI2_L PHI1_H PHI2_H G1A_L G1B_L G2A_L G2B_L G1A_H G1B_H G2A_H G2B_H VDDA VSSA VDDD swdrv
+xdrv PHI1_L PHI2_L PHI1_H PHI2_H G1A_L G1B_L G2A_L G2B_L G1A_H G1B_H G2A_H G2B_H VDDA VSSA VDDD VSSD swdrv
 
 * wire-load estimates (dropped for the parts that are drawn and extracted)
 xwires IN VINT VREFB VTH CMP OVR G1A_L G1B_L G2A_L G2B_L G1A_H G1B_H G2A_H G2B_H VSSA addcfc_wires

@@ -237,8 +237,8 @@ proc cfcfit::fit_cmp {cf} {
     set vh [num [expr {$vth + 0.04}]]
     set loads {
 * both comparators on VINT, as in the channel; their outputs into the wires to the logic
-xcmp vint vth cmp ib_cmp vdda 0 vddd comparator
-xovr vint vovr ovr ib_ovr vdda 0 vddd comparator
+xcmp vint vth cmp ib_cmp vdda 0 vddd 0 comparator
+xovr vint vovr ovr ib_ovr vdda 0 vddd 0 comparator
 ccmp cmp 0 20f
 covr ovr 0 20f
 }
@@ -344,12 +344,12 @@ vvint vint 0 $vintf
 xota vref in vint ib_ota vdda 0 ota
 xcf in vint cap_cmim w=51.59e-6 l=51.59e-6 m=1
 crd vint 0 0.3p
-xcmp vint vth cmp ib_cmp vdda 0 vddd comparator
-xovr vint vovr ovr ib_ovr vdda 0 vddd comparator
+xcmp vint vth cmp ib_cmp vdda 0 vddd 0 comparator
+xovr vint vovr ovr ib_ovr vdda 0 vddd 0 comparator
 xbuf vref vrefbo ib_buf vdda 0 vref_buf
 xiso vrefbo vrefb 0 vrefb_iso
 xinj in_inj vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
-xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
+xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd 0 swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
 * both ranges idle: phi1 high, phi2 low
 vp1l phi1_l 0 $vddd
@@ -512,7 +512,7 @@ fq 0 qm vprobe -1
 cq qm 0 $cqf
 rq qm 0 1e18
 xinj inj vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
-xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
+xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd 0 swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
 * The two comparators stand as their inputs' load on VINT (gates of 4 um x 1 um, about 10 fF
 * each): as cells they put two latches into the operating point, which then failed at ff_hot

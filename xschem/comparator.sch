@@ -100,11 +100,12 @@ C {devices/lab_pin.sym} 1220 -60 0 0 {name=l_M13_g lab=O2}
 C {devices/lab_pin.sym} 1260 -90 0 1 {name=l_M13_s lab=VDDA}
 C {devices/lab_pin.sym} 1260 -60 0 1 {name=l_M13_b lab=VDDA}
 T {M14, M15  down-shift to VDDD: an inverter on VDDD with a 0/3.3 V gate; MP wide because an
-hv PMOS at 1.08 V (ss_cold) is barely on; at 3.3 V on its gate it is off.} 1400 -260 0 0 0.2 0.2 {}
+hv PMOS at 1.08 V (ss_cold) is barely on; at 3.3 V on its gate it is off.  M14's source returns
+to VSSD (OUT is referred to the logic's ground), its body stays on VSSA (no substrate tie on VSSD).} 1400 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 150 0 0 {name=M14 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 120 0 1 {name=l_M14_d lab=OUT}
 C {devices/lab_pin.sym} 1420 150 0 0 {name=l_M14_g lab=O3}
-C {devices/lab_pin.sym} 1460 180 0 1 {name=l_M14_s lab=VSSA}
+C {devices/lab_pin.sym} 1460 180 0 1 {name=l_M14_s lab=VSSD}
 C {devices/lab_pin.sym} 1460 150 0 1 {name=l_M14_b lab=VSSA}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 -60 0 0 {name=M15 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1460 -30 0 1 {name=l_M15_d lab=OUT}
@@ -130,3 +131,4 @@ C {devices/lab_pin.sym} 2060 120 0 1 {name=l_MSB_d lab=B}
 C {devices/lab_pin.sym} 2020 150 0 0 {name=l_MSB_g lab=O3}
 C {devices/lab_pin.sym} 2060 180 0 1 {name=l_MSB_s lab=H}
 C {devices/lab_pin.sym} 2060 150 0 1 {name=l_MSB_b lab=VSSA}
+C {devices/iopin.sym} -540 -210 0 0 {name=p_VSSD lab=VSSD}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -160 80 -160 {}
-L 4 -80 160 80 160 {}
-L 4 -80 -160 -80 160 {}
-L 4 80 -160 80 160 {}
+L 4 -80 200 80 200 {}
+L 4 -80 -160 -80 200 {}
+L 4 80 -160 80 200 {}
 L 4 -100 -120 -80 -120 {}
 B 5 -102.5 -122.5 -97.5 -117.5 {name=INP dir=in}
 T {INP} -75 -127 0 0 0.15 0.15 {}
@@ -32,5 +32,8 @@ T {VSSA} -75 73 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=VDDD dir=inout}
 T {VDDD} -75 113 0 0 0.15 0.15 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=VSSD dir=inout}
+T {VSSD} -75 153 0 0 0.15 0.15 {}
 T {@symname} -30 -180 0 0 0.2 0.2 {}
-T {@name} -30 165 0 0 0.2 0.2 {}
+T {@name} -30 205 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -240 80 -240 {}
-L 4 -80 240 80 240 {}
-L 4 -80 -240 -80 240 {}
-L 4 80 -240 80 240 {}
+L 4 -80 280 80 280 {}
+L 4 -80 -240 -80 280 {}
+L 4 80 -240 80 280 {}
 L 4 -100 -200 -80 -200 {}
 B 5 -102.5 -202.5 -97.5 -197.5 {name=PHI1_L dir=in}
 T {PHI1_L} -75 -207 0 0 0.15 0.15 {}
@@ -56,5 +56,8 @@ T {VSSA} 75 153 0 1 0.15 0.15 {}
 L 4 80 200 100 200 {}
 B 5 97.5 197.5 102.5 202.5 {name=VDDD dir=inout}
 T {VDDD} 75 193 0 1 0.15 0.15 {}
+L 4 80 240 100 240 {}
+B 5 97.5 237.5 102.5 242.5 {name=VSSD dir=inout}
+T {VSSD} 75 233 0 1 0.15 0.15 {}
 T {@symname} -30 -260 0 0 0.2 0.2 {}
-T {@name} -30 245 0 0 0.2 0.2 {}
+T {@name} -30 285 0 0 0.2 0.2 {}

@@ -14,12 +14,15 @@ C {devices/opin.sym} -480 -320 0 0 {name=p_GB lab=GB}
 C {devices/iopin.sym} -480 -280 0 0 {name=p_VDDA lab=VDDA}
 C {devices/iopin.sym} -480 -250 0 0 {name=p_VSSA lab=VSSA}
 C {devices/iopin.sym} -480 -220 0 0 {name=p_VDDD lab=VDDD}
+C {devices/iopin.sym} -480 -190 0 0 {name=p_VSSD lab=VSSD}
+C {devices/ipin.sym} -480 -160 0 0 {name=p_HOLD lab=HOLD}
 T {MNI, MPI  VDDD inverter for the shifter's complement input.  Only one small gate to drive;
-MPI is 3x MNI because an hv PMOS at 1.08 V (ss_cold) has little overdrive.} -300 -120 0 0 0.2 0.2 {}
+MPI is 3x MNI because an hv PMOS at 1.08 V (ss_cold) has little overdrive.  MNI's source
+returns to VSSD, its body stays on VSSA (no substrate tie on VSSD).} -300 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 0 0 0 {name=MNI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -30 0 1 {name=l_MNI_d lab=PHIB}
 C {devices/lab_pin.sym} -320 0 0 0 {name=l_MNI_g lab=PHI}
-C {devices/lab_pin.sym} -280 30 0 1 {name=l_MNI_s lab=VSSA}
+C {devices/lab_pin.sym} -280 30 0 1 {name=l_MNI_s lab=VSSD}
 C {devices/lab_pin.sym} -280 0 0 1 {name=l_MNI_b lab=VSSA}
 C {sg13g2_pr/sg13_hv_pmos.sym} -300 -90 0 0 {name=MPI l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} -280 -60 0 1 {name=l_MPI_d lab=PHIB}
@@ -125,3 +128,10 @@ C {devices/lab_pin.sym} 460 480 0 1 {name=l_MN8_b lab=VSSA}
 C {sg13g2_pr/rppd.sym} -100 560 0 0 {name=RD w=0.5e-6 l=77e-6 model=rppd body=VSSA spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} -100 530 0 1 {name=l_RD_p lab=D}
 C {devices/lab_pin.sym} -100 590 0 1 {name=l_RD_m lab=DR}
+T {MF  holds Y low, and so both drives off, while HOLD is high (VDDD absent, swdrv_hold): the latch
+floats when PHI and PHIB are both 0.  1/0.45 overpowers MP2 (0.5/1) at any VDDA; off in operation.} -560 110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 200 0 0 {name=MF l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -280 170 0 1 {name=l_MF_d lab=Y}
+C {devices/lab_pin.sym} -320 200 0 0 {name=l_MF_g lab=HOLD}
+C {devices/lab_pin.sym} -280 230 0 1 {name=l_MF_s lab=VSSA}
+C {devices/lab_pin.sym} -280 200 0 1 {name=l_MF_b lab=VSSA}

@@ -31,8 +31,8 @@
 .param ttri=20u
 .param lo1={vth-0.01} hi1={vth+0.01}
 .param lo2={vovr-0.01} hi2={vovr+0.01}
-x1 inp1 inn1 out1 ib1 vdda 0 vddd comparator
-x2 inp2 inn2 out2 ib2 vdda 0 vddd comparator
+x1 inp1 inn1 out1 ib1 vdda 0 vddd 0 comparator
+x2 inp2 inn2 out2 ib2 vdda 0 vddd 0 comparator
 xvdda vdda 0 board_supply vset={vdd}
 xvddd vddd 0 board_supply vset={vddd}
 ib1 vdda ib1 5u

@@ -1,6 +1,6 @@
 * swdrv_t: gate drive timing and supply current, high range at full rate into the real injector
 * Phases as the controller makes them at full scale: a 7-tick (350 ns) cycle back to back.
-xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
+xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd 0 swdrv
 xinj in vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 * wire estimate of a high-range gate line from swdrv to the array's spine (spice/addcfc_wires.spice);
 * the run along the array is in the injector's extracted netlist (was 100 fF for the whole line)
