@@ -17,31 +17,34 @@
 
 * the leaf cells as the channel connects them (spice/addcfc.spice), with a probe in the
 * injector's IN lead
-xbias ibias vref ib_ota ib_buf ib_cmp ib_ovr vth vovr vdda 0 bias
-xota vref in vint ib_ota vdda 0 ota
+xbias ibias vref ib_ota ib_buf ib_cmp ib_ovr vth vovr vdda vssa bias
+xota vref in vint ib_ota vdda vssa ota
 xcf in vint cap_cmim w=51.59e-6 l=51.59e-6 m=1
-xbuf vref vrefbo ib_buf vdda 0 vref_buf
-xiso vrefbo vrefb 0 vrefb_iso
+xbuf vref vrefbo ib_buf vdda vssa vref_buf
+xiso vrefbo vrefb vssa vrefb_iso
 vprobe in inj 0
 * the charge meter: V(qm) = the charge into IN through vprobe, in pC
 fq 0 qm vprobe -1
 cq qm 0 1p
 rq qm 0 1e18
-xinj inj vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
-xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd swdrv
-xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
+xinj inj vrefb vssa g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
+xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda vssa vddd vssd swdrv
+xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vssa addcfc_wires
 * the comparators' loads on VINT and VTH are two comparator inputs; their outputs are unused here
-xcmp vint vth cmp ib_cmp vdda 0 vddd comparator
-xovr vint vovr ovr ib_ovr vdda 0 vddd comparator
+xcmp vint vth cmp ib_cmp vdda vssa vddd vssd comparator
+xovr vint vovr ovr ib_ovr vdda vssa vddd vssd comparator
 
 * the chamber with no current (100 pF, 1 Tohm) and the reader's 0.3 pF on VINT
 cch in 0 100p
 rch in 0 1e12
 crd vint 0 0.3p
 
-* the board's supplies, reference and bias current (spice/bench_sources.spice)
+* the board's supplies, reference and bias current, and the IP's two grounds to the board's
+* ground, node 0 (spice/bench_sources.spice)
 xvdda vdda 0 board_supply vset={vdd}
 xvddd vddd 0 board_supply vset={vddd}
+xgnda vssa 0 board_ground
+xgndd vssd 0 board_ground
 xvref vref 0 board_vref
 xibias vdda ibias 0 board_ibias
 

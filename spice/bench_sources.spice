@@ -8,13 +8,15 @@
 *   board_supply       a 3.3 V or 1.2 V rail: regulator, decoupling at the package pin, bond
 *                      wire, pad, on-chip route to the IP's pin
 *   board_supply_ramp  the same rail, its regulator ramped from 0 V (power-up benches)
+*   board_ground       an IP ground pin (VSSA or VSSD) to the board's ground plane
 *   board_vref         the 1.0 V reference IC behind the same kind of pin
 *   board_ibias        the 10 uA bias current source, its output resistance and capacitance
 *   board_drive        a logic driver's output resistance and the pin's load
 *
-* Ground is ideal (node 0 at the IP's VSSA and VSSD): every bench refers its stimuli and its
-* readings to the IP's ground, so a ground impedance would be common to both. Bond-wire and
-* trace inductance is left out (doc/interfaces.md says why).
+* Node 0 is the board's ground plane: the regulators, the reference, the drivers and the chamber
+* return to it, and the channel's VSSA and VSSD pins reach it each through its own bond wire and
+* route (board_ground, in the channel's boards). Bond-wire and trace inductance is left out
+* (doc/interfaces.md says why).
 
 * ---- rails ---------------------------------------------------------------------------------
 * board_rail: from the regulator's output node SRC to the IP's pin PIN
@@ -40,9 +42,10 @@ vsrc SRC VSS {vset}
 xrail SRC PIN VSS board_rail r_src=0.2 c_dec=100n r_esr=0.05 r_bond=0.3 c_pad=10p r_route=1
 .ends board_supply
 
-* board_supply_ramp: the same rail, its regulator ramping from 0 V to vset in tr (power-up)
-.subckt board_supply_ramp PIN VSS params: vset={vdd} tr=5u
-vsrc SRC VSS pwl(0 0 {tr} {vset})
+* board_supply_ramp: the same rail, its regulator ramping from 0 V to vset in tr (power-up),
+* held at 0 V for td first
+.subckt board_supply_ramp PIN VSS params: vset={vdd} tr=5u td=0
+vsrc SRC VSS pwl(0 0 {tr} {vset}) td={td}
 xrail SRC PIN VSS board_rail r_src=0.2 c_dec=100n r_esr=0.05 r_bond=0.3 c_pad=10p r_route=1
 .ends board_supply_ramp
 
@@ -54,6 +57,14 @@ vsrc SRC VSS dc {vset} ac {vac}
 * 5 Ohm signal route
 xrail SRC PIN VSS board_rail r_src=10 c_dec=100n r_esr=0.05 r_bond=0.3 c_pad=2p r_route=5
 .ends board_vref
+
+* board_ground: an IP ground pin PIN to the board's ground plane VSS, through the pin's bond wire,
+* package lead and trace (r_bond) and the on-chip route from the pad (r_route), the supplies'
+* values. No capacitor of its own: the supplies' decoupling and pads return to the plane.
+.subckt board_ground PIN VSS params: r_bond=0.3 r_route=1
+rbond VSS PAD {r_bond}
+rroute PAD PIN {r_route}
+.ends board_ground
 
 * ---- bias current ---------------------------------------------------------------------------
 * board_ibias: 10 uA from SUP into PIN (the bias cell's diode), 50 Mohm of output resistance
@@ -80,11 +91,14 @@ cpin PIN VSS {c}
 *   tclk     the 10 MHz clock's first rising edge
 *   trng1    RANGE goes to the other range (1 ns edge) at this time, and back at trng2 (a range
 *            change; both lie beyond any run unless a bench sets them)
+*   VSSA, VSSD  the channel's ground pins, each to the plane VSS through its own board_ground
 * Supply currents: i(v.XNAME.xva.vsrc) (VDDA, the bias source included), i(v.XNAME.xvd.vsrc).
-.subckt addcfc_board VDDA VDDD VREF IBIAS CLK RST_N RANGE VSS
+.subckt addcfc_board VDDA VSSA VDDD VSSD VREF IBIAS CLK RST_N RANGE VSS
 + params: va={vdd} vd={vddd} rng=1 trst=290n tclk=25n trng1=1 trng2=2
 xva VDDA VSS board_supply vset={va}
 xvd VDDD VSS board_supply vset={vd}
+xga VSSA VSS board_ground
+xgd VSSD VSS board_ground
 xvr VREF VSS board_vref vset=1.0
 xib VDDA IBIAS VSS board_ibias idc=10u
 * CLK: 10 MHz, 1 ns edges, from a clock buffer (300 Ohm) into 50 fF. The pin drives only the
@@ -105,10 +119,13 @@ xrng RNG0 RANGE VSS board_drive r=1k c=20f
 * IC ramp from 0 V over tr; the bias source's current ramps with them (its output follows the
 * VDDA rail it hangs from). The clock runs from the start (a crystal oscillator on its own
 * supply); RST_N is held low until trst, as a supervisor holds it until the rails are good.
-.subckt addcfc_board_pu VDDA VDDD VREF IBIAS CLK RST_N RANGE VSS
-+ params: va={vdd} vd={vddd} rng=1 trst=10.29u tclk=25n tr=5u
+* tdd holds VDDD's regulator at 0 V that long before its ramp (a logic supply that comes late).
+.subckt addcfc_board_pu VDDA VSSA VDDD VSSD VREF IBIAS CLK RST_N RANGE VSS
++ params: va={vdd} vd={vddd} rng=1 trst=10.29u tclk=25n tr=5u tdd=0
 xva VDDA VSS board_supply_ramp vset={va} tr={tr}
-xvd VDDD VSS board_supply_ramp vset={vd} tr={tr}
+xvd VDDD VSS board_supply_ramp vset={vd} tr={tr} td={tdd}
+xga VSSA VSS board_ground
+xgd VSSD VSS board_ground
 vvr SRCR VSS pwl(0 0 {tr} 1.0)
 xvr SRCR VREF VSS board_rail r_src=10 c_dec=100n r_esr=0.05 r_bond=0.3 c_pad=2p r_route=5
 isrc VDDA IBIAS pwl(0 0 {tr} 10u)

@@ -273,15 +273,17 @@ proc cfcbench::plate_ics {netlist} {
 # channel_run NAME OPTS: one transient of the channel with the chamber model, returns the table.
 # OPTS: range (l or h), pwl (the chamber current, {t i ...}), tstop, dvstep0 (the expected VINT
 # step, for the start of VINT half a step below VTH), rpar (1 to keep the chamber's 1 Tohm),
-# extra (deck lines), save (extra vectors for the table, as {name expr ...}), trtol (the run's
+# extra (deck lines), save (extra columns for the table, as {name vector ...}: each vector, a
+# node's voltage or a source's current, is saved and written as name), trtol (the run's
 # truncation-error tolerance, 1 to 7, where it is not the configuration's 7), trng (one or two
 # times at which the RANGE pin goes to the other range and back), start (ic: the run starts
 # settled from .ic, with RST_N released at 290 ns; ramp: the board powers up from nothing over
-# 5 us with no .ic, and RST_N is released at trst).
+# 5 us with no .ic, and RST_N is released at trst), tdd (ramp only: VDDD's regulator held at 0 V
+# for that long before its ramp).
 proc cfcbench::channel_run {name opts} {
     variable t_rst
     set o [dict merge [dict create range h rpar 1 extra {} save {} dvstep0 1.0 tmax 20e-9 trtol {} \
-        trng {} start ic trst $t_rst] $opts]
+        trng {} start ic trst $t_rst tdd 0] $opts]
     foreach k {pwl tstop} { if {![dict exists $o $k]} { cfc::fail "channel_run: no $k" } }
     set trng [dict get $o trng]
     if {[llength $trng] > 2 || ([llength $trng] == 2 && [lindex $trng 1] <= [lindex $trng 0])} {
@@ -299,6 +301,9 @@ proc cfcbench::channel_run {name opts} {
     if {$start eq "ramp" && [llength $trng]} { cfc::fail "channel_run: a power-up run holds its range (no trng)" }
     set trst [dict get $o trst]
     if {![string is double -strict $trst] || $trst <= 0} { cfc::fail "channel_run: trst '$trst' is not a time" }
+    set tdd [dict get $o tdd]
+    if {![string is double -strict $tdd] || $tdd < 0} { cfc::fail "channel_run: tdd '$tdd' is not a time" }
+    if {$tdd > 0 && $start ne "ramp"} { cfc::fail "channel_run: tdd (VDDD late) needs a power-up run (start ramp)" }
     set hi [expr {[dict get $o range] eq "h"}]
     set pwl [join [lmap x [dict get $o pwl] {format %.9g $x}] " "]
     set rpar [expr {[dict get $o rpar] ? "rch in 0 1e12" : "* the chamber's 1 Tohm is left out"}]
@@ -308,6 +313,10 @@ proc cfcbench::channel_run {name opts} {
     set tstop [dict get $o tstop]
     set tmax [dict get $o tmax]
     set save [dict get $o save]
+    if {[llength $save] % 2} { cfc::fail "channel_run: save must be pairs of a name and a vector, not '$save'" }
+    set savev [expr {[llength $save] ? "+ [join [dict values $save] { }]" : ""}]
+    set savelet [join [lmap {n v} $save {format "let %s = %s" $n $v}] "\n"]
+    set save [join [dict keys $save] " "]
     # trtol: the run's truncation-error tolerance where it is not the configuration's 7
     set trtol [dict get $o trtol]
     set trline ""
@@ -320,14 +329,14 @@ proc cfcbench::channel_run {name opts} {
     # the start: settled from .ic (R6), or powered up from nothing with no .ic at all
     if {$start eq "ic"} {
         set plates [plate_ics [need SIGNOFF_NETLIST]]
-        set xboard [format "xboard vdda vddd vref ibias clk rst_n range 0 addcfc_board va={vdd} vd={vddd} rng=%d trst=%.9g tclk=25n %s" $rangev $trst $rngp]
+        set xboard [format "xboard vdda vssa vddd vssd vref ibias clk rst_n range 0 addcfc_board va={vdd} vd={vddd} rng=%d trst=%.9g tclk=25n %s" $rangev $trst $rngp]
         set ics [subst -nocommands {* start (R6): IN at VREF, VINT half a step below VTH
 .ic v(in)=1.0 v(vint)={1 + (vdd - 1)/3 - $dv0/2}
 * the injector's plates as the idle phase (phi1) leaves them: the controller holds every switch
 * open until its reset is released, so the operating point would otherwise see them floating
 $plates}]
     } else {
-        set xboard [format "xboard vdda vddd vref ibias clk rst_n range 0 addcfc_board_pu va={vdd} vd={vddd} rng=%d trst=%.9g tclk=25n tr=5u" $rangev $trst]
+        set xboard [format "xboard vdda vssa vddd vssd vref ibias clk rst_n range 0 addcfc_board_pu va={vdd} vd={vddd} rng=%d trst=%.9g tclk=25n tr=5u tdd=%.9g" $rangev $trst $tdd]
         set ics "* power-up: no .ic; every node starts from the operating point with the board unpowered"
     }
     # COUNT and TICKS are read off the bridges' outputs, whose high level is the corner's VDDD
@@ -350,7 +359,7 @@ $xboard
 xcfc in vref ibias vint clk rst_n range
 + c23 c22 c21 c20 c19 c18 c17 c16 c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
 + t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
-+ range_q win ovf vdda 0 vddd 0 addcfc
++ range_q win ovf vdda vssa vddd vssd addcfc
 $ics
 $extra
 .control
@@ -365,6 +374,7 @@ save v(in) v(vint) v(xcfc.vth) v(xcfc.cmp) v(xcfc.vrefb) v(win) v(ovf) v(range_q
 + v(c12) v(c13) v(c14) v(c15) v(c16) v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23)
 + v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12)
 + v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25)
+$savev
 tran 20n $tstop 0 $tmax
 let vd = $vdddv
 let count = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(c7) + 256*v(c8) + 512*v(c9) + 1024*v(c10) + 2048*v(c11) + 4096*v(c12) + 8192*v(c13) + 16384*v(c14) + 32768*v(c15) + 65536*v(c16) + 131072*v(c17) + 262144*v(c18) + 524288*v(c19) + 1048576*v(c20) + 2097152*v(c21) + 4194304*v(c22) + 8388608*v(c23))/vd
@@ -387,6 +397,7 @@ let g1a_h = v(xcfc.g1a_h)
 let g1b_h = v(xcfc.g1b_h)
 let g2a_h = v(xcfc.g2a_h)
 let g2b_h = v(xcfc.g2b_h)
+$savelet
 wrdata $name.txt vin vint vth cmp vrefb win ovf range_q count ticks ia id g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h $save
 echo "tran_done = 1"
 .endc
