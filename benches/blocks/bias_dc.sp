@@ -1,5 +1,5 @@
 * bias_dc: bias output currents into 1.0 V and 1.6 V loads, VTH and VOVR against their targets,
-* and the bias cell's own supply current (IBIAS included)
+* the bias cell's own supply current (IBIAS included) and the IBIAS pin's voltage
 * Sources: VDDA, VREF and IBIAS from the board (spice/bench_sources.spice), IBIAS with its
 * 50 Mohm output resistance (i_own counts what it adds)
 .include $ROOT/spice/bench_sources.spice
@@ -25,6 +25,9 @@ let i_own = (-i(v.xvdda.vsrc) - i(vo1) - i(vo2) - i(vo3) - i(vo4))*1e6
 let i_vref = -i(v.xvref.vsrc)*1e6
 let vth = v(vth)
 let vovr = v(vovr)
+* the IBIAS pin, and what it leaves the board's source below the VDDA regulator's output
+let vibias = v(ibias)
+let vibias_hr = v(xvdda.src) - v(ibias)
 echo "i_ota_ua = $&i_ota"
 echo "i_buf_ua = $&i_buf"
 echo "i_cmp_ua = $&i_cmp"
@@ -35,6 +38,8 @@ echo "vovr_v = $&vovr"
 echo "vovr_err_mv = $&vovr_err"
 echo "i_own_ua = $&i_own"
 echo "i_vref_ua = $&i_vref"
+echo "vibias_v = $&vibias"
+echo "vibias_headroom_v = $&vibias_hr"
 alterparam vload=1.6
 reset
 op
