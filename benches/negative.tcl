@@ -5,7 +5,8 @@
 # which IN leaves the virtual ground; then 250 nA. Prints the transfers counted while the input
 # was negative (false counts), the time from the input's return to the first transfer, VINT's
 # lowest level, how far IN rose, and the reading of window 7 (250 nA, after the recovery)
-# against its true charge.
+# against its true charge. Then IN's lowest and highest values, and each window's reading, COUNT
+# and VINT at its closing edge from the first whole window at -100 nA to the one before window 7.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require cfcbench
@@ -33,5 +34,21 @@ cfcbench::main {
     cfcbench::emit vin_rise_mv [expr {($hi - 1.0) * 1e3}]
     cfcbench::emit vint_min_v $vlo
     cfcbench::emit err_after_pct [dict get $r err_pct]
+    # R21: IN's extremes from the first edge on, and what the monitor reads while the input is
+    # reversed and the channel recovers: each window from the one the input turns in to the one
+    # before the last (its reading, COUNT, OVF and VINT at its closing edge)
+    set wins [dict get $run wins]
+    lassign [cfc::min_max $tbl vin [dict get [lindex $wins 0] t] [lindex [cfc::col $tbl time] end]] inlo inhi
+    cfcbench::emit vin_min_v $inlo
+    cfcbench::emit vin_max_v $inhi
+    set ovfmax 0
+    for {set k 3} {$k < [llength $plan] - 1} {incr k} {
+        set rk [cfcbench::window_reading $run $k [dict get $cal qref] [dict get $cal dvstep]]
+        cfcbench::emit i_read_w${k}_na [expr {[dict get $rk i_read] * 1e9}]
+        cfcbench::emit count_w$k [dict get $rk n]
+        cfcbench::emit vint_edge_w${k}_v [dict get [lindex $wins $k] vint]
+        set ovfmax [expr {max($ovfmax, [dict get $rk ovf])}]
+    }
+    cfcbench::emit ovf_reversed_max $ovfmax
     cfcbench::runtime
 }

@@ -5,7 +5,8 @@
 # then 1 uA again; windows 2 and 3 are at 1 uA; a transition and a calibration at 3 uA follow.
 # Each of windows 1 to 3 is read against its true charge. A window whose reading is off by
 # more than 1% must have OVF set (missed_ovf counts those that do not); window 3, once the
-# channel has recovered, must read right with OVF clear.
+# channel has recovered, must read right with OVF clear. Also prints IN's lowest and highest
+# values from the first edge on.
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require cfcbench
@@ -31,5 +32,10 @@ cfcbench::main {
     cfcbench::emit missed_ovf $missed
     cfcbench::emit ovf_clean $clean_ovf
     cfcbench::emit vint_max_v $hi
+    # R21: IN's extremes from the first edge on (the overload takes IN below VREF)
+    set tbl [dict get $run tbl]
+    lassign [cfc::min_max $tbl vin $e1 [lindex [cfc::col $tbl time] end]] inlo inhi
+    cfcbench::emit vin_min_v $inlo
+    cfcbench::emit vin_max_v $inhi
     cfcbench::runtime
 }
