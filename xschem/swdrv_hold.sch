@@ -6,15 +6,16 @@ S {}
 E {}
 T {swdrv_hold: HOLD high (VDDA level) while VDDD is absent, which holds every gate drive of swdrv off.
 Without VDDD both inputs of each phase cell's shifter are 0 and its latch floats up: every switch of
-both phases would close.  Released at VDDD 0.6-0.8 V over the corners (the controller is in reset,
-its phases 0); asserted again as VDDD falls.  Static current ~20 nA from VDDA with VDDD up, none without.} -500 -560 0 0 0.2 0.2 {}
+both phases would close.  Lets go at VDDD 0.64 / 0.72 / 0.81 V (ff_hot / tt / ss_cold; the controller
+is then in reset, its phases 0) and holds again as VDDD falls.  2 to 29 nA from VDDA with VDDD up.} -500 -560 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -480 -400 0 0 {name=p_VDDA lab=VDDA}
 C {devices/iopin.sym} -480 -370 0 0 {name=p_VSSA lab=VSSA}
 C {devices/ipin.sym} -480 -340 0 0 {name=p_VDDD lab=VDDD}
 C {devices/opin.sym} -480 -310 0 0 {name=p_HOLD lab=HOLD}
 T {MW1, MW3  pull N1 up while VDDD is low.  MW3's gate is VDDD and its source one PMOS diode (MW1)
-below VDDA, so with VDDD up it is near its threshold: 2 to 30 nA over the corners (L 16 and 40 um);
-with VDDD at 0 V it has 1.5 to 2 V of drive and raises N1 in about 1 us.} -300 -300 0 0 0.2 0.2 {}
+below VDDA, so with VDDD up it sits near its threshold (L 16 and 40 um: 2 to 29 nA; L 4 and 20 um
+drew 5 to 78 nA); with VDDD at 0 V it has 1.5 to 2.2 V of drive.  Two diodes in the stack starved
+it at ss_cold: the hold was not back 13 us after VDDD had fallen.} -300 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=MW1 l=16u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l_MW1_d lab=T}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l_MW1_g lab=T}
@@ -61,8 +62,8 @@ C {devices/lab_pin.sym} 580 0 0 0 {name=l_MN10_g lab=OK}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l_MN10_s lab=VSSA}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l_MN10_b lab=VSSA}
 T {C1  3 um square MIM (~15 fF) from N1 to VDDA, bottom plate on VDDA: N1 rises with VDDA at power-up,
-before MW1 and MW3 conduct (VDDA above ~1.2 V).  Without it the drives reached 1.2 to 1.4 V during a
-5 us VDDA ramp with VDDD at 0 V; with it 0.4 to 0.5 V, below the switches' threshold.} 100 160 0 0 0.2 0.2 {}
+before MW1 and MW3 conduct (VDDA above ~1.2 V).  Without it the drives reached 1.25 / 1.42 V (tt /
+ss_cold) during a 5 us VDDA ramp with VDDD at 0 V, with it 0.41 / 0.53 V in the same trial deck.} 100 160 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 100 0 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 70 0 1 {name=l_C1_p lab=N1}
 C {devices/lab_pin.sym} 200 130 0 1 {name=l_C1_m lab=VDDA}
