@@ -53,9 +53,9 @@ From `spice/addcfc.spice` (subcircuit `addcfc`, ports in this order) and doc/int
 
 | pin | direction | level | function |
 |---|---|---|---|
-| IN | input | VREF (virtual ground) | the chamber's collecting electrode; its current flows out of the pin |
+| IN | input | VREF (virtual ground); safe from -0.3 V to VDDA + 0.3 V | the chamber's collecting electrode; its current flows out of the pin; below 0 V the B-side switches' drains conduct to VSSA ("Overload", "Negative input") |
 | VREF | input | 1.0 V | reference from the board; gate loads and the VTH divider only (at most 1 uA) |
-| IBIAS | input | 10 uA into the pin | the one bias current (the pin sits near 2.0 V at tt) |
+| IBIAS | input | 10 uA into the pin | the one bias current; the pin sits at 1.92 / 2.08 / 2.24 V (ff_hot / tt / ss_cold), so a source from the 3.0 V rail must hold 10 uA with 0.76 V across it ("Supplies and grounds") |
 | VINT | output | linear from 0.55 V to VDDA - 0.55 V | the integrator's output, sampled at WIN for the residue; at most 0.3 pF of reader |
 | CLK | input | VDDD | 10 MHz, 1 ns edges; the controller acts on both edges (50 ns ticks) |
 | RST_N | input | VDDD | active low; clears both phases at once, release synchronised |
@@ -65,8 +65,8 @@ From `spice/addcfc.spice` (subcircuit `addcfc`, ports in this order) and doc/int
 | RANGE_Q | output | VDDD | the range that window ran on |
 | WIN | output | VDDD | high for one tick at each window edge |
 | OVF | output | VDDD | that window overflowed (see "Overload") |
-| VDDA, VSSA | supply | 3.0 to 3.6 V, 0 V | analog supply and ground; every NMOS body on VSSA |
-| VDDD, VSSD | supply | 1.08 to 1.32 V, 0 V | logic supply and ground |
+| VDDA, VSSA | supply | 3.0 to 3.6 V, 0 V | analog supply and ground; every body and every substrate tie on VSSA |
+| VDDD, VSSD | supply | 1.08 to 1.32 V, 0 V | logic supply and ground; VSSD returns only the VDDD-level stages; either supply may come first |
 
 ## Operating conditions
 
@@ -85,6 +85,52 @@ and route; VREF from a reference IC through its decoupling; IBIAS from a 10 uA s
 logic pins from small drivers): doc/interfaces.md, "Bench sources". Thresholds from the bias cell:
 VTH = VREF + (VDDA - VREF)/3 (1.67, 1.77 and 1.87 V at 3.0, 3.3 and 3.6 V) and
 VOVR = VREF + 0.68 (VDDA - VREF) (2.36, 2.56 and 2.77 V).
+
+## Supplies and grounds
+
+**Grounds.** VSSA is the ground of the analog blocks, of every body and of every substrate tie in
+the IP; VSSD returns only the current of the VDDD-level stages (the two comparators' output
+inverters, swdrv's four input inverters, and the controller's cells once they are placed with
+the channel). Each has its own pin; join them on the board's ground, not inside the IP: two
+grounds that both tap the substrate would be one net. The benches model each ground's pin, bond
+wire and route as the supplies' (0.3 Ohm and 1 Ohm, doc/interfaces.md). The VSSA pin then stands
+about 0.8 mV above the board's ground and swings from -1.3 to +2.6 mV against it at the
+injector's phase edges (ratio bench, tt); each transfer's charge is referred to it. What this
+moved against ideal grounds (runs at tt, doc/design-notes.md, "Pins, supplies and grounds"):
+
+| figure | ideal grounds | grounds through their pins |
+|---|---|---|
+| conversion error at 1 uA / 9 uA, high range | +0.05986 / -0.18596 % | +0.06005 / -0.18602 % |
+| Q_ref, high range (calibration at 3 uA) | 4074.5 fC | 4071.7 fC (-0.07%) |
+| VTH's ripple at 1 uA / 9 uA (against the board's ground) | 0.79 / 1.28 mV | 3.87 / 3.94 mV |
+| charge ratio, nominal devices | 31.970 | 31.971 |
+| charge ratio, 30 mismatch samples | mean 31.97 (sign-off run of 3ab769d) | mean 31.968, from 31.906 to 32.025 |
+
+**Supply order.** None. Without VDDD, swdrv's level shifters would have no defined state and
+close every switch of both phases of each array (VREFB shorted to VSSA through the array, IN joined
+to VREFB); a detector on VDDA (swdrv_hold) holds every gate drive off until VDDD is up (it lets go
+at 0.64 to 0.81 V over the corners) and again when VDDD falls. The power_up bench's second case
+(high range, 1 uA, tt) ramps VDDA, VREF and IBIAS from 0 V over 5 us with VDDD held at 0 V for
+8 us, then raises VDDD over 5 us and releases RST_N at 13.29 us:
+
+| figure (while VDDD is absent) | with swdrv_hold | without (the cells of 3ab769d) |
+|---|---|---|
+| highest injector gate drive (row: <= 0.3 V) | 0.051 V | 3.297 V |
+| the same, once VDDA is up | 0.0008 V | 3.297 V |
+| VREFB's current, mean once VDDA is up / largest | 0.45 / 43.9 uA | 1379 / 1430 uA |
+| time a range's phi1 and phi2 switches are on together | 0 | 16.8 us |
+| VDDD at which the drives are let go | 0.712 V | |
+| transfers in the 3 us after RST_N | 8 | 8 |
+
+With swdrv_hold: `signoff sim` of bench power_up at tt, tree 4328686 (the case takes 105 s of
+the bench's 1034 s). Without: the same case on a copy of tree 4202f69 (3ab769d's circuit) with
+this bench and board (not committed). RST_N must stay low until both supplies are up, as a supervisor holds it; VDDD up
+with VDDA absent harms nothing (the drives cannot rise without VDDA).
+
+**IBIAS.** The pin is two stacked NMOS diodes of the bias cell: 2.077 V at tt, 2.236 V at
+ss_cold, 1.916 V at ff_hot (`signoff sim` of bench bias_dc, tree 8104bbb). A 10 uA source fed from
+VDDA's rail therefore has 1.22 / 0.76 / 1.68 V across it; the one of the benches has 50 Mohm of
+output resistance, 20 nA per volt of the pin.
 
 ## Sources of the figures
 
@@ -301,6 +347,14 @@ a 1 uA input for 18 us of a window: every window that reads more than 1% wrong m
 and the first clean window after the overload reads right with OVF clear. A reading with OVF set
 is not a measurement: the monitor discards it.
 
+Above full scale IN leaves VREF: the loop transfers back to back, each transfer giving
+C_H (2 VREFB - V_IN), and IN falls until that balances the input, I x 350 ns = C_H (2 VREFB -
+V_IN). In the overload bench IN reached 0.374 V after 18 us at 20 uA and overshot to 1.030 V as
+the loop caught up (`signoff sim` of bench overload at tt, tree bacf048). The steady levels at tt
+(C_H = 4.07 pF) are 0.28 V at 20 uA, -0.3 V at about 26 uA and -0.6 V at 30 uA: inputs above
+about 25 uA (2.2 times full scale) forward-bias the B-side drains, whose junction current then
+adds to the error.
+
 ## Negative input
 
 The injector only adds charge, so a net current into IN (a reversed or leaky chamber) cannot be
@@ -310,6 +364,32 @@ negative (the comparator does not trip), and once the current returns the loop b
 without a reset. The negative bench (low range, tt) holds -100 nA for 60 us, then 250 nA: the rows
 count the transfers during the negative input (none allowed) and read the 250 nA window after the
 recovery (within 1%, R12).
+
+How far the input may go, and what the monitor sees:
+
+- **While VINT is above its floor** (the OTA's output floor, 0.30 V at tt), the integrator takes
+  the reversed charge itself, up to C_f (VTH - 0.30 V), about 5.9 pC: the bench's 60 us at
+  -100 nA. IN stays at VREF (it rose 0.73 mV at most), no transfer is counted, and the residue
+  follows the current: the bench's windows read -99.92 and -99.82 nA at -100 nA, 73.86 nA in the
+  window where the current returned (75.0 nA true) and 249.86 nA in the next, all with OVF clear;
+  VINT at their closing WIN samples was 1.026, 0.527, 0.896 and 1.771 V.
+- **Beyond it** VINT sits on its floor and IN rises by the rest over the chamber's capacitance:
+  dV_IN = (Q_rev - C_f (VTH - 0.30 V))/C_ch, 0.94 V for 1 ms at -100 nA with 100 pF. Nothing in
+  the channel stops it short of VDDA, where the pad's ESD diode would conduct; keep IN below
+  VDDA + 0.3 V. With VINT still, the windows read zero, with OVF clear (not simulated: the bench's
+  reversed charge ends at the floor).
+- **Recovery.** When the current I comes back, the loop first brings IN back to VREF and then
+  ramps VINT from its floor to VTH, so the first transfer comes
+  t_rec = (C_ch dV_IN + C_f (VTH - 0.30 V))/I later: 24.2 us at 250 nA in the bench (dV_IN
+  0.73 mV), about 400 us after 1 ms at -100 nA. While IN comes back VINT stays on its floor and
+  the windows read low, with OVF clear.
+
+OVF does not mark these windows. The monitor recognises them by VINT at the WIN sample: below
+VTH - 1.1 V (0.67 V at tt) means a reversed input or a start-up, and the readings from the first
+such sample until the window after VINT is back above it are to be discarded (in the bench that
+drops one window that read right). Figures:
+`signoff sim` of bench negative at tt, tree bacf048 (vin_rise_mv, i_read_w3_na to i_read_w6_na,
+count_w3 to count_w6, vint_edge_w3_v to vint_edge_w6_v, recovery_us).
 
 ## Range change
 
@@ -357,6 +437,10 @@ units about it, dummies around. Its own checks (DRC, LVS, its charge ratio) are
 - The low range's start-up (bench power_up_low) has no row and is not in the tables; it runs
   outside CI and its figures are in doc/design-notes.md, "Mode changes on transistors".
 - No leaf but the injector is drawn.
+- The channel benches and the ratio bench bring VSSA and VSSD through their pins' networks; the
+  dynamic, loop and leakage benches, the fits and the block benches still tie both grounds to the
+  board's ground. The tables above are from the sign-off run of 3ab769d, before the two grounds
+  and swdrv_hold ("Supplies and grounds" gives what they moved at tt).
 - Rows that a run did not measure are printed as not measured in the tables, with their status.
 
 ## Making this page

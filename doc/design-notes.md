@@ -1271,3 +1271,135 @@ model's INL bench (model_sweep, tt, tree f50a083 in its working copy) reads 0.00
 300 nA, and the decade sweeps (`make sweep`, tt) miss only the low range from 10 pA to 100 pA
 (+10.1% to +1.0%: the chamber's 1 Tohm draws 1 pA at 1 V and the fitted leakage adds 0.007 pA),
 every high-range point from 10 nA to 10 uA within 1%.
+
+## Pins, supplies and grounds (R21 to R24, R31)
+
+Runs named here, all at tt unless said, `signoff sim signoff/addcfc.toml BENCH --corner C`:
+**A** on a copy of tree 4202f69 (3ab769d's circuit; its conv_high reads +0.059894 / -0.18590 %,
+the sign-off run's figures to the last digit); **B** the new cells with both grounds on node 0 (a
+copy of tree 4328686 whose channel_run ties the channel's VSSA and VSSD there; for ratio, the
+deck's two board_ground lines replaced by 0 V sources); **C** tree 4328686, both grounds through
+their pins. The copies are not committed.
+
+**swdrv with VDDD absent (R22).** Without VDDD both inputs of each phase cell's shifter are 0 V,
+its PMOS latch floats up, and every drive of both phases rises with VDDA: the power_up bench's
+VDDD-late case (VDDA, VREF and IBIAS ramped over 5 us, VDDD at 0 V until 8 us) gave all drives at
+3.297 V, 1.38 mA out of the buffer into VREFB and 16.8 us of both phases on before VDDD came (A,
+with this case's bench and board). Fix: `swdrv_hold`, a detector on VDDA that senses VDDD at a
+gate and forces each cell's latch node Y low through MF (every drive off) until VDDD is up, with
+hysteresis from MD2 and no static current of its own but MW3's 2 to 29 nA with VDDD up. The
+same case (C): highest drive 0.051 V, 0.45 uA into VREFB once VDDA is up, no overlap, drives let
+go at VDDD 0.712 V, and the loop starts after RST_N as before (8 transfers in 3 us); 105 s of
+run. The block bench swdrv_hold (tree 8104bbb, through a scratch configuration) gives at tt /
+ss_cold / ff_hot: highest drive over the VDDA ramp 0.091 / 0.108 / 0.075 V, let go at
+0.724 / 0.807 / 0.636 V, back at 0.24 / 0.08 / 0.22 V as VDDD's regulator falls to 0 V in 2 us,
+11.1 / 2.1 / 29.1 nA. Failures on the way, in trial decks of swdrv and the schematic injector
+(not committed):
+- **Two PMOS diodes ahead of MW3** (to cut its current with VDDD up) starved the pull-up: at
+  ss_cold the hold was not back 13 us after VDDD had fallen. One diode, longer (L 16 um, MW3
+  40 um): 2 to 29 nA; at L 4 and 20 um it drew 5 to 78 nA.
+- **No capacitor on N1:** below VDDA ~1.2 V nothing pulls N1 up, the latches float, and the
+  drives reached 1.25 / 1.42 V (tt / ss_cold) during the 5 us ramp. C1 (3 um MIM from N1 to
+  VDDA) lifts N1 with VDDA: 0.41 / 0.53 V in the same deck. Two more capacitors (HOLD to VDDA, OK
+  to VSSA) gave 0.40 / 0.52 V, and an NMOS clamp on GA and GB besides 0.36 / 0.47 V; neither was
+  kept. What is left comes below VDDA ~0.65 V, where every gate is in subthreshold and no switch
+  conducts (their threshold is 0.61 V at tt, 0.48 V at ff_hot).
+- **A bench stall:** the first swdrv_hold bench drove the phases from behavioural sources scaled
+  by V(VDDD); at tt the step control stalled on a phase cell's PHIB as VDDD fell. PWL phases
+  that fall with VDDD ran at every corner.
+
+swdrv_t with the hold (the crossed rows' runs, ss_cold and ff_hot at -40 and 85 C, and tt at
+-40 / 85 C beside them), tree ec3c29a:
+
+| corner, temp | B before A, min / max (ns) | up-shift (ns) | VDDA current (uA) |
+|---|---|---|---|
+| ss_cold, -40 C | 3.7044 / 3.731 (3.7047 / 3.732) | 1.823 (1.795) | 11.350 (11.325) |
+| ss_cold, 85 C | 3.7645 / 3.795 (3.7653 / 3.796) | 2.276 (2.235) | 11.272 (11.245) |
+| ff_hot, -40 C | 2.5687 / 2.578 (2.5684 / 2.576) | 1.128 (1.111) | 14.834 (14.783) |
+| ff_hot, 85 C | 2.6214 / 2.633 (2.6219 / 2.633) | 1.469 (1.445) | 14.500 (14.444) |
+| tt, -40 C | 3.1258 / 3.141 (3.1262 / 3.142) | 1.411 (1.389) | 13.013 (12.981) |
+| tt, 85 C | 3.1782 / 3.196 (3.1787 / 3.197) | 1.799 (1.767) | 12.839 (12.800) |
+
+In brackets the same bench on tree 4202f69 (3ab769d's cells; the gaps are the sign-off run's
+2.568 to 3.796 ns). The gaps move by under 1 ps, the up-shift by 17 to 41 ps (MF's drain on Y),
+the current by 0.03 to 0.06 uA. At ff_hot, -40 C swdrv now draws 14.83 uA of its 15 uA budget.
+
+**The channel's power-up (C against A).** With the hold, no switch closes before RST_N
+(overlap_before_reset_ns 140 -> 0). IN then stays where the chamber left it: with the board
+unpowered the chamber's 1 uA holds IN at -0.43 V on the B-side drains' junctions, and at RST_N IN
+is at -0.262 V, where it was +0.282 V: before, the switches that closed during the ramp joined IN
+to VREFB. The loop puts back more charge: balance 9.79 us after RST_N after 27 transfers (6.99 us,
+19), the first window after it still window 1, reading +0.0632% (+0.0600%), OVF clear in windows
+1 and 2.
+
+**The two grounds (R23, R31).** VSSA is the ground of the analog blocks and of every body and
+substrate tie; VSSD returns only the VDDD-level stages: each comparator's output inverter (M14's
+source; M15's body on VDDD) and each phase cell's input inverter (MNI's source). Their NMOS bodies
+stay on VSSA, so the drawn cells will have no substrate tie on VSSD. The level shifter's
+pull-downs MN1 and MN2 stay on VSSA: their drains switch VDDA's current. The controller's d_cosim
+bridges stay referred to node 0 (doc/interfaces.md). In the benches each ground reaches node 0
+through 0.3 Ohm of bond wire and lead and 1 Ohm of route (board_ground).
+
+What that moved, ratio (nominal devices, `--samples 0`) and conv_high:
+
+| figure | A | B | C |
+|---|---|---|---|
+| ratio q_high_over_low | 31.969 | 31.970 | 31.971 |
+| ratio q_low_fc / q_high_pc | 127.35 / 4.0712 | 127.34 / 4.0710 | 127.25 / 4.0684 |
+| ratio eps_high_mv | -0.2739 | -0.274 | -0.2676 |
+| conv_high err_1u_pct / err_9u_pct | +0.059894 / -0.18590 | +0.059855 / -0.18596 | +0.060049 / -0.18602 |
+| conv_high residue_1u_pct / residue_9u_pct | -1.8014 / -0.0351 | -1.8014 / -0.0351 | -1.7307 / +0.0349 |
+| conv_high dvstep_mv / qref_fc | 1016.3 / 4074.5 | 1016.3 / 4074.5 | 1015.6 / 4071.7 |
+| conv_high vth_ripple_1u_mv / _9u_mv | 0.787 / 1.284 | 0.787 / 1.284 | 3.874 / 3.941 |
+| conv_high vint_min_v / vint_max_v | 0.82523 / 2.2734 | 0.82524 / 2.2734 | 0.82674 / 2.2719 |
+| conv_high OVF, extra comparator trips | 0, 0 | 0, 0 | 0, 0 |
+
+The ratio with 30 mismatch samples (C, `signoff sim ... ratio --corner tt`): 31.906 to 32.025,
+mean 31.968, sigma 0.030; the sign-off run of 3ab769d gave a mean of 31.97 at tt and 31.876 to
+32.036 over the three corners.
+
+- **The new cells alone (B against A)** move nothing beyond the fifth digit: the hold is off in
+  operation and VSSD is still node 0.
+- **Both charges fall by 0.07% (C against B).** The VSSA pin carries the whole VDDA current and
+  stands 0.81 mV above node 0 (ratio bench, between cycles); the A plates are charged to that
+  VSSA in phi1 and to VREFB, referred to the board's VREF, in phi2, so each transfer is 0.8 mV of
+  about 1 V short. Q_ref and dV_step fall together (-0.07%), and the calibration takes it out:
+  the errors move by +0.0002% at 1 uA and -0.0001% at 9 uA.
+- **The ratio moves by +0.002 (+0.006%)**, the range-dependent term R23 expected from the gate
+  drives' charge into VSSA as the A switches open. Read in the ratio bench (C) at the instant
+  G1A crosses 1 V falling: VSSA at 1.118 mV for the low unit and 1.082 mV for the high range,
+  0.3 mV above its quiet level for both: the 32 drives' larger charge has flowed through the
+  route before the switch opens, and the 36 uV difference is 0.004% of the swing. The IP's VSSA
+  is one node here; the drawn channel's own grid between swdrv and the array will add its share.
+- **VTH's ripple against node 0 grows from 0.8-1.3 mV to 3.9 mV.** VTH's 3 pF filter sits on
+  VSSA, so VTH carries VSSA's bounce at the phase edges (-1.3 to +2.6 mV in the ratio bench);
+  against VSSA it is as quiet as before. The comparator compares VINT with it, the bounce comes
+  at the phase edges when VINT is a step away from VTH, and no extra comparator edge appeared.
+- **The residue shares move by 0.07 points** (-1.80 to -1.73% at 1 uA, -0.035 to +0.035% at
+  9 uA): the shorter step and VTH's new level move where VINT sits at each window edge; the
+  count-plus-residue reading absorbs it, as the errors show.
+- VSSD's own network carries only the inverters' edges: 0.13 mV at most in the ratio bench.
+
+Not run with the grounds' networks: conv_low, dynamic, step, leakage, power, range_change,
+agree (the next sign-off run is the first; all but dynamic and leakage go through channel_run),
+and the block benches, which tie both grounds to node 0.
+
+**The IBIAS pin (R24).** Two stacked NMOS diodes: 2.077 / 2.236 / 1.916 V (tt / ss_cold /
+ff_hot), leaving 1.22 / 0.76 / 1.68 V to a source hung from VDDA's regulator (bench bias_dc, each
+corner, tree 8104bbb). No change to the cell; the datasheet states the source's headroom.
+
+**IN outside the loop's range (R21).** The overload and negative benches now print IN's lowest
+and highest values, and negative each window's reading while the input is reversed (C, tree
+bacf048). Overload: IN from 0.374 V (after 18 us at 20 uA: each back-to-back transfer then gives
+C_H (2 VREFB - V_IN), which settles at 0.28 V for 20 uA, -0.3 V near 26 uA and -0.6 V near
+30 uA) to 1.030 V as the loop catches up; missed_ovf 0 and ovf_clean 0 as in the sign-off run of
+3ab769d, window 3 +0.059%. Negative: IN 0.99996 to 1.0012 V (it rose 0.73 mV), VINT down to
+0.30 V, the OTA's floor, which the bench's 6 pC just reaches; windows at -100 nA read -99.92 and
+-99.82 nA with COUNT 0, the window of the return 73.86 nA (75.0 nA true), the next 249.86 nA;
+OVF clear throughout; first transfer 24.2 us after the return, C_f (VTH - 0.30 V)/250 nA;
+err_after -0.0015% (sign-off run: -0.0047%), no false count (0). A reversed charge beyond
+C_f (VTH - 0.30 V) raises IN by the rest over C_ch (R21's 1 ms at -100 nA: 0.94 V, about 400 us
+to recover at 250 nA); that case was not simulated. **Failure:** this negative run stalled once
+at 146.2 us ("Timestep too small ... cause unrecorded", trtol 7) and ran through on its rerun at
+trtol 3: 2530 s in all, against 1110 s in the sign-off run of 3ab769d. One run cannot say
+whether the grounds' networks make such stalls likelier; the next sign-off run's sim_reruns will.

@@ -8,17 +8,44 @@ is the order of each cell's `.subckt` line (and of its xschem symbol).
 | net | value | notes |
 |---|---|---|
 | VDDA | 3.0 / 3.3 / 3.6 V (ss_cold / tt / ff_hot) | analog supply, `{vdd}` in the benches |
-| VSSA | 0 V | analog ground; every NMOS body |
-| VDDD | 1.08 / 1.2 / 1.32 V | logic supply, `{vddd}`; the comparator's output and swdrv's inputs |
-| VSSD | 0 V | logic ground, joined to VSSA in the benches |
+| VSSA | 0 V | analog ground: the return of everything on VDDA, every NMOS body and every substrate tie |
+| VDDD | 1.08 / 1.2 / 1.32 V | logic supply, `{vddd}`; the comparators' output inverters and swdrv's input inverters; swdrv_hold senses it (a gate) |
+| VSSD | 0 V | logic ground: the source return of the VDDD-level stages only (each comparator's output inverter, swdrv's four input inverters); no body and no substrate tie on it (design review R31); its own pin, joined to VSSA on the board's ground, never inside the IP |
 | VREF | 1.0 V from a reference IC on the board; gate loads only plus the VTH divider (at most 1 uA) | the virtual ground |
-| IBIAS | 10 uA from the board, flowing into the pin | the one current reference |
+| IBIAS | 10 uA from the board, flowing into the pin | the one current reference; the pin sits at two V_GS (see "The IBIAS pin") |
+| IN | VREF while the loop balances | the chamber's electrode; see "The IN pin" for its range |
 
 What drives these pins in every bench (impedances, decoupling, edges) is stated once, in
 "Bench sources: what the board gives the channel" below.
 
 All devices are `sg13_hv_nmos` / `sg13_hv_pmos`, `cap_cmim` and the kit's resistors. NMOS
-bodies go to VSSA; a PMOS body goes to its source or to VDDA.
+bodies go to VSSA, also where the source is on VSSD (two grounds that both tap the substrate are
+one net in extraction); a PMOS body goes to its source, to VDDA, or to VDDD for the VDDD-level
+stages' PMOS.
+
+### Supply order
+
+None is needed. With VDDA up and VDDD absent, swdrv's level shifters would float (both inputs of
+each shifter at 0 V) and close every switch of both phases, shorting VREFB to VSSA through the
+array and joining IN to VREFB (design review R22). swdrv_hold, a detector on VDDA that senses VDDD
+at a gate, holds every gate drive off until VDDD is up, and again as VDDD falls:
+
+| figure | value | run |
+|---|---|---|
+| highest gate drive, VDDA ramped over 5 us with VDDD at 0 V | 0.091 / 0.108 / 0.075 V (tt / ss_cold / ff_hot) | A |
+| the same once VDDA is up | under 1 uV | A |
+| VDDD at which the hold lets go, rising | 0.724 / 0.807 / 0.636 V | A |
+| VDDD when the hold is back, VDDD's regulator falling from its value to 0 V in 2 us | 0.24 / 0.08 / 0.22 V | A |
+| swdrv's current from VDDA with VDDD up and its phases still (the hold's, and leakage) | 11.1 / 2.1 / 29.1 nA | A |
+| the channel powered up with VDDD 8 us late | doc/datasheet.md, "Supplies and grounds" | power_up, second case |
+
+A: `signoff sim` of bench swdrv_hold (benches/blocks/swdrv_hold.sp: swdrv into the extracted
+injector, the board's VDDA ramped, VDDD held off, raised and dropped) at each corner, tree 8104bbb,
+through a scratch configuration that adds the bench's `[[bench]]` entry to signoff/addcfc.toml.
+
+RST_N must stay low until both supplies are up (a supervisor), as the benches hold it: RST_N is
+what clears the phases, and the controller needs VDDD to act on it. VDDD up with VDDA absent
+harms nothing: the drives cannot rise without VDDA.
 
 ## Bench sources: what the board gives the channel
 
@@ -48,26 +75,34 @@ wire) to the pad with `c_pad`, and `r_route` (the on-chip route) to the IP's pin
 | IBIAS | source | 10 uA, from VDDA into the pin | the specification's bias current; drawn from VDDA so that the power row counts it |
 | | output resistance | 50 Mohm across the source | a cascoded or feedback current source on the board: 20 nA per volt across it; with the pin near 2.0 V it adds ~25 nA (0.25%) at tt |
 | | capacitance | 5 pF at the pin | the source's output, the board trace, the package and the pad |
+| VSSA, VSSD | r_bond | 0.3 Ohm | each ground has its own pin, bond wire and package lead to the board's ground plane (node 0), as each supply has |
+| | r_route | 1 Ohm | the on-chip route from the pad to the IP, as for the supplies |
+| | c_dec, c_pad | none | the supplies' decoupling and pads return to the plane; a capacitor across a ground's own bond wire would mean nothing |
 | CLK | edge, driver | 1 ns edges (0 to VDDD, 10 MHz), 300 Ohm | the specification's clock; a clock buffer's output resistance |
 | | load | 50 fF | the route and the controller's first clock buffer; the benches carry the pair as the 15 ps delay it gives the edge at the controller's threshold, since the pin drives nothing else in the channel (spice/bench_sources.spice) |
 | RST_N, RANGE | edge, driver | 1 ns edges, 1 kOhm | small logic drivers |
 | | load | 20 fF | the route and one input |
 
-Left out, and why: the ground's impedance (every bench refers its stimulus and its readings to the
-IP's ground, so a ground impedance would be common to both and needs the chip's ground plan); the
-inductance of the bond wires and traces (~1 nH/mm: it would ring with c_pad at 1-2 GHz, which
-the 120 us channel runs cannot resolve at their time step; for the buffer's kick, 0.24 mA peak
-within ~1 ns, it adds about 0.5 mV for that nanosecond and no net charge); the reference's and the
-regulators' noise.
+Node 0 is the board's ground plane: the regulators, the reference, the bias source, the logic
+drivers, the chamber and the reader of VINT return to it, and the IP's VSSA and VSSD each reach it
+through its own board_ground. The channel benches (through `cfcbench::channel_run`) and the ratio
+bench carry the two grounds' networks; the other benches (dynamic, loop, leakage, injector_ratio,
+the fits' decks and the block benches) tie VSSA and VSSD to node 0.
+
+Left out, and why: the inductance of the bond wires and traces (~1 nH/mm: it would ring with
+c_pad at 1-2 GHz, which the 120 us channel runs cannot resolve at their time step; for the
+buffer's kick, 0.24 mA peak within ~1 ns, it adds about 0.5 mV for that nanosecond and no net
+charge); the reference's and the regulators' noise.
 
 Subcircuits (`spice/bench_sources.spice`), their ports in order:
 
 | subcircuit | ports | parameters | job |
 |---|---|---|---|
-| addcfc_board | VDDA VDDD VREF IBIAS CLK RST_N RANGE VSS | va = {vdd}, vd = {vddd}, rng (1 high range, 0 low), trst (RST_N release), tclk (first rising clock edge), trng1 and trng2 (RANGE goes to the other range and back; beyond any run unless a bench sets them) | the channel's whole board; supply currents are i(v.XNAME.xva.vsrc) and i(v.XNAME.xvd.vsrc) |
-| addcfc_board_pu | as addcfc_board | va, vd, rng, trst, tclk, tr (ramp time) | the same board powered up from nothing: both rails, the reference and the bias current ramp from 0 over tr; the clock runs from the start; RST_N held low until trst |
+| addcfc_board | VDDA VSSA VDDD VSSD VREF IBIAS CLK RST_N RANGE VSS | va = {vdd}, vd = {vddd}, rng (1 high range, 0 low), trst (RST_N release), tclk (first rising clock edge), trng1 and trng2 (RANGE goes to the other range and back; beyond any run unless a bench sets them) | the channel's whole board, its two grounds included; supply currents are i(v.XNAME.xva.vsrc) and i(v.XNAME.xvd.vsrc) |
+| addcfc_board_pu | as addcfc_board | va, vd, rng, trst, tclk, tr (ramp time), tdd (VDDD held at 0 V that long first; 0 by default) | the same board powered up from nothing: both rails, the reference and the bias current ramp from 0 over tr; the clock runs from the start; RST_N held low until trst |
 | board_supply | PIN VSS | vset (the regulator's value) | one supply rail; its current is i(v.XNAME.vsrc) |
-| board_supply_ramp | PIN VSS | vset, tr (ramp from 0 V) | the same rail at power-up |
+| board_supply_ramp | PIN VSS | vset, tr (ramp from 0 V), td (held at 0 V first; 0 by default) | the same rail at power-up |
+| board_ground | PIN VSS | r_bond = 0.3, r_route = 1 | an IP ground pin to the board's ground plane VSS |
 | board_vref | PIN VSS | vset = 1.0, vac (AC stimulus at the reference's output) | the VREF pin |
 | board_ibias | SUP PIN VSS | idc = 10u | the bias current source |
 | board_drive | IN PIN VSS | r, c | a logic driver's resistance and the pin's load |
@@ -76,6 +111,39 @@ Subcircuits (`spice/bench_sources.spice`), their ports in order:
 Where a block bench feeds a block a signal that comes from inside the channel (IB from the bias
 cell, VTH, VREFB, the gate drives, the phases, the integrator's virtual ground), that source stays
 ideal: it is no board pin, and each bench says so in its header.
+
+## The IN pin
+
+IN carries the OTA's input gate (INN), C_f's top plate and the drains of the 33 B-side switches
+(n+ in the substrate, on VSSA). While the loop balances it sits at VREF + V_os − I (1 + C_L/C_f)/g_m,
+a few mV from VREF (2.9 mV of ramp offset at 9 uA). Outside the loop's range:
+
+| case | where IN goes | run or formula |
+|---|---|---|
+| supplies off, the chamber drawing 1 uA | -0.43 V, on the B-side drains' junctions | power_up at tt, tree 4328686 (the start before the board powers up) |
+| above full scale: back-to-back transfers of C_H (2 VREFB − V_IN) each | 0.374 V after 18 us at 20 uA; settles where I x 350 ns = C_H (2 VREFB − V_IN): 0.28 V at 20 uA, −0.3 V at about 26 uA, −0.6 V at 30 uA (tt, C_H 4.07 pF) | overload at tt, tree bacf048; the formula |
+| reversed input: VINT first runs down to the OTA's floor (0.30 V at tt), taking C_f (VTH − 0.30 V), about 5.9 pC | then up by (Q_rev − 5.9 pC)/C_ch: 0.94 V for 1 ms at −100 nA; nothing clamps it below VDDA + ~0.5 V (the pad's ESD diode, not in the benches) | the formula; negative at tt (60 us at −100 nA: 5.9 pC, IN up by 0.73 mV) |
+
+Safe range: −0.3 V to VDDA + 0.3 V, where no junction on IN conducts; the reading is right only
+while IN is back at VREF. After a reversed input the loop needs t_rec = (C_ch ΔV_IN +
+C_f (VTH − V_INT,min))/I to transfer again: 24.2 us at 250 nA in the negative bench (ΔV_IN
+0.73 mV), about 400 us after 1 ms at −100 nA.
+
+## The IBIAS pin
+
+The pin is the gate and drain of two stacked NMOS diodes in the bias cell (MNC0 over MN0, L 2 um,
+bodies on VSSA), so it sits two V_GS above VSSA, highest slow and cold:
+
+| corner | IBIAS pin | left to a source hung from the VDDA regulator's output |
+|---|---|---|
+| tt (3.3 V) | 2.077 V | 1.224 V |
+| ss_cold (3.0 V) | 2.236 V | 0.765 V |
+| ff_hot (3.6 V) | 1.916 V | 1.684 V |
+
+`signoff sim` of bench bias_dc (vibias_v, vibias_headroom_v) at each corner, tree 8104bbb. The
+board's 10 uA source, fed from the 3.0 V rail, must hold its current with 0.76 V across it; with
+the bench source's 50 Mohm of output resistance its current moves 20 nA per volt of the pin (the
+pin moves 0.32 V from ff_hot to ss_cold: 6 nA, 0.06%).
 
 ## Bias distribution
 
@@ -97,12 +165,14 @@ Each receiving cell counts its reference current in its own current budget.
 | cell | ports, in order | job |
 |---|---|---|
 | ota | INP INN OUT IB VDDA VSSA | PMOS-input folded cascode; INP = VREF, INN = IN, OUT = VINT |
-| comparator | INP INN OUT IB VDDA VSSA VDDD | continuous time, hysteresis 3-8 mV; OUT = VDDD when INP > INN, else 0 |
+| comparator | INP INN OUT IB VDDA VSSA VDDD VSSD | continuous time, hysteresis 3-8 mV; OUT = VDDD when INP > INN, else 0 (referred to VSSD) |
 | vref_buf | IN OUT IB VDDA VSSA | two-stage Miller follower; IN = VREF, OUT = VREFB |
 | injector | IN VREFB VSSA G1A_L G1B_L G2A_L G2B_L G1A_H G1B_H G2A_H G2B_H | 33 unit cells (`injector_unit`), low = 1, high = 32 |
 | bias | IBIAS VREF IB_OTA IB_BUF IB_CMP IB_OVR VTH VOVR VDDA VSSA | mirrors, VTH and VOVR |
-| swdrv | PHI1_L PHI2_L PHI1_H PHI2_H G1A_L G1B_L G2A_L G2B_L G1A_H G1B_H G2A_H G2B_H VDDA VSSA VDDD | 1.2 to 3.3 V gate drives |
+| swdrv | PHI1_L PHI2_L PHI1_H PHI2_H G1A_L G1B_L G2A_L G2B_L G1A_H G1B_H G2A_H G2B_H VDDA VSSA VDDD VSSD | 1.2 to 3.3 V gate drives, every one held off while VDDD is absent |
 | injector_unit | IN VREFB VSSA G1A G1B G2A G2B | one 125 fF cap_cmim and its four switches |
+| swdrv_phase | PHI VDDA VSSA VDDD VSSD HOLD GA GB | one phase of one range: level shift, B-before-A order; HOLD high forces both drives off |
+| swdrv_hold | VDDA VSSA VDDD HOLD | HOLD high (VDDA level) while VDDD is absent; no static current without VDDD, 2 to 29 nA with it |
 
 ### Injector gate drives (3.3 V level, high = switch on)
 
@@ -143,6 +213,13 @@ onto the ports in their order, each MSB first: the first node of the list is the
     output [25:0] vout_l = ticks[25:0]
 
 The channel's node list is therefore {phi1_l ... count[0], ticks[25] ... ticks[0]}, 57 nodes.
+
+The bridges are referred to node 0, the board's ground: the input bridge compares CLK, RST_N,
+RANGE, CMP and OVR with VDDD/2 above node 0, and the output bridge drives the phases, COUNT,
+TICKS, RANGE_Q, WIN and OVF between node 0 and the corner's VDDD. In the benches node 0 is the
+far end of VSSD's network: the VSSD pin stands above it by the current of the six VDDD-level
+inverters through 1.3 Ohm, microvolts, which the bridges' thresholds at VDDD/2 do not see. The
+co-simulated controller draws no current of its own; a drawn controller returns to VSSD.
 
 Times: one tick is half a clock (50 ns); the controller acts on both clock edges.
 
