@@ -124,8 +124,9 @@ at 0.64 to 0.81 V over the corners) and again when VDDD falls. The power_up benc
 
 With swdrv_hold: `signoff sim` of bench power_up at tt, tree 4328686 (the case takes 105 s of
 the bench's 1034 s). Without: the same case on a copy of tree 4202f69 (3ab769d's circuit) with
-this bench and board (not committed). RST_N must stay low until both supplies are up, as a supervisor holds it; VDDD up
-with VDDA absent harms nothing (the drives cannot rise without VDDA).
+this bench and board (not committed). RST_N must stay low until both supplies are up, as a
+supervisor holds it; VDDD up with VDDA absent harms nothing (the drives cannot rise without
+VDDA).
 
 **IBIAS.** The pin is two stacked NMOS diodes of the bias cell: 2.077 V at tt, 2.236 V at
 ss_cold, 1.916 V at ff_hot (`signoff sim` of bench bias_dc, tree 8104bbb). A 10 uA source fed from
@@ -384,10 +385,10 @@ How far the input may go, and what the monitor sees:
   0.73 mV), about 400 us after 1 ms at -100 nA. While IN comes back VINT stays on its floor and
   the windows read low, with OVF clear.
 
-OVF does not mark these windows. The monitor recognises them by VINT at the WIN sample: below
-VTH - 1.1 V (0.67 V at tt) means a reversed input or a start-up, and the readings from the first
-such sample until the window after VINT is back above it are to be discarded (in the bench that
-drops one window that read right). Figures:
+OVF does not mark these windows. The monitor recognises them by VINT at the WIN samples: below
+VTH - 1.1 V (0.67 V at tt) means a reversed input or a start-up, and a window whose opening or
+closing sample lies below it is to be discarded (in the bench, the windows that read -99.82 nA
+and 73.86 nA). Figures:
 `signoff sim` of bench negative at tt, tree bacf048 (vin_rise_mv, i_read_w3_na to i_read_w6_na,
 count_w3 to count_w6, vint_edge_w3_v to vint_edge_w6_v, recovery_us).
 
@@ -438,8 +439,8 @@ units about it, dummies around. Its own checks (DRC, LVS, its charge ratio) are
   outside CI and its figures are in doc/design-notes.md, "Mode changes on transistors".
 - No leaf but the injector is drawn.
 - The channel benches and the ratio bench bring VSSA and VSSD through their pins' networks; the
-  dynamic, loop and leakage benches, the fits and the block benches still tie both grounds to the
-  board's ground. The tables above are from the sign-off run of 3ab769d, before the two grounds
+  dynamic and loop benches, the fits and the block benches still tie both grounds to the board's
+  ground. The tables above are from the sign-off run of 3ab769d, before the two grounds
   and swdrv_hold ("Supplies and grounds" gives what they moved at tt).
 - Rows that a run did not measure are printed as not measured in the tables, with their status.
 

@@ -1365,24 +1365,26 @@ mean 31.968, sigma 0.030; the sign-off run of 3ab769d gave a mean of 31.97 at tt
   VSSA in phi1 and to VREFB, referred to the board's VREF, in phi2, so each transfer is 0.8 mV of
   about 1 V short. Q_ref and dV_step fall together (-0.07%), and the calibration takes it out:
   the errors move by +0.0002% at 1 uA and -0.0001% at 9 uA.
-- **The ratio moves by +0.002 (+0.006%)**, the range-dependent term R23 expected from the gate
-  drives' charge into VSSA as the A switches open. Read in the ratio bench (C) at the instant
-  G1A crosses 1 V falling: VSSA at 1.118 mV for the low unit and 1.082 mV for the high range,
-  0.3 mV above its quiet level for both: the 32 drives' larger charge has flowed through the
-  route before the switch opens, and the 36 uV difference is 0.004% of the swing. The IP's VSSA
-  is one node here; the drawn channel's own grid between swdrv and the array will add its share.
+- **The ratio moves by +0.001 to +0.002 (at most +0.006%)**: the range-dependent term R23
+  expected from the gate drives' charge into VSSA as the A switches open is small here. Read in
+  the ratio bench (C) as G1A passes 1 V on its fall, just before the switch opens at its 0.61 V
+  threshold: VSSA at 1.118 mV for the low unit and 1.082 mV for the high range, 0.27 to 0.31 mV
+  above its quiet level for both; the 36 uV between them is 0.004% of the ~1 V swing. The IP's
+  VSSA is one node here; the drawn channel's own grid between swdrv and the array will add its
+  share.
 - **VTH's ripple against node 0 grows from 0.8-1.3 mV to 3.9 mV.** VTH's 3 pF filter sits on
   VSSA, so VTH carries VSSA's bounce at the phase edges (-1.3 to +2.6 mV in the ratio bench);
   against VSSA it is as quiet as before. The comparator compares VINT with it, the bounce comes
   at the phase edges when VINT is a step away from VTH, and no extra comparator edge appeared.
 - **The residue shares move by 0.07 points** (-1.80 to -1.73% at 1 uA, -0.035 to +0.035% at
-  9 uA): the shorter step and VTH's new level move where VINT sits at each window edge; the
-  count-plus-residue reading absorbs it, as the errors show.
+  9 uA): the shorter step and VTH's bounce move where the transfers fall, and so where VINT sits
+  at each window edge; the count-plus-residue reading absorbs it, as the errors show.
 - VSSD's own network carries only the inverters' edges: 0.13 mV at most in the ratio bench.
 
-Not run with the grounds' networks: conv_low, dynamic, step, leakage, power, range_change,
-agree (the next sign-off run is the first; all but dynamic and leakage go through channel_run),
-and the block benches, which tie both grounds to node 0.
+Not run with the grounds' networks: conv_low, step, power, leakage, range_change, agree, demo
+and wave, which take them through channel_run (the next sign-off run is the first). The dynamic,
+loop and injector_ratio decks, the fits' decks, leakage's operating-point check and the block
+benches tie both grounds to node 0.
 
 **The IBIAS pin (R24).** Two stacked NMOS diodes: 2.077 / 2.236 / 1.916 V (tt / ss_cold /
 ff_hot), leaving 1.22 / 0.76 / 1.68 V to a source hung from VDDA's regulator (bench bias_dc, each

@@ -86,8 +86,8 @@ wire) to the pad with `c_pad`, and `r_route` (the on-chip route) to the IP's pin
 Node 0 is the board's ground plane: the regulators, the reference, the bias source, the logic
 drivers, the chamber and the reader of VINT return to it, and the IP's VSSA and VSSD each reach it
 through its own board_ground. The channel benches (through `cfcbench::channel_run`) and the ratio
-bench carry the two grounds' networks; the other benches (dynamic, loop, leakage, injector_ratio,
-the fits' decks and the block benches) tie VSSA and VSSD to node 0.
+bench carry the two grounds' networks; the dynamic, loop and injector_ratio decks, the fits' decks,
+leakage's operating-point check and the block benches tie VSSA and VSSD to node 0.
 
 Left out, and why: the inductance of the bond wires and traces (~1 nH/mm: it would ring with
 c_pad at 1-2 GHz, which the 120 us channel runs cannot resolve at their time step; for the
