@@ -104,7 +104,12 @@ moved against ideal grounds (runs at tt, doc/design-notes.md, "Pins, supplies an
 | Q_ref, high range (calibration at 3 uA) | 4074.5 fC | 4071.7 fC (-0.07%) |
 | VTH's ripple at 1 uA / 9 uA (against the board's ground) | 0.79 / 1.28 mV | 3.87 / 3.94 mV |
 | charge ratio, nominal devices | 31.970 | 31.971 |
-| charge ratio, 30 mismatch samples | mean 31.97 (sign-off run of 3ab769d) | mean 31.968, from 31.906 to 32.025 |
+| charge ratio, 30 mismatch samples | 31.905 to 32.023, mean 31.9674 | 31.906 to 32.025, mean 31.9679 |
+
+`signoff sim` of benches conv_high and ratio at tt: through their pins, tree 4328686; ideal
+grounds, the same cells with VSSA and VSSD on the board's ground (a copy, not committed), but for
+the 30-sample ratio, which is tree 4202f69 with the cells of 3ab769d (the new cells alone moved
+the nominal ratio by +0.001). Sample by sample the ratio moved by -0.0035 to +0.0036.
 
 **Supply order.** None. Without VDDD, swdrv's level shifters would have no defined state and
 close every switch of both phases of each array (VREFB shorted to VSSA through the array, IN joined

@@ -1354,9 +1354,10 @@ What that moved, ratio (nominal devices, `--samples 0`) and conv_high:
 | conv_high vint_min_v / vint_max_v | 0.82523 / 2.2734 | 0.82524 / 2.2734 | 0.82674 / 2.2719 |
 | conv_high OVF, extra comparator trips | 0, 0 | 0, 0 | 0, 0 |
 
-The ratio with 30 mismatch samples (C, `signoff sim ... ratio --corner tt`): 31.906 to 32.025,
-mean 31.968, sigma 0.030; the sign-off run of 3ab769d gave a mean of 31.97 at tt and 31.876 to
-32.036 over the three corners.
+The ratio with 30 mismatch samples (`signoff sim ... ratio --corner tt`, the same seeds): A
+31.905 to 32.023, mean 31.9674 (the sign-off run of 3ab769d: mean 31.97 at tt, 31.876 to 32.036
+over the three corners); C 31.906 to 32.025, mean 31.9679, sigma 0.030. Sample by sample C moves
+by -0.0035 to +0.0036 (at most 0.011%), +0.0005 on average.
 
 - **The new cells alone (B against A)** move nothing beyond the fifth digit: the hold is off in
   operation and VSSD is still node 0.
