@@ -223,5 +223,19 @@ test bench-31 {the monitor's reading takes T from TICKS and is judged on the cha
     list [expr {abs([dict get $a err_pct]) < 1e-9}] [format %.6g [dict get $b i_true]]
 } -result {1 4e-08}
 
+# ---- the VDDD-late power-up and the table's extra columns (R22) ----
+
+test bench-32 {VDDD late is refused in a run that starts settled from .ic} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 tdd 8e-6}
+} -returnCodes error -result {cfc: channel_run: tdd (VDDD late) needs a power-up run (start ramp)}
+
+test bench-33 {a VDDD delay that is not a time is refused} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 start ramp tdd soon}
+} -returnCodes error -result {cfc: channel_run: tdd 'soon' is not a time}
+
+test bench-34 {extra columns come as pairs of a name and a vector} -body {
+    cfcbench::channel_run x {pwl {0 0} tstop 1e-6 save {vrefbo}}
+} -returnCodes error -result {cfc: channel_run: save must be pairs of a name and a vector, not 'vrefbo'}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }
