@@ -8,6 +8,7 @@
 #                             ramp of 1 uA on C_f, to CMP at VDDD/2
 #   vhys_mv, vth_v            loop comparator hysteresis (full width) and its trip points' middle
 #   gm_ms, a0_db, cf_pf       OTA transconductance and DC gain over VINT's span; C_f
+#   vint_lo_v, vint_hi_v      the OTA's output swing, open loop (the model's saturation)
 #   q_ratio                   q_h / q_l
 #   q9u_vs_q1u_pct            the charge at 9 uA against that at 1 uA (the dynamic row's figure,
 #                             here from the fit's own run, with a charge meter)

@@ -111,13 +111,14 @@ proc cfcfit::vth_nominal {} {
 
 # the board's rails, VREF and IBIAS, and the bias cell; the outputs that a run leaves without
 # their block go into sources at a diode's level (their blocks' input diodes), which leaves the
-# other outputs as they are. KEEP: the outputs the run connects to its blocks.
-proc cfcfit::bias_block {keep} {
+# other outputs as they are. KEEP: the outputs the run connects to its blocks. VSSA: the node
+# the bias cell's ground is on (0, the board's ground, or the IP's VSSA pin behind its network).
+proc cfcfit::bias_block {keep {vssa 0}} {
     set text "xvdda vdda 0 board_supply vset={vdd}\nxvddd vddd 0 board_supply vset={vddd}\n"
     append text "xvref vref 0 board_vref\nxibias vdda ibias 0 board_ibias\n"
-    append text "xbias ibias vref ib_ota ib_buf ib_cmp ib_ovr vth vovr vdda 0 bias\n"
+    append text "xbias ibias vref ib_ota ib_buf ib_cmp ib_ovr vth vovr vdda $vssa bias\n"
     foreach ib {ib_ota ib_buf ib_cmp ib_ovr} {
-        if {$ib ni $keep} { append text "vl$ib $ib 0 0.8\n" }
+        if {$ib ni $keep} { append text "vl$ib $ib $vssa 0.8\n" }
     }
     return $text
 }
@@ -541,7 +542,7 @@ proc cfcfit::fit_q {range cf {currents {}}} {
     }
     set cqf [num $cq]
     set brd [board]
-    set blk [bias_block {ib_ota ib_buf}]
+    set blk [bias_block {ib_ota ib_buf} vssa]
     set wires [inc addcfc_wires.spice]
     set iso [inc vrefb_iso.spice]
     set body [subst -nocommands {
@@ -549,24 +550,27 @@ $brd
 $wires
 $iso
 $blk
+* the IP's grounds through their pins' networks, as in the channel (spice/bench_sources.spice)
+xgnda vssa 0 board_ground
+xgndd vssd 0 board_ground
 * the leaf cells as the channel connects them, with a probe in the injector's IN lead
-xota vref in vint ib_ota vdda 0 ota
+xota vref in vint ib_ota vdda vssa ota
 xcf in vint cap_cmim w=51.59e-6 l=51.59e-6 m=1
-xbuf vref vrefbo ib_buf vdda 0 vref_buf
-xiso vrefbo vrefb 0 vrefb_iso
+xbuf vref vrefbo ib_buf vdda vssa vref_buf
+xiso vrefbo vrefb vssa vrefb_iso
 vprobe in inj 0
 * the charge meter: V(qm) = the charge into IN through vprobe over its capacitance
 fq 0 qm vprobe -1
 cq qm 0 $cqf
 rq qm 0 1e18
-xinj inj vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
-xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd 0 swdrv
-xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
+xinj inj vrefb vssa g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
+xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda vssa vddd vssd swdrv
+xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vssa addcfc_wires
 * The two comparators stand as their inputs' load on VINT (gates of 4 um x 1 um, about 10 fF
 * each): as cells they put two latches into the operating point, which then failed at ff_hot
 * (gmin and source stepping), and their trips at each transfer stopped the transient at ff_hot
 * ("Timestep too small" at the current's step). Their share of C_L moves kdyn by about 0.05%.
-ccmpin vint 0 20f
+ccmpin vint vssa 20f
 * the chamber: the current out of IN steps from i1 to i2; 100 pF and 1 Tohm; the reader on VINT
 $ich
 cch in 0 100p

@@ -5,13 +5,14 @@ devices, 3.0 to 3.6 V, -40 to 85 C): the input channel of an industrial dose-rat
 reads an ionisation chamber, aiming at +-1% of reading from 20 nA to 9 uA with no reset dead time.
 A recycling integrator that is never reset is balanced by a switched-capacitor charge injector
 (125 fC per transfer on the low range, 4 pC on the high range); a controller in SystemVerilog
-counts the transfers in 20 us windows and latches the count, the window's length and the range at
-each window edge, where the residue on VINT is read. The reading is
+counts the transfers in back-to-back windows (20 us by default; the length is read once a window)
+and latches the count, the window's length and the range at each window edge, where the monitor's
+track-and-hold samples the residue on VINT. The reading is
 
     I = Q_ref (N + dV_INT / dV_step) / T_w
 
 with Q_ref from a one-point calibration and dV_step (the VINT step of one transfer) measured in
-the same run.
+the same calibration, through the pins (doc/interfaces.md, "The VINT pin").
 
 Every leaf is at transistor level (xschem schematics), the channel is SPICE, and the controller is
 co-simulated in ngspice through d_cosim. The charge injector is drawn (Magic Tcl,
@@ -31,13 +32,14 @@ The datasheet is doc/datasheet.md.
       |             |                 |                   |
       |     +-------+--------+  +-----+-------+           |
       |     |    injector    |  | ota (INN)   |           |
-      |     | 1 + 32 units   |  | INP = VREF  |--- VINT --+-----> VINT pin (<= 0.3 pF reader)
+      |     | 1 + 32 units   |  | INP = VREF  |--- VINT --+-----> VINT pin (monitor's track-and-hold)
       |     | of 125 fF      |  +-------------+           |
       |     +---^--------^---+                   +--------+--------+
       |         |        | 8 gate drives 3.3 V   | comparator      |<-- VTH  } divider VDDA to the
       |    VREFB|   +----+----+                  | comparator (ovr)|<-- VOVR } VREF pin, filtered
       |         |   |  swdrv  |<-- phi1, phi2    +--------+--------+
-      |         |   +---------+    per range              | cmp, ovr (VDDD level)
+      |         |   | + hold  |    per range (drives off without VDDD)
+      |         |   +---------+                           | cmp, ovr (VDDD level)
       |         |        ^----------------------+---------v--------+
       |         |                               | addcfc_ctrl (SV, |<-- CLK, RST_N, RANGE
       |         |                               | d_cosim)         |--> COUNT[23:0], TICKS[25:0],
@@ -137,11 +139,11 @@ SIGNOFF OPEN means that everything that failed is on the pending list; it is not
 
 | path | what |
 |---|---|
-| `xschem/` | the leaf cells: ota, comparator, vref_buf, injector (33 `injector_unit`s), bias, swdrv (4 `swdrv_phase`s), schematics and symbols, each size with its reason beside it |
+| `xschem/` | the leaf cells: ota, comparator, vref_buf, injector (33 `injector_unit`s), bias, swdrv (4 `swdrv_phase`s and `swdrv_hold`, which holds the drives off without VDDD), schematics and symbols, each size with its reason beside it |
 | `layout/injector.tcl` | the injector drawn with the kit's Magic device generators (`make layout`) |
-| `spice/addcfc.spice` | the channel, by hand: leaves, C_f, the controller and its bridges; `addcfc_wires.spice` (wire-load estimates outside the injector), `vrefb_iso.spice` (VREFB's isolation and decoupling), `bench_sources.spice` (what the board gives the channel) |
-| `rtl/` | the controller (`addcfc_ctrl` and its parts) and its d_cosim top (`addcfc_cosim`) |
-| `tb/rtl/` | the controller's RTL bench and its runner (`make rtl-test`) |
+| `spice/addcfc.spice` | the channel, by hand: leaves, C_f, the controller and its bridges; `addcfc_wires.spice` (wire-load estimates outside the injector), `vrefb_iso.spice` (VREFB's isolation and decoupling), `bench_sources.spice` (what the board gives the channel, the two grounds' networks among it), `vint_reader.spice` (the monitor's track-and-hold on VINT, conv_low's reader) |
+| `rtl/` | the controller (`addcfc_ctrl` and its parts) and its d_cosim top (`addcfc_cosim`, with `addcfc_tws`: a run's window lengths, `+tws=L0:L1:...`) |
+| `tb/rtl/` | the controller's RTL bench and its runner (`make rtl-test`): the product, a 5-bit COUNT copy, and the bench around the real-number model |
 | `model/` | the real-number model of the channel around the product controller (`addcfc_model.sv`) and its board bench (`addcfc_model_tb.sv`), in Icarus |
 | `flow/` | the controller's OpenROAD flow: `config.mk`, SDC, `run.sh` (`make flow`), `bench.sh` (bench flow), `sta.tcl`, the gate-level reset and activity benches, `logic_power.sh` (the logic's power for the power bench) |
 | `tcl/` | the measurement library (`cfc.tcl`), the bench runner (`cfcbench.tcl`), the model's runner (`cfcmodel.tcl`), its fits (`cfcfit.tcl`) and sweeps (`sweep.tcl`), the datasheet's readers (`cfcdoc.tcl`), the run-time sum (`runtimes.tcl`) |

@@ -29,10 +29,12 @@ to 10 uA); the rows hold the low range at 20 nA and 250 nA and the high range at
 architecture's, from Q_ref at each corner's capacitor value.
 
 The controller (synthesisable SystemVerilog, `rtl/addcfc_ctrl.sv`) counts the transfers in
-back-to-back windows of 200 clocks (20 us at 10 MHz) with no dead time. Each window edge falls at
-a settled tick (no transfer under way), where it latches COUNT (transfers started in the window),
-TICKS (the window's true length in 50 ns ticks), RANGE_Q (the range the window ran on) and OVF,
-and raises WIN for one tick: the instant at which the monitor samples VINT.
+back-to-back windows of tw clocks (200: 20 us at 10 MHz; 8 to 2^24 - 1) with no dead time. It
+reads tw once a window, after the WIN that opens it, so a new length takes effect for the next
+window. Each window edge falls at a settled tick (no transfer under way), where it latches COUNT
+(transfers started in the window), TICKS (the window's true length in 50 ns ticks; 0 before the
+first WIN), RANGE_Q (the range the window ran on) and OVF, and raises WIN for one tick: the
+instant after which the monitor samples VINT.
 
 ## Reading
 
@@ -183,13 +185,15 @@ Each row of the tables names the source of its figures:
   extracted, capacitance only (Magic's extraction, no resistance), and every other leaf (ota,
   comparator, vref_buf, bias, swdrv) from its xschem schematic, with the wire-load estimates of
   `spice/addcfc_wires.spice` outside the injector. This is every bench that holds the injector:
-  the channel benches (conv, step, power, leakage, negative, overload, range_change, power_up), the
-  ratio, dynamic and loop benches, and swdrv_t (the drives with the injector as their load). The
+  the channel benches (conv_low, conv_high, power, leakage, negative, overload, range_change,
+  power_up), the ratio, dynamic and loop benches, and swdrv_t (the drives with the injector as their load). The
   sign-off tool's own values.csv labels such a run "schematic", since some of its cells are.
 - **schematic**: a block bench that holds no injector (ota_step, vrefbuf_ac, cmp_t, ota_start,
-  and offset, which holds the OTA and C_f alone), every leaf from its schematic.
+  and offset, which holds the OTA and C_f alone), every leaf from its schematic; and the figures
+  of the fits that hold no injector (the OTA's, C_f's and the comparators').
 - **model**: the real-number model (`model/addcfc_model.sv`, doc/model.md) around the product
   controller.
+- **model and extracted**: the model against the transistors on the same plan in conv_high.
 - **routed netlist**: the controller after the sg13g2_stdcell flow.
 - **RTL**: the controller's self-checking RTL bench.
 

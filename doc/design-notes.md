@@ -341,6 +341,37 @@ and judges what it built. Figures below: `signoff sim signoff/addcfc.toml flow` 
 - Icarus prints "sorry: ifnone with an edge-sensitive path is not supported" for the kit's
   models' specify blocks (68 lines) and skips those paths; the bench accepts only those messages.
 
+## The conversion runs
+
+`benches/conv.tcl` runs one transient of the channel (transistor leaves, extracted injector, the
+d_cosim controller) under the chamber model, on a plan of windows, each with its own length
+(`cfcbench::plan_tws`; the controller takes the list as its `+tws` plusarg, doc/interfaces.md):
+
+| bench | windows (kind, current, length in clocks) |
+|---|---|
+| conv_low | settle 20 nA 40; read 20 nA 200; transition to 100 nA 70; calibration 100 nA 200; ten of 100 nA 8 (the monitor's dV_step, R20); transition to 250 nA 70; read 250 nA 200; read 300 nA 200 |
+| conv_high | settle 1 uA 40; read 1 uA 200; transition to 9 uA 200 (the step's); read 9 uA 200; transition to 3 uA 70; calibration 3 uA 200 |
+
+- **Start (R6).** `.ic` on IN (VREF) and VINT (half a step below VTH) and on the injector's plates;
+  the runner refuses the run unless |V(IN) - VREF| < 1 mV, VINT has crossed VTH and OVF is clear
+  at the edge that closes the settling window.
+- **Transitions.** A current changes in the middle of a transition window, at least 3 us from
+  both its edges (`plan_check`), so that every read window starts and ends with IN settled.
+- **Calibration (R1).** dV_step is fitted on the calibration window's dense VINT, and Q_ref =
+  (true charge) / (N + dV_INT/dV_step) there; each read window then reads I = Q_ref (N +
+  dV_INT/dV_step)/T_w against its true mean current. conv_low also reads every window through
+  the monitor's reader and takes dV_step and Q_ref through the pins ("The VINT reader and dV_step through the pins").
+- **Checks of every run.** TICKS against the list and the edges' lateness, COUNT against the
+  gate drives, the phase order, the start (`cfcbench::run_plan`).
+- **Figures.** Each point's error and residue share, OVF (R4), VINT's extremes (R9, R13), the
+  comparator's rises beyond the transfers and VTH's ripple (R2), dV_step and Q_ref.
+- **The step (R8), conv_high.** N + dV_INT/dV_step from the edge before the 1 to 9 uA window to
+  the end of the 9 uA window, against the true charge over the same interval over Q_ref, as
+  `benches/step.tcl` defined it. That window stays 20 us: with 5 us the uncounted C_ch dV_IN at
+  the step moves the figure by 0.03% (R29).
+- **The model (R19), conv_high.** After the transistors: the fits, then the model on the same
+  plan ("The model's comparison in conv_high").
+
 ## Channel, comparator, bias, swdrv, injector and the benches
 
 - **comparator: hysteresis far too large.** First cut with the cross-coupled loads 1.5x the diode
@@ -830,6 +861,24 @@ leaves). The leakage is the injector's (the B switches' junctions and their subt
 1.7 to 2.1 mV of VDS); the OTA's input is a gate, and the kit's PSP cards model no gate current
 for sg13_hv devices, so the OTA's share is zero in simulation and a real part will add its own.
 
+**The operating point alone as the leakage row's reading (a lever of the leaner sign-off, not
+kept).** The row could read the operating point, which the bench already computes beside the
+slope, if the two agree within the slope reading's floor at tt and ff_hot. The bench at both
+(`signoff sim signoff/addcfc.toml leakage`, tree c2f6817):
+
+| figure | tt | ff_hot |
+|---|---|---|
+| slope reading (`i_in_pa`, the row's figure), pA | -0.0033 | +0.1018 |
+| operating point (`i_in_op_pa`), pA | +0.0176 | +0.0878 |
+| of which the injector / the OTA, pA | +0.0086 / +0.0090 | +0.0788 / +0.0089 |
+| difference, pA | +0.0210 | -0.0140 |
+
+The slope method reads a known 1 pA back within 0.0007 pA and 10 pA within 0.003 pA at tt and
+0.014 pA at ff_hot (the table above). At tt the two readings differ by 0.021 pA, three times that
+floor and more than a fiftieth of the stretch row's 1 pA (0.02 pA): the operating point would move
+the row's figure by more than the lever may. Not kept: the row reads the slope, and the bench
+still runs its 70 us transient at tt and ff_hot (about 3 minutes each here).
+
 ## Mode changes on transistors (R15)
 
 Every other channel bench starts settled from `.ic` and holds its range; these two do neither.
@@ -1200,6 +1249,102 @@ it on the same cores. tcl/runtimes.tcl printed 24 098 s: it counted a planted fa
 that run's folders. The earlier runs' sums were over by the same kind of count (about 140 s with
 their five faults). The 35 minutes that the model and flow work asked for is not met either.
 
+### Fifth round: a leaner sign-off (R27 to R29)
+
+- **One high-range run (R27).** The step row reads conv_high's 1 to 9 uA window and the window
+  after it (`conv_high.step_count_err_pct`, defined as `benches/step.tcl` defined it), and the
+  model runs conv_high's plan inside the same bench (`conv_high.agree_*`, "The model's comparison
+  in conv_high"). The benches step and agree went: 600 of the 2 180 us of co-simulated channel of
+  the sign-off run of 3ab769d. On the same windows (tree c2f6817 with 20 us windows throughout)
+  conv_high's step figure reads -0.2731 / -0.2222 / -0.3269 % (tt / ss_cold / ff_hot) where the
+  step bench read -0.2737 / -0.2196 / -0.3270 % in the sign-off run of 3ab769d: the same
+  definition over another run's windows (the step bench had no 1 uA window before the step),
+  within 0.006 % of it.
+- **Window lengths per window (R28).** The plan's procedures take the run's list of window
+  lengths (`cfcbench::plan_tws`, one per window, 8 clocks or more) and the controller gets it as
+  `+tws` (interfaces, "Controller"). Every run checks each TICKS against its list entry and the
+  edges' lateness (`cfcbench::check_ticks`), and refuses a list that does not match its plan
+  (tcltest bench-20 to bench-27).
+- **Short unread windows (R29)**, compared bench by bench with a run of the same tree without
+  them. The run without: tree 2b5e871 (conv_low, negative, overload, range_change, power_up; its
+  controller read `tw` live, which with 200-clock windows gives the same edges, COUNT and TICKS,
+  tb/rtl) and tree c2f6817 with the lists set to 200 in a scratch copy (conv_high); the run with:
+  tree c2f6817 (`signoff sim`, one bench at one corner, up to twelve runs beside each other on the
+  machine, 2026-12-21):
+
+| bench, corner | figures of the rows (without -> with) | the rows' fiftieth | run time (without -> with; loads differed) |
+|---|---|---|---|
+| conv_low, tt | err_20n +0.0029 -> +0.0170 %, err_250n -0.0400 -> -0.0403 %, ovf_300n 0 -> 0 | 0.02 % | 2425 -> 2967 s |
+| conv_low, ss_cold | +0.0083 -> +0.0070 %, -0.0341 -> -0.0355 %, 0 -> 0 | 0.02 % | 2220 -> 2623 s |
+| conv_low, ff_hot | +0.0174 -> +0.0018 %, -0.0410 -> -0.0405 %, 0 -> 0 | 0.02 % | 3468 -> 1790 s |
+| negative, tt | false counts 0 -> 0, err_after -0.0047 -> -0.0064 % | 0, 0.02 % | 1878 -> 1519 s |
+| overload, tt | missed OVF 0 -> 0, OVF of the clean window 0 -> 0 (err_w3 +0.0595 -> +0.0621 %) | 0 | 1365 -> 1984 s |
+| range_change, tt | windows to 1% 1 -> 1 and 1 -> 1, RANGE_Q wrong 0 -> 0, false transfers 0 -> 0 | 0 | 1650 -> 1194 s |
+| power_up, tt | first clean window's error +0.0600 -> +0.0598 % | 0.02 % | 770 -> 730 s |
+| conv_high, tt | err_1u +0.0599 -> +0.0620 %, err_9u -0.1859 -> -0.1837 %, step -0.2731 -> -0.2708 %, model_agreement +0.0034 -> +0.0013 %, model_agreement_9u -0.0002 -> -0.0024 %, model_qref_ratio +0.0005 -> -0.0017 % | 0.02, 0.02, 0.02, 0.006, 0.002, 0.001 % | 2630 -> 2154 s |
+| conv_high, ss_cold | +0.0343 -> +0.0394, -0.1503 -> -0.1530, -0.2222 -> -0.2204, +0.0099 -> +0.0046, +0.0035 -> +0.0048, -0.0015 -> -0.0008 % | as above | 4285 -> 3824 s |
+| conv_high, ff_hot | +0.0869 -> +0.0913, -0.2286 -> -0.2287, -0.3269 -> -0.3295, -0.0211 -> -0.0135, +0.0183 -> +0.0182, -0.0029 -> -0.0032 % | as above | 1828 -> 1469 s |
+
+  conv_low, negative, overload, range_change and power_up keep their short windows: no row
+  moved by a fiftieth of its limit (conv_low's 20 nA by 0.0155 % at ff_hot, the most: its
+  window's residue share moved from -15.3 to +13.5 % with the earlier edges, and the reading's
+  error follows where the edges fall among the transfers). conv_high does not:
+  - with the 7 us transition before its calibration, Q_ref moved by 22 ppm at tt (4074.49 ->
+    4074.58 fC), and with it model_agreement_9u by 0.0022 % and model_qref_ratio by 0.0022 %,
+    over their fiftieths (0.002 and 0.001 %); the other corners moved less. The calibration
+    window then starts 3.5 us after the 9 to 3 uA change, where VTH's filter (tau >= 2 us) still
+    carries part of the change of its ripple's mean;
+  - with that transition at 20 us and only the settling window short (tree c37647b, all three
+    corners), model_agreement moved by -0.0085 % at ss_cold and +0.0071 % at ff_hot, over its
+    fiftieth (0.006 %): the transistors' 1 uA reading moved with its window's residue phase
+    (+0.0083 % at ss_cold), the model's not. At tt the 4 us settling window is four transfer
+    periods of 1 uA short of 20 us, and every figure stayed within 0.0007 %.
+  conv_high therefore keeps 20 us windows throughout (commit 387b377). The locked rows hold the
+  same figures as the run without the lever: 120 us of channel a corner, as before.
+- **Recorded before this round's runs:** each run above had another nine to eleven simulations
+  beside it on 8 cores (load 9 to 12), so their seconds compare only with each other's hour; the
+  sign-off run below gives the cost.
+
+## The ratio bench's start
+
+The sign-off of f44e69d noted that one of the ratio bench's mismatch samples found its operating
+point only through ngspice's transient fallback. Runs of the bench's operating point alone (its
+deck with a 2 ns transient, `signoff sim ... ratio` at the three corners, tree b2cbd80) found
+seven such samples of the 90: tt 11, ss_cold 10 and 17, ff_hot 15, 18, 28 and 29 (dynamic and
+true gmin stepping failed, then source stepping). The fallback's state is not the operating
+point: at tt sample 11 it left the overload detector's latch in its other state (the latch node
+A at 2.17 V against 3.10 V when the point is found), and the charge meter away from its start.
+
+- **Why.** Each of the tries below ended the fallback for the samples that had needed it and
+  sent others to it: the plates' `.ic` (as the channel benches have it; then ff_hot 6, 11, 22
+  and 30, ss_cold 12), the Sparse solver (ff_hot 5, 16, 26, ss_cold 8, 13, 28, tt 1, 2), VINT
+  held midway between VTH and VOVR (six at ff_hot, six at ss_cold, two at tt), nodesets on IN,
+  VINT, VTH, VOVR, VREFB and the comparators' outputs, itl1 1000, gminsteps 50, gmin 1e-15.
+  Which draw fails moves with any change of the circuit or the solver: the Newton tries of gmin
+  stepping diverge for some draws, and the fallback catches them. Taking either comparator out
+  of the deck (or the buffer, or the injector) let ff_hot 15 converge. The two comparators'
+  latches are the bistable part of this deck; the fits' charge runs had met the same failure
+  and hold the comparators as their inputs' loads (Model fits).
+- **Fix.** The comparators as their inputs' loads (20 fF on VINT, 10 fF on each threshold) and
+  their bias diodes, as architecture R11 lists the bench's cells (injector, OTA, vref_buf, bias,
+  swdrv). Their outputs never reached the charge path: the meter sits in the injector's IN lead.
+  Operating points alone: none of the 90 went to the fallback; the whole bench at the three
+  corners (tree a27bd58): none either.
+- **Comparison with the same tree without it** (the whole bench, 30 samples a corner, trees
+  c2f6817 and a27bd58): each sample's q_high_over_low moved by at most 0.0022 (tt), 0.0023
+  (ss_cold) and 0.0023 (ff_hot), a fifth of the limit's fiftieth (0.0128); the samples that had
+  used the fallback moved as little (tt 11: +0.0002; ss_cold 10, 17: -0.0023, -0.0022; ff_hot 15,
+  18, 28, 29: +0.0015, -0.0016, -0.0007, -0.0014). The range over each corner: tt 31.905 to
+  32.023 against 31.904 to 32.023; ss_cold 31.913 to 32.036 against 31.914 to 32.035; ff_hot
+  31.876 to 31.996 against 31.874 to 31.995.
+- **Where a sample's time goes** (tt sample 1, `rusage` in a copy of its deck, the machine loaded
+  with about ten other runs): loading the kit's models and the netlist 1.2 s; the operating point
+  8.5 s (2 228 Newton iterations of gmin stepping); the transient 45 s, 1 043 accepted points of
+  which 920 lie within the two transfer cycles' edges (the quiet stretches take 10 to 20 points
+  each). Nothing that no figure needs: the transient is the two cycles, and reltol 1e-3 moved the
+  ratio by four fiftieths in the second round of "Simulation cost". The run times of the two
+  trees cannot be compared here: they ran in different hours beside different loads.
+
 ## The charge ratio and VREFB
 
 - **The high range gave 0.3 to 0.5 % less charge per unit than the low range.** Read with the
@@ -1226,7 +1371,7 @@ their five faults). The 35 minutes that the model and flow work asked for is not
   0.24 V instead of 0.6 V. Result on the extracted injector (injector_ratio, nominal): 32.007 /
   31.974 / 31.992 (tt / ss_cold / ff_hot).
 
-## Model fits (tcl/cfcfit.tcl, benches fit and agree)
+## Model fits (tcl/cfcfit.tcl; the fit bench, and the agreement bench until R27)
 
 The real-number model takes thirteen parameters (the contract between tcl/cfcfit.tcl and
 tcl/cfcmodel.tcl: q_l, q_h, kdyn_l, kdyn_h, ileak, tcmp, vhys, vth, gm, a0, cf, vint_lo,
@@ -1352,6 +1497,63 @@ model's INL bench (model_sweep, tt, tree f50a083 in its working copy) reads 0.00
 300 nA, and the decade sweeps (`make sweep`, tt) miss only the low range from 10 pA to 100 pA
 (+10.1% to +1.0%: the chamber's 1 Tohm draws 1 pA at 1 V and the fitted leakage adds 0.007 pA),
 every high-range point from 10 nA to 10 uA within 1%.
+
+## The model's comparison in conv_high (R19)
+
+The agreement bench's comparison could not fail: both sides calibrated at 3 uA and read 1 uA, a
+point of the fit, so it saw only 2 uA x kdyn_h, and the model with its dynamic term removed
+passed it (R19). It now runs inside conv_high (`agreement` in benches/conv.tcl):
+
+- **Order.** The transistors' run first; then `cfcfit::fit_all` at the bench's corner, with the
+  high range's charge fitted at 2 and 6 uA (`currents_h`, a parameter of the fit's schedule; the
+  fit bench and model_sweep keep 1 and 9 uA), and the model on conv_high's plan and list. A fit
+  or a model run that fails fails the bench.
+- **Figures.** `agree_diff_1u_pct` (the locked model_agreement) and `agree_diff_9u_pct`, model
+  minus transistors after each side's own 3 uA calibration; `agree_qref_ratio_pct` and
+  `agree_dvstep_ratio_pct`, each side's calibrated Q_ref and dV_step, model over transistors less
+  one (their absolute values follow the capacitor corner, +-10%); the fitted parameters as
+  `fit_*`.
+- **Limits of the project rows.** model_agreement_9u +-0.1 %: the fits' own accuracy is some
+  hundredths of that (kdyn_h from 2 and 6 uA is 310.8 ppm/uA at tt against 303.1 from 1 and
+  9 uA, 0.005 % over 6 uA; the 6 uA transfers scatter by 0.004 %), and the dynamic term moves
+  the 9 uA difference by kdyn_h x 6 uA, 0.15 to 0.22 %. model_qref_ratio +-0.05 %: the same
+  accuracy, under kdyn_h x 3 uA (0.08 to 0.11 %). model_dvstep_ratio +-0.2 %: the conversion
+  budget's share for dV_step's measurement (architecture, "Row budgets"); the dynamic term does
+  not enter it.
+
+Runs (`signoff sim signoff/addcfc.toml conv_high`, tree c2f6817 with 20 us windows throughout,
+the figures of the tree as it stands after this round; extracted injector):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| agree_diff_1u_pct (model_agreement, +-0.3 %) | +0.0034 | +0.0099 | -0.0211 |
+| agree_diff_9u_pct (model_agreement_9u, +-0.1 %) | -0.0002 | +0.0035 | +0.0183 |
+| agree_qref_ratio_pct (model_qref_ratio, +-0.05 %) | +0.0005 | -0.0015 | -0.0029 |
+| agree_dvstep_ratio_pct (model_dvstep_ratio, +-0.2 %) | +0.059 | +0.056 | +0.053 |
+| the transistors' err_1u / err_9u, % | +0.0599 / -0.1859 | +0.0343 / -0.1503 | +0.0869 / -0.2286 |
+| the model's err_1u / err_9u, % | +0.0633 / -0.1861 | +0.0442 / -0.1467 | +0.0658 / -0.2103 |
+
+Against the agreement bench of 3ab769d (-0.0002 / +0.0031 / -0.0034 % at 1 uA), model_agreement
+moves by +0.004 / +0.007 / -0.018 %: the model now runs on charges fitted at 2 and 6 uA where it
+read 1 and 9, and the two sides read the 1 uA window of conv_high's plan instead of the fifth of
+the agreement bench's; the model's dV_step sits 0.05 to 0.06 % above the transistors' (its C_f is
+the cap_cmim alone at 1 MHz, its finite-gain factor from a0), which the residue of each window
+carries into its reading.
+
+**The recorded run with the model's dynamic term removed** (`tests/faults/model_no_dynamic_term.patch`
+applied to a scratch copy of tree bff7a25, `make model`, then `signoff sim ... conv_high` at each
+corner; that tree's conv_high ran a 7 us transition before its calibration, which moves these
+figures by 0.002 % at most, above):
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model_agreement (+-0.3 %) | -0.0619, met | -0.0393, met | -0.0912, met |
+| model_agreement_9u (+-0.1 %) | +0.1837, **missed** | +0.1530, **missed** | +0.2286, **missed** |
+| model_qref_ratio (+-0.05 %) | -0.0948, **missed** | -0.0745, **missed** | -0.1085, **missed** |
+| model_dvstep_ratio (+-0.2 %) | -0.0329, met | -0.0176, met | -0.0516, met |
+
+The locked row alone still passes without the dynamic term, as R19 found; the two project rows
+fail at every corner where the run was made.
 
 ## The VINT reader and dV_step through the pins (R20)
 
