@@ -1555,6 +1555,15 @@ figures by 0.002 % at most, above):
 The locked row alone still passes without the dynamic term, as R19 found; the two project rows
 fail at every corner where the run was made.
 
+- **Failure: the fits on the board's ground, the channel on its pins' networks.** After the
+  merge of the grounds' networks into the channel runs (R23), conv_high at tt (tree 91f4b09)
+  read model_qref_ratio +0.072 % and model_dvstep_ratio +0.129 % (rows +-0.05 % and +-0.2 %):
+  the channel's charge per transfer fell by 0.07 % (VSSA 0.81 mV above the board's ground
+  shortens each A plate's swing), and the fits' charge runs, with every ground on the board's,
+  did not see it. The row caught a difference between the model's fits and the channel as
+  connected. Fix (b253851): `cfcfit::fit_q` carries VSSA and VSSD through the same networks;
+  the sign-off run's figures are in the README.
+
 ## The VINT reader and dV_step through the pins (R20)
 
 The review of the built channel (R20) found that the reading's residue term rested on a reader
