@@ -1,7 +1,7 @@
 * dynamic: charge per injection at 9 uA against that at 1 uA, high range, transistor injector, ota, vref_buf, bias and swdrv with PWL phases (R7)
 *
-* The integrator as the channel connects it (the leaf cells, C_f, both comparators and the 0.3 pF
-* reader as loads on VINT, the wire-load estimates, the chamber's 100 pF || 1 Tohm), with the
+* The integrator as the channel connects it (the leaf cells, C_f, both comparators' inputs and the
+* 0.3 pF reader as loads on VINT, the wire-load estimates, the chamber's 100 pF || 1 Tohm), with the
 * controller's phase sequence as PWL sources as in the ratio bench: no co-simulated logic.
 * High-range transfers (cycle t: phi1 falls at t, phi2 from t+50n to t+200n, phi1 back at t+250n,
 * 1 ns edges) stand where the channel's loop puts them, spaced by Q_H / I, Q_H being 4 pC times
@@ -24,6 +24,7 @@
 
 .include $ROOT/spice/addcfc_wires.spice
 .include $ROOT/spice/vrefb_iso.spice
+.include $ROOT/spice/cmp_loads.spice
 .include $ROOT/spice/bench_sources.spice
 
 * The Sparse solver for this bench: under the configuration's KLU the operating point at ss_cold
@@ -52,9 +53,10 @@ xiso vrefbo vrefb 0 vrefb_iso
 xinj in vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd 0 swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
-* the comparators' loads on VINT, VTH and VOVR; their outputs are unused here
-xcmp vint vth cmp ib_cmp vdda 0 vddd 0 comparator
-xovr vint vovr ovr ib_ovr vdda 0 vddd 0 comparator
+* the comparators as their inputs' loads and bias diodes (spice/cmp_loads.spice): no output is
+* read here, and as a cell the loop comparator's trip at VINT = VTH stopped the run at ss_cold
+* ("Timestep too small", trouble at ibias, 19.52 us; sign-off run of 718017b)
+xcmpl vint vth vovr ib_cmp ib_ovr 0 cmp_loads
 
 * the chamber: 1 uA, then 9 uA from ts, out of IN; 100 pF and 1 Tohm; the reader's 0.3 pF on VINT
 ich in 0 pwl(0 1u {ts} 1u {ts + 1n} 9u)

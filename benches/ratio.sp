@@ -13,6 +13,7 @@
 
 .include $ROOT/spice/addcfc_wires.spice
 .include $ROOT/spice/vrefb_iso.spice
+.include $ROOT/spice/cmp_loads.spice
 .include $ROOT/spice/bench_sources.spice
 
 * the leaf cells as the channel connects them (spice/addcfc.spice), with a probe in the
@@ -30,15 +31,11 @@ rq qm 0 1e18
 xinj inj vrefb vssa g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda vssa vddd vssd swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vssa addcfc_wires
-* the comparators as their inputs' loads (two 4 um x 1 um gates on VINT, one on each threshold)
-* and their bias diodes: as cells their two latches left the operating point to the transient
-* fallback in 7 of 90 mismatch samples, a different 7 with any change of the start or solver
-* (design notes, "The ratio bench's start"); architecture R11 runs this row without them
-ccmpin vint vssa 20f
-cvthin vth vssa 10f
-covrin vovr vssa 10f
-xmbc ib_cmp ib_cmp vssa vssa sg13_hv_nmos w=2u l=2u ng=1 m=1
-xmbo ib_ovr ib_ovr vssa vssa sg13_hv_nmos w=2u l=2u ng=1 m=1
+* the comparators as their inputs' loads and bias diodes (spice/cmp_loads.spice): as cells their
+* two latches left the operating point to the transient fallback in 7 of 90 mismatch samples, a
+* different 7 with any change of the start or solver (design notes, "The ratio bench's start");
+* architecture R11 runs this row without them
+xcmpl vint vth vovr ib_cmp ib_ovr vssa cmp_loads
 
 * the chamber with no current (100 pF, 1 Tohm) and the reader's 0.3 pF on VINT
 cch in 0 100p

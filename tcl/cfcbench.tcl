@@ -280,6 +280,22 @@ proc cfcbench::plate_ics {netlist} {
     return [join $lines "\n"]
 }
 
+# hold_ics NETLIST: the .ic line that starts swdrv's hold (swdrv_hold) released, its node N1 low,
+# as VDDD being up leaves it. N1 closes the hold's loop (MD2 holds N1 high while HOLD is high), so
+# the operating point has a fold on the way there: at ss_cold the channel's start failed gmin and
+# source stepping, and d_cosim's alternation of analog and event solutions then stopped the run
+# ("Too many iterations without convergence", sign-off run of 718017b). Held at its settled value
+# for the operating point, N1 opens that loop; the run releases it at t = 0. A netlist whose swdrv
+# has no hold XH with a node N1 stops the bench.
+proc cfcbench::hold_ics {netlist} {
+    set drv [subckt_nodes $netlist swdrv]
+    set hold [subckt_nodes $netlist swdrv_hold]
+    if {![dict exists $drv xh] || ![dict exists $hold n1]} {
+        cfc::fail "the swdrv in $netlist has no hold XH with a node N1, which the bench starts low: the netlist's names have changed"
+    }
+    return ".ic v(xcfc.xdrv.xh.n1)=0"
+}
+
 # ---- the whole channel under a chamber current -------------------------------------------------
 
 # channel_run NAME OPTS: one transient of the channel with the chamber model, returns the table.
@@ -345,12 +361,15 @@ proc cfcbench::channel_run {name opts} {
     # the start: settled from .ic (R6), or powered up from nothing with no .ic at all
     if {$start eq "ic"} {
         set plates [plate_ics [need SIGNOFF_NETLIST]]
+        set hold [hold_ics [need SIGNOFF_NETLIST]]
         set xboard [format "xboard vdda vssa vddd vssd vref ibias clk rst_n range 0 addcfc_board va={vdd} vd={vddd} rng=%d trst=%.9g tclk=25n %s" $rangev $trst $rngp]
         set ics [subst -nocommands {* start (R6): IN at VREF, VINT half a step below VTH
 .ic v(in)=1.0 v(vint)={1 + (vdd - 1)/3 - $dv0/2}
 * the injector's plates as the idle phase (phi1) leaves them: the controller holds every switch
 * open until its reset is released, so the operating point would otherwise see them floating
-$plates}]
+$plates
+* swdrv's hold released, as VDDD being up leaves it (its loop open for the operating point)
+$hold}]
     } else {
         set xboard [format "xboard vdda vssa vddd vssd vref ibias clk rst_n range 0 addcfc_board_pu va={vdd} vd={vddd} rng=%d trst=%.9g tclk=25n tr=5u tdd=%.9g" $rangev $trst $tdd]
         set ics "* power-up: no .ic; every node starts from the operating point with the board unpowered"

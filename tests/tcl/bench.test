@@ -237,5 +237,13 @@ test bench-34 {extra columns come as pairs of a name and a vector} -body {
     cfcbench::channel_run x {pwl {0 0} tstop 1e-6 save {vrefbo}}
 } -returnCodes error -result {cfc: channel_run: save must be pairs of a name and a vector, not 'vrefbo'}
 
+test bench-35 {the channel's start holds swdrv's hold released, its loop node N1 low} -body {
+    cfcbench::hold_ics [file join $root tests cases swdrv_hold_n1.spice]
+} -result {.ic v(xcfc.xdrv.xh.n1)=0}
+
+test bench-36 {a hold whose loop node the netlist no longer names stops the channel bench} -body {
+    cfcbench::hold_ics [file join $root tests cases swdrv_hold_renamed.spice]
+} -returnCodes error -match glob -result {cfc: the swdrv in *swdrv_hold_renamed.spice has no hold XH with a node N1, which the bench starts low: the netlist's names have changed}
+
 cleanupTests
 if {$::tcltest::numTests(Failed) > 0} { exit 1 }
