@@ -281,10 +281,10 @@ proc cfcbench::plate_ics {netlist} {
 }
 
 # hold_ics NETLIST: the .ic line that starts swdrv's hold (swdrv_hold) released, its node N1 low,
-# as VDDD being up leaves it. N1 closes the hold's loop (MD2 holds N1 high while HOLD is high), so
-# the operating point has a fold on the way there: at ss_cold the channel's start failed gmin and
-# source stepping, and d_cosim's alternation of analog and event solutions then stopped the run
-# ("Too many iterations without convergence", sign-off run of 718017b). Held at its settled value
+# as VDDD being up leaves it. N1 closes the hold's loop (MD2 holds N1 high while HOLD is high).
+# With N1 free, the channel's start at ss_cold failed gmin and source stepping, and d_cosim's
+# alternation of analog and event solutions then stopped the run ("Too many iterations without
+# convergence", sign-off run of 718017b; design notes, "Fifth round"). Held at its settled value
 # for the operating point, N1 opens that loop; the run releases it at t = 0. A netlist whose swdrv
 # has no hold XH with a node N1 stops the bench.
 proc cfcbench::hold_ics {netlist} {
@@ -362,9 +362,15 @@ proc cfcbench::channel_run {name opts} {
     if {$start eq "ic"} {
         set plates [plate_ics [need SIGNOFF_NETLIST]]
         set hold [hold_ics [need SIGNOFF_NETLIST]]
+        set vint0 "{1 + (vdd - 1)/3 - $dv0/2}"
+        # the monitor's reader tracks VINT at the start: its hold node starts where VINT does
+        # (with it free, conv_low's start at ss_cold left gmin and source stepping for the
+        # transient fallback, with a singular matrix at the switch's device: sign-off run of
+        # d4b36ac; design notes, "Fifth round")
+        set rdic [expr {[dict get $o reader] eq "" ? "" : "\n.ic v(rd_vh)=$vint0"}]
         set xboard [format "xboard vdda vssa vddd vssd vref ibias clk rst_n range 0 addcfc_board va={vdd} vd={vddd} rng=%d trst=%.9g tclk=25n %s" $rangev $trst $rngp]
         set ics [subst -nocommands {* start (R6): IN at VREF, VINT half a step below VTH
-.ic v(in)=1.0 v(vint)={1 + (vdd - 1)/3 - $dv0/2}
+.ic v(in)=1.0 v(vint)=$vint0$rdic
 * the injector's plates as the idle phase (phi1) leaves them: the controller holds every switch
 * open until its reset is released, so the operating point would otherwise see them floating
 $plates
