@@ -4,8 +4,9 @@ addcfc: the design review table
 Every finding of the reviews of addcfc's plan and of its first cut, with the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it, with its result
 now. The findings R1 to R13 come from the review of the plan, the three cases from its second
-review, R14 to R18 from the review of the corner, layout, model and flow work, and N1 to N11 from
-the runs of this project's corner and layout work. Reviews are cited by the number of the finding.
+review, R14 to R18 from the review of the corner, layout, model and flow work, R19 to R27 from the
+review of the built channel and R28 to R31 from the review of the next work orders, and N1 to N12
+from the runs of this project's corner and layout work. Reviews are cited by the number of the finding.
 
 Severity: **critical**, the channel misreads or stalls in normal operation; **major**, a binding
 row misses at a corner, a mode or under mismatch; **minor**, a margin, a check or a cost.
@@ -166,10 +167,10 @@ injector was drawn. Where a run has not been made, the row says so and why.
      - the drawn injector (30 MIM-only dummies, 132 MOS in all); ``tcl/runtimes.tcl``; the
        README's wall time and sum
      - the drawn injector carries 30 MIM-only dummies and 132 MOS; fits from seven block runs
-       (bench fit 182 s at tt, no channel transient); agree's transistor part five 20 us windows
-       (a fourth one was refused by the start check at ff_hot); CI 61 min 45 s with runs adding to
-       23 563 s (sign-off run of 3ab769d; 32 min 48 s and 14 304 s before the model, the flow and
-       the mode-change benches, run of d006d59): over the bound (N10; pending ``ci_cost``)
+       (bench fit 269 s at tt, no channel transient); CI 72 min 20 s with runs adding to 24 046 s
+       (sign-off run of 804df63; 61 min 45 s and 23 563 s in the run of 3ab769d; 32 min 48 s and
+       14 304 s before the model, the flow and the mode-change benches, run of d006d59): over the
+       bound (N10, R27; pending ``ci_cost``)
    * - R17
      - the power row's logic share and the gate-level reset test taken across benches
      - minor
@@ -190,6 +191,145 @@ injector was drawn. Where a run has not been made, the row says so and why.
      - 4 integrated clock gates, no latch or gate on a clock net, the 24 COUNT latches mapped to
        sg13g2_dlhq_1 (``signoff sim`` of the flow, 9be96f3); the fault gave 0, 4 and 4 in a trial
        run before signoff's fault check
+   * - R19
+     - the model's agreement row passes with the model's dynamic term removed (-0.062 % at tt
+       against +-0.3 %): both sides calibrate at 3 uA and read 1 uA, a point the fit uses
+     - major
+     - the model runs conv_high's plan inside conv_high, on parameters fitted in that run with
+       the high range's charge at 2 and 6 uA; it is compared at 1 uA (locked) and 9 uA, and on
+       each side's calibrated Q_ref and dV_step (project rows model_agreement_9u +-0.1 %,
+       model_qref_ratio +-0.05 %, model_dvstep_ratio +-0.2 %)
+     - conv_high at every corner; one recorded run of conv_high with
+       ``tests/faults/model_no_dynamic_term.patch`` on a scratch copy (tree bff7a25) at every
+       corner (design notes, "The model's comparison in conv_high")
+     - met at every corner (sign-off run of 804df63): model_agreement +0.0007 / +0.0088 /
+       -0.0249 % (tt / ss_cold / ff_hot), model_agreement_9u +0.0076 / +0.0023 / +0.0104 %,
+       model_qref_ratio +0.0086 / +0.0035 / -0.0066 %, model_dvstep_ratio +0.066 / +0.062 /
+       +0.048 %; without the dynamic term (recorded run, tree bff7a25) model_agreement_9u read
+       +0.184 / +0.153 / +0.229 % and model_qref_ratio -0.095 / -0.075 / -0.109 %, both missed
+       at every corner, while model_agreement still passed
+   * - R20
+     - the 20 nA reading rests on how VINT is sampled and how dV_step is obtained, which the
+       interface does not give; the benches hang a fixed 0.3 pF on VINT and fit dV_step on the
+       dense waveform
+     - major
+     - interfaces and datasheet state the sampling instant (after WIN rises, before phi2 can
+       rise 50 ns later), the reader's kind (tracks, holds at WIN, no precharge or reset), its
+       kick and capacitance, the residue accuracy of each range, and dV_step and Q_ref through
+       the pins (the calibration window and ten 8-clock windows, least squares); conv_low reads
+       through a track-and-hold of kit devices (``spice/vint_reader.spice``)
+     - conv_low at every corner (``err_*_pins_pct``, ``dvstep_pins_vs_fit_pct``); tcltest pins-1
+       to pins-7, hold-1 to hold-5, bench-28 to bench-31
+     - through the reader and the pins (sign-off run of 804df63): 20 nA +0.0056 / +0.0241 /
+       +0.0276 % (tt / ss_cold / ff_hot), 250 nA -0.0365 / -0.0328 / -0.0430 %; dV_step by pins
+       -0.029 / +0.010 / -0.069 % from the dense fit; hold 20.7 to 21.0 ns after WIN; the
+       tcltest cases pass (the run's Tcl tests)
+   * - R21
+     - IN is bounded by nothing outside the loop's range; the benches never print V(IN) in
+       overload or with a reversed input
+     - minor
+     - overload and negative print IN's lowest and highest values; the datasheet states IN's
+       safe range, the recovery after a reversed input (C_ch dV_IN / I) and what the monitor
+       sees meanwhile (discard a window whose VINT sample is below VTH - 1.1 V)
+     - benches overload and negative at tt
+     - IN stays at 0.375 to 1.030 V in overload and at 1.000 to 1.001 V with the input
+       reversed; 0 false counts, the reading after it -0.0053 % (sign-off run of 804df63, tt)
+   * - R22
+     - VDDA up with VDDD absent: swdrv's latch floats, both phases of an array turn on, VREFB
+       is shorted to VSSA through the array and IN joins VREFB
+     - major
+     - ``swdrv_hold``: a detector on VDDA that holds every drive off until VDDD is up (2 to
+       29 nA with VDDD up); power_up's case with VDDD 8 us late, row
+       ``power_up_vddd_late_gates_off`` (highest drive <= 0.3 V)
+     - power_up at tt; the block bench swdrv_hold at three corners (no row); swdrv_t's rows
+     - highest drive 0.051 V with VDDD 8 us late (row met), 0.45 uA into VREFB once VDDA
+       is up, drives let go at VDDD 0.712 V (sign-off run of 804df63, tt); swdrv_t's rows met;
+       swdrv_hold's block bench at three corners (tree 8104bbb, no row) in the design notes
+   * - R23
+     - the A plates sample the array's local VSSA as M1A opens, the gate drives dump a
+       range-dependent charge into it; VSSD is a port nothing uses
+     - minor
+     - VSSA and VSSD reach the board's ground through their own bond wire and route in the
+       channel and ratio runs; VSSD is the return of the VDDD-level inverters
+     - ratio and conv_high at tt against the same cells with both grounds on node 0 (design
+       notes, "Pins, supplies and grounds"); the sign-off run
+     - every row met with both grounds through their networks (sign-off run of 804df63);
+       against both grounds on node 0 at tt both charges fall by 0.07 %, the ratio moves by
+       +0.001 to +0.002 and VTH's ripple against node 0 grows to 3.9 mV (design notes, "Pins,
+       supplies and grounds")
+   * - R24
+     - the IBIAS pin sits at 2.24 V at ss_cold: a source from the 3.0 V rail has 0.76 V left
+     - minor
+     - the datasheet gives the pin's voltage at every corner and the source's headroom
+     - bias_dc at three corners (``vibias_v``, ``vibias_headroom_v``)
+     - stated: 2.077 / 2.236 / 1.916 V at tt / ss_cold / ff_hot, headroom 1.22 / 0.76 / 1.68 V
+       (signoff sim of bias_dc, tree 8104bbb)
+   * - R25
+     - the fit bench's comparator and OTA figures were labelled extracted; plots called the
+       extracted points "transistors"; the sweep plots' titles lost their underscores
+     - minor
+     - a source per figure (``cfcdoc::source`` with the figure: the fits of the OTA, C_f and the
+       comparators are schematic, the model's side of the comparison model); plots say
+       "extracted"; the sweep plots' terminal takes titles as typed
+     - tcltest doc-10a; the datasheet's tables and plots regenerated from the sign-off run
+     - doc-10a passes (the run's Tcl tests); the datasheet's tables and plots regenerated
+       from the sign-off run of 804df63
+   * - R26
+     - every planted fault is gross; none sits near a binding row's limit
+     - minor
+     - none now: a fault on a channel row reruns it at three corners; revisit once the
+       sign-off's cost is halved
+     - —
+     - recorded, not built: the sign-off's sum is still above half (pending ``ci_cost``)
+   * - R27
+     - the step and agreement benches repeat conv_high's channel; unread windows last 20 us
+     - minor
+     - the step and agreement rows read conv_high; settling windows 4 us and unread transitions
+       7 us where no row's figure moves by a fiftieth of its limit (conv_high keeps 20 us)
+     - every figure against a run of the same tree without each lever (design notes, "Fifth
+       round"); the sign-off run's time and sum
+     - step and agreement rows read conv_high: -0.273 / -0.222 / -0.324 % and +0.0007 /
+       +0.0088 / -0.0249 % (sign-off run of 804df63); the cost is not halved: 72 min 20 s and
+       24 046 s against 61 min 45 s and 23 563 s for 3ab769d (pending ``ci_cost``)
+   * - R28
+     - TICKS computed from the live ``tw``: a ``tw`` changed at WIN's rise read a wrong TICKS in
+       13 of 16 windows; a new length at or below the ticks counted ran the window 2^24 clocks
+     - major
+     - ``tw`` read once a window after the WIN that opens it (``tw_q``), TICKS latched at the WIN,
+       lengths of 8 clocks or more; the d_cosim top and the model's bench load each window's
+       length at the fall of the WIN that opens it (``+tws``, entries separated by ':')
+     - tb/rtl case ``tws`` (65 windows of 8 to 200 clocks, changed at WIN's rise, fall and in
+       mid-window; the old controller fails it in 5 128 checks); every channel run checks each
+       TICKS against its list entry (tcltest bench-20 to bench-27)
+     - case tws: 31 949 checks, 0 failures (the product; 31 961, 0 around the model); every
+       channel run of the sign-off run of 804df63 checked each TICKS against its list entry and
+       stopped on none
+   * - R29
+     - a 5 us window around the step moves the step figure 0.03 %; short settling or transition
+       windows fail the start check or the plan check; short reversed-input windows keep IN at
+       the virtual ground
+     - minor
+     - settling >= 4 us, unread transitions >= 7 us; the step's window and the reversed-input
+       windows stay 20 us
+     - the lever's comparisons (design notes, "Fifth round")
+     - kept in conv_low, negative, overload, range_change and power_up, every row met
+       (sign-off run of 804df63); conv_high keeps 20 us windows (two rows moved over a fiftieth)
+   * - R30
+     - once vref_buf and the comparator simulate extracted netlists, the patches of their
+       schematics reach no simulation
+     - major
+     - each fault patches the leaf's schematic and layout script together
+     - belongs to the next issue (the three leaves drawn)
+     - not built: no leaf but the injector is drawn yet, and both faults still patch schematics
+       that every row simulates (both caught in the sign-off run of 804df63)
+   * - R31
+     - VSSD as the return of the VDDD-level stages and substrate ties in those cells short VSSA
+       to VSSD in extraction
+     - major
+     - every body and tie on VSSA; only the VDDD-level sources return to VSSD
+     - the comparator's and swdrv's schematics (bodies on VSSA, M14 and MNI's sources on VSSD);
+       their drawn cells' LVS comes with the next issues
+     - schematics only: the cells are not drawn yet
    * - N1
      - the ratio bench's ``.meas integ`` of the sampled probe current read 0.1 to 0.5% high, by an
        amount that followed the time steps (31.97 to 32.35 for one circuit)
@@ -288,7 +428,7 @@ injector was drawn. Where a run has not been made, the row says so and why.
        channel run, and every looser tolerance tried stopped the runs (N9; design notes,
        "Simulation cost")
      - ``tcl/runtimes.tcl`` and the wall time printed by ``.ci/run``
-     - not met: 32 min 48 s of wall time, runs adding to 14 304 s (sign-off run of d006d59, extracted injector), against about 8 000 to 9 300 s asked for and 30 minutes (19 516 s and 47 min 57 s in the run of 70832eb; a single run's sum scatters by up to a third on this machine: 18 070 s and 15 458 s for nearly the same runs of 1d48c79 and 3234843); listed in the README and the design notes
+     - not met: 72 min 20 s of wall time, runs adding to 24 046 s in the sign-off run of 804df63; at best 32 min 48 s and 14 304 s (sign-off run of d006d59, before the model, the flow and the mode-change benches, extracted injector), against about 8 000 to 9 300 s asked for and 30 minutes (19 516 s and 47 min 57 s in the run of 70832eb; a single run's sum scatters by up to a third on this machine: 18 070 s and 15 458 s for nearly the same runs of 1d48c79 and 3234843); listed in the README and the design notes
    * - N11
      - Sparse 1.3 filled the matrix at ss_cold (20 042 fill-ins against 1 507 at tt in the
        dynamic bench, 6 342 in a channel run): the dynamic bench at ss_cold took 3.5 times its
@@ -301,3 +441,15 @@ injector was drawn. Where a run has not been made, the row says so and why.
      - no row's figure moved by more than a fiftieth of its limit (largest: conv_low at 20 nA,
        -0.005 %; leakage at ff_hot +0.02 pA; charge ratio 0.0023); conv_high's runs 845 to 885 s
        against 1019 to 1266 s (sign-off runs of 3234843 and 70832eb, extracted injector)
+   * - N12
+     - with swdrv's hold (R22) the channel's start from ``.ic`` at ss_cold failed gmin and source
+       stepping: conv_high stopped (d_cosim's alternation, "Too many iterations without
+       convergence"), and once the hold's N1 was held, conv_low's start went to the transient
+       fallback; the dynamic bench stalled at the loop comparator's trip at ss_cold
+     - major
+     - the channel's start holds the hold's N1 at 0 V and, with the reader, its hold node at
+       VINT's start, their settled values (``cfcbench::hold_ics``); the dynamic bench takes the
+       comparators as their inputs' loads (``spice/cmp_loads.spice``, shared with ratio)
+     - sign-off runs of 718017b and d4b36ac (failed), 804df63; tcltest bench-35, bench-36
+     - every start converged by gmin stepping and dynamic ran at every corner in the sign-off run
+       of 804df63; dynamic moved by at most 0.0023 % (design notes, "Fifth round")

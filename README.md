@@ -50,7 +50,7 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-Run: `.ci/run` on a clean clone of commit 3ab769d (2026-12-21, empty HOME), which runs `signoff
+Run: `.ci/run` on a clean clone of commit 804df63 (2026-12-21, empty HOME), which runs `signoff
 run` on both configurations. Every figure, with its minimum, typical and maximum over the corners,
 its source and its run, is in the datasheet, doc/datasheet.md (tables generated from that run's
 values by `make datasheet`, plots by `make plots`). Source: the channel, ratio, dynamic, loop,
@@ -60,44 +60,50 @@ some of its cells are); the block benches offset, ota_step, vrefbuf_ac, cmp_t an
 no injector and are schematic; model_sweep and the model's side of conv_high's comparison are
 the real-number model; the flow rows are the routed controller.
 
-Verdicts: `signoff/addcfc.toml` **SIGNOFF PASS** (every locked and project row met, the seven
-planted faults caught); `signoff/injector.toml` **SIGNOFF PASS** (DRC 0, LVS match, its row met,
-its layout fault caught). Out of reach: no row. Open, on the project's list (`signoff/pending`,
-which CI prints): the cost bound for CI (`ci_cost`), the routed controller's power against the
-plan's 50 uW logic budget (`logic_power_budget`; the power row itself is met) and the controller's
-RTL bench around the model (`ctrl_bench_on_model`).
+Verdicts: `signoff/addcfc.toml` **SIGNOFF PASS** (57 of 57 row items met, locked and project, the
+seven planted faults caught); `signoff/injector.toml` **SIGNOFF PASS** (DRC 0, LVS match, its row
+met, its layout fault caught). Out of reach: no row. Open, on the project's list
+(`signoff/pending`, which CI prints): the cost bound for CI (`ci_cost`) and the routed
+controller's power against the plan's 50 uW logic budget (`logic_power_budget`; the power row
+itself is met).
 
 | specification row | limit | worst (corner) | status |
 |---|---|---|---|
-| conversion error, 20 nA / 250 nA, low range | +-1% | +0.017% / -0.041% (ff_hot) | met |
-| conversion error, 1 uA / 9 uA, high range | +-1% | +0.087% / -0.229% (ff_hot) | met |
-| high-to-low charge ratio, 30 mismatch samples a corner | 32 +-1% | 31.876 (ff_hot sample 29); 31.876 to 32.036 | met |
-| dynamic error, Q(9 uA) against Q(1 uA) | +-0.5% | +0.294% (ff_hot) | met |
+| conversion error, 20 nA / 250 nA, low range | +-1% | +0.022% (tt) / -0.043% (ff_hot) | met |
+| conversion error, 1 uA / 9 uA, high range | +-1% | +0.092% / -0.225% (ff_hot) | met |
+| high-to-low charge ratio, 30 mismatch samples a corner | 32 +-1% | 31.872 (ff_hot sample 29); 31.872 to 32.036 | met |
+| dynamic error, Q(9 uA) against Q(1 uA) | +-0.5% | +0.295% (ff_hot) | met |
 | integrator offset, abs(mean) + 3 sigma, 100 samples at tt | 6 mV | 1.51 mV | met |
-| input leakage at zero input, ff_hot | 20 pA | +0.102 pA | met |
+| input leakage at zero input, ff_hot | 20 pA | +0.059 pA | met |
 | phase margin, low / high range, 100 pF at IN | >= 60 deg | 80.5 / 81.2 deg (ss_cold) | met |
-| power, tt (transistors 2.177 mW, controller 0.041 mW) | 2.5 mW | 2.218 mW | met |
-| model against transistors at 1 uA, high range | +-0.3% | -0.0034% (ff_hot) | met |
-| step 1 uA to 9 uA, count against expected | +-1% | -0.327% (ff_hot) | met |
-| controller routed: DRC; worst slack slow / fast library | 0; >= 0 ns | 0; 0.235 / 0.067 ns | met |
-| low-range INL 1 nA to 300 nA, model (stretch) | 0.5% | 0.0061% | met |
-| input leakage at 27 C (stretch) | 1 pA | -0.005 pA | met |
+| power, tt (transistors 2.177 mW, controller 0.041 mW) | 2.5 mW | 2.219 mW | met |
+| model against transistors at 1 uA, high range, conv_high's plan | +-0.3% | -0.025% (ff_hot) | met |
+| step 1 uA to 9 uA, count against expected, in conv_high | +-1% | -0.324% (ff_hot) | met |
+| controller routed: DRC; worst slack slow / fast library | 0; >= 0 ns | 0; 0.226 / 0.059 ns | met |
+| low-range INL 1 nA to 300 nA, model (stretch) | 0.5% | 0.012% | met |
+| input leakage at 27 C (stretch) | 1 pA | -0.007 pA | met |
 
-The project's own rows (range change, power-up, overload, negative input, the fits, the clock
-gates, the reset test and the blocks' budgets) are in the datasheet's tables, all met.
+The project's own rows (the model's comparison at 9 uA and of Q_ref and dV_step, range change,
+power-up with VDDD late, overload, negative input, the fits, the clock gates, the reset test and
+the blocks' budgets) are in the datasheet's tables, all met. Read through the monitor's
+track-and-hold and with dV_step through the pins (R20), the low range's 20 nA window is +0.006 /
++0.024 / +0.028 % off (tt / ss_cold / ff_hot).
 
-**Cost.** The same run: 61 min 45 s of wall time on this machine (8 cores), its runs adding up to
-23 563 s (`tcl/runtimes.tcl`; the run printed 24 098 s, counting each planted fault's runs twice,
-mended after it): step 4157 (one stall and rerun at ss_cold), conv_low 4056, conv_high 3117,
-agree 2353, ratio 2029 (90 runs), range_change 1175, negative 1110, dynamic 1064, overload 850,
-cmp_t 639 (34 runs), power_up 531, power 474, leakage 369, model_sweep 249, loop 240, fit 182,
-flow 174, the planted faults 529, the rest under 110 s. The sign-off run of d006d59, before the
-model, the flow and the mode-change benches, took 32 min 48 s and 14 304 s. Neither the 30 minutes
-and half the first cut's sum that the corners and layout work asked for, nor the 35 minutes that
-the model and flow work asked for, is met: every channel run simulates each 100 ns clock cycle of
-its 20 us windows with the co-simulated controller, and the four rounds of levers tried are in
-doc/design-notes.md, "Simulation cost". CI's limit is 120 minutes; a machine of this kind three
-times slower than this one would not finish within it.
+**Cost.** The same run: 72 min 20 s of wall time on this machine (8 cores), its runs adding up to
+24 046 s (`tcl/runtimes.tcl`): conv_high 5127 (three runs, each with its fits and the model),
+conv_low 5074, ratio 2849 (90 runs), negative 2061 and overload 1900 (each stalled once at trtol 7
+and ran again from the start at 3), range_change 982, cmp_t 874 (34 runs), power_up 860, dynamic
+758, power 591, leakage 461, model_sweep 327, flow 317, fit 269, loop 257, the planted faults 976,
+the rest under 120 s. Against the run of 3ab769d (61 min 45 s, 23 563 s) and the bound of this
+round (30 minutes, 11 800 s): neither is met, and the 14 000 to 16 000 s and 32 to 40 minutes
+expected of this round's levers are not reached. The step and agreement benches are gone (6 510 s
+in the run of 3ab769d), but conv_high keeps 20 us windows (its short windows moved two rows by more
+than a fiftieth of their limits), conv_low carries the reader and ten more windows, the model and
+its fits run inside conv_high at every corner, and the two stalled first runs of negative and overload cost 913 and 780 s before their reruns (1 134 and 1 110 s at trtol 3).
+The run of 718017b, in which conv_high and dynamic stopped at ss_cold, took 50 min 54 s and
+19 024 s; a single run's sum scatters by up to a third on this machine (doc/design-notes.md,
+"Simulation cost"). CI's limit is 120 minutes; a machine of this kind three times slower than this
+one would not finish within it. `ci_cost` stays open with these figures.
 
 ## Commands
 
@@ -141,7 +147,7 @@ SIGNOFF OPEN means that everything that failed is on the pending list; it is not
 |---|---|
 | `xschem/` | the leaf cells: ota, comparator, vref_buf, injector (33 `injector_unit`s), bias, swdrv (4 `swdrv_phase`s and `swdrv_hold`, which holds the drives off without VDDD), schematics and symbols, each size with its reason beside it |
 | `layout/injector.tcl` | the injector drawn with the kit's Magic device generators (`make layout`) |
-| `spice/addcfc.spice` | the channel, by hand: leaves, C_f, the controller and its bridges; `addcfc_wires.spice` (wire-load estimates outside the injector), `vrefb_iso.spice` (VREFB's isolation and decoupling), `bench_sources.spice` (what the board gives the channel, the two grounds' networks among it), `vint_reader.spice` (the monitor's track-and-hold on VINT, conv_low's reader) |
+| `spice/addcfc.spice` | the channel, by hand: leaves, C_f, the controller and its bridges; `addcfc_wires.spice` (wire-load estimates outside the injector), `vrefb_iso.spice` (VREFB's isolation and decoupling), `bench_sources.spice` (what the board gives the channel, the two grounds' networks among it), `vint_reader.spice` (the monitor's track-and-hold on VINT, conv_low's reader), `cmp_loads.spice` (the two comparators as their inputs' and bias pins' loads, for the ratio and dynamic benches) |
 | `rtl/` | the controller (`addcfc_ctrl` and its parts) and its d_cosim top (`addcfc_cosim`, with `addcfc_tws`: a run's window lengths, `+tws=L0:L1:...`) |
 | `tb/rtl/` | the controller's RTL bench and its runner (`make rtl-test`): the product, a 5-bit COUNT copy, and the bench around the real-number model |
 | `model/` | the real-number model of the channel around the product controller (`addcfc_model.sv`) and its board bench (`addcfc_model_tb.sv`), in Icarus |

@@ -1304,6 +1304,71 @@ their five faults). The 35 minutes that the model and flow work asked for is not
 - **Recorded before this round's runs:** each run above had another nine to eleven simulations
   beside it on 8 cores (load 9 to 12), so their seconds compare only with each other's hour; the
   sign-off run below gives the cost.
+- **Starts and a stall at ss_cold in the first two sign-off runs of this round.** The first,
+  `.ci/run` on a clean clone of 718017b (empty HOME): 50 min 54 s, runs adding up to 19 024 s,
+  addcfc SIGNOFF FAIL with 49 of 57 row items and 7 of 7 planted faults, injector SIGNOFF PASS; CI
+  on the same commit failed after 3 714 s, its printed tail naming only signoff/addcfc.toml. Two
+  runs stopped, conv_high and dynamic at ss_cold; both came with swdrv's hold (R22), which no
+  channel or dynamic run at ss_cold had simulated before the sign-off. The second, `.ci/run` on a
+  clean clone of d4b36ac (both mended as below): 54 of 57 row items, conv_low at ss_cold refused
+  (below); negative and overload each stalled once at trtol 7 and passed on their rerun at 3. That
+  run was stopped once its rows were judged: its planted faults and the injector's configuration
+  did not run to the end, and it gives no figure below.
+  - **conv_high, ss_cold: no start.** The channel's operating point from `.ic` failed gmin and
+    source stepping; the transient fallback found one, but d_cosim's operating point alternates
+    analog and event solutions, each alternation after a failed Newton step ran the whole
+    sequence again, and ngspice gave up ("Too many iterations without convergence", transient
+    aborted, no vector written). conv_low at ss_cold (RANGE low) and conv_high at tt and ff_hot
+    started. Trials on copies of the failing deck, 400 ns each, ss_cold (not committed): both
+    grounds on node 0, no start; `.nodeset` of the hold's N1, OK and HOLD, no start; HOLD tied to
+    VSSA in place of swdrv_hold, started; the hold kept and MF left out of the phase cells,
+    started; `.ic` of N1 at 0 V, started by gmin stepping (13 s of run). Cause, as far as the trials narrow it: the
+    hold's loop (MD2 holds N1 high while HOLD is high) acting on the four phase latches through
+    MF, which gmin and source stepping did not get through at ss_cold. Fix:
+    every channel run that starts from `.ic` holds N1 at 0 V for the operating point, where VDDD
+    being up leaves it (10 uV in the dynamic run), as it holds the injector's plates, and
+    releases it at t = 0 (`cfcbench::hold_ics`; a netlist whose hold has no N1 stops the bench,
+    tcltest bench-35, bench-36). conv_high at ss_cold then (`signoff sim`, tree d4b36ac): err_1u
+    +0.0357 %, err_9u -0.1502 %, step -0.2221 %, model_agreement +0.0088 %, model_agreement_9u
+    +0.0023 %, model_qref_ratio +0.0035 %, model_dvstep_ratio +0.062 %, no rerun, 1 613 s.
+  - **dynamic, ss_cold: a stall at the loop comparator's trip.** "Timestep too small" at 19.52 us,
+    "trouble with node ibias", as VINT crossed VTH (1.6664 V) in the eleventh 9 uA transfer: the
+    bench's two comparators were whole cells whose outputs nothing reads, and the new cells moved
+    the time steps onto a trip that the step control did not pass. Fix: the comparators as their
+    inputs' gates and bias diodes (`spice/cmp_loads.spice`), which the ratio bench already used
+    and now shares. The figure (`signoff sim`, tree d4b36ac, against the sign-off run of
+    718017b): tt +0.24611 -> +0.24803 %, ff_hot +0.29290 -> +0.29516 %, ss_cold +0.20154 %
+    (3ab769d: +0.2031 %); the moves, 0.0019 and 0.0023 %, are under the row's fiftieth (0.01 %).
+    The comparators' kick on VINT is gone from this bench; the channel runs keep the cells.
+  - **conv_low, ss_cold: a start by the transient fallback** (second run). With N1 held, the
+    low range's start failed dynamic and true gmin stepping (a singular matrix at the reader's
+    switch, xrd.xmns) and source stepping; the transient fallback ran, and the bench refuses a
+    start that ngspice left to it (known traps). In the first run, with N1 free, the same start had
+    converged by gmin stepping. Trials, 400 ns copies of the failing deck (not committed): N1
+    free, started; N1 held and the reader's hold node VH held where VINT starts, started at
+    tt, ss_cold and ff_hot (16 s at ss_cold). Fix: a channel run with the monitor's reader holds
+    VH at VINT's starting value for the operating point, as the reader leaves it while it
+    tracks (commit 804df63). These starts sit close to what gmin stepping can reach at ss_cold,
+    and a small change to the circuit has twice moved one across; each of the three holds is a
+    node's settled value, so the runs start where the channel does.
+- **The sign-off run of 804df63** (`.ci/run` on a clean clone, empty HOME; both configurations
+  SIGNOFF PASS, 57 of 57 row items, 7 of 7 planted faults): 72 min 20 s, runs adding up to
+  24 046 s, against 61 min 45 s and 23 563 s for 3ab769d and this round's bound of 30 minutes and
+  11 800 s. The levers that were kept removed the step and agreement benches (6 510 s in the run
+  of 3ab769d) and shortened the unread windows of five benches; what came back: conv_high 5 127 s
+  (20 us windows kept, the fits and the model inside it, 1 682 to 1 739 s a corner), conv_low
+  5 074 s (the reader and ten 8-clock windows), and negative and overload stalled once each at
+  trtol 7 (913 and 780 s) before their reruns at trtol 3 (1 134 and 1 110 s); in the run of
+  718017b negative had stalled once and overload not. Against the run of
+  3ab769d every figure of the datasheet's tables (min, typ, max over the corners) stays within a
+  fiftieth of its limit but three, each with its reason: model_agreement at ff_hot, -0.0034 ->
+  -0.0249 % (the fits at 2 and 6 uA and conv_high's plan, "The model's comparison in conv_high";
+  the grounds' networks, b253851), and the routed controller's slack, 0.235 -> 0.226 ns (slow
+  library) and 0.067 -> 0.059 ns (fast), whose limit (>= 0) has no fiftieth: the controller
+  changed (R28, tw read once a window and TICKS latched). Moves under a fiftieth but worth naming:
+  conv_low at 20 nA, tt, +0.0029 -> +0.0216 % (the short windows, above), the model's INL
+  0.0061 -> 0.0119 % (the model's OTA limits and the fits since 3ab769d; not traced further),
+  dynamic -0.0016 to +0.004 % (swdrv's new cells, then the comparators as loads), the controller's power 55.9 -> 58.7 uW.
 
 ## The ratio bench's start
 
