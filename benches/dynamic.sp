@@ -53,9 +53,7 @@ xiso vrefbo vrefb 0 vrefb_iso
 xinj in vrefb 0 g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda 0 vddd 0 swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h 0 addcfc_wires
-* the comparators as their inputs' loads and bias diodes (spice/cmp_loads.spice): no output is
-* read here, and as a cell the loop comparator's trip at VINT = VTH stopped the run at ss_cold
-* ("Timestep too small", trouble at ibias, 19.52 us; sign-off run of 718017b)
+* the comparators as their inputs' loads and bias diodes (spice/cmp_loads.spice says why)
 xcmpl vint vth vovr ib_cmp ib_ovr 0 cmp_loads
 
 * the chamber: 1 uA, then 9 uA from ts, out of IN; 100 pF and 1 Tohm; the reader's 0.3 pF on VINT

@@ -31,9 +31,7 @@ rq qm 0 1e18
 xinj inj vrefb vssa g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h injector
 xdrv phi1_l phi2_l phi1_h phi2_h g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vdda vssa vddd vssd swdrv
 xwires in vint vrefb vth cmp ovr g1a_l g1b_l g2a_l g2b_l g1a_h g1b_h g2a_h g2b_h vssa addcfc_wires
-* the comparators as their inputs' loads and bias diodes (spice/cmp_loads.spice): as cells their
-* two latches left the operating point to the transient fallback in 7 of 90 mismatch samples, a
-* different 7 with any change of the start or solver (design notes, "The ratio bench's start");
+* the comparators as their inputs' loads and bias diodes (spice/cmp_loads.spice says why);
 * architecture R11 runs this row without them
 xcmpl vint vth vovr ib_cmp ib_ovr vssa cmp_loads
 

@@ -3,7 +3,8 @@
 * comparator output (ratio, dynamic). As cells their latches cost those benches their runs: in
 * the ratio bench they sent 7 of 90 mismatch samples' operating points to the transient fallback
 * (design notes, "The ratio bench's start"); in the dynamic bench the loop comparator's trip as
-* VINT crossed VTH stopped the run at ss_cold ("Timestep too small", sign-off run of 718017b).
+* VINT crossed VTH stopped the run at ss_cold ("Timestep too small", trouble at ibias, 19.52 us;
+* sign-off run of 718017b).
 .subckt cmp_loads VINT VTH VOVR IB_CMP IB_OVR VSSA
 * the input pairs' gates (4 um x 1 um each): two on VINT, one on each threshold
 ccmpin VINT VSSA 20f

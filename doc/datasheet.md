@@ -479,7 +479,8 @@ units about it, dummies around. Its own checks (DRC, LVS, its charge ratio) are
 
 ## What is not here yet
 
-- The routed controller draws 58.7 uW at 10 MHz with a transfer at every slot (flow bench),
+- The routed controller draws 58.7 uW at 10 MHz with a transfer at every slot (flow bench,
+  sign-off run of 804df63),
   over the plan's 50 uW logic budget; the power row holds the logic's share from synthesis
   (about 41 uW) and is met. signoff/pending lists it (`logic_power_budget`).
 - The low range's start-up (bench power_up_low) has no row and is not in the tables; it runs
