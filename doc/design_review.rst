@@ -5,8 +5,9 @@ Every finding of the reviews of addcfc's plan and of its first cut, with the fai
 severity, the fix or the reason for none, and the test or run that covers it, with its result
 now. The findings R1 to R13 come from the review of the plan, the three cases from its second
 review, R14 to R18 from the review of the corner, layout, model and flow work, R19 to R27 from the
-review of the built channel and R28 to R31 from the review of the next work orders, and N1 to N12
-from the runs of this project's corner and layout work. Reviews are cited by the number of the finding.
+review of the built channel and R28 to R31 from the review of the next work orders, N1 to N12
+from the runs of this project's corner and layout work, and N13 from a reading of its documents.
+Reviews are cited by the number of the finding.
 
 Severity: **critical**, the channel misreads or stalls in normal operation; **major**, a binding
 row misses at a corner, a mode or under mismatch; **minor**, a margin, a check or a cost.
@@ -453,3 +454,10 @@ injector was drawn. Where a run has not been made, the row says so and why.
      - sign-off runs of 718017b and d4b36ac (failed), 804df63; tcltest bench-35, bench-36
      - every start converged by gmin stepping and dynamic ran at every corner in the sign-off run
        of 804df63; dynamic moved by at most 0.0023 % (design notes, "Fifth round")
+   * - N13
+     - the documents gave the reader's kT/C as a window's noise, and the reader as what limits
+       dV_step
+     - minor
+     - interfaces and datasheet name the integrator's noise, not estimated
+     - none: documents only
+     - stated, not simulated

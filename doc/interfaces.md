@@ -245,9 +245,11 @@ Its share of the +-1% is 0.1% of the reading at the lowest current each range se
 
 A converter with a 50 uV step over the low range's 0.3 V is 13 bits; 0.75 mV over the high
 range's 2.5 V is 12 bits. A 10-bit reader over 2.2 V (2.15 mV a step) takes the whole 1% at
-20 nA (R20). Noise is apart from this budget: kT/C of a 0.2 pF hold capacitor is 0.14 mV rms a
-sample, 0.2 mV rms on dV_INT, 0.2% rms of a single 20 nA window; the residues of consecutive
-windows telescope, so a sum over M windows carries the noise of its two end samples only.
+20 nA (R20). Noise is apart from this budget. The reader's kT/C alone, with a 0.2 pF hold
+capacitor, is 0.14 mV rms a sample, 0.2 mV rms on dV_INT, 0.2% rms of a single 20 nA window; the
+integrator's own noise adds to every sample and is not estimated here: it is the OTA's input
+noise, raised by the chamber's capacitance over C_f. The residues of consecutive windows
+telescope, so a sum over M windows carries the noise of its two end samples only.
 
 ### dV_step through the pins
 
@@ -264,7 +266,9 @@ on the low range, 3 uA on the high range).
 4. Check that the windows determine dV_step: the reader's error in a sample (50 uV on the low
    range, 0.75 mV on the high) must move dV_step by no more than 0.3% on the low range and 0.15%
    on the high. dV_step's error weighs on a reading by its residue share, at most 31% at 20 nA
-   and 67% at 300 nA on the high range, so either limit is 0.1% of the reading.
+   and 67% at 300 nA on the high range, so for the reader's error alone either limit is 0.1% of
+   the reading. The integrator's noise in the short windows' samples moves dV_step too, and this
+   check does not count it.
 5. Read every window with the same reader: I = Q_ref (N + dV/dV_step)/T.
 
 The short windows are what carries dV_step. Windows of one length at one current hold the same
