@@ -169,7 +169,8 @@ injector was drawn. Where a run has not been made, the row says so and why.
        README's wall time and sum
      - the drawn injector carries 30 MIM-only dummies and 132 MOS; fits from seven block runs
        (bench fit 269 s at tt, no channel transient); CI 72 min 20 s with runs adding to 24 046 s
-       (sign-off run of 804df63; 61 min 45 s and 23 563 s in the run of 3ab769d; 32 min 48 s and
+       (sign-off run of 804df63; 30 min 44 s and 10 551 s for the same decks in the run of
+       d5c21bd; 61 min 45 s and 23 563 s in the run of 3ab769d; 32 min 48 s and
        14 304 s before the model, the flow and the mode-change benches, run of d006d59): over the
        bound (N10, R27; pending ``ci_cost``)
    * - R17
@@ -429,7 +430,7 @@ injector was drawn. Where a run has not been made, the row says so and why.
        channel run, and every looser tolerance tried stopped the runs (N9; design notes,
        "Simulation cost")
      - ``tcl/runtimes.tcl`` and the wall time printed by ``.ci/run``
-     - not met: 72 min 20 s of wall time, runs adding to 24 046 s in the sign-off run of 804df63; at best 32 min 48 s and 14 304 s (sign-off run of d006d59, before the model, the flow and the mode-change benches, extracted injector), against about 8 000 to 9 300 s asked for and 30 minutes (19 516 s and 47 min 57 s in the run of 70832eb; a single run's sum scatters by up to a third on this machine: 18 070 s and 15 458 s for nearly the same runs of 1d48c79 and 3234843); listed in the README and the design notes
+     - not met: 72 min 20 s of wall time, runs adding to 24 046 s in the sign-off run of 804df63; 30 min 44 s and 10 551 s for the same decks in the run of d5c21bd (documents only after 804df63, no run stalled), the sum under this round's 11 800 s, the wall time 44 s over 30 minutes; a single run's sum scatters more than twofold on this machine, so one run does not show the bound met (19 516 s and 47 min 57 s in the run of 70832eb; 18 070 s and 15 458 s for nearly the same runs of 1d48c79 and 3234843); listed in the README and the design notes
    * - N11
      - Sparse 1.3 filled the matrix at ss_cold (20 042 fill-ins against 1 507 at tt in the
        dynamic bench, 6 342 in a channel run): the dynamic bench at ss_cold took 3.5 times its

@@ -68,9 +68,8 @@ The monitor reads VINT with a track-and-hold of its own, built to these rules (d
   +-50 uV on the low range (0.1% of a 20 nA reading) and +-0.75 mV on the high range (0.1% of a
   300 nA reading); about 13 and 12 bits over each range's span of VINT. Its kT/C noise (0.14 mV
   rms a sample with 0.2 pF) averages out over consecutive windows, whose residues telescope. It is
-  the reader's share alone: the integrator's own noise (the OTA's input noise, raised by the
-  chamber's capacitance over C_f) adds to every sample and to dV_step's calibration, and is not
-  estimated here.
+  the reader's share alone: the integrator's own noise adds to every sample and to dV_step's
+  calibration, and is not estimated here (doc/interfaces.md, "The accuracy the residue needs").
 - **dV_step through the pins.** At the calibration current, read one window of 200 clocks and ten
   of 8 clocks through the reader; solve Q_ref N + C dV = I_cal T over them by least squares
   (N = COUNT, T = TICKS x 50 ns, dV the change of the held samples); dV_step = Q_ref/C. Refuse the
