@@ -430,7 +430,7 @@ injector was drawn. Where a run has not been made, the row says so and why.
        channel run, and every looser tolerance tried stopped the runs (N9; design notes,
        "Simulation cost")
      - ``tcl/runtimes.tcl`` and the wall time printed by ``.ci/run``
-     - not met: 72 min 20 s of wall time, runs adding to 24 046 s in the sign-off run of 804df63; 30 min 44 s and 10 551 s for the same decks in the run of d5c21bd (documents only after 804df63, no run stalled), the sum under this round's 11 800 s, the wall time 44 s over 30 minutes; a single run's sum scatters more than twofold on this machine, so one run does not show the bound met (19 516 s and 47 min 57 s in the run of 70832eb; 18 070 s and 15 458 s for nearly the same runs of 1d48c79 and 3234843); listed in the README and the design notes
+     - not met: 72 min 20 s of wall time, runs adding to 24 046 s in the sign-off run of 804df63; 30 min 44 s and 10 551 s, and 34 min 21 s and 12 079 s, for the same decks in the runs of d5c21bd and 12cbd63 (documents only after 804df63), the first sum under this round's 11 800 s, no wall time under 30 minutes; a single run's sum scatters more than twofold on this machine, so one run does not show the bound met (19 516 s and 47 min 57 s in the run of 70832eb; 18 070 s and 15 458 s for nearly the same runs of 1d48c79 and 3234843); listed in the README and the design notes
    * - N11
      - Sparse 1.3 filled the matrix at ss_cold (20 042 fill-ins against 1 507 at tt in the
        dynamic bench, 6 342 in a channel run): the dynamic bench at ss_cold took 3.5 times its

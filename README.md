@@ -101,14 +101,15 @@ in the run of 3ab769d), but conv_high keeps 20 us windows (its short windows mov
 than a fiftieth of their limits), conv_low carries the reader and ten more windows, the model and
 its fits run inside conv_high at every corner, and the two stalled first runs of negative and overload cost 913 and 780 s before their reruns (1 134 and 1 110 s at trtol 3).
 The run of 718017b, in which conv_high and dynamic stopped at ss_cold, took 50 min 54 s and
-19 024 s. The latest green run, `.ci/run` on a clean clone of d5c21bd (documents only after
-804df63, 2026-12-21, empty HOME, both configurations SIGNOFF PASS, every table figure the same to
-the printed digit), took 30 min 44 s with runs adding up to 10 551 s and no run stalled (conv_high
-2196, conv_low 2150, ratio 1225, negative 885, overload 838): its sum is under the bound and its
-wall time 44 s over it. A single run's sum scatters more than twofold on this machine
+19 024 s. The same decks, `.ci/run` on clean clones of d5c21bd and 12cbd63 (documents only after
+804df63, 2026-12-21 and 22, empty HOME, both configurations SIGNOFF PASS; the values of each give
+every table figure of 804df63 to the printed digit), took 30 min 44 s and 10 551 s, and 34 min
+21 s and 12 079 s (d5c21bd: conv_high 2196, conv_low 2150, ratio 1225, negative 885 and overload
+838, each again stalled once at trtol 7 and run again at 3): the sum of d5c21bd is under the
+bound, and no wall time is. A single run's sum scatters more than twofold on this machine
 (doc/design-notes.md, "Simulation cost"), so one run does not show the bound met. CI's limit is
 120 minutes: a machine of this kind three times slower than this one would not finish within it
-at the 72 minutes of the sign-off run, and would at the 31 minutes of the run of d5c21bd.
+at the 72 minutes of the sign-off run, and would at the 31 to 34 minutes of the later two.
 `ci_cost` stays open with these figures.
 
 ## Commands

@@ -1369,14 +1369,16 @@ their five faults). The 35 minutes that the model and flow work asked for is not
   conv_low at 20 nA, tt, +0.0029 -> +0.0216 % (the short windows, above), the model's INL
   0.0061 -> 0.0119 % (the model's OTA limits and the fits since 3ab769d; not traced further),
   dynamic -0.0016 to +0.004 % (swdrv's new cells, then the comparators as loads), the controller's power 55.9 -> 58.7 uW.
-- **The run of d5c21bd** (`.ci/run` on a clean clone, empty HOME; documents only after 804df63;
-  both configurations SIGNOFF PASS): 30 min 44 s, runs adding up to 10 551 s (conv_high 2 196,
-  conv_low 2 150, ratio 1 225, negative 885, overload 838, range_change 423, cmp_t 429), no run
-  stalled: negative and overload, which stalled once each at trtol 7 in the run of 804df63, ran
-  through at 7, so those decks' stops did not repeat (not traced); the datasheet's tables
-  regenerated from its values are those of 804df63 to the printed digit. The same decks took 24 046 s there: a single run's sum scatters more than twofold on this
-  machine (the cause, another load on the machine or not, was not traced), and one run's sum, here
-  under the bound of 11 800 s, does not show the bound met.
+- **The runs of d5c21bd and 12cbd63** (`.ci/run` on clean clones, empty HOME; documents only
+  after 804df63; both configurations SIGNOFF PASS): 30 min 44 s with runs adding up to 10 551 s
+  (conv_high 2 196, conv_low 2 150, ratio 1 225, negative 885, overload 838, range_change 423,
+  cmp_t 429), and 34 min 21 s with 12 079 s. In both, negative and overload stalled once each at
+  trtol 7 and ran again at 3, as in the run of 804df63: their stops repeat. The datasheet's
+  tables regenerated from the values of d5c21bd are those of 804df63 to the printed digit. The
+  same decks took 24 046 s in the run of 804df63 (conv_high 5 127 s against 2 196 s): a single
+  run's sum scatters more than twofold on this machine (the cause, another load on the machine
+  or not, was not traced), and one run's sum, that of d5c21bd under the bound of 11 800 s, does
+  not show the bound met.
 
 ## The ratio bench's start
 
